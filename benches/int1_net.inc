@@ -1,0 +1,48 @@
+************************************************************************
+* int1_net.inc  first integrator opened at the OTA inputs
+************************************************************************
+* kv_sc1 and kv_ota1 are joined through the injection sources of the loop
+* measurement, the n side reversed so that equal magnitudes inject a
+* differential signal, and the second integrator's network is the load. The
+* input sits at the references with the bit at 1, so Cs1 carries no charge
+* and the transient settles to the operating point the held benches use.
+
+*---- input -------------------------------------------------------------
+Vinp   vinps  0      pwl(0 0 2u {vrefp})
+Rinp   vinps  vinp   100
+Vinn   vinns  0      pwl(0 0 2u {vrefn})
+Rinn   vinns  vinn   100
+
+*---- network, break and OTA ---------------------------------------------
+XSC    vinp vinn xp xn outp outn vrefp vrefn vcmi
++      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd 0   kv_sc1
+Vtp    gp     xp     dc 0 ac 0
+Vtn    xn     gn     dc 0 ac 0
+Itp    0      xp     dc 0 ac 0
+Itn    xn     0      dc 0 ac 0
+XOTA   gp gn outp outn vbn vcn vcp vbp vcm c1 c1b c2 c2b vdd 0            kv_ota1
+
+*---- next stage: second integrator's network ------------------------------
+XSC2   outp outn x2p x2n y2p y2n vrefp vrefn vcm vcmi
++      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd 0   kv_sc2
+Rx2p   x2p    vcmi   1g
+Rx2n   x2n    vcmi   1g
+Ry2p   y2p    vcm    1g
+Ry2n   y2n    vcm    1g
+
+*---- bench-only DC paths ------------------------------------------------
+* The CMFB node is held at its settled offset from the output common mode,
+* which keeps the common-mode loop closed at DC; a fixed voltage there
+* would leave the output common mode to open-loop gain.
+Rdxp   xp     vcmi   1g
+Rdxn   xn     vcmi   1g
+Rdip   xn     outp    100g
+Rdin   xp     outn    100g
+Rdcp   outp    ocm    100g
+Rdcn   outn    ocm    100g
+Vbat   ocm    xota.cmfb  0
+
+*---- loop openers and common-mode injection -------------------------------
+Chp    outp    0      1e-21
+Chn    outn    0      1e-21
+Icm    0      xota.cmfb  dc 0 ac 0

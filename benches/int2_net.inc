@@ -1,0 +1,42 @@
+************************************************************************
+* int2_net.inc  second integrator opened at the OTA inputs
+************************************************************************
+* The first integrator's output is stood in for by sources through 2 kohm,
+* about OTA1's closed-loop output impedance near the crossover of this
+* loop. y1 = +0.36 V balances the DAC charge of the bit held at 1, so the
+* transient settles. The comparator is the load, clocked by p1.
+*---- input from the first integrator -------------------------------------
+Vy1p   y1ps   0      pwl(0 0 2u 1.08)
+Ry1p   y1ps   y1p    2k
+Vy1n   y1ns   0      pwl(0 0 2u 0.72)
+Ry1n   y1ns   y1n    2k
+
+*---- network, break and OTA ---------------------------------------------
+XSC    y1p y1n xp xn outp outn vrefp vrefn vcm vcmi
++      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd 0   kv_sc2
+Vtp    gp     xp     dc 0 ac 0
+Vtn    xn     gn     dc 0 ac 0
+Itp    0      xp     dc 0 ac 0
+Itn    xn     0      dc 0 ac 0
+XOTA   gp gn outp outn vbn vcn vcp vbp vcm c1 c1b c2 c2b vdd 0            kv_ota2
+
+*---- next stage: comparator --------------------------------------------
+XCOMP  outp outn p1 d db vdd 0                                         kv_comp
+Cd     d      0      20f
+Cdb    db     0      20f
+
+*---- bench-only DC paths ------------------------------------------------
+* The CMFB node is held at its settled offset from the output common mode,
+* which keeps the common-mode loop closed at DC.
+Rdxp   xp     vcmi   1g
+Rdxn   xn     vcmi   1g
+Rdip   xn     outp   100g
+Rdin   xp     outn   100g
+Rdcp   outp   ocm    100g
+Rdcn   outn   ocm    100g
+Vbat   ocm    xota.cmfb  0
+
+*---- loop openers and common-mode injection -------------------------------
+Chp    outp   0      1e-21
+Chn    outn   0      1e-21
+Icm    0      xota.cmfb  dc 0 ac 0

@@ -1,0 +1,7 @@
+kv_mod at -half-scale DC input
+************************************************************************
+* mod_neg.sp  kv_mod at -half-scale DC input
+************************************************************************
+.param vin = -0.45
+.include benches/mod_tb.inc
+.end

@@ -1,0 +1,7 @@
+kv_mod at zero input, offset
+************************************************************************
+* mod_offset.sp  kv_mod at zero input, offset
+************************************************************************
+.param vin = 0
+.include benches/mod_tb.inc
+.end

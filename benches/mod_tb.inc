@@ -1,0 +1,59 @@
+************************************************************************
+* mod_tb.inc  kv_mod testbench body with DC input
+************************************************************************
+* The deck that includes this sets vin (differential DC input, volts).
+.include spice/kv_int1.spice
+.include spice/kv_int2.spice
+.include spice/kv_mod.spice
+
+.param tper  = {1/fclk}
+.param tclk  = 3u
+.param trel  = {tclk + 7.875*tper}
+.param tstop = {tclk + 256.2*tper}
+.csparam tper  = {tper}
+.csparam tclk  = {tclk}
+.csparam vin   = {vin}
+
+*---- supply and references, ramped with reset asserted -------------------
+Vdd    vdd    0      pwl(0 0 2u {vdd})
+Vrefps vrefps 0      pwl(0 0 2u {vrefp})
+Rrefp  vrefps vrefp  50
+Vrefns vrefns 0      pwl(0 0 2u {vrefn})
+Rrefn  vrefns vrefn  50
+Iref   vdd    iref   pwl(0 0 2u {iref})
+Riref  vdd    iref   10meg
+Ciref  iref   0      1p
+
+*---- input, clock and reset through their source impedance --------------
+Vinp   vinps  0      pwl(0 0 2u {0.9 + vin/2})
+Rinp   vinps  vinp   100
+Vinn   vinns  0      pwl(0 0 2u {0.9 - vin/2})
+Rinn   vinns  vinn   100
+Vclk   clks   0      pulse(0 {vdd} {tclk} 1n 1n {tper/2 - 1n} {tper})
+Rclk   clks   clk    50
+Vrst   rsts   0      pwl(0 0 2u {vdd} {trel} {vdd} {trel + 1n} 0)
+Rrst   rsts   rst    50
+
+*---- modulator and its load ---------------------------------------------
+XDUT   vinp vinn vrefp vrefn iref clk rst dout doutb vdd 0   kv_mod
+Cdout  dout   0      10f
+Cdoutb doutb  0      10f
+
+.tran 5n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(xdut.p1) v(rst) v(dout) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
+run
+
+* cycle 0 is the first p1 after reset, at tclk + 8 tper
+let t40  = tclk + 48*tper
+let t241 = tclk + 249*tper
+let pw   = -v(vdd)*i(vdd) - v(vrefp)*i(vrefps) - v(vrefn)*i(vrefns)
+meas tran power_avg avg pw from=$&t40 to=$&t241
+let power_uw = power_avg*1e6
+echo "power_uw = $&power_uw"
+wrdata mod_tran.txt v(xdut.p1) v(rst) v(dout)
+.endc

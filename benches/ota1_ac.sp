@@ -1,0 +1,79 @@
+first OTA differential gain in the integrating phase
+************************************************************************
+* ota1_ac.sp  first OTA differential gain in the integrating phase
+************************************************************************
+* kv_ota1 sits in the first integrator's p2 network with its CMFB in p2.
+* The gain is read gate to output at 10 Hz, well under the OTA's own pole.
+* The DC part of the break sources then walks the outputs over the swing
+* (about 202 times each source, set by the bench-only 100G and 1G paths).
+.include benches/held_sources.inc
+.include benches/int1_net.inc
+.tran 2n {ttran}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(xp) v(xn) v(outp) v(outn) v(xota.cmfb)
+run
+
+*---- settled values at the end of p2 ------------------------------------
+let tend = tclk + 24*tper - 15n
+meas tran rxp find v(xp) at=$&tend
+meas tran rxn find v(xn) at=$&tend
+meas tran rop find v(outp) at=$&tend
+meas tran ron find v(outn) at=$&tend
+meas tran rcm find v(xota.cmfb) at=$&tend
+set rxp = "$&rxp" rxn = "$&rxn" rop = "$&rop" ron = "$&ron" rcm = "$&rcm"
+
+*---- hold p2 ------------------------------------------------------------
+alter vp1 dc = 0
+alter vp1d dc = 0
+alter vp1b dc = $vddv
+alter vp1db dc = $vddv
+alter vp2 dc = $vddv
+alter vp2d dc = $vddv
+alter vselp dc = $vddv
+alter vp2b dc = 0
+alter vp2db dc = 0
+alter vselpb dc = 0
+alter vc1 dc = 0
+alter vc1b dc = $vddv
+alter vc2 dc = $vddv
+alter vc2b dc = 0
+let battery = ($rop + $ron)/2 - $rcm
+alter vbat dc = $&battery
+
+*---- operating point against the transient --------------------------------
+op
+let err = abs(v(xp) - $rxp)
+let err = err + abs(v(xn) - $rxn) - min(err, abs(v(xn) - $rxn))
+let err = err + abs(v(outp) - $rop) - min(err, abs(v(outp) - $rop))
+let err = err + abs(v(outn) - $ron) - min(err, abs(v(outn) - $ron))
+let err = err + abs(v(xota.cmfb) - $rcm) - min(err, abs(v(xota.cmfb) - $rcm))
+let err_mv = 1e3*err
+echo "op_error_mv = $&err_mv"
+
+*---- gain at the centre and over the swing --------------------------------
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+let worst = 1e3
+foreach offset 0 -1.5e-3 1.5e-3 -3.1e-3 3.1e-3
+  alter vtp dc = $offset
+  alter vtn dc = $offset
+  op
+  let swing = (v(outp) - v(outn))/2
+  ac lin 1 10 10
+  let gain = db(abs((v(outp) - v(outn))/(v(gp) - v(gn))))
+  let gain = gain[0]
+  echo "gain at $&swing V per side: $&gain dB"
+  if gain < worst
+    let worst = gain
+  end
+  if $offset = 0
+    echo "gain_db = $&gain"
+  end
+end
+echo "gain_swing_db = $&worst"
+.endc
+.end

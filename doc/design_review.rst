@@ -1,0 +1,106 @@
+Kurvane design review
+=====================
+
+1. Review of the plan
+---------------------
+
+The plan was reviewed before any circuit existed, against the requirements alone, by working concrete
+cases through it at its worst corners. Every fault found was fixed in the plan without easing a
+requirement. The table below lists each fault with the run that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Switch resistance was budgeted per switch. With two 20 kohm switches in series with Cs1 in
+       p2, the 0.1% settling took about 665 ns at ss_cold against 300 ns.
+     - Blocker
+     - Budget per series path. Single-device DAC switches (PMOS to vrefp, NMOS to vrefn) and a
+       PMOS-led lvt bottom-plate gate hold R x Cs1 under 5 ns in p2.
+     - ``make switch_r``: on-resistance of each Cs1 path over its range at ss_cold and ss_hot
+       against its budget; then int1_step at both slow corners.
+   * - R2
+     - Slew counted only the output charge. With the 0.675 V top-plate step each side moves
+       1.6 pC, and a 24 uA tail settled in over 300 ns.
+     - Blocker
+     - OTA1 tail of 40 uA, gm1 of at least 180 uS at ss_hot, swing limit applied to settled values.
+     - int1_step at ss_cold and ss_hot with that step, printing settle_ns, the peak summing-node
+       difference (sum_peak_mv) and the wrong-way excursion of y1 (wrong_way_mv).
+   * - R3
+     - Held-phase AC benches had no true operating point. Floating summing and CMFB nodes went
+       to about vdd/2 and put the input pair in triode at ff_hot.
+     - Blocker
+     - Bench-only DC paths (1 Gohm to vcmi, 100 Gohm across each Cint, the CMFB node held at its
+       settled offset from the output common mode through 100 Gohm), never inside a cell.
+     - ota1_ac, int1_loop and int2_loop run a transient first and print op_error_mv for each held
+       case. A row of the project holds it to 5 mV.
+   * - R4
+     - Flicker noise was integrated as ln(200) times the 1 Hz density, where ef = 0.84 gives
+       13.5 times. A 50 um^2 pair then missed 80 dB.
+     - Major
+     - Input pair of about 100 um^2 at L of at least 1 um, PMOS loads of at least 100 um^2 at
+       gm/ID up to 8, flicker budget of 1.0e-10 V^2.
+     - ``make ota1_noise``: .noise of kv_ota1 in the p2 network at ss_hot and ff_hot, flicker and
+       white printed apart (estimates).
+   * - R5
+     - 39 whole-modulator transients at 6 to 10 minutes each did not fit the CI budget.
+     - Major
+     - At most 3 minutes a run on one thread, faults aimed at block benches.
+     - Wall time of mod_dc at tt and at ss_cold, recorded in the README.
+   * - R6
+     - DC gain was budgeted at ss_cold, but gain falls about 6 dB from cold to hot.
+     - Major
+     - A0 of at least 66 dB at ff_hot and at ff, 1.7 V, 85 C, with lengths from 85 C tables.
+     - ota1_ac at all four corners, and once at ff_hot with vdd = 1.7 V (recorded).
+   * - R7
+     - Loop benches held only the integrating phase. In p1 the common-mode load falls and the CMFB
+       loop is faster.
+     - Minor
+     - pm_dm_deg and pm_cm_deg are the worst over both integrator phases and both CMFB phases.
+     - int1_loop and int2_loop print each of the four cases before the worst.
+   * - R8
+     - OTA2's load was understated (0.3 pF against about 0.8 pF).
+     - Minor
+     - Budget corrected.
+     - int2_loop loads OTA2 with the comparator, and the modulator benches with every stage.
+   * - R9
+     - The loop diverges for DC inputs near full scale.
+     - Minor
+     - The datasheet states the usable input range from the model, and rst restores the loop.
+     - Not built yet (needs the model). Listed in signoff/pending.
+
+2. Second review
+----------------
+
+A second reading of the plan and the specification found the cases below. None was simulated by the
+review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A 22-bit sinc3 output wraps at positive full scale. After 382 consecutive ones the sum
+       reaches 2^21 and reads as the most negative code.
+     - Major
+     - The decimator must carry 23 bits, or saturate a 23-bit result to 22 bits, and its bench
+       must hold runs of constant ones and zeros checked against unbounded integers.
+     - Not built yet: the rule is part of the decimator's pending entry.
+   * - S2
+     - Gain over the output swing was neither measured nor modelled. A gain that falls to 40 dB at
+       +-0.25 V per side would pass ota1_ac at the centre.
+     - Major
+     - ota1_ac also walks the outputs over +-0.3 V per side and prints the lowest gain
+       (gain_swing_db), held to 60 dB by a row of the project at every corner.
+     - ota1_ac. The model's gain against y1 waits for the model.

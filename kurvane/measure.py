@@ -1,0 +1,277 @@
+# ------------------------------------------------------------------------
+# measure.py  bitstream, settling, worst-case and SNDR measures
+# ------------------------------------------------------------------------
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+FULL_SCALE      = 0.9        # V differential
+WINDOW_FIRST    = 40         # cycle
+WINDOW_LAST     = 240        # cycle, inclusive
+SAMPLE_LEAD     = 0.05       # of a clock period, ahead of the next p1 edge
+UNDECIDED_BAND  = 0.10       # of vdd, either side of mid-rail
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---- edges ---------------------------------------------------------------
+
+def crossings(time, signal, threshold, direction="rise"):
+    """Times at which signal crosses threshold, interpolated between points.
+
+    A rising crossing runs from below the threshold to at or above it, a
+    falling one from above to at or below it.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasureError("time and signal must be 1-D arrays of one length")
+    before, after = signal[:-1], signal[1:]
+    if direction == "rise":
+        index = np.nonzero((before < threshold) & (after >= threshold))[0]
+    elif direction == "fall":
+        index = np.nonzero((before > threshold) & (after <= threshold))[0]
+    else:
+        raise MeasureError(f"direction must be rise or fall, not {direction!r}")
+    fraction = (threshold - before[index]) / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _value_at(time, signal, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"t = {instant:.6g} s lies outside the record "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    return float(np.interp(instant, time, signal))
+
+
+# ---- bitstream -----------------------------------------------------------
+
+def cycle_starts(time, p1, rst, vdd):
+    """Rising p1 edges after reset release; element n starts cycle n."""
+    mid = vdd / 2
+    release = crossings(time, rst, mid, "fall")
+    if release.size == 0:
+        raise MeasureError("rst never falls through vdd/2")
+    t_release = release[0]
+
+    starts = crossings(time, p1, mid, "rise")
+    starts = starts[starts > t_release]
+
+    rearm = crossings(time, rst, mid, "rise")
+    rearm = rearm[rearm > t_release]
+    if rearm.size:
+        starts = starts[starts < rearm[0]]
+    return starts
+
+
+def sample_bits(time, p1, rst, dout, vdd, cycles):
+    """Bits v[0 .. cycles-1] as +1 or -1.
+
+    The comparator decides at the rising edge of p1 that starts cycle n and
+    holds the bit, so v[n] is dout just before the edge that starts cycle
+    n + 1. A level within 10% of vdd of mid-rail there is an undecided bit
+    and raises MeasureError, as does a record with too few cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    starts = cycle_starts(time, p1, rst, vdd)
+    if starts.size < cycles + 1:
+        raise MeasureError(f"{max(starts.size - 1, 0)} complete cycles after reset, "
+                           f"{cycles} needed")
+    period = float(np.median(np.diff(starts)))
+    instants = starts[1:cycles + 1] - SAMPLE_LEAD * period
+    levels = np.interp(instants, time, np.asarray(dout, dtype=float))
+
+    undecided = np.nonzero(np.abs(levels - vdd / 2) < UNDECIDED_BAND * vdd)[0]
+    if undecided.size:
+        cycle = int(undecided[0])
+        raise MeasureError(f"undecided bit in cycle {cycle}: dout = {levels[cycle]:.4g} V "
+                           f"at t = {instants[cycle]:.6g} s")
+    return np.where(levels > vdd / 2, 1, -1)
+
+
+def triangular_weights(count):
+    index = np.arange(count)
+    return np.minimum(index + 1, count - index).astype(float)
+
+
+def weighted_mean(bits, first=WINDOW_FIRST, last=WINDOW_LAST):
+    """Triangular-weighted mean of bits[first .. last], both ends included."""
+    bits = np.asarray(bits, dtype=float)
+    if first < 0 or last < first:
+        raise MeasureError(f"bad window {first} to {last}")
+    if bits.size < last + 1:
+        raise MeasureError(f"{bits.size} bits, the window needs {last + 1}")
+    window = bits[first:last + 1]
+    weights = triangular_weights(window.size)
+    return float(np.sum(weights * window) / np.sum(weights))
+
+
+def tracking_error_pct(mean, vin, full_scale=FULL_SCALE):
+    """|mean x full scale - vin| as a percentage of full scale."""
+    return abs(mean * full_scale - vin) / full_scale * 100
+
+
+def offset_mv(mean, full_scale=FULL_SCALE):
+    """Input-referred offset (signed) from the mean at zero input."""
+    return mean * full_scale * 1e3
+
+
+# ---- settling ------------------------------------------------------------
+
+def phase_window(time, rise_signal, fall_signal, vdd, after=0.0, index=0):
+    """(t0, t1) of a phase: a rising edge of rise_signal and the next falling
+    edge of fall_signal, counting complete phases that start after `after`."""
+    mid = vdd / 2
+    rises = crossings(time, rise_signal, mid, "rise")
+    rises = rises[rises > after]
+    falls = crossings(time, fall_signal, mid, "fall")
+    phases = []
+    for t0 in rises:
+        later = falls[falls > t0]
+        if later.size:
+            phases.append((float(t0), float(later[0])))
+    if not phases:
+        raise MeasureError("no complete phase in the record")
+    try:
+        return phases[index]
+    except IndexError:
+        raise MeasureError(f"phase {index} requested, {len(phases)} in the record") from None
+
+
+def _window(time, signal, start, stop):
+    """Samples strictly inside (start, stop) with interpolated end points."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([_value_at(time, signal, start)], signal[inside],
+                        [_value_at(time, signal, stop)]))
+    return t, y
+
+
+class Settling(NamedTuple):
+    settle_time: float
+    step: float
+    final_value: float
+    wrong_way: float
+
+
+def settling(time, signal, t0, t1, guard=5e-9, tolerance=1e-3, hold_fraction=0.1):
+    """Settling of signal in the phase from t0 to t1.
+
+    The final value is taken at t1 - guard, the step is its distance from the
+    value at t0, and the settle time is the last instant at which the signal
+    is more than tolerance x |step| from the final value, less t0. The
+    wrong-way excursion is the largest move from the t0 value against the
+    sign of the step (zero if there is none).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    t_final = t1 - guard
+    if t_final <= t0:
+        raise MeasureError("guard leaves no settling window")
+    t, y = _window(time, signal, t0, t_final)
+    if t.size < 8:
+        raise MeasureError(f"{t.size} points in the settling window, too few to judge")
+
+    final_value = y[-1]
+    step = final_value - y[0]
+    if abs(step) < 1e-6:
+        raise MeasureError(f"no step to settle ({step:.3g} V)")
+    band = tolerance * abs(step)
+
+    error = y - final_value
+    outside = np.nonzero(np.abs(error) > band)[0]
+    last = int(outside[-1])
+    edge = math.copysign(band, error[last])
+    fraction = (edge - error[last]) / (error[last + 1] - error[last])
+    settle_instant = t[last] + fraction * (t[last + 1] - t[last])
+
+    # A signal still moving at t1 - guard gives a wrong final value and a
+    # short, meaningless settle time, so the signal must have stayed in the
+    # band for the last hold_fraction of the phase.
+    hold = max(2 * guard, hold_fraction * (t1 - t0))
+    if settle_instant > t_final - hold:
+        raise MeasureError(f"not settled: still outside {tolerance:g} of the step "
+                           f"{(t_final - settle_instant) * 1e9:.1f} ns before t1 - guard")
+
+    against = -math.copysign(1.0, step) * (y - y[0])
+    return Settling(settle_time=float(settle_instant - t0), step=float(step),
+                    final_value=float(final_value), wrong_way=max(0.0, float(np.max(against))))
+
+
+def peak_abs(time, signal, t0, t1):
+    """Largest |signal| in [t0, t1]."""
+    time = np.asarray(time, dtype=float)
+    _, y = _window(time, np.asarray(signal, dtype=float), t0, t1)
+    return float(np.max(np.abs(y)))
+
+
+# ---- worst case ----------------------------------------------------------
+
+def worst_of(results, worst="min"):
+    """(name, value) of the smallest (margins) or largest (errors) result."""
+    if not results:
+        raise MeasureError("no results to choose from")
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"result {name} is not finite")
+    if worst == "min":
+        name = min(results, key=results.get)
+    elif worst == "max":
+        name = max(results, key=results.get)
+    else:
+        raise MeasureError(f"worst must be min or max, not {worst!r}")
+    return name, results[name]
+
+
+# ---- spectrum ------------------------------------------------------------
+
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+
+
+def blackman_harris(count):
+    """Four-term Blackman-Harris window, periodic form for FFT use."""
+    phase = 2 * np.pi * np.arange(count) / count
+    a0, a1, a2, a3 = BLACKMAN_HARRIS
+    return a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
+
+
+def sndr_db(samples, fs, f0, band=(20.0, 4000.0), signal_halfwidth=5):
+    """SNDR of a tone at f0 in a bitstream or sample sequence taken at fs.
+
+    Signal is the power in the tone's bin (the peak within two bins of f0)
+    +- signal_halfwidth bins, noise and distortion the power in every other
+    bin of the band. The lowest signal_halfwidth bins hold the window's image
+    of DC and are left out even where they lie inside the band.
+    """
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1 or x.size < 256:
+        raise MeasureError("SNDR needs at least 256 samples")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("samples are not finite")
+    low, high = band
+    if not (0 < low < f0 < high <= fs / 2):
+        raise MeasureError(f"tone at {f0} Hz is not inside the band {low} to {high} Hz")
+
+    count = x.size
+    resolution = fs / count
+    power = np.abs(np.fft.rfft((x - x.mean()) * blackman_harris(count))) ** 2
+
+    nominal = int(round(f0 / resolution))
+    search = np.arange(max(nominal - 2, 0), min(nominal + 3, power.size))
+    tone = int(search[np.argmax(power[search])])
+    bins = np.arange(power.size)
+    signal = np.abs(bins - tone) <= signal_halfwidth
+    in_band = ((bins * resolution >= low) & (bins * resolution <= high)
+               & (bins > signal_halfwidth))
+    noise = in_band & ~signal
+    if np.count_nonzero(noise) < 4:
+        raise MeasureError("too few noise bins in the band; record too short")
+
+    noise_power = float(np.sum(power[noise]))
+    signal_power = float(np.sum(power[signal]))
+    if noise_power <= 0 or signal_power <= 0:
+        raise MeasureError("zero signal or noise power")
+    return 10 * math.log10(signal_power / noise_power)

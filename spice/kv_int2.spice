@@ -1,0 +1,11 @@
+************************************************************************
+* kv_int2.spice  second integrator
+************************************************************************
+.subckt kv_int2 inp inn outp outn vrefp vrefn vcm vcmi
++ p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
++ vbn vcn vcp vbp rst vdd vss
+
+XSC   inp inn xp xn outp outn vrefp vrefn vcm vcmi
++     p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd vss  kv_sc2
+XOTA  xp xn outp outn vbn vcn vcp vbp vcm p1 p1b p2 p2b vdd vss        kv_ota2
+.ends kv_int2

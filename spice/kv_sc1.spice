@@ -1,0 +1,75 @@
+************************************************************************
+* kv_sc1.spice  first integrator switched-capacitor network
+************************************************************************
+* Polarity: Cs1 on inp integrates into outp, so its plate goes to the
+* OTA's inn summing node (xn) and Cint1 closes the loop from outp to xn.
+* Every capacitor is a 2 pF cap_mim_m3_1 unit, so b1 = a1 = Cs1/Cint1 is
+* a ratio of unit counts. The MIM top plate (c0) faces the summing node;
+* the bottom plate (c1), which carries the substrate parasitic, faces the
+* driven side.
+.subckt kv_sc1 inp inn xp xn outp outn vrefp vrefn vcmi
++ p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd vss
+
+*---- reset inverter ----------------------------------------------------
+XMri1  rstb  rst   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, static signal
+XMri2  rstb  rst   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2x for balanced edges
+
+*---- sampling capacitors Cs1 -------------------------------------------
+XCsp   bp    tp    sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47                                              $ 2.0 pF, kT/C at 85 C
+XCsn   bn    tn    sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47                                              $ 2.0 pF
+
+*---- integrating capacitors Cint1, five units a side --------------------
+XCip1  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47                                              $ 5 x 2.0 pF = 10 pF, a1 = 0.2
+XCip2  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCip3  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCip4  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCip5  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCin1  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCin2  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCin3  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCin4  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+XCin5  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
+
+*---- p1: input onto the top plates (delayed phase) ----------------------
+XMip   inp   p1d   tp    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ TG about 1.5 kohm over 0.45 to 1.35 V
+XMipp  inp   p1db  tp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2x NMOS width, flat R over the range
+XMin   inn   p1d   tn    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMip
+XMinp  inn   p1db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMipp
+
+*---- p1: bottom plates to vcmi (early phase) ----------------------------
+XMbp   bp    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near vcmi the NMOS carries the TG
+XMbpp  bp    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ keeps R bounded at the hot fast corner
+XMbn   bn    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMbp
+XMbnp  bn    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMbpp
+
+*---- p2: DAC onto the top plates ----------------------------------------
+XMdpp  tp    selpb vrefp vdd   sky130_fd_pr__pfet_01v8      w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.6 kohm at 1.35 V, ss_cold
+XMdpn  tp    seln  vrefn vss   sky130_fd_pr__nfet_01v8      w=3  l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58   $ about 0.6 kohm at 0.45 V, ss_cold
+XMdnp  tn    selnb vrefp vdd   sky130_fd_pr__pfet_01v8      w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMdpp
+XMdnn  tn    selp  vrefn vss   sky130_fd_pr__nfet_01v8      w=3  l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matched to XMdpn
+
+*---- p2: bottom plates to the summing nodes -----------------------------
+* PMOS-led because the summing nodes jump up to about vcmi + 0.45 V at the
+* start of p2, where the NMOS half is nearly off at ss_cold.
+XMxp   bp    p2    xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries the settled end near vcmi
+XMxpp  bp    p2b   xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the 0.43 V jump
+XMxn   bn    p2    xp    vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMxp
+XMxnp  bn    p2b   xp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMxpp
+
+*---- reset: output pair and summing pair shorted -------------------------
+XMro   outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 cycles of reset leave ample time
+XMrop  outp  rstb  outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PMOS half for outputs near 0.9 V
+XMrx   xp    rst   xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, it loads the summing nodes
+XMrxp  xp    rstb  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, it loads the summing nodes
+
+*---- wire and plate parasitics (estimates) -------------------------------
+Cwtp   tp    vss   30f   $ Cs1 bottom plate to substrate, 1000 um^2, and routing
+Cwtn   tn    vss   30f   $ Cs1 bottom plate to substrate, 1000 um^2, and routing
+Cwbp   bp    vss   10f   $ Cs1 top plate and routing
+Cwbn   bn    vss   10f   $ Cs1 top plate and routing
+Cwxp   xp    vss   40f   $ summing node, five Cint1 top plates and routing
+Cwxn   xn    vss   40f   $ summing node, five Cint1 top plates and routing
+Cwop   outp  vss   120f  $ Cint1 bottom plates to substrate, 5000 um^2, and routing
+Cwon   outn  vss   120f  $ Cint1 bottom plates to substrate, 5000 um^2, and routing
+Cwrb   rstb  vss   5f    $ reset line
+.ends kv_sc1

@@ -1,0 +1,366 @@
+# ------------------------------------------------------------------------
+# test_measure.py  measures on signals with known answers
+# ------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kurvane import loopgain, measure
+from kurvane.measure import MeasureError
+from kurvane.spicedata import read_wrdata
+
+CASES  = Path(__file__).parent / "cases"
+VDD    = 1.8
+PERIOD = 976.6e-9
+
+
+# ---- synthetic modulator -------------------------------------------------
+
+def ideal_bits(u, count):
+    """Ideal loop of the architecture (b1 = a1 = 0.2, c1 = 0.5, a2 = 0.2)."""
+    y1 = y2 = 0.0
+    bits = np.empty(count, dtype=int)
+    for n in range(count):
+        v = 1 if y2 >= 0 else -1
+        bits[n] = v
+        y1, y2 = y1 + 0.2 * u[n] - 0.2 * v, y2 + 0.5 * y1 - 0.2 * v
+    return bits
+
+
+def modulator_waveforms(bits, reset_cycles=8, step=10e-9, edge=2e-9, delay=20e-9):
+    """p1, rst and dout of a modulator whose cycle 0 starts after reset_cycles.
+
+    Each bit appears on dout a short delay after the p1 edge that decides it.
+    """
+    total = reset_cycles + len(bits) + 2
+    time = np.arange(0, total * PERIOD, step)
+
+    p1_t, p1_v = [0.0], [0.0]
+    for k in range(total):
+        start = k * PERIOD
+        p1_t += [start, start + edge, start + PERIOD / 2, start + PERIOD / 2 + edge]
+        p1_v += [0.0, VDD, VDD, 0.0]
+    release = (reset_cycles - 0.5) * PERIOD
+    rst = np.interp(time, [0, release, release + edge], [VDD, VDD, 0.0])
+
+    dout_t, dout_v = [0.0], [0.0]
+    level = 0.0
+    for n, bit in enumerate(bits):
+        start = (reset_cycles + n) * PERIOD + delay
+        new_level = VDD if bit > 0 else 0.0
+        dout_t += [start, start + edge]
+        dout_v += [level, new_level]
+        level = new_level
+    return (time, np.interp(time, p1_t[1:], p1_v[1:]), rst,
+            np.interp(time, dout_t, dout_v))
+
+
+# ---- edges ---------------------------------------------------------------
+
+def test_crossings_rise_and_fall():
+    time = np.linspace(0, 1, 1001)
+    signal = np.sin(2 * np.pi * 2 * time)
+    rises = measure.crossings(time, signal, 0.5, "rise")
+    falls = measure.crossings(time, signal, 0.5, "fall")
+    assert rises == pytest.approx([1 / 24, 1 / 2 + 1 / 24], abs=2e-5)
+    assert falls == pytest.approx([5 / 24, 1 / 2 + 5 / 24], abs=2e-5)
+
+
+def test_crossing_on_a_sample_counts_once():
+    rises = measure.crossings([0, 1, 2, 3], [0.0, 0.5, 1.0, 1.0], 0.5, "rise")
+    assert rises == pytest.approx([1.0])
+
+
+# ---- bitstream -----------------------------------------------------------
+
+def test_bits_sampled_exactly():
+    bits = ideal_bits(np.full(60, 0.5), 60)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    assert np.array_equal(measure.sample_bits(time, p1, rst, dout, VDD, 59), bits[:59])
+
+
+@pytest.mark.parametrize("vin", [0.45, -0.45, 0.0])
+def test_ideal_modulator_tracks_input(vin):
+    count = measure.WINDOW_LAST + 1
+    bits = ideal_bits(np.full(count, vin / 0.9), count)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    sampled = measure.sample_bits(time, p1, rst, dout, VDD, count)
+    mean = measure.weighted_mean(sampled)
+    assert measure.tracking_error_pct(mean, vin) < 0.1
+
+
+def test_undecided_bit_fails():
+    bits = ideal_bits(np.full(20, 0.5), 20)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    instant = 8 * PERIOD + 6 * PERIOD - 0.05 * PERIOD
+    dout = np.where(np.abs(time - instant) < 30e-9, VDD / 2 + 0.1, dout)
+    with pytest.raises(MeasureError, match="undecided bit in cycle 5"):
+        measure.sample_bits(time, p1, rst, dout, VDD, 19)
+
+
+def test_too_few_cycles_fail():
+    bits = ideal_bits(np.full(20, 0.5), 20)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    with pytest.raises(MeasureError, match="needed"):
+        measure.sample_bits(time, p1, rst, dout, VDD, 241)
+
+
+def test_reset_never_released_fails():
+    bits = ideal_bits(np.full(20, 0.5), 20)
+    time, p1, _, dout = modulator_waveforms(bits)
+    with pytest.raises(MeasureError, match="rst never falls"):
+        measure.sample_bits(time, p1, np.full_like(time, VDD), dout, VDD, 10)
+
+
+def test_triangular_weights():
+    weights = measure.triangular_weights(201)
+    assert weights[0] == weights[-1] == 1
+    assert weights[100] == 101
+    assert weights.sum() == 101 ** 2
+
+
+def test_weighted_mean_window():
+    # +1 up to the window centre (cycle 140), -1 after it, and -1 outside
+    bits = -np.ones(241)
+    bits[40:141] = 1
+    assert measure.weighted_mean(bits) == pytest.approx(101 / 101 ** 2)
+
+
+def test_weighted_mean_needs_whole_window():
+    with pytest.raises(MeasureError, match="240 bits, the window needs 241"):
+        measure.weighted_mean(np.ones(240))
+
+
+def test_error_and_offset_figures():
+    assert measure.tracking_error_pct(0.5, 0.45) == pytest.approx(0.0)
+    assert measure.tracking_error_pct(0.51, 0.45) == pytest.approx(1.0)
+    assert measure.tracking_error_pct(-0.51, -0.45) == pytest.approx(1.0)
+    assert measure.tracking_error_pct(0.5, -0.45) == pytest.approx(100.0)
+    assert measure.offset_mv(-0.002) == pytest.approx(-1.8)
+
+
+# ---- settling ------------------------------------------------------------
+
+def step_response(step, tau, dip=0.0, dip_time=10e-9, t0=100e-9, span=440e-9, dt=0.5e-9):
+    """Output that moves dip against the step, then settles with time constant tau."""
+    time = np.arange(0, t0 + span + 50e-9, dt)
+    x = time - t0
+    start = 0.1
+    final = start + step
+    bottom = start - math.copysign(dip, step)
+    ramp = start + (bottom - start) * np.clip(x / dip_time, 0, 1) if dip else np.full_like(x, start)
+    tail = final - (final - bottom) * np.exp(-(x - dip_time) / tau) if dip else \
+        final - step * np.exp(-x / tau)
+    after = x >= (dip_time if dip else 0)
+    return time, np.where(after, tail, ramp), t0, t0 + span
+
+
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_first_order_settle_time(step):
+    tau = 30e-9
+    time, y, t0, t1 = step_response(step, tau)
+    result = measure.settling(time, y, t0, t1)
+    assert result.settle_time == pytest.approx(tau * math.log(1000), rel=0.02)
+    assert result.wrong_way == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_wrong_way_excursion(step):
+    tau, dip, dip_time = 25e-9, 0.04, 10e-9
+    time, y, t0, t1 = step_response(step, tau, dip=dip, dip_time=dip_time)
+    result = measure.settling(time, y, t0, t1)
+    expected = dip_time + tau * math.log((abs(step) + dip) / (1e-3 * abs(step)))
+    assert result.settle_time == pytest.approx(expected, rel=0.02)
+    assert result.wrong_way == pytest.approx(dip, rel=1e-6)
+    assert result.step == pytest.approx(step, rel=1e-3)
+
+
+def test_unsettled_step_fails():
+    time, y, t0, t1 = step_response(0.2, 100e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settling(time, y, t0, t1)
+
+
+def test_flat_output_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.settling(time, np.full_like(time, 0.9), 100e-9, 540e-9)
+
+
+def test_window_outside_record_fails():
+    time, y, t0, _ = step_response(0.2, 30e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.settling(time, y, t0, time[-1] + 100e-9)
+
+
+def test_phase_window_and_peak():
+    time = np.linspace(0, 2e-6, 4001)
+    p2d = np.where((time > 600e-9) & (time < 1050e-9), VDD, 0.0)
+    p2 = np.where((time > 590e-9) & (time < 1045e-9), VDD, 0.0)
+    t0, t1 = measure.phase_window(time, p2d, p2, VDD)
+    assert t0 == pytest.approx(600e-9, abs=1e-9)
+    assert t1 == pytest.approx(1045e-9, abs=1e-9)
+
+    bump = 0.3 * np.exp(-((time - 700e-9) / 20e-9) ** 2)
+    assert measure.peak_abs(time, -bump, t0, t1) == pytest.approx(0.3, rel=1e-3)
+    assert measure.peak_abs(time, bump, t1, 2e-6) < 1e-6
+
+
+# ---- worst case ----------------------------------------------------------
+
+def test_worst_margin_in_both_orders():
+    forward = {"tt": 72.0, "ss_cold": 61.5, "ff_hot": 66.0}
+    backward = dict(reversed(list(forward.items())))
+    assert measure.worst_of(forward, "min") == ("ss_cold", 61.5)
+    assert measure.worst_of(backward, "min") == ("ss_cold", 61.5)
+
+
+def test_worst_error_in_both_orders():
+    forward = {"tt": 0.12, "ss_hot": 0.85, "ff_hot": 0.3}
+    backward = dict(reversed(list(forward.items())))
+    assert measure.worst_of(forward, "max") == ("ss_hot", 0.85)
+    assert measure.worst_of(backward, "max") == ("ss_hot", 0.85)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_of({}, "min")
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.worst_of({"tt": float("nan")}, "min")
+
+
+# ---- loop gain -----------------------------------------------------------
+
+def two_pole(frequency, gain, pole1, pole2):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def two_pole_margin(gain, pole1, pole2):
+    # |T| = 1 is a quadratic in the square of the crossover frequency
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+    return margin, crossover
+
+
+@pytest.mark.parametrize("pole2", [20e6, 60e6, 200e6])
+def test_two_pole_phase_margin(pole2):
+    frequency = np.logspace(0, 10, 201)
+    margin = loopgain.phase_margin(frequency, two_pole(frequency, 2000, 5e3, pole2))
+    expected, crossover = two_pole_margin(2000, 5e3, pole2)
+    assert margin.phase_margin_deg == pytest.approx(expected, abs=0.5)
+    assert margin.crossover_hz == pytest.approx(crossover, rel=0.02)
+
+
+def test_blackman_recovers_loop_gain():
+    frequency = np.logspace(0, 10, 201)
+    loop = two_pole(frequency, 2000, 5e3, 60e6)
+    z_open = 1e5 / (1 + 2j * np.pi * frequency * 1e5 * 1e-12)
+    recovered = loopgain.blackman_loop_gain(z_open, z_open / (1 + loop))
+    assert np.allclose(recovered, loop, rtol=1e-9)
+    expected, _ = two_pole_margin(2000, 5e3, 60e6)
+    margin = loopgain.phase_margin(frequency, recovered)
+    assert margin.phase_margin_deg == pytest.approx(expected, abs=0.5)
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_tian_on_ngspice_runs(mode):
+    """The loop of tian_loop.cir, whose return ratio is known in closed form."""
+    gm, ra, ca, rc, rf, rin, cin = 2e-3, 100e3, 1e-12, 100e3, 20e3, 50e3, 2e-12
+    run_v = read_wrdata(CASES / f"tian_{mode}_v.txt")
+    run_i = read_wrdata(CASES / f"tian_{mode}_i.txt")
+    pair = (lambda p, n: p - n) if mode == "dm" else (lambda p, n: p + n)
+    loop = loopgain.tian_loop_gain(pair(run_v["bp"], run_v["bn"]), pair(run_v["ap"], run_v["an"]),
+                                   pair(run_i["vxp"], run_i["vxn"]), injected=2)
+
+    # rc loads each half with rc/2 in the differential loop and not at all in common mode
+    s = 2j * np.pi * run_v.scale
+    z_return = parallel(ra, 1 / (s * ca), *([rc / 2] if mode == "dm" else []))
+    z_input = parallel(rin, 1 / (s * cin))
+    expected = gm * parallel(z_return, rf + z_input) * z_input / (rf + z_input)
+    assert np.allclose(loop, expected, rtol=1e-5)
+
+    margin = loopgain.phase_margin(run_v.scale, loop).phase_margin_deg
+    assert margin == pytest.approx(loopgain.phase_margin(run_v.scale, expected).phase_margin_deg,
+                                   abs=0.01)
+
+
+def test_tian_dm_and_cm_margins_differ():
+    margins = {}
+    for mode in ("dm", "cm"):
+        run_v = read_wrdata(CASES / f"tian_{mode}_v.txt")
+        run_i = read_wrdata(CASES / f"tian_{mode}_i.txt")
+        pair = (lambda p, n: p - n) if mode == "dm" else (lambda p, n: p + n)
+        loop = loopgain.tian_loop_gain(pair(run_v["bp"], run_v["bn"]),
+                                       pair(run_v["ap"], run_v["an"]),
+                                       pair(run_i["vxp"], run_i["vxn"]), injected=2)
+        margins[mode] = loopgain.phase_margin(run_v.scale, loop).phase_margin_deg
+    assert margins["dm"] - margins["cm"] > 3
+
+
+def test_margin_fails_without_crossover():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="never falls below unity"):
+        loopgain.phase_margin(frequency, two_pole(frequency, 2000, 5e3, 60e6))
+
+
+def test_margin_fails_below_unity_at_start():
+    frequency = np.logspace(0, 10, 101)
+    with pytest.raises(MeasureError, match="below unity"):
+        loopgain.phase_margin(frequency, two_pole(frequency, 0.5, 5e3, 60e6))
+
+
+def test_margin_fails_on_positive_feedback():
+    frequency = np.logspace(0, 10, 101)
+    with pytest.raises(MeasureError, match="not positive"):
+        loopgain.phase_margin(frequency, -two_pole(frequency, 2000, 5e3, 60e6))
+
+
+def test_dc_gain():
+    assert loopgain.dc_gain_db(np.array([-1000 + 0j, 10])) == pytest.approx(60.0)
+    with pytest.raises(MeasureError):
+        loopgain.dc_gain_db(np.array([0j, 1]))
+
+
+# ---- SNDR ----------------------------------------------------------------
+
+def test_sndr_of_tone_in_white_noise():
+    fs, count, amplitude, sigma = 16384.0, 2 ** 14, 0.5, 1e-3
+    time = np.arange(count) / fs
+    rng = np.random.default_rng(20261225)
+    samples = amplitude * np.sin(2 * np.pi * 1001 * time) + rng.normal(0, sigma, count)
+    in_band = sigma ** 2 * (4000 - 20) / (fs / 2)
+    expected = 10 * math.log10(amplitude ** 2 / 2 / in_band)
+    assert measure.sndr_db(samples, fs, 1001) == pytest.approx(expected, abs=0.5)
+
+
+def test_sndr_counts_distortion():
+    fs, count = 1.024e6, 2 ** 16
+    tone = 61 * fs / count
+    time = np.arange(count) / fs
+    samples = 0.5 * np.sin(2 * np.pi * tone * time) + 5e-4 * np.sin(2 * np.pi * 3 * tone * time)
+    assert measure.sndr_db(samples, fs, tone) == pytest.approx(60.0, abs=0.1)
+
+
+def test_sndr_of_ideal_modulator():
+    # the architecture's behavioural run gives 84.0 to 85.6 dB for these tones
+    fs, count = 1.024e6, 2 ** 16
+    tone = 61 * fs / count
+    u = 0.5 * np.sin(2 * np.pi * tone * np.arange(count) / fs)
+    assert 80 < measure.sndr_db(ideal_bits(u, count), fs, tone) < 90
+
+
+def test_sndr_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.sndr_db(np.zeros(100), 1.024e6, 1e3)
+    with pytest.raises(MeasureError, match="not inside the band"):
+        measure.sndr_db(np.ones(4096), 1.024e6, 10e3)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.sndr_db(np.full(4096, np.nan), 1.024e6, 1e3)

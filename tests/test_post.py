@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------------
+# test_post.py  bench entry point run as a command
+# ------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kurvane.spicedata import write_wrdata
+from test_measure import (VDD, ideal_bits, modulator_waveforms, step_response, two_pole,
+                          two_pole_margin)
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def post(*arguments, folder=None, vdd=None):
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    result = subprocess.run([sys.executable, "-m", "kurvane.post", *arguments], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"stray output line {line!r}"
+        figures[name] = float(value)
+    return result, figures
+
+
+def assert_fails(result, figures, kind):
+    assert result.returncode != 0
+    assert f"kurvane.post {kind}:" in result.stderr
+    assert not figures
+
+
+# ---- modulator -----------------------------------------------------------
+
+def write_modulator(folder, vin, cycles=241, name="mod_tran.txt"):
+    bits = ideal_bits(np.full(cycles, vin / 0.9), cycles)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    path = folder / name
+    write_wrdata(path, "time", time, {"v(p1)": p1, "v(rst)": rst, "v(dout)": dout})
+    return path
+
+
+def test_mod_half_scale(tmp_path):
+    write_modulator(tmp_path, 0.45)
+    result, figures = post("mod", "--vin", "0.45", "--vdd", str(VDD), folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"err_pct_fs", "mean", "bits"}
+    assert figures["err_pct_fs"] < 0.1
+    assert figures["mean"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["bits"] == 201
+
+
+def test_mod_negative_input_reads_negative(tmp_path):
+    write_modulator(tmp_path, -0.45)
+    result, figures = post("mod", "--vin", "-0.45", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["mean"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["err_pct_fs"] < 0.1
+
+    # the same record against the opposite input is a full-scale error
+    result, figures = post("mod", "--vin", "0.45", folder=tmp_path, vdd=VDD)
+    assert figures["err_pct_fs"] == pytest.approx(100, abs=0.1)
+
+
+def test_mod_offset_from_signoff_vdd(tmp_path):
+    write_modulator(tmp_path, 0.0, name="zero.txt")
+    result, figures = post("mod", "--offset", "--file", "zero.txt", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"offset_mv", "mean", "bits"}
+    assert abs(figures["offset_mv"]) < 0.5
+
+
+def test_mod_reads_dir_option(tmp_path):
+    write_modulator(tmp_path, 0.45)
+    result, figures = post("mod", "--vin", "0.45", "--vdd", "1.8", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["err_pct_fs"] < 0.1
+
+
+def damage(path, how):
+    text = path.read_text()
+    if how == "empty":
+        path.write_text("")
+    elif how == "truncated":
+        path.write_text(text[:-20])
+    elif how == "short row":
+        lines = text.splitlines(keepends=True)
+        path.write_text("".join(lines[:-1]) + " ".join(lines[-1].split()[:3]) + "\n")
+    elif how == "garbled":
+        lines = text.splitlines(keepends=True)
+        lines[500] = lines[500].replace("e", "#", 1)
+        path.write_text("".join(lines))
+    elif how == "nan":
+        lines = text.splitlines(keepends=True)
+        fields = lines[500].split()
+        fields[3] = "nan"
+        lines[500] = " ".join(fields) + "\n"
+        path.write_text("".join(lines))
+    elif how == "headless":
+        path.write_text(text.split("\n", 1)[1])
+    elif how == "missing":
+        path.unlink()
+
+
+@pytest.mark.parametrize("how", ["missing", "empty", "truncated", "short row", "garbled",
+                                 "nan", "headless"])
+def test_mod_damaged_output_fails(tmp_path, how):
+    damage(write_modulator(tmp_path, 0.45), how)
+    result, figures = post("mod", "--vin", "0.45", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+
+
+def test_mod_short_record_fails(tmp_path):
+    write_modulator(tmp_path, 0.45, cycles=150)
+    result, figures = post("mod", "--vin", "0.45", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+    assert "needed" in result.stderr
+
+
+def test_mod_missing_column_fails(tmp_path):
+    write_modulator(tmp_path, 0.45)
+    result, figures = post("mod", "--vin", "0.45", "--dout", "d", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+    assert "no column 'd'" in result.stderr
+
+
+def test_mod_without_vdd_fails(tmp_path):
+    write_modulator(tmp_path, 0.45)
+    result, figures = post("mod", "--vin", "0.45", folder=tmp_path)
+    assert_fails(result, figures, "mod")
+
+
+# ---- settling ------------------------------------------------------------
+
+def write_step(folder, tau, name="step.txt"):
+    time, y, t0, t1 = step_response(-0.3, tau, dip=0.05)
+    edge = 1e-9
+    p2d = np.interp(time, [t0 - edge / 2, t0 + edge / 2, t1 + 5e-9, t1 + 5e-9 + edge],
+                    [0, VDD, VDD, 0])
+    p2 = np.interp(time, [t0 - 5e-9, t0 - 5e-9 + edge, t1 - edge / 2, t1 + edge / 2],
+                   [0, VDD, VDD, 0])
+    summing = 0.2 * np.exp(-((time - t0 - 15e-9) / 10e-9) ** 2)
+    write_wrdata(folder / name, "time", time,
+                 {"v(outp)": 0.9 + y / 2, "v(outn)": 0.9 - y / 2,
+                  "v(xp)": 0.7 + summing / 2, "v(xn)": 0.7 - summing / 2,
+                  "v(p2d)": p2d, "v(p2)": p2})
+    return 10e-9 + tau * np.log(0.35 / 0.0003)
+
+
+def test_settle_figures(tmp_path):
+    expected = write_step(tmp_path, 25e-9)
+    result, figures = post("settle", "--file", "step.txt", "--out", "outp,outn",
+                           "--sum", "xp,xn", "--phase", "p2d,p2", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert figures["wrong_way_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["sum_peak_mv"] == pytest.approx(200, rel=1e-3)
+
+
+def test_settle_unsettled_fails(tmp_path):
+    write_step(tmp_path, 120e-9)
+    result, figures = post("settle", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "settle")
+    assert "not settled" in result.stderr
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "garbled"])
+def test_settle_damaged_output_fails(tmp_path, how):
+    write_step(tmp_path, 25e-9)
+    damage(tmp_path / "step.txt", how)
+    result, figures = post("settle", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "settle")
+
+
+# ---- loop gain -----------------------------------------------------------
+
+TIAN_COLUMNS = ("--fwd", "bp,bn", "--ret", "ap,an", "--vx", "vxp,vxn")
+
+
+def write_driving_point(folder, pole2):
+    frequency = np.logspace(4, 9, 101)
+    z_open = 2e4 / (1 + 2j * np.pi * frequency * 2e4 * 1e-12)
+    z_closed = z_open / (1 + two_pole(frequency, 2000, 5e3, pole2))
+    paths = folder / f"open_{pole2:g}.txt", folder / f"closed_{pole2:g}.txt"
+    for path, impedance in zip(paths, (z_open, z_closed)):
+        write_wrdata(path, "frequency", frequency, {"v(zp)": impedance / 2, "v(zn)": -impedance / 2})
+    return f"{paths[0]},{paths[1]}", two_pole_margin(2000, 5e3, pole2)[0]
+
+
+@pytest.mark.parametrize("pole2", [2e6, 60e6])
+def test_loop_worst_in_both_orders(tmp_path, pole2):
+    # the driving-point case is the worse one at 2 MHz and the better one at 60 MHz
+    files, expected = write_driving_point(tmp_path, pole2)
+    worst_case = "p1" if expected < 29.82 else "p2"
+    orders = ((("--case", "p2=tian_dm_v.txt,tian_dm_i.txt"), ("--zcase", f"p1={files}")),
+              (("--zcase", f"p1={files}"), ("--case", "p2=tian_dm_v.txt,tian_dm_i.txt")))
+    for order in orders:
+        arguments = [word for option in order for word in option]
+        result, figures = post("loop", *arguments, *TIAN_COLUMNS, "--worst", "pm_dm_deg",
+                               "--dir", str(CASES))
+        assert result.returncode == 0, result.stderr
+        assert figures["pm_p2_deg"] == pytest.approx(29.82, abs=0.01)
+        assert figures["pm_p1_deg"] == pytest.approx(expected, abs=0.5)
+        assert figures["pm_dm_deg"] == figures[f"pm_{worst_case}_deg"]
+        assert f"case {worst_case}" in result.stderr
+
+
+def test_loop_common_mode(tmp_path):
+    result, figures = post("loop", "--mode", "cm", "--case", "p2=tian_cm_v.txt,tian_cm_i.txt",
+                           *TIAN_COLUMNS, "--worst", "pm_cm_deg", folder=CASES)
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_p2_deg"] == pytest.approx(24.65, abs=0.01)
+    assert figures["pm_cm_deg"] == figures["pm_p2_deg"]
+
+
+def test_loop_missing_run_fails():
+    result, figures = post("loop", "--case", "p2=tian_dm_v.txt,absent.txt", *TIAN_COLUMNS,
+                           "--worst", "pm_dm_deg", folder=CASES)
+    assert_fails(result, figures, "loop")
+
+
+def test_loop_wrong_column_fails():
+    result, figures = post("loop", "--case", "p2=tian_dm_v.txt,tian_dm_i.txt",
+                           folder=CASES)
+    assert_fails(result, figures, "loop")
+    assert "no column" in result.stderr
+
+
+def test_loop_malformed_case_fails():
+    result, figures = post("loop", "--case", "p2=tian_dm_v.txt", *TIAN_COLUMNS, folder=CASES)
+    assert_fails(result, figures, "loop")
+
+
+def test_loop_truncated_run_fails(tmp_path):
+    text = (CASES / "tian_dm_i.txt").read_text()
+    (tmp_path / "cut.txt").write_text(text[:-30])
+    result, figures = post("loop", "--case", f"p2={CASES / 'tian_dm_v.txt'},{tmp_path / 'cut.txt'}",
+                           *TIAN_COLUMNS, folder=tmp_path)
+    assert_fails(result, figures, "loop")
+
+
+# ---- DC gain -------------------------------------------------------------
+
+def test_gain(tmp_path):
+    frequency = np.logspace(0, 9, 46)
+    transfer = 1000 / (1 + 1j * frequency / 1e4)
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency,
+                 {"v(outp)": transfer / 2, "v(outn)": -transfer / 2})
+    result, figures = post("gain", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(60.0, abs=1e-4)
