@@ -45,7 +45,7 @@ Cdoutb doutb  0      10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xdut.p1) v(rst) v(dout) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
+save v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
 run
 
 * cycle 0 is the first p1 after reset, at tclk + 8 tper
@@ -55,5 +55,5 @@ let pw   = -v(vdd)*i(vdd) - v(vrefp)*i(vrefps) - v(vrefn)*i(vrefns)
 meas tran power_avg avg pw from=$&t40 to=$&t241
 let power_uw = power_avg*1e6
 echo "power_uw = $&power_uw"
-wrdata mod_tran.txt v(xdut.p1) v(rst) v(dout)
+wrdata mod_tran.txt v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .endc
