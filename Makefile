@@ -5,10 +5,11 @@ PYTHON  ?= python3
 VENV    := .venv
 VPY     := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
 
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
-.PHONY: all setup gmid demo test pytest signoff clean
+.PHONY: all setup gmid demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
 
 all: gmid
 
@@ -37,6 +38,18 @@ pytest: setup
 
 signoff: setup
 	signoff run signoff/kurvane.toml
+
+# ---- review runs recorded outside CI --------------------------------------
+switch_r: setup
+	signoff sim signoff/kurvane.toml switch_r --corner ss_cold
+	signoff sim signoff/kurvane.toml switch_r --corner ss_hot
+
+ota1_noise: setup
+	signoff sim signoff/kurvane.toml ota1_noise --corner ss_hot
+	signoff sim signoff/kurvane.toml ota1_noise --corner ff_hot
+
+ota1_ff_low: setup
+	signoff sim signoff/kurvane.toml ota1_ac --corner ff_hot --at vdd=1.7
 
 clean:
 	rm -rf build

@@ -29,6 +29,7 @@ foreach ph 1 2
 end
 
 *---- held cases ----------------------------------------------------------
+set worst_error = 0
 foreach ip 2 1
   foreach cp 2 1
     if $ip = 1
@@ -66,6 +67,9 @@ foreach ip 2 1
     let err = err + abs(v(xota.cmfb) - $rcm) - min(err, abs(v(xota.cmfb) - $rcm))
     let err_mv = 1e3*err
     echo "op_error_i{$ip}c{$cp}_mv = $&err_mv"
+    if err_mv > $worst_error
+      set worst_error = "$&err_mv"
+    end
 
     alter vtp acmag = 0.5
     alter vtn acmag = 0.5
@@ -93,4 +97,5 @@ foreach ip 2 1
     alter icm acmag = 0
   end
 end
+echo "op_error_mv = $worst_error"
 .endc

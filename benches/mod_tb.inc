@@ -39,7 +39,7 @@ XDUT   vinp vinn vrefp vrefn iref clk rst dout doutb vdd 0   kv_mod
 Cdout  dout   0      10f
 Cdoutb doutb  0      10f
 
-.tran 5n {tstop}
+.tran 20n {tstop}
 
 .control
 set wr_singlescale

@@ -57,23 +57,30 @@ echo "op_error_mv = $&err_mv"
 *---- gain at the centre and over the swing --------------------------------
 alter vtp acmag = 0.5
 alter vtn acmag = 0.5
-let worst = 1e3
+set worst = 1e3
+set reach = 0
 foreach offset 0 -1.5e-3 1.5e-3 -3.1e-3 3.1e-3
   alter vtp dc = $offset
   alter vtn dc = $offset
   op
   let swing = (v(outp) - v(outn))/2
+  let reached = abs(swing)
+  set swing = "$&swing"
+  if reached > $reach
+    set reach = "$&reached"
+  end
   ac lin 1 10 10
   let gain = db(abs((v(outp) - v(outn))/(v(gp) - v(gn))))
   let gain = gain[0]
-  echo "gain at $&swing V per side: $&gain dB"
-  if gain < worst
-    let worst = gain
+  echo "gain at $swing V per side: $&gain dB"
+  if gain < $worst
+    set worst = "$&gain"
   end
   if $offset = 0
     echo "gain_db = $&gain"
   end
 end
-echo "gain_swing_db = $&worst"
+echo "gain_swing_db = $worst"
+echo "swing_reached_v = $reach"
 .endc
 .end

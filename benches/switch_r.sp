@@ -23,9 +23,9 @@ Rop    outp   0      1g
 Ron    outn   0      1g
 
 .control
-let omega = 2*pi*10e6
 op
 let vcmi0 = v(vcmi)
+set vcmi0 = "$&vcmi0"
 set offsets = ( -0.1 0 0.1 0.2 0.3 0.45 )
 
 *---- p2, bit 1 and bit 0 ---------------------------------------------------
@@ -50,21 +50,22 @@ foreach bit 1 0
     alter vseln dc = $vddv
     alter vselnb dc = 0
   end
-  let worst = 0
+  set worst = 0
   foreach offset $offsets
-    let level = vcmi0 + $offset
-    alter vx dc = $&level
+    let level = $vcmi0 + $offset
+    set level = "$&level"
+    alter vx dc = $level
     ac lin 1 10meg 10meg
     let z = -1/i(vx)
-    let tau = -real(z)/(omega*imag(z))
+    let tau = -real(z)/(2*pi*10e6*imag(z))
     let tau_ns = tau[0]*1e9
     let r_ohm = real(z[0])
-    echo "p2 bit $bit at $&level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
-    if tau_ns > worst
-      let worst = tau_ns
+    echo "p2 bit $bit at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
+    if tau_ns > $worst
+      set worst = "$&tau_ns"
     end
   end
-  echo "rc_p2_bit{$bit}_ns = $&worst"
+  echo "rc_p2_bit{$bit}_ns = $worst"
 end
 alter vx acmag = 0
 
@@ -82,19 +83,19 @@ alter vselpb dc = $vddv
 alter vseln dc = 0
 alter vselnb dc = $vddv
 alter vin acmag = 1
-let worst = 0
+set worst = 0
 foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
   alter vin dc = $level
   ac lin 1 10meg 10meg
   let z = -1/i(vin)
-  let tau = -real(z)/(omega*imag(z))
+  let tau = -real(z)/(2*pi*10e6*imag(z))
   let tau_ns = tau[0]*1e9
   let r_ohm = real(z[0])
   echo "p1 at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
-  if tau_ns > worst
-    let worst = tau_ns
+  if tau_ns > $worst
+    set worst = "$&tau_ns"
   end
 end
-echo "rc_p1_ns = $&worst"
+echo "rc_p1_ns = $worst"
 .endc
 .end

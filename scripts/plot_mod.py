@@ -15,7 +15,9 @@ def main(data_path, png_path, cycles=64):
     table = read_wrdata(data_path, require=("v(xdut.p1)", "v(rst)", "v(dout)", "v(xdut.y1p)",
                                             "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"))
     time = table.scale
-    release = time[np.argmax(table["v(rst)"] < 0.5 * table["v(rst)"].max())]
+    reset = table["v(rst)"]
+    asserted = np.argmax(reset > 0.5 * reset.max())
+    release = time[asserted + np.argmax(reset[asserted:] < 0.5 * reset.max())]
     shown = (time > release - 2e-6) & (time < release + cycles / 1.024e6)
     microseconds = (time[shown] - release) * 1e6
 

@@ -32,15 +32,15 @@ XCin5  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47
 
 *---- p1: input onto the top plates (delayed phase) ----------------------
 XMip   inp   p1d   tp    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ TG about 1.5 kohm over 0.45 to 1.35 V
-XMipp  inp   p1db  tp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2x NMOS width, flat R over the range
+XMipp  inp   p1db  tp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ lvt PMOS needs L >= 0.35, so 4x NMOS width
 XMin   inn   p1d   tn    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMip
-XMinp  inn   p1db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMipp
+XMinp  inn   p1db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to XMipp
 
 *---- p1: bottom plates to vcmi (early phase) ----------------------------
 XMbp   bp    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near vcmi the NMOS carries the TG
-XMbpp  bp    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ keeps R bounded at the hot fast corner
+XMbpp  bp    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ keeps R bounded at the hot fast corner
 XMbn   bn    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMbp
-XMbnp  bn    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMbpp
+XMbnp  bn    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMbpp
 
 *---- p2: DAC onto the top plates ----------------------------------------
 XMdpp  tp    selpb vrefp vdd   sky130_fd_pr__pfet_01v8      w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.6 kohm at 1.35 V, ss_cold
@@ -52,15 +52,15 @@ XMdnn  tn    selp  vrefn vss   sky130_fd_pr__nfet_01v8      w=3  l=0.15  ad=0.87
 * PMOS-led because the summing nodes jump up to about vcmi + 0.45 V at the
 * start of p2, where the NMOS half is nearly off at ss_cold.
 XMxp   bp    p2    xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries the settled end near vcmi
-XMxpp  bp    p2b   xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the 0.43 V jump
+XMxpp  bp    p2b   xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the 0.43 V jump
 XMxn   bn    p2    xp    vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMxp
-XMxnp  bn    p2b   xp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMxpp
+XMxnp  bn    p2b   xp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMxpp
 
 *---- reset: output pair and summing pair shorted -------------------------
 XMro   outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 cycles of reset leave ample time
-XMrop  outp  rstb  outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PMOS half for outputs near 0.9 V
+XMrop  outp  rstb  outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ PMOS half for outputs near 0.9 V
 XMrx   xp    rst   xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, it loads the summing nodes
-XMrxp  xp    rstb  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, it loads the summing nodes
+XMrxp  xp    rstb  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small, it loads the summing nodes
 
 *---- wire and plate parasitics (estimates) -------------------------------
 Cwtp   tp    vss   30f   $ Cs1 bottom plate to substrate, 1000 um^2, and routing

@@ -54,23 +54,23 @@ XCin10  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92
 
 *---- p1: y1 onto Cs2, vcm onto Cr2 (delayed phase) -----------------------
 XMip   inp   p1d   tp    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ R x 0.5 pF well under T/24
-XMipp  inp   p1db  tp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 2x NMOS width
+XMipp  inp   p1db  tp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.36 l=0.35  ad=0.97 as=0.97 pd=7.30 ps=7.30  $ lvt PMOS needs L >= 0.35, so 4x NMOS width
 XMin   inn   p1d   tn    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matched to XMip
-XMinp  inn   p1db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ matched to XMipp
+XMinp  inn   p1db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.36 l=0.35  ad=0.97 as=0.97 pd=7.30 ps=7.30  $ matched to XMipp
 XMrp   vcm   p1d   rp    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Cr2 is small, minimum TG
-XMrpp  vcm   p1db  rp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Cr2 is small, minimum TG
+XMrpp  vcm   p1db  rp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ Cr2 is small, minimum TG
 XMrn   vcm   p1d   rn    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matched to XMrp
-XMrnp  vcm   p1db  rn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matched to XMrpp
+XMrnp  vcm   p1db  rn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ matched to XMrpp
 
 *---- p1: bottom plates to vcmi (early phase) ----------------------------
 XMbp   bp    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ near vcmi the NMOS carries the TG
-XMbpp  bp    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ keeps R bounded hot
+XMbpp  bp    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ keeps R bounded hot
 XMbn   bn    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matched to XMbp
-XMbnp  bn    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matched to XMbpp
+XMbnp  bn    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ matched to XMbpp
 
 *---- p2: Cs2 top plates shorted, DAC onto Cr2 ---------------------------
 XMsh   tp    p2d   tn    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ both plates near 0.9 V
-XMshp  tp    p2db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ 2x NMOS width
+XMshp  tp    p2db  tn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.36 l=0.35  ad=0.97 as=0.97 pd=7.30 ps=7.30  $ lvt PMOS needs L >= 0.35, so 4x NMOS width
 XMdpp  rp    selpb vrefp vdd   sky130_fd_pr__pfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.2 pF, a few kohm is enough
 XMdpn  rp    seln  vrefn vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.2 pF, a few kohm is enough
 XMdnp  rn    selnb vrefp vdd   sky130_fd_pr__pfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMdpp
@@ -78,15 +78,15 @@ XMdnn  rn    selp  vrefn vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.
 
 *---- p2: bottom plates to the summing nodes -----------------------------
 XMxp   bp    p2    xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ settled end near vcmi
-XMxpp  bp    p2b   xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ PMOS-led for the upward jump
+XMxpp  bp    p2b   xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.36 l=0.35  ad=0.97 as=0.97 pd=7.30 ps=7.30  $ PMOS-led for the upward jump
 XMxn   bn    p2    xp    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matched to XMxp
-XMxnp  bn    p2b   xp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ matched to XMxpp
+XMxnp  bn    p2b   xp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.36 l=0.35  ad=0.97 as=0.97 pd=7.30 ps=7.30  $ matched to XMxpp
 
 *---- reset: output pair and summing pair shorted -------------------------
 XMro   outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 8 cycles of reset leave ample time
-XMrop  outp  rstb  outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ PMOS half for outputs near 0.9 V
+XMrop  outp  rstb  outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ PMOS half for outputs near 0.9 V
 XMrx   xp    rst   xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small, it loads the summing nodes
-XMrxp  xp    rstb  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small, it loads the summing nodes
+XMrxp  xp    rstb  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ small, it loads the summing nodes
 
 *---- wire and plate parasitics (estimates) -------------------------------
 Cwtp   tp    vss   8f    $ Cs2 bottom plates to substrate and routing
