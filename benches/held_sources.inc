@@ -14,12 +14,12 @@
 .csparam vddv  = {vdd}
 
 *---- supply and references ----------------------------------------------
-Vdd    vdd    0      pwl(0 0 2u {vdd})
-Vrefps vrefps 0      pwl(0 0 2u {vrefp})
+Vdd    vdd    0      dc {vdd} pwl(0 0 2u {vdd})
+Vrefps vrefps 0      dc {vrefp} pwl(0 0 2u {vrefp})
 Rrefp  vrefps vrefp  50
-Vrefns vrefns 0      pwl(0 0 2u {vrefn})
+Vrefns vrefns 0      dc {vrefn} pwl(0 0 2u {vrefn})
 Rrefn  vrefns vrefn  50
-Iref   vdd    iref   pwl(0 0 2u {iref})
+Iref   vdd    iref   dc {iref} pwl(0 0 2u {iref})
 Riref  vdd    iref   10meg
 Ciref  iref   0      1p
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd 0   kv_bias
@@ -52,7 +52,7 @@ Vselpb selpbs 0      dc 0 pulse({vdd} 0 {tclk + tper/2} 1n 1n {thigh + 3n} {tper
 Rselp  selps  selp   50
 Rselpb selpbs selpb  50
 Vseln  seln   0      0
-Vselnb selnb  0      {vdd}
+Vselnb selnb  0      dc {vdd}
 
 *---- CMFB phases of the OTA under test ----------------------------------
 Vc1    c1s    0      dc 0 pulse(0 {vdd} {tclk} 1n 1n {thigh} {tper})

@@ -8,9 +8,9 @@
 * and the transient settles to the operating point the held benches use.
 
 *---- input -------------------------------------------------------------
-Vinp   vinps  0      pwl(0 0 2u {vrefp})
+Vinp   vinps  0      dc {vrefp} pwl(0 0 2u {vrefp})
 Rinp   vinps  vinp   100
-Vinn   vinns  0      pwl(0 0 2u {vrefn})
+Vinn   vinns  0      dc {vrefn} pwl(0 0 2u {vrefn})
 Rinn   vinns  vinn   100
 
 *---- network, break and OTA ---------------------------------------------
@@ -31,16 +31,20 @@ Ry2p   y2p    vcm    1g
 Ry2n   y2n    vcm    1g
 
 *---- bench-only DC paths ------------------------------------------------
-* The CMFB node is held at its settled offset from the output common mode,
-* which keeps the common-mode loop closed at DC; a fixed voltage there
-* would leave the output common mode to open-loop gain.
+* The CMFB node is held at its settled offset from the output common mode
+* through 10 Mohm, which keeps the common-mode loop closed at DC. The common
+* mode is sensed by an ideal bench source so that nothing loads the
+* differential output, whose resistance is tens of Mohm. Switch
+* leakage into that node (a few pA) would drop over 100 mV across 100 Gohm.
+* The control section sets 10 Mohm after the reference transient, which
+* that path would otherwise pull towards the output common mode.
 Rdxp   xp     vcmi   1g
 Rdxn   xn     vcmi   1g
 Rdip   xn     outp    100g
 Rdin   xp     outn    100g
-Rdcp   outp    ocm    100g
-Rdcn   outn    ocm    100g
-Vbat   ocm    xota.cmfb  0
+Bcm    ocm    0      v = (v(outp) + v(outn))/2
+Vbat   ocm    osrv   0
+Rsrv   osrv   xota.cmfb  1e15
 
 *---- loop openers and common-mode injection -------------------------------
 Chp    outp    0      1e-21

@@ -12,7 +12,7 @@ first integrator settling after the largest DAC step
 .param tper  = {1/fclk}
 .param tclk  = 3u
 .param trel  = {tclk + 7.875*tper}
-.param tstop = {tclk + 9*tper}
+.param tstop = {tclk + 9.2*tper}
 .csparam tper  = {tper}
 .csparam tclk  = {tclk}
 

@@ -6,9 +6,9 @@
 * loop. y1 = +0.36 V balances the DAC charge of the bit held at 1, so the
 * transient settles. The comparator is the load, clocked by p1.
 *---- input from the first integrator -------------------------------------
-Vy1p   y1ps   0      pwl(0 0 2u 1.08)
+Vy1p   y1ps   0      dc 1.08 pwl(0 0 2u 1.08)
 Ry1p   y1ps   y1p    2k
-Vy1n   y1ns   0      pwl(0 0 2u 0.72)
+Vy1n   y1ns   0      dc 0.72 pwl(0 0 2u 0.72)
 Ry1n   y1ns   y1n    2k
 
 *---- network, break and OTA ---------------------------------------------
@@ -26,15 +26,20 @@ Cd     d      0      20f
 Cdb    db     0      20f
 
 *---- bench-only DC paths ------------------------------------------------
-* The CMFB node is held at its settled offset from the output common mode,
-* which keeps the common-mode loop closed at DC.
+* The CMFB node is held at its settled offset from the output common mode
+* through 10 Mohm, which keeps the common-mode loop closed at DC. The common
+* mode is sensed by an ideal bench source so that nothing loads the
+* differential output, whose resistance is tens of Mohm. Switch
+* leakage into that node (a few pA) would drop over 100 mV across 100 Gohm.
+* The control section sets 10 Mohm after the reference transient, which
+* that path would otherwise pull towards the output common mode.
 Rdxp   xp     vcmi   1g
 Rdxn   xn     vcmi   1g
 Rdip   xn     outp   100g
 Rdin   xp     outn   100g
-Rdcp   outp   ocm    100g
-Rdcn   outn   ocm    100g
-Vbat   ocm    xota.cmfb  0
+Bcm    ocm    0      v = (v(outp) + v(outn))/2
+Vbat   ocm    osrv   0
+Rsrv   osrv   xota.cmfb  1e15
 
 *---- loop openers and common-mode injection -------------------------------
 Chp    outp   0      1e-21

@@ -6,56 +6,76 @@
 * differential loop (case_v, case_i) and the driving-point impedances of
 * the CMFB node with the outputs free and held (case_zc, case_zo).
 .control
+set vddv = "$&vddv"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xp) v(xn) v(outp) v(outn) v(xota.cmfb)
+save v(xp) v(xn) v(outp) v(outn) v(xota.cmfb) v(gp) v(gn) i(vtp) i(vtn)
 run
 
 *---- settled values at the end of each phase ------------------------------
-let tend1 = tclk + 23.5*tper - 15n
-let tend2 = tclk + 24*tper - 15n
 foreach ph 1 2
-  meas tran rxp find v(xp) at=$&tend$ph
-  meas tran rxn find v(xn) at=$&tend$ph
-  meas tran rop find v(outp) at=$&tend$ph
-  meas tran ron find v(outn) at=$&tend$ph
-  meas tran rcm find v(xota.cmfb) at=$&tend$ph
   if $ph = 1
-    set xp1 = "$&rxp" xn1 = "$&rxn" op1 = "$&rop" on1 = "$&ron" cm1 = "$&rcm"
+    let tend = tclk + 23.5*tper - 15n
   else
-    set xp2 = "$&rxp" xn2 = "$&rxn" op2 = "$&rop" on2 = "$&ron" cm2 = "$&rcm"
+    let tend = tclk + 24*tper - 15n
   end
+  meas tran rxp find v(xp) at=$&tend
+  meas tran rxn find v(xn) at=$&tend
+  meas tran rop find v(outp) at=$&tend
+  meas tran ron find v(outn) at=$&tend
+  meas tran rcm find v(xota.cmfb) at=$&tend
+  set xp$ph = "$&rxp"
+  set xn$ph = "$&rxn"
+  set op$ph = "$&rop"
+  set on$ph = "$&ron"
+  set cm$ph = "$&rcm"
 end
+
+alter rsrv = 10meg
 
 *---- held cases ----------------------------------------------------------
 set worst_error = 0
 foreach ip 2 1
   foreach cp 2 1
     if $ip = 1
-      set a = $vddv b = 0 rxp = $xp1 rxn = $xn1 rop = $op1 ron = $on1 rcm = $cm1
+      set on = $vddv
+      set off = 0
+      set rxp = $xp1
+      set rxn = $xn1
+      set rop = $op1
+      set ron = $on1
+      set rcm = $cm1
     else
-      set a = 0 b = $vddv rxp = $xp2 rxn = $xn2 rop = $op2 ron = $on2 rcm = $cm2
+      set on = 0
+      set off = $vddv
+      set rxp = $xp2
+      set rxn = $xn2
+      set rop = $op2
+      set ron = $on2
+      set rcm = $cm2
     end
     if $cp = 1
-      set c = $vddv d = 0
+      set cmon = $vddv
+      set cmoff = 0
     else
-      set c = 0 d = $vddv
+      set cmon = 0
+      set cmoff = $vddv
     end
-    alter vp1 dc = $a
-    alter vp1d dc = $a
-    alter vp1b dc = $b
-    alter vp1db dc = $b
-    alter vp2 dc = $b
-    alter vp2d dc = $b
-    alter vselp dc = $b
-    alter vp2b dc = $a
-    alter vp2db dc = $a
-    alter vselpb dc = $a
-    alter vc1 dc = $c
-    alter vc1b dc = $d
-    alter vc2 dc = $d
-    alter vc2b dc = $c
+    alter vp1 dc = $on
+    alter vp1d dc = $on
+    alter vp1b dc = $off
+    alter vp1db dc = $off
+    alter vp2 dc = $off
+    alter vp2d dc = $off
+    alter vselp dc = $off
+    alter vp2b dc = $on
+    alter vp2db dc = $on
+    alter vselpb dc = $on
+    alter vc1 dc = $cmon
+    alter vc1b dc = $cmoff
+    alter vc2 dc = $cmoff
+    alter vc2b dc = $cmon
     let battery = ($rop + $ron)/2 - $rcm
     alter vbat dc = $&battery
 
@@ -66,6 +86,11 @@ foreach ip 2 1
     let err = err + abs(v(outn) - $ron) - min(err, abs(v(outn) - $ron))
     let err = err + abs(v(xota.cmfb) - $rcm) - min(err, abs(v(xota.cmfb) - $rcm))
     let err_mv = 1e3*err
+    let opxp = v(xp)
+    let opop = v(outp)
+    let opon = v(outn)
+    let opcm = v(xota.cmfb)
+    echo "case i{$ip}c{$cp} op against transient: xp $&opxp/$rxp outp $&opop/$rop outn $&opon/$ron cmfb $&opcm/$rcm"
     echo "op_error_i{$ip}c{$cp}_mv = $&err_mv"
     if err_mv > $worst_error
       set worst_error = "$&err_mv"

@@ -11,10 +11,11 @@ first OTA differential gain in the integrating phase
 .tran 2n {ttran}
 
 .control
+set vddv = "$&vddv"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xp) v(xn) v(outp) v(outn) v(xota.cmfb)
+save v(xp) v(xn) v(outp) v(outn) v(xota.cmfb) v(gp) v(gn) i(vtp) i(vtn)
 run
 
 *---- settled values at the end of p2 ------------------------------------
@@ -25,6 +26,8 @@ meas tran rop find v(outp) at=$&tend
 meas tran ron find v(outn) at=$&tend
 meas tran rcm find v(xota.cmfb) at=$&tend
 set rxp = "$&rxp" rxn = "$&rxn" rop = "$&rop" ron = "$&ron" rcm = "$&rcm"
+
+alter rsrv = 10meg
 
 *---- hold p2 ------------------------------------------------------------
 alter vp1 dc = 0
@@ -71,7 +74,6 @@ foreach offset 0 -1.5e-3 1.5e-3 -3.1e-3 3.1e-3
   end
   ac lin 1 10 10
   let gain = db(abs((v(outp) - v(outn))/(v(gp) - v(gn))))
-  let gain = gain[0]
   echo "gain at $swing V per side: $&gain dB"
   if gain < $worst
     set worst = "$&gain"

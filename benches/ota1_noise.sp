@@ -11,6 +11,7 @@ first OTA noise in the integrating phase, .noise estimate
 .include benches/int1_net.inc
 
 .control
+set vddv = "$&vddv"
 *---- hold p2 ------------------------------------------------------------
 alter vp1 dc = 0
 alter vp1d dc = 0

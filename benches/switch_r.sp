@@ -23,6 +23,7 @@ Rop    outp   0      1g
 Ron    outn   0      1g
 
 .control
+set vddv = "$&vddv"
 op
 let vcmi0 = v(vcmi)
 set vcmi0 = "$&vcmi0"
