@@ -26,6 +26,10 @@ Cd     d      0      20f
 Cdb    db     0      20f
 
 *---- bench-only DC paths ------------------------------------------------
+* The summing nodes go to vcmi through 200 Mohm, not 1 Gohm, because junction
+* leakage of the switches at ff_hot moved them 6 mV through 1 Gohm. 10 Gohm
+* across each Cint keeps a DC feedback factor of 0.02, so a DC source at the
+* break sets the output level whatever the OTA's gain.
 * The CMFB node is held at its settled offset from the output common mode
 * through 10 Mohm, which keeps the common-mode loop closed at DC. The common
 * mode is sensed by an ideal bench source so that nothing loads the
@@ -33,13 +37,13 @@ Cdb    db     0      20f
 * leakage into that node (a few pA) would drop over 100 mV across 100 Gohm.
 * The control section sets 10 Mohm after the reference transient, which
 * that path would otherwise pull towards the output common mode.
-Rdxp   xp     vcmi   1g
-Rdxn   xn     vcmi   1g
-Rdip   xn     outp   100g
-Rdin   xp     outn   100g
+Rdxp   xp     vcmi   200meg noisy=0
+Rdxn   xn     vcmi   200meg noisy=0
+Rdip   xn     outp   10g noisy=0
+Rdin   xp     outn   10g noisy=0
 Bcm    ocm    0      v = (v(outp) + v(outn))/2
 Vbat   ocm    osrv   0
-Rsrv   osrv   xota.cmfb  1e15
+Rsrv   osrv   xota.cmfb  1e15 noisy=0
 
 *---- loop openers and common-mode injection -------------------------------
 Chp    outp   0      1e-21

@@ -5,7 +5,8 @@ first OTA differential gain in the integrating phase
 * kv_ota1 sits in the first integrator's p2 network with its CMFB in p2.
 * The gain is read gate to output at 10 Hz, well under the OTA's own pole.
 * The DC part of the break sources then walks the outputs over the swing
-* (about 202 times each source, set by the bench-only 100G and 1G paths).
+* (about 51 times the differential source, set by the bench-only 10G and
+* 200M paths).
 .include benches/held_sources.inc
 .include benches/int1_net.inc
 .tran 2n {ttran}
@@ -62,7 +63,7 @@ alter vtp acmag = 0.5
 alter vtn acmag = 0.5
 set worst = 1e3
 set reach = 0
-foreach offset 0 -1.5e-3 1.5e-3 -3.1e-3 3.1e-3
+foreach offset 0 -3e-3 3e-3 -6e-3 6e-3
   alter vtp dc = $offset
   alter vtn dc = $offset
   op

@@ -3,15 +3,27 @@ first OTA noise in the integrating phase, .noise estimate
 * ota1_noise.sp  first OTA noise in the integrating phase, .noise estimate
 ************************************************************************
 * Noise is referred to the OTA's differential input through the break
-* source and integrated over 20 Hz to 4 kHz. White noise is the density at
-* 1 MHz, where flicker noise is negligible; flicker is the band integral
-* less that white part. ngspice has no periodic noise analysis, so these
-* are estimates for the held p2 network only.
+* source and integrated over 20 Hz to 4 kHz. White noise is taken from the
+* density at 1 MHz, where flicker noise is negligible, and flicker noise is
+* the band total less that white part. ngspice has no periodic noise
+* analysis, so these are estimates for the held p2 network. Bench-only
+* resistors are noiseless.
 .include benches/held_sources.inc
 .include benches/int1_net.inc
+.tran 2n {ttran}
 
 .control
 set vddv = "$&vddv"
+save v(outp) v(outn) v(xota.cmfb)
+run
+let tend = tclk + 24*tper - 15n
+meas tran rop find v(outp) at=$&tend
+meas tran ron find v(outn) at=$&tend
+meas tran rcm find v(xota.cmfb) at=$&tend
+let battery = (rop + ron)/2 - rcm
+alter vbat dc = $&battery
+alter rsrv = 10meg
+
 *---- hold p2 ------------------------------------------------------------
 alter vp1 dc = 0
 alter vp1d dc = 0
@@ -27,17 +39,21 @@ alter vc1 dc = 0
 alter vc1b dc = $vddv
 alter vc2 dc = $vddv
 alter vc2b dc = 0
-op
-let battery = (v(outp) + v(outn))/2 - v(xota.cmfb)
 
-*---- input-referred spectrum ---------------------------------------------
-noise v(outp, outn) vtp dec 20 10 10meg
-setplot noise1
-let density = inoise_spectrum
-let white = density[vecmax(frequency) ge 1e6]
-meas noise white_density find inoise_spectrum at=1e6
+*---- band total and white density ----------------------------------------
 noise v(outp, outn) vtp dec 50 20 4k
+setplot noise2
+let band_v2 = inoise_total^2
+set band_v2 = "$&band_v2"
+noise v(outp, outn) vtp lin 1 1meg 1meg
 setplot noise3
-print inoise_total
+let white_density = inoise_spectrum[0]
+let white_v2 = white_density^2*(4000 - 20)
+let flicker_v2 = $band_v2 - white_v2
+echo "noise_band_v2 = $band_v2"
+echo "noise_white_v2 = $&white_v2"
+echo "noise_flicker_v2 = $&flicker_v2"
+let white_nv = 1e9*white_density
+echo "white_density_nv = $&white_nv"
 .endc
 .end

@@ -59,8 +59,8 @@ foreach bit 1 0
     ac lin 1 10meg 10meg
     let z = -1/i(vx)
     let tau = -real(z)/(2*pi*10e6*imag(z))
-    let tau_ns = tau[0]*1e9
-    let r_ohm = real(z[0])
+    let tau_ns = tau*1e9
+    let r_ohm = real(z)
     echo "p2 bit $bit at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
     if tau_ns > $worst
       set worst = "$&tau_ns"
@@ -90,8 +90,8 @@ foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
   ac lin 1 10meg 10meg
   let z = -1/i(vin)
   let tau = -real(z)/(2*pi*10e6*imag(z))
-  let tau_ns = tau[0]*1e9
-  let r_ohm = real(z[0])
+  let tau_ns = tau*1e9
+  let r_ohm = real(z)
   echo "p1 at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
   if tau_ns > $worst
     set worst = "$&tau_ns"

@@ -43,17 +43,17 @@ XMbn   bn    p1    vcmi  vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58
 XMbnp  bn    p1b   vcmi  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMbpp
 
 *---- p2: DAC onto the top plates ----------------------------------------
-XMdpp  tp    selpb vrefp vdd   sky130_fd_pr__pfet_01v8      w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.6 kohm at 1.35 V, ss_cold
-XMdpn  tp    seln  vrefn vss   sky130_fd_pr__nfet_01v8      w=3  l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58   $ about 0.6 kohm at 0.45 V, ss_cold
-XMdnp  tn    selnb vrefp vdd   sky130_fd_pr__pfet_01v8      w=8  l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMdpp
+XMdpp  tp    selpb vrefp vdd   sky130_fd_pr__pfet_01v8      w=12 l=0.15  ad=3.48 as=3.48 pd=24.58 ps=24.58 $ path R x Cs1 under 5 ns at ss_cold
+XMdpn  tp    seln  vrefn vss   sky130_fd_pr__nfet_01v8      w=3  l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58   $ path R x Cs1 under 5 ns at ss_cold
+XMdnp  tn    selnb vrefp vdd   sky130_fd_pr__pfet_01v8      w=12 l=0.15  ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XMdpp
 XMdnn  tn    selp  vrefn vss   sky130_fd_pr__nfet_01v8      w=3  l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matched to XMdpn
 
 *---- p2: bottom plates to the summing nodes -----------------------------
 * PMOS-led because the summing nodes jump up to about vcmi + 0.45 V at the
 * start of p2, where the NMOS half is nearly off at ss_cold.
-XMxp   bp    p2    xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries the settled end near vcmi
+XMxp   bp    p2    xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries the settled end near vcmi
 XMxpp  bp    p2b   xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the 0.43 V jump
-XMxn   bn    p2    xp    vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to XMxp
+XMxn   bn    p2    xp    vss   sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMxp
 XMxnp  bn    p2b   xp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMxpp
 
 *---- reset: output pair and summing pair shorted -------------------------
