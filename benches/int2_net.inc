@@ -26,8 +26,11 @@ Cd     d      0      20f
 Cdb    db     0      20f
 
 *---- bench-only DC paths ------------------------------------------------
-* The summing nodes go to vcmi through 200 Mohm, not 1 Gohm, because junction
-* leakage of the switches at ff_hot moved them 6 mV through 1 Gohm. 10 Gohm
+* The summing nodes go through 200 Mohm to vsum, which the control section
+* sets to their settled transient level. Charge injection leaves that level
+* up to 8 mV from vcmi at ff_hot, and switch leakage moved the nodes 6 mV
+* through the 1 Gohm first tried, so neither vcmi nor a weaker tie holds the
+* operating point. 10 Gohm
 * across each Cint keeps a DC feedback factor of 0.02, so a DC source at the
 * break sets the output level whatever the OTA's gain.
 * The CMFB node is held at its settled offset from the output common mode
@@ -37,8 +40,9 @@ Cdb    db     0      20f
 * leakage into that node (a few pA) would drop over 100 mV across 100 Gohm.
 * The control section sets 10 Mohm after the reference transient, which
 * that path would otherwise pull towards the output common mode.
-Rdxp   xp     vcmi   200meg noisy=0
-Rdxn   xn     vcmi   200meg noisy=0
+Vsum   vsum   0      dc 0.8
+Rdxp   xp     vsum   200meg noisy=0
+Rdxn   xn     vsum   200meg noisy=0
 Rdip   xn     outp   10g noisy=0
 Rdin   xp     outn   10g noisy=0
 Bcm    ocm    0      v = (v(outp) + v(outn))/2

@@ -78,6 +78,8 @@ foreach ip 2 1
     alter vc2b dc = $cmon
     let battery = ($rop + $ron)/2 - $rcm
     alter vbat dc = $&battery
+    let summing = ($rxp + $rxn)/2
+    alter vsum dc = $&summing
 
     op
     let err = abs(v(xp) - $rxp)

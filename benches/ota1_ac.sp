@@ -47,6 +47,8 @@ alter vc2 dc = $vddv
 alter vc2b dc = 0
 let battery = ($rop + $ron)/2 - $rcm
 alter vbat dc = $&battery
+let summing = ($rxp + $rxn)/2
+alter vsum dc = $&summing
 
 *---- operating point against the transient --------------------------------
 op

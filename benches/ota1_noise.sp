@@ -14,14 +14,18 @@ first OTA noise in the integrating phase, .noise estimate
 
 .control
 set vddv = "$&vddv"
-save v(outp) v(outn) v(xota.cmfb)
+save v(outp) v(outn) v(xota.cmfb) v(xp) v(xn)
 run
 let tend = tclk + 24*tper - 15n
 meas tran rop find v(outp) at=$&tend
 meas tran ron find v(outn) at=$&tend
 meas tran rcm find v(xota.cmfb) at=$&tend
+meas tran rxp find v(xp) at=$&tend
+meas tran rxn find v(xn) at=$&tend
 let battery = (rop + ron)/2 - rcm
 alter vbat dc = $&battery
+let summing = (rxp + rxn)/2
+alter vsum dc = $&summing
 alter rsrv = 10meg
 
 *---- hold p2 ------------------------------------------------------------
@@ -41,13 +45,14 @@ alter vc2 dc = $vddv
 alter vc2b dc = 0
 
 *---- band total and white density ----------------------------------------
+delete all
 noise v(outp, outn) vtp dec 50 20 4k
 setplot noise2
 let band_v2 = inoise_total^2
 set band_v2 = "$&band_v2"
 noise v(outp, outn) vtp lin 1 1meg 1meg
 setplot noise3
-let white_density = inoise_spectrum[0]
+let white_density = inoise_spectrum
 let white_v2 = white_density^2*(4000 - 20)
 let flicker_v2 = $band_v2 - white_v2
 echo "noise_band_v2 = $band_v2"
