@@ -56,7 +56,7 @@ XINT2  y1p y1n y2p y2n vrefp vrefn vcm vcmi
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=15
 save v(y1p) v(y1n) v(xint1.xp) v(xint1.xn) v(p2d) v(p2)
 run
 wrdata step.txt v(y1p) v(y1n) v(xint1.xp) v(xint1.xn) v(p2d) v(p2)

@@ -44,7 +44,7 @@ Cdoutb doutb  0      10f
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=15
 save v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
 run
 

@@ -15,7 +15,7 @@ first OTA differential gain in the integrating phase
 set vddv = "$&vddv"
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=15
 save v(xp) v(xn) v(outp) v(outn) v(xota.cmfb) v(gp) v(gn) i(vtp) i(vtn)
 run
 

@@ -92,9 +92,9 @@ The bias branches are listed below. Every branch runs at a quarter of one OTA1 s
 +----------------+---------+---------------------------------------------------------------+
 | vbp            | 5 uA    | XMB1 load replica (7.5/4), XMB2 cascode replica (20/1), sink  |
 +----------------+---------+---------------------------------------------------------------+
-| vcp            | 5 uA    | XRP (l = 76 um), XMB4 cascode diode (20/1), sink              |
+| vcp            | 5 uA    | XRP (l = 72 um), XMB4 cascode diode (20/1), sink              |
 +----------------+---------+---------------------------------------------------------------+
-| vcn            | 5 uA    | source, XMB7 cascode diode (5/1), XRN (l = 89 um)             |
+| vcn            | 5 uA    | source, XMB7 cascode diode (5/1), XRN (l = 81 um)             |
 +----------------+---------+---------------------------------------------------------------+
 | vcmi replica   | 5 uA    | source, XMB9 follower replica, XMB10 input replica (25/1),    |
 |                |         | XRA (l = 50 um)                                               |
@@ -119,6 +119,9 @@ Every figure in this section comes from the schematic (the cells as transistors 
 wire loads) in ngspice 45 with the SKY130 tt, ss or ff models, the res_high and cap_high parameters at
 the ss corners and the low ones at ff. The decks are design-time decks that are not kept in the
 repository, and each row names the deck and corner that made it. ff_lowv below is ff, 1.7 V, 85 C.
+These runs were made with XRP and XRN at 76 um and 89 um. Both were shortened afterwards (to 72 um and
+81 um) to hold the OTA's gain over the output swing at ss_hot, so vcn and vcp now sit lower and the
+figures of the sign-off benches supersede these. The design notes give the three settings tried.
 
 4.1 Bias voltages
 -----------------

@@ -17,14 +17,14 @@ XMB2  vbp   vcp   xp1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2   ad=2
 XMB3  vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=6   l=2  nf=1   ad=1.74  as=1.74  pd=12.58  ps=12.58   $ 5 uA sink
 
 *---- PMOS cascode bias -------------------------------------------------
-XRP   vdd   xp2   vss   sky130_fd_pr__res_high_po  w=0.35 l=76                                                        $ load Vds target at 5 uA
+XRP   vdd   xp2   vss   sky130_fd_pr__res_high_po  w=0.35 l=72                                                        $ load Vds target at 5 uA
 XMB4  vcp   vcp   xp2   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2   ad=2.9   as=5.8   pd=20.58  ps=41.16   $ quarter cascode, source at the load drain
 XMB5  vcp   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=6   l=2  nf=1   ad=1.74  as=1.74  pd=12.58  ps=12.58   $ 5 uA sink
 
 *---- NMOS cascode bias -------------------------------------------------
 XMB6  vcn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=7.5 l=4  nf=1   ad=2.175 as=2.175 pd=15.58  ps=15.58   $ 5 uA source
 XMB7  vcn   vcn   xn3   vss  sky130_fd_pr__nfet_01v8      w=5   l=1  nf=1   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter cascode, source at the pair drain
-XRN   xn3   vss   vss   sky130_fd_pr__res_high_po  w=0.35 l=89                                                        $ pair drain target at 5 uA
+XRN   xn3   vss   vss   sky130_fd_pr__res_high_po  w=0.35 l=81                                                        $ pair drain target at 5 uA
 
 *---- input common mode replica -----------------------------------------
 XMB8  xg4   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=7.5 l=4  nf=1   ad=2.175 as=2.175 pd=15.58  ps=15.58   $ 5 uA source

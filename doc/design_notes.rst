@@ -1,0 +1,85 @@
+Kurvane design notes
+====================
+
+Each design failure met while building the schematic is kept here with its cause and its fix. Figures
+are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at the corner named.
+
+1. Cells
+--------
+
+1.1 Low-threshold PMOS below its shortest model
+   The first kv_sc1 and kv_sc2 drew pfet_01v8_lvt switches at L = 0.15 um, and ngspice stopped with
+   "could not find a valid modelname". The kit models that device from L = 0.35 um only. Every lvt
+   PMOS switch is now 0.35 um long and twice as wide, to keep its on-resistance.
+
+1.2 Regular-threshold PMOS cascodes
+   pfet_01v8 has a threshold near 1.15 V at ss, -40 C, so a regular PMOS cascode would need vcp near
+   0 V at ss_cold. The OTA cascodes are pfet_01v8_lvt (see the sizing note).
+
+1.3 vcmi above the plan
+   With the tail's Vdsat plus 80 mV, the tail missed a 100 mV saturation margin at the centre. vcmi
+   carries about 130 mV over the tail's Vdsat and sits at 0.80 to 0.90 V over the corners, above the
+   plan's 0.6 to 0.8 V. The bottom-plate gates were sized at that level.
+
+1.4 Cs1 path resistance at ss_cold
+   switch_r gave R x Cs1 = 4.75 ns for the p2 path from vrefp at ss_cold (limit 5 ns), worst with the
+   summing node at vcmi, where both halves of the bottom-plate gate are weakest. The PMOS DAC switch
+   went from 8 to 12 um and the NMOS half of the bottom-plate gate from 4 to 6 um. The path now reads
+   3.52 ns at ss_cold and 2.87 ns at ss_hot.
+
+1.5 OTA gain over the output swing at ss_hot
+   ota1_ac walks the outputs over +-0.3 V per side. At ss_hot the gain at the edge was 56.5 dB (the
+   project's bar is 60 dB), because the NMOS cascode on the low side and the PMOS cascode on the high
+   side both left saturation (Vds 0.108 V against a Vdsat of 0.121 V, and 0.096 V against 0.127 V).
+   At the centre the input pair had 0.155 V of margin over its Vdsat and the loads 0.159 V, both set
+   by res_high_po resistors in kv_bias, which run high at the slow corners. Three settings were run
+   (XRP/XRN lengths in um, gain at the centre and at the swing edge, worst corner of each):
+
+   ========  =========  ============================  ============================
+   attempt   XRP/XRN    centre gain, worst corner     swing-edge gain, worst corner
+   ========  =========  ============================  ============================
+   1         76/89      75.2 dB (ff_hot)              57.2 dB (ss_hot)
+   2         68/78      69.5 dB (ff_hot)              62.0 dB (ss_hot)
+   3         72/81      71.9 dB (ff_hot)              61.1 dB (ss_hot)
+   ========  =========  ============================  ============================
+
+   The third setting was kept. The resistors still do not track Vdsat over corners, so a bias that
+   replicates the pair and load Vdsat is the lasting fix.
+
+1.6 Comparator memory at the default tolerance
+   At ngspice's default reltol the comparator at tt resolved 1 mV the wrong way after an opposite
+   decision, which looks like hysteresis. The precharged nodes settle only to about 1 mV at that
+   tolerance. With reltol = 1e-6 the effect is gone, so the comparator's own figures come from runs
+   at that tolerance. The modulator benches run at the default, where a decision this close to zero
+   is noise to the loop.
+
+2. Benches
+----------
+
+2.1 Held phases with no operating point
+   The first held-phase runs put every node near 0 V, because the supply and reference sources had
+   only a ramp, whose value at time zero is what op uses. Each bench source now has a DC value as
+   well.
+
+2.2 CMFB node tie
+   Tying the CMFB node through 100 Gohm to its settled value left the output common mode 145 mV off at
+   tt: a few pA of switch leakage into that node dropped across the resistor. The node is now held at
+   its settled offset from the output common mode through 10 Mohm, which closes the common-mode loop
+   at DC. Two further faults were met on the way. Left in place during the reference transient, that
+   path pulled the outputs to 0.73 V, so it is switched in after the transient. Sensing the common
+   mode through two 10 Mohm resistors loaded the differential output (tens of Mohm), and ota1_ac read
+   69 dB instead of 79 dB at tt, so the bench senses it with an ideal source.
+
+2.3 Summing-node tie
+   1 Gohm from each summing node to vcmi left int2_loop's operating point 6.3 mV from its transient
+   at ff_hot, and 200 Mohm made it 7.9 mV. The settled summing nodes sit up to 8 mV from vcmi because
+   of charge injection, so the nodes are now tied through 200 Mohm to a source set to their settled
+   transient level. The worst error is now 1.8 mV.
+
+2.4 Step record too short
+   int1_step first stopped its record before p2 fell, so the settling post found no complete phase.
+   The record now runs 0.2 periods longer.
+
+2.5 Run time of the modulator benches
+   mod_dc at an output step of 5 ns took 252 s at tt, against 3 minutes. At 20 ns the same run took
+   149 s and gave the same bits, with power 1% lower (the average is taken over fewer points).

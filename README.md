@@ -1,0 +1,93 @@
+# Kurvane
+
+Kurvane is the sensor ADC modulator of a low-power microcontroller. It is a second-order, fully
+differential switched-capacitor delta-sigma modulator on SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 85 C),
+clocked at 1.024 MHz with an oversampling ratio of 128 for a 4 kHz band. Full scale is +-0.9 V
+differential, set by the references vrefn = 0.45 V and vrefp = 1.35 V. Both integrators are built
+around NMOS-input telescopic cascode OTAs with switched-capacitor common-mode feedback, biased from
+one 10 uA reference. The circuits are SPICE subcircuits in `spice/`, one cell a file, sized from gm/ID
+tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's devices.
+
+## 1. Block diagram
+
+```
+            +-------------------- kv_bias <-- iref (10 uA)
+            |  vbn vcn vcp vbp vcmi vcm
+            v
+ vinp --> kv_int1 --y1--> kv_int2 --y2--> kv_comp --d/db--> buffers --> dout, doutb
+ vinn --> (kv_sc1 +       (kv_sc2 +         |  (StrongARM,
+           kv_ota1)        kv_ota2)         |   SR latch)
+            ^                 ^             v
+            |                 +------- kv_dacdrv (sel = p2d AND d)
+            +------------------------------ selp/seln
+ clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block
+```
+
+The loop is a Boser-Wooley structure with b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2. Each integrator is a
+parent cell (`kv_int1`, `kv_int2`) that joins a switched-capacitor network (`kv_sc1`, `kv_sc2`) to its
+OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop at the OTA inputs.
+`kv_mod` is the top.
+
+| port | direction | function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode 0.9 V |
+| vrefp, vrefn | in | references, 1.35 V and 0.45 V |
+| iref | in | 10 uA bias current, sunk by kv_bias |
+| clk | in | 1.024 MHz clock, p1 while high |
+| rst | in | active high, at least 8 cycles; shorts both integrators |
+| dout, doutb | out | bitstream, 1 when the loop's input is positive |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+## 2. Results
+
+The table gives each figure of the specification with the run that made it. Every figure below comes
+from the schematic (transistors with junction areas and estimated wire loads, kit models at the
+corner), from `signoff sim signoff/kurvane.toml BENCH` at the corners named, on this machine. Nothing
+here is from an extracted layout yet, and the model does not exist yet.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt), 0.025% (ss_cold), 0.015% (ss_hot), 0.034% (ff_hot) | mod_dc, all corners |
+| DC tracking at -half scale | <= 1% FS | see below | mod_neg, tt |
+| Analog power | <= 360 uW | 153 uW (tt) | mod_dc, tt |
+| OTA1 DC gain in the p2 network | >= 60 dB | 75.3 dB (ff_hot) to 82.2 dB (ss_cold) | ota1_ac, all corners |
+| int1 settling to 0.1% | <= 300 ns | 124.5 ns (tt) | int1_step |
+| int1 phase margin, differential / CMFB | >= 60 / 45 deg | 78.3 / 83.3 deg, worst corner | int1_loop, all corners |
+| int2 phase margin, differential / CMFB | >= 60 / 45 deg | 74.4 / 56.8 deg, worst corner | int2_loop, all corners |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV | see below | mod_offset, tt |
+
+Rows that are not met, and parts that are not built yet, are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## 3. Use
+
+Two commands do all the set-up on a fresh machine (a Python virtual environment in `.venv` with the
+pinned packages of `requirements.txt`). The first runs the main job: the modulator at tt with the
++half-scale input, printing its figures and writing `build/mod_dc_tt.png` (y1, y2 and the bitstream).
+The second passes the tests.
+
+    make demo
+    make test
+
+`make test` builds the gm/ID tables, runs the measurement tests (pytest) and then
+`signoff run signoff/kurvane.toml`. The project needs the `signoff` command, its sign-off tool, on
+PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of
+`signoff/pending` stand, the verdict is SIGNOFF OPEN.
+
+## 4. Run time
+
+A whole-modulator transient must take at most 3 minutes on one thread. One mod_dc run took 153 s at
+tt and 168 s at ss_cold (wall time of the ngspice run, one thread, with the four corners running side
+by side on this machine's 8 cores).
+
+## 5. Layout of the tree
+
+| path | content |
+|---|---|
+| spice/ | cells, one a file; kv_int1, kv_int2 and kv_mod are parents included by the benches |
+| benches/ | ngspice testbenches and their shared pieces |
+| kurvane/ | measurement code: bitstream mean, settling, loop gain, SNDR, ngspice data reader |
+| scripts/ | gm/ID sweeps and lookup, plotting |
+| tests/ | pytest tests; project-written inputs in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | sizing, logic cells, design review table and design notes |
