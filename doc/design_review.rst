@@ -23,8 +23,8 @@ requirement. The table below lists each fault with the run that covers it in thi
      - Blocker
      - Budget per series path. Single-device DAC switches (PMOS to vrefp, NMOS to vrefn) and a
        PMOS-led lvt bottom-plate gate hold R x Cs1 under 5 ns in p2.
-     - ``make switch_r``: on-resistance of each Cs1 path over its range at ss_cold and ss_hot
-       against its budget; then int1_step at both slow corners.
+     - switch_r: R and R x Cs1 of each Cs1 path over its range, held by rows of the project at
+       ss_cold and ss_hot (5 ns in p2, 40 ns in p1); then int1_step at both slow corners.
    * - R2
      - Slew counted only the output charge. With the 0.675 V top-plate step each side moves
        1.6 pC, and a 24 uA tail settled in over 300 ns.
@@ -36,18 +36,20 @@ requirement. The table below lists each fault with the run that covers it in thi
      - Held-phase AC benches had no true operating point. Floating summing and CMFB nodes went
        to about vdd/2 and put the input pair in triode at ff_hot.
      - Blocker
-     - Bench-only DC paths (1 Gohm to vcmi, 100 Gohm across each Cint, the CMFB node held at its
-       settled offset from the output common mode through 100 Gohm), never inside a cell.
-     - ota1_ac, int1_loop and int2_loop run a transient first and print op_error_mv for each held
-       case. A row of the project holds it to 5 mV.
+     - Bench-only DC paths, never inside a cell. The plan's values did not hold the point (see the
+       design notes): the benches tie each summing node through 200 Mohm to its settled transient
+       level, put 10 Gohm across each Cint, and hold the CMFB node at its settled offset from the
+       output common mode through 10 Mohm.
+     - ota1_ac, int1_loop and int2_loop run a transient first, print each held node against its
+       transient value, and print op_error_mv. Rows of the project hold it to 5 mV.
    * - R4
      - Flicker noise was integrated as ln(200) times the 1 Hz density, where ef = 0.84 gives
        13.5 times. A 50 um^2 pair then missed 80 dB.
      - Major
      - Input pair of about 100 um^2 at L of at least 1 um, PMOS loads of at least 100 um^2 at
        gm/ID up to 8, flicker budget of 1.0e-10 V^2.
-     - ``make ota1_noise``: .noise of kv_ota1 in the p2 network at ss_hot and ff_hot, flicker and
-       white printed apart (estimates).
+     - ota1_noise: .noise of kv_ota1 in the p2 network, flicker and white printed apart
+       (estimates, recorded at ss_hot and ff_hot in the README).
    * - R5
      - 39 whole-modulator transients at 6 to 10 minutes each did not fit the CI budget.
      - Major
@@ -57,7 +59,8 @@ requirement. The table below lists each fault with the run that covers it in thi
      - DC gain was budgeted at ss_cold, but gain falls about 6 dB from cold to hot.
      - Major
      - A0 of at least 66 dB at ff_hot and at ff, 1.7 V, 85 C, with lengths from 85 C tables.
-     - ota1_ac at all four corners, and once at ff_hot with vdd = 1.7 V (recorded).
+     - ota1_ac at all four corners, and once at ff_hot with vdd = 1.7 V (``make ota1_ff_low``,
+       recorded in the README).
    * - R7
      - Loop benches held only the integrating phase. In p1 the common-mode load falls and the CMFB
        loop is faster.
