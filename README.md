@@ -80,7 +80,24 @@ A whole-modulator transient must take at most 3 minutes on one thread. One mod_d
 tt and 168 s at ss_cold (wall time of the ngspice run, one thread, with the four corners running side
 by side on this machine's 8 cores).
 
-## 5. Layout of the tree
+## 5. Review runs
+
+These runs answer the plan's review and are not rows of the specification. Every figure is from the
+schematic.
+
+| run | figure | result |
+|---|---|---|
+| `make ota1_ff_low` (ota1_ac at ff_hot with vdd = 1.7 V) | OTA1 DC gain, centre / over +-0.3 V per side | 71.2 dB / 62.6 dB |
+| ota1_noise at ss_hot | OTA1 input noise, 20 Hz to 4 kHz, flicker / white (.noise estimate) | 8.9e-11 / 1.1e-12 V^2 |
+| ota1_noise at ff_hot | the same | 8.9e-11 / 1.1e-12 V^2 |
+| switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.52 / 3.15 / 15.5 ns |
+| switch_r at ss_hot | the same | 2.64 / 2.87 / 8.53 ns |
+
+The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
+periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
+model will fold.
+
+## 6. Layout of the tree
 
 | path | content |
 |---|---|
