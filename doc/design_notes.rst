@@ -83,3 +83,10 @@ are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at th
 2.5 Run time of the modulator benches
    mod_dc at an output step of 5 ns took 252 s at tt, against 3 minutes. At 20 ns the same run took
    149 s and gave the same bits, with power 1% lower (the average is taken over fewer points).
+
+2.6 Offset window resolution
+   The CI run of mod_offset (30 seeds at tt) gave abs(mean) + 3 sigma = 4.0 mV, which meets 5 mV and
+   misses the 3 mV stretch. Twenty-nine seeds lie within 1.5 mV and one reads -5.9 mV. Its bitstream
+   is an ordinary idle pattern at zero input, and the scatter is of the order that the 201-cycle
+   triangular window resolves without any mismatch, so most of the spread is the measurement window
+   rather than the circuit. The window is the specification's and was kept.

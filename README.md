@@ -40,21 +40,34 @@ OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop
 
 ## 2. Results
 
-The table gives each figure of the specification with the run that made it. Every figure below comes
-from the schematic (transistors with junction areas and estimated wire loads, kit models at the
-corner), from `signoff sim signoff/kurvane.toml BENCH` at the corners named, on this machine. Nothing
-here is from an extracted layout yet, and the model does not exist yet.
+The table gives each row of the specification with the run that made it: `signoff run
+signoff/kurvane.toml` in CI on this machine, with its values in
+`build/signoff/kurvane/spec/values.csv`. Every figure comes from the schematic (transistors with
+junction areas and estimated wire loads, kit models at the corner). Nothing here is from an extracted
+layout yet, and the model and the decimator do not exist yet.
 
-| figure | limit | result | run |
+| row | limit | result | bench, corners |
 |---|---|---|---|
-| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt), 0.025% (ss_cold), 0.015% (ss_hot), 0.034% (ff_hot) | mod_dc, all corners |
-| DC tracking at -half scale | <= 1% FS | see below | mod_neg, tt |
-| Analog power | <= 360 uW | 153 uW (tt) | mod_dc, tt |
-| OTA1 DC gain in the p2 network | >= 60 dB | 75.3 dB (ff_hot) to 82.2 dB (ss_cold) | ota1_ac, all corners |
-| int1 settling to 0.1% | <= 300 ns | 124.5 ns (tt) | int1_step |
-| int1 phase margin, differential / CMFB | >= 60 / 45 deg | 78.3 / 83.3 deg, worst corner | int1_loop, all corners |
-| int2 phase margin, differential / CMFB | >= 60 / 45 deg | 74.4 / 56.8 deg, worst corner | int2_loop, all corners |
-| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV | see below | mod_offset, tt |
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt, ss_cold), 0.034% (ss_hot), 0.044% (ff_hot) | mod_dc, all |
+| DC tracking at -half scale | <= 1% FS | 0.0049% | mod_neg, tt |
+| Analog power, supply and references | <= 360 uW | 153 uW | mod_dc, tt |
+| OTA1 DC gain in the p2 network | >= 60 dB | 71.9 dB (ff_hot) to 81.3 dB (ss_cold) | ota1_ac, all |
+| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 139 ns (ss_cold), 148 ns (ss_hot) | int1_step |
+| int1 phase margin, differential | >= 60 deg | 78.2 deg (ss_cold) | int1_loop, all |
+| int1 phase margin, CMFB | >= 45 deg | 82.7 deg (ff_hot) | int1_loop, all |
+| int2 phase margin, differential | >= 60 deg | 73.9 deg (ff_hot) | int2_loop, all |
+| int2 phase margin, CMFB | >= 45 deg | 56.8 deg (ss_cold) | int2_loop, all |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 4.0 mV (stretch missed) | mod_offset, tt |
+| Model SNDR, model agreement, decimator | see specification | not built | listed in signoff/pending |
+
+The project adds rows of its own from the design review. They hold the Cs1 switch paths (R x Cs1 of
+3.52 ns and 3.15 ns in p2 against 5 ns, and 15.5 ns in p1 against 40 ns, worst at ss_cold), the OTA1
+gain over +-0.3 V per side (61.1 dB at ss_hot against 60 dB) and the operating point of every
+held-phase bench (within 1.8 mV of its transient against 5 mV).
+
+The offset figure includes the resolution of the 201-cycle window itself. At zero input the loop
+idles in patterns whose weighted mean scatters by about 1 mV with no mismatch at all, and one seed of
+the 30 read -5.9 mV where the others lie within 1.5 mV. The mean is -0.19 mV and sigma 1.27 mV.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -76,9 +89,10 @@ PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. While t
 
 ## 4. Run time
 
-A whole-modulator transient must take at most 3 minutes on one thread. One mod_dc run took 153 s at
-tt and 168 s at ss_cold (wall time of the ngspice run, one thread, with the four corners running side
-by side on this machine's 8 cores).
+A whole-modulator transient must take at most 3 minutes on one thread. In the CI run above, mod_dc took 145 s
+at tt and 161 s at ss_cold (wall time of the ngspice run on one thread, with other runs sharing this
+machine's 8 cores), and each mismatch sample of mod_offset took 160 to 170 s. The whole of CI took 14
+minutes 23 seconds.
 
 ## 5. Review runs
 
