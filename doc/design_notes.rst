@@ -84,9 +84,10 @@ are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at th
    mod_dc at an output step of 5 ns took 252 s at tt, against 3 minutes. At 20 ns the same run took
    149 s and gave the same bits, with power 1% lower (the average is taken over fewer points).
 
-2.6 Offset window resolution
+2.6 Offset spread
    The CI run of mod_offset (30 seeds at tt) gave abs(mean) + 3 sigma = 4.0 mV, which meets 5 mV and
-   misses the 3 mV stretch. Twenty-nine seeds lie within 1.5 mV and one reads -5.9 mV. Its bitstream
-   is an ordinary idle pattern at zero input, and the scatter is of the order that the 201-cycle
-   triangular window resolves without any mismatch, so most of the spread is the measurement window
-   rather than the circuit. The window is the specification's and was kept.
+   misses the 3 mV stretch. Twenty-nine seeds lie within 1.5 mV and one reads -5.9 mV, with an
+   ordinary idle pattern in its bitstream. An ideal loop in numpy (2000 random starts within
+   +-0.02 on y1 and y2, no mismatch) resolves the same 201-cycle window to a sigma of 0.13 mV, so
+   the spread comes from the circuit's mismatch and not from the window. The seed at -5.9 mV is not
+   explained yet and is left to the mismatch work, listed with the corner crossings.

@@ -65,9 +65,9 @@ The project adds rows of its own from the design review. They hold the Cs1 switc
 gain over +-0.3 V per side (61.1 dB at ss_hot against 60 dB) and the operating point of every
 held-phase bench (within 1.8 mV of its transient against 5 mV).
 
-The offset figure includes the resolution of the 201-cycle window itself. At zero input the loop
-idles in patterns whose weighted mean scatters by about 1 mV with no mismatch at all, and one seed of
-the 30 read -5.9 mV where the others lie within 1.5 mV. The mean is -0.19 mV and sigma 1.27 mV.
+The offset spread is the circuit's: 29 of the 30 seeds lie within 1.5 mV, one reads -5.9 mV, and
+the mean is -0.19 mV with a sigma of 1.27 mV. An ideal loop resolves the same window to a sigma of
+0.13 mV (numpy check, design notes 2.6).
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
