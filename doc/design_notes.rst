@@ -1,8 +1,9 @@
 Kurvane design notes
 ====================
 
-Each design failure met while building the schematic is kept here with its cause and its fix. Figures
-are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at the corner named.
+Each design failure met while building the schematic is kept here with its cause and its fix. Every
+figure is from the schematic. Unless a note names another run, it comes from
+``signoff sim signoff/kurvane.toml BENCH`` at the corner named.
 
 1. Cells
 --------
@@ -19,7 +20,8 @@ are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at th
 1.3 vcmi above the plan
    With the tail's Vdsat plus 80 mV, the tail missed a 100 mV saturation margin at the centre. vcmi
    carries about 130 mV over the tail's Vdsat and sits at 0.80 to 0.90 V over the corners, above the
-   plan's 0.6 to 0.8 V. The bottom-plate gates were sized at that level.
+   plan's 0.6 to 0.8 V. The bottom-plate gates were sized at that level. (Design-time bias decks,
+   not kept; the sizing note gives their figures.)
 
 1.4 Cs1 path resistance at ss_cold
    switch_r gave R x Cs1 = 4.75 ns for the p2 path from vrefp at ss_cold (limit 5 ns), worst with the
@@ -50,7 +52,7 @@ are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at th
    At ngspice's default reltol the comparator at tt resolved 1 mV the wrong way after an opposite
    decision, which looks like hysteresis. The precharged nodes settle only to about 1 mV at that
    tolerance. With reltol = 1e-6 the effect is gone, so the comparator's own figures come from runs
-   at that tolerance. The modulator benches run at the default, where a decision this close to zero
+   at that tolerance (design-time comparator decks, not kept). The modulator benches run at the default, where a decision this close to zero
    is noise to the loop.
 
 2. Benches
@@ -84,7 +86,20 @@ are from the schematic, in ``signoff sim signoff/kurvane.toml BENCH`` runs at th
    mod_dc at an output step of 5 ns took 252 s at tt, against 3 minutes. At 20 ns the same run took
    149 s and gave the same bits, with power 1% lower (the average is taken over fewer points).
 
-2.6 Offset spread
+2.6 Time stamps in the bench data
+   In the first 30-seed mod_offset run, 3 seeds failed in the post script with "scale time does not
+   increase". The benches wrote time with 7 digits, so two points 1 ps apart near 62 us printed as
+   the same time. The benches now write 15 digits.
+
+2.7 Post commands and control sections
+   A post command that named ``v(xdut.p1)`` broke the shell that runs it, so the posts name columns
+   without parentheses. In the ngspice control sections, a vector made by ``let`` is lost when the
+   next analysis opens a new plot, ``$&tend$ph`` is not expanded, and a ``save`` list also limits
+   what AC and noise runs keep. The benches carry values across analyses in shell variables, build
+   names one level at a time, save every vector that a later analysis writes, and clear the list
+   (``delete all``) before ``.noise``.
+
+2.8 Offset spread
    The CI run of mod_offset (30 seeds at tt) gave abs(mean) + 3 sigma = 4.0 mV, which meets 5 mV and
    misses the 3 mV stretch. Twenty-nine seeds lie within 1.5 mV and one reads -5.9 mV, with an
    ordinary idle pattern in its bitstream. An ideal loop in numpy (2000 random starts within

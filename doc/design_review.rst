@@ -6,7 +6,9 @@ Kurvane design review
 
 The plan was reviewed before any circuit existed, against the requirements alone, by working concrete
 cases through it at its worst corners. Every fault found was fixed in the plan without easing a
-requirement. The table below lists each fault with the run that covers it in this project.
+requirement. The figures in the failing cases are the review's estimates (hand calculation and small
+Python models of the plan), not simulations of these circuits. The table below lists each fault with
+the run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +68,11 @@ requirement. The table below lists each fault with the run that covers it in thi
        loop is faster.
      - Minor
      - pm_dm_deg and pm_cm_deg are the worst over both integrator phases and both CMFB phases.
-     - int1_loop and int2_loop print each of the four cases before the worst.
+     - int1_loop and int2_loop print each of the four cases before the worst. The differential loop
+       is broken at the OTA inputs (Tian's two injections). The CMFB loop lies inside kv_ota1, so its
+       return ratio comes from the driving-point impedance of the CMFB node with the outputs free
+       and with them held, which loads that node with Cc to ground instead of to the output and is
+       an estimate.
    * - R8
      - OTA2's load was understated (0.3 pF against about 0.8 pF).
      - Minor

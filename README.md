@@ -67,7 +67,7 @@ held-phase bench (within 1.8 mV of its transient against 5 mV).
 
 The offset spread is the circuit's: 29 of the 30 seeds lie within 1.5 mV, one reads -5.9 mV, and
 the mean is -0.19 mV with a sigma of 1.27 mV. An ideal loop resolves the same window to a sigma of
-0.13 mV (numpy check, design notes 2.6).
+0.13 mV (numpy check, design notes 2.8).
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
