@@ -72,6 +72,9 @@ the mean is -0.19 mV with a sigma of 1.27 mV. An ideal loop resolves the same wi
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
+`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt (schematic). It was made
+by `make demo` (scripts/plot_mod.py) and copied from `build/mod_dc_tt.png`.
+
 ## 3. Use
 
 Two commands do all the set-up on a fresh machine (a Python virtual environment in `.venv` with the
