@@ -7,6 +7,9 @@ first OTA differential gain in the integrating phase
 * The DC part of the break sources then walks the outputs over the swing
 * (about 51 times the differential source, set by the bench-only 10G and
 * 200M paths).
+.include spice/kv_bias.spice
+.include spice/kv_sc1.spice
+.include spice/kv_sc2.spice
 .include benches/held_sources.inc
 .include benches/int1_net.inc
 .tran 2n {ttran}
