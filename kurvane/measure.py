@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# measure.py  bitstream, settling, worst-case and SNDR measures
+# measure.py  bitstream, settling, comparator, clock and SNDR measures
 # ------------------------------------------------------------------------
 import math
 from typing import NamedTuple
@@ -206,6 +206,96 @@ def peak_abs(time, signal, t0, t1):
     time = np.asarray(time, dtype=float)
     _, y = _window(time, np.asarray(signal, dtype=float), t0, t1)
     return float(np.max(np.abs(y)))
+
+
+# ---- comparator ----------------------------------------------------------
+
+def first_after(times, instant):
+    later = times[times > instant]
+    if later.size == 0:
+        raise MeasureError(f"no edge after t = {instant:.6g} s")
+    return float(later[0])
+
+
+class Decision(NamedTuple):
+    bit: int
+    delay: float
+    window: float
+
+
+def strobed_bit(time, strobe, d, db, vdd, t0):
+    """(bit, strobe time): d at the first rising strobe edge after t0.
+
+    d and db must lie on opposite sides of mid-rail, each more than 10% of
+    vdd from it, or the bit is undecided and raises MeasureError.
+    """
+    mid = vdd / 2
+    t_strobe = first_after(crossings(time, strobe, mid, "rise"), t0)
+    level_d, level_db = _value_at(time, d, t_strobe), _value_at(time, db, t_strobe)
+    if min(abs(level_d - mid), abs(level_db - mid)) < UNDECIDED_BAND * vdd:
+        raise MeasureError(f"undecided at the strobe t = {t_strobe:.6g} s: "
+                           f"d = {level_d:.3g} V, db = {level_db:.3g} V")
+    bit = int(level_d > mid)
+    if bit == int(level_db > mid):
+        raise MeasureError(f"d and db agree at the strobe t = {t_strobe:.6g} s")
+    return bit, t_strobe
+
+
+def decision(time, strobe, d, db, vdd, t0, level=0.1):
+    """Bit that the clock edge at t0 resolves, its delay and its window.
+
+    The delay runs from t0 to the later of d and db coming within `level`
+    x vdd of its rail; the window runs from t0 to the next rising strobe
+    edge (the phase that uses the bit). Either output that does not move is
+    an error, so the input must oppose the previous decision.
+    """
+    bit, t_strobe = strobed_bit(time, strobe, d, db, vdd, t0)
+    high, low = (1 - level) * vdd, level * vdd
+    settled = []
+    for signal, rises in ((d, bit), (db, 1 - bit)):
+        edges = (crossings(time, signal, high, "rise") if rises
+                 else crossings(time, signal, low, "fall"))
+        edges = edges[(edges > t0) & (edges < t_strobe)]
+        if edges.size == 0:
+            raise MeasureError(f"no settled output edge between t = {t0:.6g} s and "
+                               f"the strobe; the bit did not change")
+        settled.append(edges[-1])
+    return Decision(bit=bit, delay=max(settled) - t0, window=t_strobe - t0)
+
+
+def trip_point(inputs, bits, upward=True):
+    """Input at which a slow ramp flips the decision, as the midpoint of the
+    last input that gave the old bit and the next one."""
+    inputs = np.asarray(inputs, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    old = 0 if upward else 1
+    if inputs.size < 2 or inputs.shape != bits.shape:
+        raise MeasureError("a ramp needs at least two decisions and one bit each")
+    if bits[0] != old or bits[-1] == old:
+        raise MeasureError(f"the {'up' if upward else 'down'} ramp does not flip the "
+                           f"decision (first bit {bits[0]}, last {bits[-1]})")
+    last_old = int(np.nonzero(bits == old)[0][-1])
+    return 0.5 * (inputs[last_old] + inputs[last_old + 1])
+
+
+# ---- clock phases --------------------------------------------------------
+
+def edge_span(time, signal, vdd, after, falling, level=0.1):
+    """(start, end) of the first edge after `after`: where the line leaves
+    its rail by level x vdd and where it comes within level x vdd of the
+    other rail."""
+    high, low = (1 - level) * vdd, level * vdd
+    direction = "fall" if falling else "rise"
+    start = first_after(crossings(time, signal, high if falling else low, direction), after)
+    end = first_after(crossings(time, signal, low if falling else high, direction), start)
+    return start, end
+
+
+def edge_charge(time, current, instant, before=3e-9, after=12e-9):
+    """Charge that current carries from instant - before to instant + after."""
+    time = np.asarray(time, dtype=float)
+    t, i = _window(time, np.asarray(current, dtype=float), instant - before, instant + after)
+    return float(np.trapezoid(i, t))
 
 
 # ---- worst case ----------------------------------------------------------

@@ -163,6 +163,147 @@ def post_gain(args):
     emit("gain_db", loopgain.dc_gain_db(transfer))
 
 
+def cycle_list(text):
+    try:
+        first, _, last = text.partition("-")
+        return list(range(int(first), int(last or first) + 1))
+    except ValueError:
+        raise UsageError(f"{text!r}: expected a cycle or a range FIRST-LAST") from None
+
+
+def post_comp(args):
+    table = read_wrdata(data_path(args, args.file),
+                        require=(args.clock, args.strobe, args.d, args.db, args.input))
+    vdd = supply(args)
+    time = table.scale
+    edges = measure.crossings(time, table[args.clock], vdd / 2, "rise")
+    edges = edges[edges > args.after_ns * 1e-9]
+
+    def start(cycle):
+        if cycle >= edges.size:
+            raise MeasureError(f"cycle {cycle} requested, {edges.size} clock edges in the record")
+        t0 = float(edges[cycle])
+        return t0, float(np.interp(t0, time, table[args.input]))
+
+    delays, windows = [], []
+    for cycle in cycle_list(args.decide):
+        t0, level = start(cycle)
+        result = measure.decision(time, table[args.strobe], table[args.d], table[args.db], vdd, t0)
+        if result.bit != int(level > 0):
+            raise MeasureError(f"cycle {cycle}: input {level * 1e3:.3f} mV resolved to {result.bit}")
+        print(f"cycle {cycle}: {level * 1e3:+.3f} mV, bit {result.bit}, "
+              f"{result.delay * 1e9:.3f} ns of {result.window * 1e9:.1f} ns", file=sys.stderr)
+        delays.append(result.delay)
+        windows.append(result.window)
+
+    trips, steps = [], []
+    for text, upward in ((args.up, True), (args.down, False)):
+        levels, bits = [], []
+        for cycle in cycle_list(text):
+            t0, level = start(cycle)
+            bit, _ = measure.strobed_bit(time, table[args.strobe], table[args.d], table[args.db],
+                                         vdd, t0)
+            levels.append(level)
+            bits.append(bit)
+        trips.append(measure.trip_point(levels, bits, upward))
+        steps.append(float(np.max(np.abs(np.diff(levels)))))
+    trip_up, trip_down = trips
+
+    emit("comp_trip_up_mv", trip_up * 1e3)
+    emit("comp_trip_down_mv", trip_down * 1e3)
+    emit("comp_offset_mv", 0.5 * (trip_up + trip_down) * 1e3)
+    emit("comp_hyst_mv", (trip_up - trip_down) * 1e3)
+    emit("comp_ramp_step_mv", max(steps) * 1e3)
+    emit("comp_decision_ns", max(delays) * 1e9)
+    emit("comp_window_ns", min(windows) * 1e9)
+    emit("comp_decision_margin_ns", min(w - d for w, d in zip(windows, delays)) * 1e9)
+
+
+# Phase lines by the gate they drive; each select line moves only in the
+# cycles whose bit selects it.
+NMOS_LINES   = {1: ("p1", "p1d"), 2: ("p2", "p2d")}
+PMOS_LINES   = {1: ("p1b", "p1db"), 2: ("p2b", "p2db")}
+SELECT_LINES = (("selp", False), ("selpb", True), ("seln", False), ("selnb", True))
+
+
+def post_clock(args):
+    lines = [name for group in (NMOS_LINES, PMOS_LINES) for pair in group.values()
+             for name in pair] + [name for name, _ in SELECT_LINES]
+    table = read_wrdata(data_path(args, args.file), require=lines)
+    vdd = supply(args)
+    time = table.scale
+    period = 1.0 / args.fclk
+    reach = period / 4
+
+    def span(name, pmos, turning_off, after, optional=False):
+        falling = turning_off != pmos
+        try:
+            start, end = measure.edge_span(time, table[name], vdd, after, falling, args.level)
+        except MeasureError:
+            if optional:
+                return None
+            raise
+        if start > after + reach:
+            if optional:
+                return None
+            raise MeasureError(f"{name}: no edge within {reach * 1e9:.0f} ns of t = {after:.6g} s")
+        return start, end
+
+    def phase(number, after):
+        """Edges of one phase's lines as it turns off, and of the other
+        phase's lines as it turns on."""
+        other = 3 - number
+        off = {name: span(name, pmos, True, after)
+               for pmos, group in ((False, NMOS_LINES), (True, PMOS_LINES))
+               for name in group[number]}
+        on = {name: span(name, pmos, False, after)
+              for pmos, group in ((False, NMOS_LINES), (True, PMOS_LINES))
+              for name in group[other]}
+        for name, pmos in SELECT_LINES:
+            edge = span(name, pmos, number == 2, after, optional=True)
+            if edge is not None:
+                (off if number == 2 else on)[name] = edge
+        return off, on
+
+    falls = measure.crossings(time, table["p1"], vdd / 2, "fall")
+    falls = falls[falls > args.after_ns * 1e-9]
+    if falls.size < args.cycles:
+        raise MeasureError(f"{args.cycles} cycles requested, {falls.size} p1 falls in the record")
+
+    gaps = {1: [], 2: []}
+    leads = {1: [], 2: []}
+    slowest = 0.0
+    for t1 in falls[:args.cycles]:
+        t2 = measure.first_after(measure.crossings(time, table["p2"], vdd / 2, "fall"), t1)
+        for number, t_fall in ((1, t1), (2, t2)):
+            off, on = phase(number, t_fall - args.early_ns * 1e-9)
+            bottom = [off[name][1] for name in (NMOS_LINES[number][0], PMOS_LINES[number][0])]
+            top = [edge[0] for name, edge in off.items()
+                   if name not in (NMOS_LINES[number][0], PMOS_LINES[number][0])]
+            gaps[number].append(min(edge[0] for edge in on.values())
+                                - max(edge[1] for edge in off.values()))
+            leads[number].append(min(top) - max(bottom))
+            slowest = max([slowest] + [end - start for start, end in off.values()]
+                          + [end - start for start, end in on.values()])
+
+    if args.probe:
+        stop = falls[args.cycles - 1] + period
+        for name in lines:
+            current = table[args.probe + name]
+            rises = measure.crossings(time, table[name], vdd / 2, "rise")
+            rises = rises[(rises > args.after_ns * 1e-9) & (rises < stop)]
+            if rises.size == 0:
+                raise MeasureError(f"{name}: no rising edge in the measured cycles")
+            charge = max(measure.edge_charge(time, current, instant) for instant in rises)
+            emit(f"gate_{name}_ff", charge / vdd * 1e15)
+
+    emit("clk_gap12_ns", min(gaps[1]) * 1e9)
+    emit("clk_gap21_ns", min(gaps[2]) * 1e9)
+    emit("clk_lead1_ns", min(leads[1]) * 1e9)
+    emit("clk_lead2_ns", min(leads[2]) * 1e9)
+    emit("clk_edge_ns", slowest * 1e9)
+
+
 # ---- command line --------------------------------------------------------
 
 def parser():
@@ -221,6 +362,35 @@ def parser():
     gain.add_argument("--out", default="outp,outn")
     gain.add_argument("--input", help="input column or pair (default: unit AC source)")
     gain.set_defaults(handler=post_gain)
+
+    comp = kinds.add_parser("comp", help="comparator trip points and decision time")
+    common(comp)
+    comp.add_argument("--file", default="comp_tran.txt")
+    comp.add_argument("--clock", default="p1")
+    comp.add_argument("--strobe", default="p2d", help="phase whose rising edge uses the bit")
+    comp.add_argument("--d", default="d")
+    comp.add_argument("--db", default="db")
+    comp.add_argument("--input", default="vd", help="differential input column")
+    comp.add_argument("--after-ns", type=float, default=0.0,
+                      help="clock edges before this are not counted")
+    comp.add_argument("--decide", required=True, help="cycles timed, FIRST-LAST")
+    comp.add_argument("--up", required=True, help="cycles of the rising ramp, FIRST-LAST")
+    comp.add_argument("--down", required=True, help="cycles of the falling ramp, FIRST-LAST")
+    comp.set_defaults(handler=post_comp)
+
+    clock = kinds.add_parser("clock", help="non-overlap gaps and bottom-plate leads")
+    common(clock)
+    clock.add_argument("--file", default="clk_tran.txt")
+    clock.add_argument("--after-ns", type=float, default=0.0)
+    clock.add_argument("--cycles", type=int, default=2)
+    clock.add_argument("--fclk", type=float, default=1.024e6)
+    clock.add_argument("--level", type=float, default=0.1,
+                       help="off and on levels, as a share of vdd from each rail")
+    clock.add_argument("--early-ns", type=float, default=20.0,
+                       help="edges are searched from this long before each phase falls")
+    clock.add_argument("--probe", help="prefix of the current columns that feed each line's "
+                                       "load; prints the rising-edge charge over vdd")
+    clock.set_defaults(handler=post_clock)
     return top
 
 

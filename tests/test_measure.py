@@ -364,3 +364,117 @@ def test_sndr_rejects_bad_input():
         measure.sndr_db(np.ones(4096), 1.024e6, 10e3)
     with pytest.raises(MeasureError, match="not finite"):
         measure.sndr_db(np.full(4096, np.nan), 1.024e6, 1e3)
+
+
+# ---- comparator ----------------------------------------------------------
+
+def ramp(start, duration, low, high):
+    """Breakpoints of a straight edge from low to high."""
+    return [start, start + duration], [low, high]
+
+
+def decision_waveforms(delay_d=2e-9, delay_db=3e-9, edge=1e-9, window=480e-9, bit=1):
+    """Clock edge at 10 ns, d and db swapping at the given delays, strobe at
+    10 ns + window; both edges rise from 0 to vdd in `edge`."""
+    time = np.array([0, 10e-9 - edge / 2, 10e-9 + edge / 2,
+                     10e-9 + delay_d, 10e-9 + delay_d + edge,
+                     10e-9 + delay_db, 10e-9 + delay_db + edge,
+                     10e-9 + window - edge / 2, 10e-9 + window + edge / 2, 600e-9])
+    time = np.unique(time)
+    clock = np.interp(time, [10e-9 - edge / 2, 10e-9 + edge / 2], [0, VDD])
+    strobe = np.interp(time, [10e-9 + window - edge / 2, 10e-9 + window + edge / 2], [0, VDD])
+    new, old = (VDD, 0.0) if bit else (0.0, VDD)
+    d = np.interp(time, [10e-9 + delay_d, 10e-9 + delay_d + edge], [old, new])
+    db = np.interp(time, [10e-9 + delay_db, 10e-9 + delay_db + edge], [new, old])
+    return time, clock, strobe, d, db
+
+
+@pytest.mark.parametrize("delays", [(2e-9, 3e-9), (3e-9, 2e-9)])
+@pytest.mark.parametrize("bit", [0, 1])
+def test_decision_takes_the_later_output(delays, bit):
+    time, _, strobe, d, db = decision_waveforms(*delays, bit=bit)
+    result = measure.decision(time, strobe, d, db, VDD, 10e-9)
+    assert result.bit == bit
+    assert result.delay == pytest.approx(3.9e-9, abs=1e-12)
+    assert result.window == pytest.approx(480e-9, abs=1e-12)
+
+
+def test_decision_without_a_new_bit_fails():
+    time, _, strobe, d, db = decision_waveforms()
+    held = np.full_like(time, VDD)
+    with pytest.raises(MeasureError, match="did not change"):
+        measure.decision(time, strobe, held, VDD - held, VDD, 10e-9)
+
+
+def test_strobed_bit_reads_d_at_the_strobe():
+    time, _, strobe, d, db = decision_waveforms(bit=0)
+    bit, t_strobe = measure.strobed_bit(time, strobe, d, db, VDD, 10e-9)
+    assert bit == 0
+    assert t_strobe == pytest.approx(490e-9, abs=1e-12)
+
+
+def test_strobed_bit_rejects_undecided_and_equal_outputs():
+    time, _, strobe, d, db = decision_waveforms()
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.strobed_bit(time, strobe, np.full_like(time, VDD / 2), db, VDD, 10e-9)
+    with pytest.raises(MeasureError, match="agree"):
+        measure.strobed_bit(time, strobe, d, d, VDD, 10e-9)
+
+
+def test_strobed_bit_needs_a_strobe():
+    time, _, strobe, d, db = decision_waveforms()
+    with pytest.raises(MeasureError, match="no edge"):
+        measure.strobed_bit(time, strobe, d, db, VDD, 500e-9)
+
+
+def test_trip_point_up_and_down():
+    levels = np.round(np.arange(-1.45, 1.5, 0.1), 2)
+    up = (levels > 0.4).astype(int)
+    assert measure.trip_point(levels, up, upward=True) == pytest.approx(0.4)
+    down_levels = levels[::-1]
+    down = (down_levels > -0.2).astype(int)
+    assert measure.trip_point(down_levels, down, upward=False) == pytest.approx(-0.2)
+
+
+def test_trip_point_takes_the_last_old_bit():
+    levels = np.arange(6.0)
+    bits = np.array([0, 0, 1, 0, 1, 1])
+    assert measure.trip_point(levels, bits, upward=True) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 0, 0], [1, 1, 1, 1], [1, 0, 0, 1]])
+def test_trip_point_without_a_flip_fails(bits):
+    with pytest.raises(MeasureError, match="does not flip"):
+        measure.trip_point(np.arange(4.0), bits, upward=True)
+
+
+def test_trip_point_shape_mismatch_fails():
+    with pytest.raises(MeasureError):
+        measure.trip_point(np.arange(4.0), [0, 1, 1], upward=True)
+
+
+# ---- clock phases --------------------------------------------------------
+
+def test_edge_span_of_falling_and_rising_lines():
+    time = np.array([0.0, 10e-9, 12e-9, 30e-9, 31e-9, 40e-9])
+    line = np.array([VDD, VDD, 0.0, 0.0, VDD, VDD])
+    start, end = measure.edge_span(time, line, VDD, 5e-9, falling=True)
+    assert (start, end) == (pytest.approx(10.2e-9), pytest.approx(11.8e-9))
+    start, end = measure.edge_span(time, line, VDD, 5e-9, falling=False)
+    assert (start, end) == (pytest.approx(30.1e-9), pytest.approx(30.9e-9))
+
+
+def test_edge_span_without_an_edge_fails():
+    time = np.array([0.0, 10e-9, 12e-9, 40e-9])
+    line = np.array([VDD, VDD, 0.0, 0.0])
+    with pytest.raises(MeasureError, match="no edge"):
+        measure.edge_span(time, line, VDD, 5e-9, falling=False)
+
+
+def test_edge_charge_of_a_known_pulse():
+    time = np.linspace(0, 40e-9, 401)
+    current = 20e-6 * np.exp(-((time - 20e-9) / 1e-9) ** 2)
+    charge = measure.edge_charge(time, current, 20e-9)
+    assert charge == pytest.approx(20e-6 * 1e-9 * math.sqrt(math.pi), rel=1e-4)
+    assert measure.edge_charge(time, current, 20e-9, before=0, after=12e-9) == \
+        pytest.approx(charge / 2, rel=1e-3)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kurvane import measure
 from kurvane.spicedata import write_wrdata
 from test_measure import (VDD, ideal_bits, modulator_waveforms, step_response, two_pole,
                           two_pole_margin)
@@ -259,3 +260,233 @@ def test_gain(tmp_path):
     result, figures = post("gain", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["gain_db"] == pytest.approx(60.0, abs=1e-4)
+
+
+# ---- comparator ----------------------------------------------------------
+
+PERIOD     = 976.6e-9
+COMP_START = 3e-6
+RAMP       = np.round(np.arange(-1.45, 1.5, 0.1), 2) * 1e-3
+
+
+def comparator_levels():
+    """Input of each cycle as in the comparator bench: six alternating
+    +-1 mV cycles, then the ramp up and the ramp down."""
+    return np.concatenate((np.tile([1e-3, -1e-3], 3), RAMP, RAMP[::-1]))
+
+
+def write_comparator(folder, offset=0.2e-3, hysteresis=0.4e-3, delay=2e-9, skew=1e-9,
+                     edge=0.5e-9, wrong_cycle=None, name="comp_tran.txt"):
+    """A comparator that trips at offset +- hysteresis/2 (away from its last
+    bit) and whose d and db edges start delay and delay + skew after the
+    mid-point of p1."""
+    levels = comparator_levels()
+    knots = {"p1": ([0.0], [0.0]), "p2d": ([0.0], [0.0]), "vd": ([0.0], [levels[0]]),
+             "d": ([0.0], [0.0]), "db": ([0.0], [VDD])}
+
+    def add(line, start, duration, low, high):
+        times, values = knots[line]
+        times += [start, start + duration]
+        values += [low, high]
+
+    bit = 0
+    for cycle, level in enumerate(levels):
+        start = COMP_START + cycle * PERIOD
+        if cycle:
+            add("vd", start - PERIOD / 4, 1e-9, levels[cycle - 1], level)
+        add("p1", start - 0.5e-9, 1e-9, 0.0, VDD)
+        add("p1", start + PERIOD / 2 - 10e-9, 1e-9, VDD, 0.0)
+        add("p2d", start + PERIOD / 2 - 0.5e-9, 1e-9, 0.0, VDD)
+        add("p2d", start + PERIOD - 10e-9, 1e-9, VDD, 0.0)
+        trip = offset + (hysteresis / 2 if bit == 0 else -hysteresis / 2)
+        new = int(level > trip)
+        if cycle == wrong_cycle:
+            new = 1 - new
+        if new != bit:
+            add("d", start + delay, edge, VDD * bit, VDD * new)
+            add("db", start + delay + skew, edge, VDD * (1 - bit), VDD * (1 - new))
+        bit = new
+
+    end = COMP_START + len(levels) * PERIOD
+    time = np.unique(np.concatenate([knots[line][0] for line in knots] + [[end]]))
+    columns = {f"v({line})": np.interp(time, *knots[line]) for line in knots}
+    write_wrdata(folder / name, "time", time, columns)
+
+
+COMP_CYCLES = ("--after-ns", "2900", "--decide", "2-5", "--up", "6-35", "--down", "36-65")
+
+
+def test_comp_figures(tmp_path):
+    write_comparator(tmp_path)
+    result, figures = post("comp", *COMP_CYCLES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["comp_trip_up_mv"] == pytest.approx(0.4)
+    assert figures["comp_trip_down_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["comp_offset_mv"] == pytest.approx(0.2)
+    assert figures["comp_hyst_mv"] == pytest.approx(0.4)
+    assert figures["comp_ramp_step_mv"] == pytest.approx(0.1)
+    assert figures["comp_decision_ns"] == pytest.approx(3.45, abs=1e-3)
+    assert figures["comp_window_ns"] == pytest.approx(PERIOD / 2 * 1e9, abs=1e-3)
+    assert figures["comp_decision_margin_ns"] == pytest.approx(PERIOD / 2 * 1e9 - 3.45, abs=1e-3)
+
+
+def test_comp_negative_offset_and_no_hysteresis(tmp_path):
+    write_comparator(tmp_path, offset=-0.3e-3, hysteresis=0.0, delay=5e-9, skew=-2e-9)
+    result, figures = post("comp", *COMP_CYCLES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["comp_offset_mv"] == pytest.approx(-0.3)
+    assert figures["comp_hyst_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["comp_decision_ns"] == pytest.approx(5.45, abs=1e-3)
+
+
+def test_comp_wrong_decision_fails(tmp_path):
+    write_comparator(tmp_path, wrong_cycle=3)
+    result, figures = post("comp", *COMP_CYCLES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "comp")
+
+
+def test_comp_ramp_without_a_flip_fails(tmp_path):
+    write_comparator(tmp_path)
+    result, figures = post("comp", "--after-ns", "2900", "--decide", "2-5", "--up", "6-15",
+                           "--down", "36-65", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "comp")
+    assert "does not flip" in result.stderr
+
+
+def test_comp_short_record_fails(tmp_path):
+    write_comparator(tmp_path)
+    result, figures = post("comp", "--after-ns", "2900", "--decide", "2-5", "--up", "6-35",
+                           "--down", "36-70", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "comp")
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "garbled", "headless"])
+def test_comp_damaged_output_fails(tmp_path, how):
+    write_comparator(tmp_path)
+    damage(tmp_path / "comp_tran.txt", how)
+    result, figures = post("comp", *COMP_CYCLES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "comp")
+
+
+def test_comp_bad_cycle_range_fails(tmp_path):
+    write_comparator(tmp_path)
+    result, figures = post("comp", "--decide", "two-five", "--up", "6-35", "--down", "36-65",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "comp")
+
+
+# ---- clock generator -----------------------------------------------------
+
+NMOS_CLOCK_LINES = ("p1", "p1d", "p2", "p2d", "selp", "seln")
+PMOS_CLOCK_LINES = {"p1b": "p1", "p1db": "p1d", "p2b": "p2", "p2db": "p2d",
+                    "selpb": "selp", "selnb": "seln"}
+
+
+def write_clock(folder, gap12=6e-9, gap21=5e-9, lead1=3e-9, lead2=2e-9, edge=1e-9,
+                cycles=6, load=30e-15, name="clk_tran.txt"):
+    """Two-phase lines with straight edges of `edge`, placed so that the
+    gaps and leads, measured between 10% levels, have the given values.
+    The select lines follow p2d, selp in even cycles and seln in odd ones,
+    and each line draws load x vdd through its probe on a rising edge."""
+    span = 0.8 * edge
+    knots = {line: ([0.0], [0.0]) for line in NMOS_CLOCK_LINES}
+
+    def pulse(line, rise, fall):
+        times, values = knots[line]
+        times += [rise, rise + edge, fall, fall + edge]
+        values += [0.0, VDD, VDD, 0.0]
+
+    fall2_to_next = span + lead2 + span + gap21
+    for cycle in range(cycles):
+        rise1 = cycle * PERIOD
+        fall1 = rise1 + 470e-9
+        fall1d = fall1 + span + lead1
+        rise2 = fall1d + span + gap12
+        fall2 = rise1 + PERIOD - fall2_to_next
+        fall2d = fall2 + span + lead2
+        pulse("p1", rise1, fall1)
+        pulse("p1d", rise1, fall1d)
+        pulse("p2", rise2, fall2)
+        pulse("p2d", rise2, fall2d)
+        pulse("selp" if cycle % 2 == 0 else "seln", rise2, fall2d)
+
+    end = cycles * PERIOD
+    knot_times = np.concatenate([knots[line][0] for line in knots])
+    dense = (knot_times[:, None] + np.arange(-3e-9, 3e-9, 0.02e-9)).ravel()
+    time = np.unique(np.round(np.concatenate((knot_times, dense, np.linspace(0, end, 20001))), 13))
+    time = time[(time >= 0) & (time <= end)]
+    levels = {line: np.interp(time, *knots[line]) for line in NMOS_CLOCK_LINES}
+    levels.update({line: VDD - levels[source] for line, source in PMOS_CLOCK_LINES.items()})
+
+    columns = {f"v({line})": level for line, level in levels.items()}
+    width = 0.3e-9
+    for line, level in levels.items():
+        current = np.zeros_like(time)
+        for instant in measure.crossings(time, level, VDD / 2, "rise"):
+            current += load * VDD * np.exp(-((time - instant) / width) ** 2 / 2) \
+                / (width * np.sqrt(2 * np.pi))
+        columns[f"i(vq{line})"] = current
+    write_wrdata(folder / name, "time", time, columns)
+
+
+CLOCK_CYCLES = ("--after-ns", "900", "--cycles", "4")
+
+
+def test_clock_gaps_and_leads(tmp_path):
+    write_clock(tmp_path)
+    result, figures = post("clock", *CLOCK_CYCLES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["clk_gap12_ns"] == pytest.approx(6.0, abs=0.01)
+    assert figures["clk_gap21_ns"] == pytest.approx(5.0, abs=0.01)
+    assert figures["clk_lead1_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["clk_lead2_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["clk_edge_ns"] == pytest.approx(0.8, abs=0.01)
+    assert not any(name.startswith("gate_") for name in figures)
+
+
+def test_clock_figures_follow_their_own_edges(tmp_path):
+    write_clock(tmp_path, gap12=3e-9, gap21=9e-9, lead1=1.5e-9, lead2=4e-9)
+    result, figures = post("clock", *CLOCK_CYCLES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["clk_gap12_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["clk_gap21_ns"] == pytest.approx(9.0, abs=0.01)
+    assert figures["clk_lead1_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["clk_lead2_ns"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_clock_overlap_reads_negative(tmp_path):
+    write_clock(tmp_path, gap12=-2e-9, lead2=-1e-9)
+    result, figures = post("clock", *CLOCK_CYCLES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["clk_gap12_ns"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["clk_lead2_ns"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_clock_gate_loads(tmp_path):
+    write_clock(tmp_path, load=30e-15)
+    result, figures = post("clock", *CLOCK_CYCLES, "--probe", "vq", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    loads = {name: value for name, value in figures.items() if name.startswith("gate_")}
+    assert len(loads) == 12
+    for name, value in loads.items():
+        assert value == pytest.approx(30.0, rel=0.02), name
+
+
+def test_clock_missing_probe_fails(tmp_path):
+    write_clock(tmp_path)
+    result, figures = post("clock", *CLOCK_CYCLES, "--probe", "iq", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "clock")
+
+
+def test_clock_too_few_cycles_fails(tmp_path):
+    write_clock(tmp_path, cycles=3)
+    result, figures = post("clock", *CLOCK_CYCLES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "clock")
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "headless"])
+def test_clock_damaged_output_fails(tmp_path, how):
+    write_clock(tmp_path)
+    damage(tmp_path / "clk_tran.txt", how)
+    result, figures = post("clock", *CLOCK_CYCLES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "clock")
