@@ -9,7 +9,13 @@ export PYTHONPATH := $(CURDIR)
 
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
+CROSS_CONFIG  := review/crossings.toml
+CROSS_DIR     := build/crossings
+CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
+CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
+
 .PHONY: all setup gmid demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
+.PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 
 all: gmid
 
@@ -50,6 +56,35 @@ ota1_noise: setup
 
 ota1_ff_low: setup
 	signoff sim signoff/kurvane.toml ota1_ac --corner ff_hot --at vdd=1.7
+
+# ---- corner crossings, outside CI ----------------------------------------
+# Runs of one bench share a run folder, so each bench goes through its
+# corners in turn, and at most two benches run at once.
+crossings: setup
+	rm -rf $(CROSS_DIR)
+	mkdir -p $(CROSS_DIR)
+	$(MAKE) -j2 crossing_runs
+	$(MAKE) crossing_mod_dc
+	$(VPY) scripts/crossings.py table --benches $(CROSS_BENCHES) --single mod_dc \
+	    --output build/crossings.md
+
+crossing_runs: $(addprefix crossing_,$(CROSS_BENCHES))
+
+$(addprefix crossing_,$(CROSS_BENCHES)): crossing_%:
+	@mkdir -p $(CROSS_DIR)
+	@for corner in $(CROSS_CORNERS); do \
+	    echo "crossings: $* at $$corner"; \
+	    signoff sim $(CROSS_CONFIG) $* --corner $$corner > $(CROSS_DIR)/$*.$$corner.log 2>&1; \
+	    echo $$? > $(CROSS_DIR)/$*.$$corner.rc; \
+	done
+
+# mod_dc runs once, where int1_step settles slowest
+crossing_mod_dc:
+	@mkdir -p $(CROSS_DIR)
+	@corner=$$($(VPY) scripts/crossings.py worst int1_step settle_ns) || exit 0; \
+	echo "crossings: mod_dc at $$corner"; \
+	signoff sim $(CROSS_CONFIG) mod_dc --corner $$corner > $(CROSS_DIR)/mod_dc.$$corner.log 2>&1; \
+	echo $$? > $(CROSS_DIR)/mod_dc.$$corner.rc
 
 clean:
 	rm -rf build
