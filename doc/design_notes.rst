@@ -45,8 +45,36 @@ figure is from the schematic. Unless a note names another run, it comes from
    3         72/81      71.9 dB (ff_hot)              61.1 dB (ss_hot)
    ========  =========  ============================  ============================
 
-   The third setting was kept. The resistors still do not track Vdsat over corners, so a bias that
-   replicates the pair and load Vdsat is the lasting fix.
+   The third setting was kept for a while. It still read 61.1 dB at ss_hot, and a run of ota1_ac at
+   the crossings gave 62.3 dB (ss, 85 C, low passives) and 62.6 dB (ff, 1.7 V, 85 C). The resistor
+   drops did not track Vdsat (load margin 0.080 V at ff_hot and 0.157 V at ss_cold), so the PMOS
+   cascode on the high side left saturation at ss_hot.
+
+   kv_bias now builds each target from two parts whose errors run in opposite directions. The load
+   Vds target is a triode lvt PMOS (gate on vcp) in series with a shorter resistor. A triode device
+   alone gave load margins from 0.070 V (ss_cold) to 0.137 V (ff_hot), the reverse of the resistor,
+   and the series pair holds them within 0.093 to 0.110 V. The pair drain target is a resistor equal
+   to the tail target plus a triode NMOS (gate on vcn), so the pair's margin follows its own Vdsat
+   and no longer carries the tail resistor's spread. The tail target went from 0.24 to 0.20 V, which
+   moves vcmi down by about 35 mV. Margins over Vdsat at the centre of the swing (held p2, from a
+   copy of ota1_ac that prints each device's Vds and Vdsat):
+
+   ========  =======================  =======================
+   corner    tail, pair, load before  tail, pair, load after
+   ========  =======================  =======================
+   tt        0.124  0.099  0.121      0.089  0.086  0.101
+   ss_hot    0.132  0.109  0.139      0.097  0.098  0.104
+   ss_cold   0.111  0.156  0.157      0.090  0.092  0.093
+   ff_hot    0.104  0.068  0.080      0.070  0.093  0.110
+   ========  =======================  =======================
+
+   The load target was swept in three steps (triode width and resistor length 9/30, 7.5/36 and
+   6.5/40 um) and gave 62.2, 63.5 and 63.7 dB at ss_hot. Less load margin costs more gain than the
+   cascode gains, so the widest margin was kept. ota1_ac now reads 64.1 dB over the swing at ss_hot
+   (75.5, 74.8, 76.2 and 75.4 dB at the centre at tt, ss_hot, ss_cold and ff_hot). At the crossings
+   the lowest are 63.7 dB (ff, 1.7 V, 85 C, low passives), 63.7 dB (fs, 85 C) and 63.9 dB (sf,
+   85 C). In every case the PMOS cascode on the high side is the device nearest triode, since the
+   loads' Vdsat of about 0.26 V takes most of the 0.5 V above the top of the swing at 1.7 V.
 
 1.6 Comparator memory at the default tolerance
    At ngspice's default reltol the comparator at tt resolved 1 mV the wrong way after an opposite

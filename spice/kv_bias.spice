@@ -17,20 +17,27 @@ XMB2  vbp   vcp   xp1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2   ad=2
 XMB3  vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=6   l=2  nf=1   ad=1.74  as=1.74  pd=12.58  ps=12.58   $ 5 uA sink
 
 *---- PMOS cascode bias -------------------------------------------------
-XRP   vdd   xp2   vss   sky130_fd_pr__res_high_po  w=0.35 l=72                                                        $ load Vds target at 5 uA
+* The load Vds target is a triode PMOS in series with a resistor. Against
+* the loads' Vdsat the triode drop runs low at slow-cold and the resistor
+* drop runs high there, so the sum holds the loads near 0.1 V over Vdsat.
+XMBa  xp3   vcp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6.5 l=4  nf=1   ad=1.885 as=1.885 pd=13.58  ps=13.58   $ triode half of the load Vds target, gate on vcp
+XRP   xp3   xp2   vss   sky130_fd_pr__res_high_po  w=0.35 l=40                                                        $ resistor half
 XMB4  vcp   vcp   xp2   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2   ad=2.9   as=5.8   pd=20.58  ps=41.16   $ quarter cascode, source at the load drain
 XMB5  vcp   vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=6   l=2  nf=1   ad=1.74  as=1.74  pd=12.58  ps=12.58   $ 5 uA sink
 
 *---- NMOS cascode bias -------------------------------------------------
+* The pair drain target is the tail target (a resistor equal to XRA) plus
+* a triode NMOS drop that follows the pair's Vdsat.
 XMB6  vcn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=7.5 l=4  nf=1   ad=2.175 as=2.175 pd=15.58  ps=15.58   $ 5 uA source
 XMB7  vcn   vcn   xn3   vss  sky130_fd_pr__nfet_01v8      w=5   l=1  nf=1   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter cascode, source at the pair drain
-XRN   xn3   vss   vss   sky130_fd_pr__res_high_po  w=0.35 l=81                                                        $ pair drain target at 5 uA
+XRN   xn3   xn4   vss   sky130_fd_pr__res_high_po  w=0.35 l=42                                                        $ equal to XRA
+XMNa  xn4   vcn   vss   vss  sky130_fd_pr__nfet_01v8      w=1.35 l=4 nf=1   ad=0.392 as=0.392 pd=3.28   ps=3.28    $ pair Vdsat plus 0.09 V
 
 *---- input common mode replica -----------------------------------------
 XMB8  xg4   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=7.5 l=4  nf=1   ad=2.175 as=2.175 pd=15.58  ps=15.58   $ 5 uA source
 XMB9  xg4   xg4   xr4   vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=0.5 nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ follower replica, weak inversion for headroom
 XMB10 xr4   xr4   xt4   vss  sky130_fd_pr__nfet_01v8      w=25  l=1  nf=1   ad=7.25  as=7.25  pd=50.58  ps=50.58   $ input device density
-XRA   xt4   vss   vss   sky130_fd_pr__res_high_po  w=0.35 l=50                                                        $ tail Vds 0.24 V at 5 uA, Vdsat plus 0.1 V
+XRA   xt4   vss   vss   sky130_fd_pr__res_high_po  w=0.35 l=42                                                        $ tail Vds 0.20 V at 5 uA, Vdsat plus 0.07 to 0.1 V
 
 *---- vcmi follower -----------------------------------------------------
 XMB11 vdd   xg4   vcmi  vss  sky130_fd_pr__nfet_01v8_lvt  w=48  l=0.5 nf=4  ad=6.96  as=10.44 pd=49.16  ps=73.74   $ 6/5 of XMB9
