@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
-.PHONY: all setup gmid demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
+.PHONY: all setup gmid layout layout_png demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
 
 all: gmid
 
@@ -24,6 +24,14 @@ $(VENV)/.done: requirements.txt
 # ---- gm/ID tables -------------------------------------------------------
 gmid: setup
 	$(VPY) scripts/gmid.py build/gmid
+
+# ---- layout of the first OTA ----------------------------------------------
+layout: setup
+	mkdir -p build/gds
+	$(VPY) layout/kv_ota1.py build/gds/kv_ota1.gds
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} scripts/render_layout.py build/gds/kv_ota1.gds doc/kv_ota1_layout.png
 
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup

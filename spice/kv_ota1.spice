@@ -51,22 +51,4 @@ XS7n  crn   p2    outn  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15 nf=1  ad
 XS7p  crn   p2b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ as XS1p
 XS8n  crb2  p2    cmfb  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58    $ as XS1n
 XS8p  crb2  p2b   cmfb  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ as XS1p
-
-*---- wire load estimates -----------------------------------------------
-Cw1   tail  vss  5f
-Cw2   dn1   vss  3f
-Cw3   dn2   vss  3f
-Cw4   up1   vss  3f
-Cw5   up2   vss  3f
-Cw6   outp  vss  5f
-Cw7   outn  vss  5f
-Cw8   cmfb  vss  3f
-Cw9   crp   vss  1f
-Cw10  crn   vss  1f
-Cw11  crb1  vss  1f
-Cw12  crb2  vss  1f
-Cw13  p1    vss  10f
-Cw14  p1b   vss  10f
-Cw15  p2    vss  10f
-Cw16  p2b   vss  10f
 .ends kv_ota1
