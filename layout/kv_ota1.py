@@ -81,19 +81,23 @@ def draw_spines():
 
 
 # ---- finger rows -------------------------------------------------------------
-def finger_row(x0, y0, width, length, islands, pmos=False, lvt=False, sd=0.5, gap=0.8,
-               tracks=None, dummy_track=None):
-    """Diffusion islands of gates and contacted strips.
+def row_width(islands, length, sd=0.5, gap=0.8):
+    return sum(len(nets) * sd + len(fingers) * length + gap for nets, fingers in islands) - gap
 
-    islands: [(strip nets, gates)], a gate being (net, side, level) or None for a
-    dummy tied to dummy_track. Returns strip and gate-bus positions per net.
-    """
+
+def finger_row(x0, y0, width, length, islands, tracks=None, pmos=False, lvt=False, sd=0.5,
+               gap=0.8):
+    """Islands of (strip nets, gates); a gate is (net, side, bus level), or None for a
+    dummy tied to the strip beside it. x0 None centres the row in the core."""
+    if x0 is None:
+        x0 = snap((CORE - row_width(islands, length, sd, gap)) / 2)
     strips, gates, x = [], [], x0
     for nets, fingers in islands:
         x1 = x + len(nets) * sd + len(fingers) * length
         box(DIFF, x, y0, x1, y0 + width)
         strips += [(x + index * (sd + length) + sd / 2, net) for index, net in enumerate(nets)]
-        gates += [(x + sd + index * (sd + length), gate) for index, gate in enumerate(fingers)]
+        gates += [(x + sd + index * (sd + length), gate, nets[index])
+                  for index, gate in enumerate(fingers)]
         x = x1 + gap
     x1 = x - gap
     box(PSDM if pmos else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
@@ -113,7 +117,7 @@ def finger_row(x0, y0, width, length, islands, pmos=False, lvt=False, sd=0.5, ga
 
     # gates, pads on one side, buses one or two levels out
     buses, npc = {}, {}
-    for gx, gate in gates:
+    for gx, gate, beside in gates:
         net, side, level = gate if gate else (None, "top", 0)
         cx = gx + length / 2
         pad_y = y0 + width + 0.25 if side == "top" else y0 - 0.42
@@ -129,9 +133,11 @@ def finger_row(x0, y0, width, length, islands, pmos=False, lvt=False, sd=0.5, ga
         span = npc.setdefault(side, [pad_y, cx, cx])
         span[1], span[2] = min(span[1], cx), max(span[2], cx)
         centre = pad_y + 0.085
+
+        # Dummy gates go to their own strip, so all three terminals share one net
+        # and LVS drops them.
         if net is None:
-            y = y0 + dummy_track.get(dummy_net(gx, strips), 0) if isinstance(dummy_track, dict) \
-                else y0 + dummy_track
+            y = y0 + tracks[beside]
             box(LI, cx - 0.085, y - 0.175, cx + 0.085, centre)
             stack(cx, y, 0, 1)
             square(VIA1, cx, y, 0.15)
@@ -154,12 +160,8 @@ def finger_row(x0, y0, width, length, islands, pmos=False, lvt=False, sd=0.5, ga
     return nets, buses
 
 
-def dummy_net(gx, strips):
-    return min(strips, key=lambda strip: abs(strip[0] - gx))[1]
-
-
 def tap_strip(x0, x1, y, ntap=False):
-    """Substrate or well tie: tap, contacts and a metal1 rail at y."""
+    """Substrate or well tie; connect() draws its metal1 rail."""
     box(TAP, x0, y - 0.25, x1, y + 0.25)
     box(NSDM if ntap else PSDM, x0 - 0.125, y - 0.375, x1 + 0.125, y + 0.375)
     xs = positions(x0 + 0.1, x1 - 0.1, 0.17, 0.36)
@@ -188,14 +190,12 @@ spines(["tail", "dn1", "up1", "inp", "inn", "vcn", "vcp", "vbp", "vss", "vdd"], 
 spines(["dn2", "up2", "outp", "outn", "vbn", "vdd_r", "cmfb"], CORE + 1.5, 1.0)
 
 
-def centred(width):
-    return snap((CORE - width) / 2)
-
-
-def strap(spine, tracks, nets, y0):
+def strap(y0, tracks, nets, buses):
     for net in tracks:
         if net in nets:
-            connect(spine.get(net, net), 2, y0 + tracks[net], nets[net])
+            connect(net, 2, y0 + tracks[net], nets[net])
+    for net, (y, *xs) in buses.items():
+        connect(net, 1, y, xs)
 
 
 # ---- substrate ties --------------------------------------------------------
@@ -206,13 +206,9 @@ connect("vss", 1, 0.25, rail)
 y = 1.8
 A, B = ("vbn", "top", 0), ("cmfb", "bottom", 0)
 tracks = {"vss": 10.0, "tail": 6.0}
-nets, buses = finger_row(centred(15.5), y, 12, 2,
-                         [(["vss", "vss", "tail", "vss", "tail", "vss", "vss"],
-                           [None, A, B, B, A, None])],
-                         tracks=tracks, dummy_track=10.0)
-strap({}, tracks, nets, y)
-connect("vbn", 1, buses["vbn"][0], buses["vbn"][1:])
-connect("cmfb", 1, buses["cmfb"][0], buses["cmfb"][1:])
+strap(y, tracks, *finger_row(None, y, 12, 2,
+                             [(["vss", "vss", "tail", "vss", "tail", "vss", "vss"],
+                               [None, A, B, B, A, None])], tracks))
 
 rail = tap_strip(0, CORE, 15.15)
 connect("vss", 1, 15.15, rail)
@@ -223,11 +219,7 @@ tracks = {"tail": 1.5, "dn1": 3.5, "dn2": 5.5}
 for y, (a, b), (ga, gb) in ((16.6, ("dn1", "dn2"), (P, N)), (28.6, ("dn2", "dn1"), (N, P))):
     strips = [a, a, "tail", b, "tail", a, "tail", b, "tail", a, "tail", b, b]
     fingers = [None, ga, gb, gb, ga, ga, gb, gb, ga, ga, gb, None]
-    nets, buses = finger_row(centred(18.5), y, 10, 1, [(strips, fingers)],
-                             tracks=tracks, dummy_track=tracks)
-    strap({}, tracks, nets, y)
-    for net in ("inp", "inn"):
-        connect(net, 1, buses[net][0], buses[net][1:])
+    strap(y, tracks, *finger_row(None, y, 10, 1, [(strips, fingers)], tracks))
 
 rail = tap_strip(0, CORE, 39.65)
 connect("vss", 1, 39.65, rail)
@@ -236,11 +228,9 @@ connect("vss", 1, 39.65, rail)
 y = 41.0
 G = ("vcn", "top", 0)
 tracks = {"dn1": 1.5, "dn2": 3.5, "outn": 5.5, "outp": 7.5}
-nets, buses = finger_row(centred(9.1), y, 10, 1,
-                         [(["dn1", "outn"], [G]), (["dn2", "outp", "dn2"], [G, G]),
-                          (["outn", "dn1"], [G])], tracks=tracks)
-strap({}, tracks, nets, y)
-connect("vcn", 1, buses["vcn"][0], buses["vcn"][1:])
+strap(y, tracks, *finger_row(None, y, 10, 1,
+                             [(["dn1", "outn"], [G]), (["dn2", "outp", "dn2"], [G, G]),
+                              (["outn", "dn1"], [G])], tracks))
 
 # ---- n-well: PMOS cascodes and loads ------------------------------------------
 box(NWELL, -0.6, 52.1, CORE + 0.6, 77.3)
@@ -254,23 +244,19 @@ G = ("vcp", "top", 0)
 tracks = {"up1": 1.5, "up2": 3.5, "outn": 5.5, "outp": 7.5}
 side_a = ["up1", "outn", "up1"]
 pair_b = ["up2", "outp", "up2", "outp", "up2"]
-nets, buses = finger_row(0, y, 10, 1,
-                         [(side_a, [G] * 2), (pair_b, [G] * 4),
-                          (["up1", "outn", "up1", "outn", "up1"], [G] * 4),
-                          (pair_b, [G] * 4), (side_a, [G] * 2)],
-                         pmos=True, lvt=True, tracks=tracks)
-strap({}, tracks, nets, y)
-connect("vcp", 1, buses["vcp"][0], buses["vcp"][1:])
+strap(y, tracks, *finger_row(None, y, 10, 1,
+                             [(side_a, [G] * 2), (pair_b, [G] * 4),
+                              (["up1", "outn", "up1", "outn", "up1"], [G] * 4),
+                              (pair_b, [G] * 4), (side_a, [G] * 2)],
+                             tracks, pmos=True, lvt=True))
 
 # ---- PMOS loads XM7/XM8, ABBAAB -------------------------------------------
 y = 65.7
 G = ("vbp", "bottom", 0)
 tracks = {"vdd": 1.5, "up1": 4.5, "up2": 7.5}
-nets, buses = finger_row(centred(27.5), y, 10, 4,
-                         [(["up1", "vdd", "up2", "vdd", "up1", "vdd", "up2"], [G] * 6)],
-                         pmos=True, tracks=tracks)
-strap({}, tracks, nets, y)
-connect("vbp", 1, buses["vbp"][0], buses["vbp"][1:])
+strap(y, tracks, *finger_row(None, y, 10, 4,
+                             [(["up1", "vdd", "up2", "vdd", "up1", "vdd", "up2"], [G] * 6)],
+                             tracks, pmos=True))
 
 rail = tap_strip(0, CORE, 76.5, ntap=True)
 connect("vdd", 1, 76.5, rail)
@@ -311,7 +297,7 @@ for net, xs in reach.items():
         connect(net, 1, track_y[net], xs)
 
 # ---- CMFB capacitors ---------------------------------------------------------
-for index, top_net in enumerate(("crp", "crn")):
+for index in range(2):
     x = SX + 3.0 + 9.0 * index
     mim(x, 13.5, 4.85)
     box(MET3, x - 0.2, 12.3, x + 5.05, 13.4)
