@@ -276,7 +276,7 @@ connect("vdd_r", 1, 11.0, rail)
 
 track_y = {"vcm": 3.8, "vbn": 4.6, "cmfb": 5.4, "outp": 6.2, "outn": 7.0}
 cap_y = {"crp": 15.9, "crn": 15.9, "crb1": 12.6, "crb2": 12.6}
-reach = {}
+joined = {}
 for index, nets in enumerate(islands):
     for offset, net in zip((0.35, 1.2, 2.05), nets):
         x = SX + 4.5 * index + offset
@@ -288,8 +288,8 @@ for index, nets in enumerate(islands):
         else:
             box(MET2, x - 0.15, 2.35, x + 0.15, 8.7)
             square(VIA1, x, track_y[net], 0.15)
-            reach.setdefault(net, []).append(x)
-for net, xs in reach.items():
+            joined.setdefault(net, []).append(x)
+for net, xs in joined.items():
     if net == "vcm":
         box(MET1, SX, track_y[net] - WIRE / 2, max(xs) + 0.2, track_y[net] + WIRE / 2)
         label("vcm", 1, SX + 0.2, track_y[net])
@@ -297,6 +297,10 @@ for net, xs in reach.items():
         connect(net, 1, track_y[net], xs)
 
 # ---- CMFB capacitors ---------------------------------------------------------
+# Metal3 that is not a plate must stay 1.34 um from capm (Magic's capm.11), so
+# the top plates reach their nets through metal4.
+
+# refresh capacitors Cr1 and Cr2
 for index in range(2):
     x = SX + 3.0 + 9.0 * index
     mim(x, 13.5, 4.85)
@@ -304,6 +308,7 @@ for index in range(2):
     x_top = SX + 1.2 + 9.0 * index
     box(MET4, x_top - 0.3, 15.6, x + 0.5, 16.2)
 
+# Cc1 and Cc2 on one cmfb plate
 box(MET3, SX + 2.8, 20.3, SX + 13.05, 41.9)
 for y, net in ((20.5, "outp"), (31.85, "outn")):
     mim(SX + 3.0, y, 9.85, plate=False)
