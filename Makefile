@@ -44,7 +44,8 @@ test: gmid pytest signoff
 pytest: setup
 	$(VPY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/kv_ota1.toml
 	signoff run signoff/kurvane.toml
 
 # ---- review runs recorded outside CI --------------------------------------
