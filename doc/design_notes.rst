@@ -83,6 +83,30 @@ figure is from the schematic. Unless a note names another run, it comes from
    at that tolerance (design-time comparator decks, not kept). The modulator benches run at the default, where a decision this close to zero
    is noise to the loop.
 
+1.7 Wrong-way excursion at the start of p2
+   int1_step prints a summing-node peak of 945 mV differential and a wrong-way swing of y1 of
+   914 mV at ss_cold (schematic OTA, run with --schematic). When p2 closes, each Cs1 top plate steps
+   by up to 0.675 V faster than the OTA can answer, so the step divides across capacitors alone.
+   The summing node moves by
+
+   dx = dV x Cs1 / (Cs1 + Cx + Cint1 x CL / (Cint1 + CL))
+
+   and the output follows it through Cint1, dy = dx x Cint1 / (Cint1 + CL). In p2 y1 carries
+   under 1 pF (the Cint1 bottom plates, the CMFB capacitors and the OTA's drains; kv_int2 samples y1
+   in p1), so with Cs1 = 2 pF, Cint1 = 10 pF, CL of about 0.8 pF and Cx of about 0.1 pF the divider
+   gives 0.46 V and 0.43 V a side, or 0.93 V and 0.85 V differential, close to what the bench reads.
+   The input pair is then fully steered and the OTA slews back. Each side stays inside the rails:
+   the summing nodes reach about 0.35 and 1.3 V, and y1 from the largest settled swing of +-0.3 V
+   a side stays within 0.15 to 1.65 V.
+
+   No cheap change reduces it without costing settling, so none was made. Halving dy needs about
+   3 pF more on each output, which the OTA must then settle. A slower DAC edge helps only once it
+   is comparable to the OTA's slewing time (tens of ns), which adds to the settling directly, and
+   the Cs1 path rows already hold R x Cs1 to 5 ns. These two options were weighed by the divider
+   above and not simulated. The settling row bounds the recovery: int1_step settles in 150 ns or
+   less at the four corners against 300 ns, and the crossing runs in the README show the same
+   recovery at every crossing.
+
 2. Benches
 ----------
 
