@@ -14,7 +14,7 @@ CROSS_DIR     := build/crossings
 CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
-.PHONY: all setup gmid demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
+.PHONY: all setup gmid layout layout_png demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 
 all: gmid
@@ -31,6 +31,14 @@ $(VENV)/.done: requirements.txt
 gmid: setup
 	$(VPY) scripts/gmid.py build/gmid
 
+# ---- layout of the first OTA ----------------------------------------------
+layout: setup
+	mkdir -p build/gds
+	$(VPY) layout/kv_ota1.py build/gds/kv_ota1.gds
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} scripts/render_layout.py build/gds/kv_ota1.gds doc/kv_ota1_layout.png
+
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup
 	signoff sim signoff/kurvane.toml mod_dc --corner tt
@@ -42,7 +50,8 @@ test: gmid pytest signoff
 pytest: setup
 	$(VPY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/kv_ota1.toml
 	signoff run signoff/kurvane.toml
 
 # ---- review runs recorded outside CI --------------------------------------
@@ -60,7 +69,7 @@ ota1_ff_low: setup
 # ---- corner crossings, outside CI ----------------------------------------
 # Runs of one bench share a run folder, so each bench goes through its
 # corners in turn, and at most two benches run at once.
-crossings: setup
+crossings: setup layout
 	rm -rf $(CROSS_DIR)
 	mkdir -p $(CROSS_DIR)
 	$(MAKE) -j2 crossing_runs

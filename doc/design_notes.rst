@@ -45,8 +45,36 @@ figure is from the schematic. Unless a note names another run, it comes from
    3         72/81      71.9 dB (ff_hot)              61.1 dB (ss_hot)
    ========  =========  ============================  ============================
 
-   The third setting was kept. The resistors still do not track Vdsat over corners, so a bias that
-   replicates the pair and load Vdsat is the lasting fix.
+   The third setting was kept for a while. It still read 61.1 dB at ss_hot, and a run of ota1_ac at
+   the crossings gave 62.3 dB (ss, 85 C, low passives) and 62.6 dB (ff, 1.7 V, 85 C). The resistor
+   drops did not track Vdsat (load margin 0.080 V at ff_hot and 0.157 V at ss_cold), so the PMOS
+   cascode on the high side left saturation at ss_hot.
+
+   kv_bias now builds each target from two parts whose errors run in opposite directions. The load
+   Vds target is a triode lvt PMOS (gate on vcp) in series with a shorter resistor. A triode device
+   alone gave load margins from 0.070 V (ss_cold) to 0.137 V (ff_hot), the reverse of the resistor,
+   and the series pair holds them within 0.093 to 0.110 V. The pair drain target is a resistor equal
+   to the tail target plus a triode NMOS (gate on vcn), so the pair's margin follows its own Vdsat
+   and no longer carries the tail resistor's spread. The tail target went from 0.24 to 0.20 V, which
+   moves vcmi down by about 35 mV. Margins over Vdsat at the centre of the swing (held p2, from a
+   copy of ota1_ac that prints each device's Vds and Vdsat):
+
+   ========  =======================  =======================
+   corner    tail, pair, load before  tail, pair, load after
+   ========  =======================  =======================
+   tt        0.124  0.099  0.121      0.089  0.086  0.101
+   ss_hot    0.132  0.109  0.139      0.097  0.098  0.104
+   ss_cold   0.111  0.156  0.157      0.090  0.092  0.093
+   ff_hot    0.104  0.068  0.080      0.070  0.093  0.110
+   ========  =======================  =======================
+
+   The load target was swept in three steps (triode width and resistor length 9/30, 7.5/36 and
+   6.5/40 um) and gave 62.2, 63.5 and 63.7 dB at ss_hot. Less load margin costs more gain than the
+   cascode gains, so the widest margin was kept. ota1_ac now reads 64.1 dB over the swing at ss_hot
+   (75.5, 74.8, 76.2 and 75.4 dB at the centre at tt, ss_hot, ss_cold and ff_hot). At the crossings
+   the lowest are 63.7 dB (ff, 1.7 V, 85 C, low passives), 63.7 dB (fs, 85 C) and 63.9 dB (sf,
+   85 C). In every case the PMOS cascode on the high side is the device nearest triode, since the
+   loads' Vdsat of about 0.26 V takes most of the 0.5 V above the top of the swing at 1.7 V.
 
 1.6 Comparator memory at the default tolerance
    At ngspice's default reltol the comparator at tt resolved 1 mV the wrong way after an opposite
@@ -54,6 +82,30 @@ figure is from the schematic. Unless a note names another run, it comes from
    tolerance. With reltol = 1e-6 the effect is gone, so the comparator's own figures come from runs
    at that tolerance (design-time comparator decks, not kept). The modulator benches run at the default, where a decision this close to zero
    is noise to the loop.
+
+1.7 Wrong-way excursion at the start of p2
+   int1_step prints a summing-node peak of 945 mV differential and a wrong-way swing of y1 of
+   914 mV at ss_cold (schematic OTA, run with --schematic). When p2 closes, each Cs1 top plate steps
+   by up to 0.675 V faster than the OTA can answer, so the step divides across capacitors alone.
+   The summing node moves by
+
+   dx = dV x Cs1 / (Cs1 + Cx + Cint1 x CL / (Cint1 + CL))
+
+   and the output follows it through Cint1, dy = dx x Cint1 / (Cint1 + CL). In p2 y1 carries
+   under 1 pF (the Cint1 bottom plates, the CMFB capacitors and the OTA's drains; kv_int2 samples y1
+   in p1), so with Cs1 = 2 pF, Cint1 = 10 pF, CL of about 0.8 pF and Cx of about 0.1 pF the divider
+   gives 0.46 V and 0.43 V a side, or 0.93 V and 0.85 V differential, close to what the bench reads.
+   The input pair is then fully steered and the OTA slews back. Each side stays inside the rails:
+   the summing nodes reach about 0.35 and 1.3 V, and y1 from the largest settled swing of +-0.3 V
+   a side stays within 0.15 to 1.65 V.
+
+   No cheap change reduces it without costing settling, so none was made. Halving dy needs about
+   3 pF more on each output, which the OTA must then settle. A slower DAC edge helps only once it
+   is comparable to the OTA's slewing time (tens of ns), which adds to the settling directly, and
+   the Cs1 path rows already hold R x Cs1 to 5 ns. These two options were weighed by the divider
+   above and not simulated. The settling row bounds the recovery: int1_step settles in 150 ns or
+   less at the four corners against 300 ns, and the crossing runs in the README show the same
+   recovery at every crossing.
 
 2. Benches
 ----------
