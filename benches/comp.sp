@@ -38,9 +38,9 @@ Byp    yps    0      v = v(cms) + v(vd)/2
 Byn    yns    0      v = v(cms) - v(vd)/2
 
 *---- switch gates of the loop filter, lumped --------------------------------
-* Each line carries 1.25 times the largest gate load that the clock
-* generator bench prints for it (gate_LINE_ff, rising-edge charge over vdd)
-* at the four corners, rounded up to 5 fF. p1, the comparator's clock, and
+* Each line carries at least 1.25 times the largest gate load that the
+* clock generator bench prints for it (gate_LINE_ff, rising-edge charge over
+* vdd) at the four corners, rounded up to 5 fF. p1, the comparator's clock, and
 * p2d, the edge that takes the bit, bear most on the figures, so rows hold
 * the real loads of those two below their lumped values.
 Cgp1   p1    0     40f
