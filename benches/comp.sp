@@ -4,11 +4,12 @@ comparator offset, hysteresis and decision time
 ************************************************************************
 * The inputs sit at 0.9 V, where the second integrator's CMFB holds y2
 * (vcm, the mid-point of the references). Cycle n starts at the p1 edge near
-* tclk + n x tper, and the input moves only in p2, a quarter period before
-* the next decision. Cycles 0 to 5 alternate +1 and -1 mV so that every
-* decision flips d. Cycles 6 to 35 ramp from -1.45 to +1.45 mV and cycles
-* 36 to 65 back, 0.1 mV a cycle, with levels half a step off zero so that a
-* comparator without hysteresis reads none.
+* tclk + n x tper. Cycles 0 to 5 alternate +1 and -1 mV, the input moving in
+* p2 a quarter period before the next decision, so that every decision
+* flips d. Cycles 6 to 35 ramp from -1.45 to +1.45 mV and cycles 36 to 65
+* back, 0.1 mV a cycle. The levels lie half a step off zero, so a comparator
+* without hysteresis reads none to within the ramp's move during the clock
+* generator's delay (about 0.002 mV).
 *
 * The window runs from the rising edge of p1, which starts the decision,
 * to the rising edge of p2d, where kv_dacdrv passes d to the select lines.
