@@ -81,6 +81,7 @@ class Run:
         self.corner = corner
         self.figures = {}
         self.missed = set()
+        self.judged = set()
         self.problem = None
 
 
@@ -108,8 +109,10 @@ def read_run(log_path, bench, corner):
                 run.problem = match["rest"].strip()
             continue
         match = ROW.match(line.strip())
-        if match and not match["verdict"].startswith("met"):
-            run.missed.add(match["name"])
+        if match:
+            run.judged.add(match["name"])
+            if not match["verdict"].startswith("met"):
+                run.missed.add(match["name"])
 
     if not run.figures and run.problem is None:
         run.problem = f"no figures (exit code {code})"
@@ -132,12 +135,32 @@ def numeric(text):
 
 # ---- table -----------------------------------------------------------------
 
-def row_names(tables):
-    names = {}
+def binding_rows(tables):
+    """Binding rows by figure, each as (name, min, max)."""
+    rows = {}
     for table in tables:
         for row in table.get("spec", []):
-            names.setdefault(row.get("figure"), []).append(row["name"])
-    return names
+            if not row.get("stretch") and "figure" in row:
+                rows.setdefault(row["figure"], []).append(
+                    (row["name"], row.get("min"), row.get("max")))
+    return rows
+
+
+def mark(run, value, rows):
+    """A note for a value whose row failed there, or whose row is held at
+    other corners only and would fail here."""
+    if any(name in run.missed for name, _, _ in rows):
+        return " (miss)"
+    try:
+        values = [float(part) for part in value.split("..")]
+    except ValueError:
+        return ""
+    for name, low, high in rows:
+        if name in run.judged:
+            continue
+        if (low is not None and min(values) < low) or (high is not None and max(values) > high):
+            return " (past bar)"
+    return ""
 
 
 def table_text(runs, corners, bar_text, rows_by_figure, title):
@@ -151,7 +174,8 @@ def table_text(runs, corners, bar_text, rows_by_figure, title):
 
     lines = [f"# {title}", "",
              "Each cell is the figure that `signoff sim` printed for the bench at that corner. A value",
-             "marked (miss) is one whose row signoff reported as not met there. A range is the least",
+             "marked (miss) is one whose row signoff reported as not met there, and one marked (past",
+             "bar) is beyond the bar of a row that is held at other corners only. A range is the least",
              "and greatest of the values that the bench printed under that name.", "",
              "| figure | bar | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
@@ -164,9 +188,7 @@ def table_text(runs, corners, bar_text, rows_by_figure, title):
                 cells.append("")
                 continue
             value = run.figures[name]
-            if any(row in run.missed for row in rows_by_figure.get(key, [])):
-                value += " (miss)"
-            cells.append(value)
+            cells.append(value + mark(run, value, rows_by_figure.get(key, [])))
         lines.append(f"| {key} | {bar_text.get(key, '')} | " + " | ".join(cells) + " |")
 
     problems = [run for run in runs if run.problem]
@@ -200,7 +222,7 @@ def command_table(args):
     runs = collect(args.logs, args.benches, corners, args.single)
     if not any(run.figures for run in runs):
         raise CrossingError(f"{args.logs}: no run gave figures")
-    text = table_text(runs, corners, bars(tables), row_names(tables), args.title)
+    text = table_text(runs, corners, bars(tables), binding_rows(tables), args.title)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     failed = [run for run in runs if run.problem]

@@ -79,6 +79,30 @@ def test_table_with_bars_and_misses(tmp_path):
     assert cells[2 + CORNERS.index("sf_hot")] == "0.3"
 
 
+def test_table_marks_rows_held_elsewhere(tmp_path):
+    # int1_settling is held at ss_cold and ss_hot only, so signoff gives no verdict here
+    for corner in CORNERS:
+        write_log(tmp_path, "int1_step", corner, {"settle_ns": 140})
+        write_log(tmp_path, "clkgen", corner, {"clk_lead1_ns": "1.6..2.2"})
+    write_log(tmp_path, "int1_step", "fs_hot", {"settle_ns": 320})
+    write_log(tmp_path, "clkgen", "sf_hot", {"clk_lead1_ns": "1.4..2.2"})
+    write_log(tmp_path, "mod_dc", "fs_hot", {"err_pct_fs": 0.3})
+    output = tmp_path / "table.md"
+    result = crossings("table", "--benches", "int1_step", "clkgen", "--single", "mod_dc",
+                       "--output", str(output), logs=tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    settle = next(line for line in lines if line.startswith("| int1_step.settle_ns"))
+    cells = [cell.strip() for cell in settle.strip("|").split("|")]
+    assert cells[1] == "<= 300 ns"
+    assert cells[2 + CORNERS.index("fs_hot")] == "320 (past bar)"
+    assert cells[2 + CORNERS.index("fs_cold")] == "140"
+    lead = next(line for line in lines if line.startswith("| clkgen.clk_lead1_ns"))
+    cells = [cell.strip() for cell in lead.strip("|").split("|")]
+    assert cells[2 + CORNERS.index("sf_hot")] == "1.4..2.2 (past bar)"
+    assert cells[2 + CORNERS.index("sf_cold")] == "1.6..2.2"
+
+
 def test_table_lists_failed_runs(tmp_path):
     for corner in CORNERS:
         write_log(tmp_path, "clkgen", corner, {"clk_gap12_ns": 4.5})
