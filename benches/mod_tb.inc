@@ -39,6 +39,9 @@ XDUT   vinp vinn vrefp vrefn iref clk rst dout doutb vdd 0   kv_mod
 Cdout  dout   0      10f
 Cdoutb doutb  0      10f
 
+* Gear integration, because the trapezoidal rule rang at the long steps of p2 and
+* flipped comparator decisions, and once held the SR latch at its metastable point.
+.options method=gear
 .tran 20n {tstop}
 
 .control

@@ -52,8 +52,9 @@ figure is from the schematic. Unless a note names another run, it comes from
    At ngspice's default reltol the comparator at tt resolved 1 mV the wrong way after an opposite
    decision, which looks like hysteresis. The precharged nodes settle only to about 1 mV at that
    tolerance. With reltol = 1e-6 the effect is gone, so the comparator's own figures come from runs
-   at that tolerance (design-time comparator decks, not kept). The modulator benches run at the default, where a decision this close to zero
-   is noise to the loop.
+   at that tolerance (design-time comparator decks, not kept). The modulator benches run at the
+   default tolerance with Gear's method, because the trapezoidal rule made far larger errors there
+   (see 2.8).
 
 2. Benches
 ----------
@@ -100,9 +101,25 @@ figure is from the schematic. Unless a note names another run, it comes from
    (``delete all``) before ``.noise``.
 
 2.8 Offset spread
-   The CI run of mod_offset (30 seeds at tt) gave abs(mean) + 3 sigma = 4.0 mV, which meets 5 mV and
-   misses the 3 mV stretch. Twenty-nine seeds lie within 1.5 mV and one reads -5.9 mV, with an
-   ordinary idle pattern in its bitstream. An ideal loop in numpy (2000 random starts within
-   +-0.02 on y1 and y2, no mismatch) resolves the same 201-cycle window to a sigma of 0.13 mV, so
-   the spread comes from the circuit's mismatch and not from the window. The seed at -5.9 mV is not
-   explained yet and is left to the mismatch work, listed with the corner crossings.
+   The CI run of mod_offset (30 seeds at tt) gave abs(mean) + 3 sigma = 4.0 mV, with twenty-nine
+   seeds within 1.5 mV and seed 4 at -5.9 mV. signoff gives sample N the seed N, counting from 1. The
+   seed-4 figures below come from copies of the sign-off deck with ``.option seed=4``, run by ngspice
+   alone at tt. All figures in this note are from the schematic.
+
+   The -5.9 mV was an artefact of the trapezoidal rule. In cycle 211 the comparator decided +1 and the
+   DAC applied it, but 57 ns into p2, at a time step of 9.7 ns, the SR latch of kv_comp jumped to its
+   metastable point (d at 0.81 V, db at 0.84 V). The trapezoidal rule held it there, alternating from
+   step to step, until the clock edge 400 ns later, and dout read -1 at the end of the cycle. That bit
+   has a weight of 30 in 10201 and moved the figure by 5.3 mV. Read as the DAC used it, seed 4 gives
+   -0.62 mV. The same ringing also resolved the comparator wrongly. In the trapezoidal runs of seeds 1,
+   2, 4 and 5 (248 cycles each), 14 to 36 decisions went against the sign of y2 by up to 95 mV, and
+   seed 1 had seven bits that changed at the fall of p1. The loop shapes such errors, so they cost
+   little in the window, but a bit that the DAC never used is read at full weight.
+
+   The modulator testbench now integrates with Gear's method. The bitstream measure also reads dout a
+   quarter period after each decision and fails on a bit that changed within its cycle. Seed 4 now
+   reads -0.44 mV, and none of its decisions goes against y2. A fit of the per-cycle steps of y1 to
+   the bits of that run gives a first-integrator offset of -0.52 mV (residual 4 uV rms), and the ideal
+   loop with that DC input reads -0.54 mV over the window, with a sigma of 0.13 mV over 2000 random
+   starts. The window therefore resolves the circuit's own offset. A seed-4 run took 410 s with Gear's
+   method against about 190 s before (one thread).

@@ -10,6 +10,7 @@ FULL_SCALE      = 0.9        # V differential
 WINDOW_FIRST    = 40         # cycle
 WINDOW_LAST     = 240        # cycle, inclusive
 SAMPLE_LEAD     = 0.05       # of a clock period, ahead of the next p1 edge
+HOLD_CHECK      = 0.25       # of a clock period, after the deciding p1 edge
 UNDECIDED_BAND  = 0.10       # of vdd, either side of mid-rail
 
 
@@ -74,22 +75,38 @@ def sample_bits(time, p1, rst, dout, vdd, cycles):
     holds the bit, so v[n] is dout just before the edge that starts cycle
     n + 1. A level within 10% of vdd of mid-rail there is an undecided bit
     and raises MeasureError, as does a record with too few cycles.
+
+    dout is also read a quarter period after the deciding edge, and a bit
+    that differs between the two readings raises MeasureError. The DAC
+    takes the bit during p2, so a latch that loses its state later in the
+    cycle would otherwise give a bitstream that the loop never used.
     """
     time = np.asarray(time, dtype=float)
+    dout = np.asarray(dout, dtype=float)
     starts = cycle_starts(time, p1, rst, vdd)
     if starts.size < cycles + 1:
         raise MeasureError(f"{max(starts.size - 1, 0)} complete cycles after reset, "
                            f"{cycles} needed")
     period = float(np.median(np.diff(starts)))
     instants = starts[1:cycles + 1] - SAMPLE_LEAD * period
-    levels = np.interp(instants, time, np.asarray(dout, dtype=float))
+    levels = np.interp(instants, time, dout)
 
     undecided = np.nonzero(np.abs(levels - vdd / 2) < UNDECIDED_BAND * vdd)[0]
     if undecided.size:
         cycle = int(undecided[0])
         raise MeasureError(f"undecided bit in cycle {cycle}: dout = {levels[cycle]:.4g} V "
                            f"at t = {instants[cycle]:.6g} s")
-    return np.where(levels > vdd / 2, 1, -1)
+    bits = np.where(levels > vdd / 2, 1, -1)
+
+    early = starts[:cycles] + HOLD_CHECK * period
+    early_levels = np.interp(early, time, dout)
+    changed = np.nonzero(np.where(early_levels > vdd / 2, 1, -1) != bits)[0]
+    if changed.size:
+        cycle = int(changed[0])
+        raise MeasureError(f"bit of cycle {cycle} changed within its cycle: dout = "
+                           f"{early_levels[cycle]:.4g} V at t = {early[cycle]:.6g} s and "
+                           f"{levels[cycle]:.4g} V at t = {instants[cycle]:.6g} s")
+    return bits
 
 
 def triangular_weights(count):

@@ -100,6 +100,16 @@ def test_undecided_bit_fails():
         measure.sample_bits(time, p1, rst, dout, VDD, 19)
 
 
+def test_bit_lost_within_its_cycle_fails():
+    bits = ideal_bits(np.full(20, 0.5), 20)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    start = (8 + 5) * PERIOD
+    late = (time > start + 0.6 * PERIOD) & (time < start + PERIOD)
+    dout = np.where(late, VDD - dout, dout)
+    with pytest.raises(MeasureError, match="bit of cycle 5 changed within its cycle"):
+        measure.sample_bits(time, p1, rst, dout, VDD, 19)
+
+
 def test_too_few_cycles_fail():
     bits = ideal_bits(np.full(20, 0.5), 20)
     time, p1, rst, dout = modulator_waveforms(bits)
