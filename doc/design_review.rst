@@ -113,3 +113,67 @@ review itself.
      - ota1_ac also walks the outputs over +-0.3 V per side and prints the lowest gain
        (gain_swing_db), held to 60 dB by a row of the project at every corner.
      - ota1_ac. The model's gain against y1 waits for the model.
+
+3. Review of the first circuit
+------------------------------
+
+The schematic modulator met every transistor row at the four corners when it was reviewed. The
+review ran each block's shortest bench at the crossings of process, supply, temperature and
+passives, 30 mismatch seeds of mod_offset, and ota1_ac at four crossings, and read the benches for
+figures that nothing held. The table below lists what it found, with the fix and the run that now
+covers each case. Figures are from the schematic unless the run is named as extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The cascode targets were res_high_po drops that did not track Vdsat. The gain over
+       +-0.3 V per side read 61.1 dB at ss_hot against the project's 60 dB, and 62.3 dB and
+       62.6 dB at two crossings.
+     - Major
+     - Each target is now a triode device in series with a resistor, whose errors run in
+       opposite directions over corners (design notes 1.5). The loads sit 0.093 to 0.110 V and the
+       pair 0.086 to 0.098 V over Vdsat at the four corners. The lowest gain over the swing is
+       64.1 dB at ss_hot and 63.5 dB at the crossings.
+     - ota1_ac at every corner (row ota1_gain_swing) and at every crossing (``make crossings``,
+       README).
+   * - F2
+     - One mismatch seed of mod_offset read -5.9 mV while 29 lay within 1.5 mV.
+     - Major
+     - A numerical fault, not a circuit one. The trapezoidal rule rang in the comparator's SR
+       latch at the long steps of p2 and held it at its metastable point, so dout read a bit that
+       the DAC never used; other decisions went against the sign of y2 by up to 95 mV. The
+       modulator benches now integrate with Gear's method, and the bitstream measure fails on a
+       bit that changes within its cycle (design notes 2.8).
+     - mod_offset, 30 seeds at tt (row offset).
+   * - F3
+     - The comparator's offset, hysteresis and decision time came from decks that were not kept.
+     - Minor
+     - A comparator bench on the real clock generator, DAC drivers and output buffers, at
+       reltol = 1e-6. The decision at 1 mV takes 0.9 to 1.6 ns against a window of 488 ns;
+       offset and hysteresis read below the 0.1 mV ramp step without mismatch.
+     - comp at every corner (rows comp_decision_time and comp_decision_window) and at every
+       crossing.
+   * - F4
+     - Nothing printed the non-overlap gaps or the lead of p1 and p2 over their delayed copies.
+     - Minor
+     - A clock generator bench on the real phase-line loads, measured between the 10% levels.
+       Gaps are 5.4 ns and more and leads 2.2 ns and more at the four corners; the least is a
+       lead of 1.64 ns at ff, 1.9 V, -40 C with high passives.
+     - clkgen at every corner (rows clock_gap_p1_p2, clock_gap_p2_p1, clock_lead_p1 and
+       clock_lead_p2, each at least 1.5 ns) and at every crossing.
+   * - F5
+     - At the start of p2 the summing nodes peak at about 0.94 V differential and y1 swings
+       about 0.9 V the wrong way at ss_cold, and nothing bounded it.
+     - Minor
+     - None. It is the capacitive divider of Cs1 against Cint1 and the light output load
+       (design notes 1.7), and each cheap cure costs settling. The nodes stay inside the rails
+       and the OTA recovers.
+     - int1_step at every corner (row int1_settling) and at every crossing, where it settles in
+       138 ns or less.
