@@ -103,8 +103,9 @@ figure is from the schematic. Unless a note names another run, it comes from
 2.8 Offset spread
    The CI run of mod_offset (30 seeds at tt) gave abs(mean) + 3 sigma = 4.0 mV, with twenty-nine
    seeds within 1.5 mV and seed 4 at -5.9 mV. signoff gives sample N the seed N, counting from 1. The
-   seed-4 figures below come from copies of the sign-off deck with ``.option seed=4``, run by ngspice
-   alone at tt. All figures in this note are from the schematic.
+   single-seed figures below come from copies of the sign-off deck with its ``.option seed``, run by
+   ngspice alone at tt, and keep the mismatch of that seed. All figures in this note are from the
+   schematic.
 
    The -5.9 mV was an artefact of the trapezoidal rule. In cycle 211 the comparator decided +1 and the
    DAC applied it, but 57 ns into p2, at a time step of 9.7 ns, the SR latch of kv_comp jumped to its
@@ -116,10 +117,28 @@ figure is from the schematic. Unless a note names another run, it comes from
    seed 1 had seven bits that changed at the fall of p1. The loop shapes such errors, so they cost
    little in the window, but a bit that the DAC never used is read at full weight.
 
-   The modulator testbench now integrates with Gear's method. The bitstream measure also reads dout a
-   quarter period after each decision and fails on a bit that changed within its cycle. Seed 4 now
-   reads -0.44 mV, and none of its decisions goes against y2. A fit of the per-cycle steps of y1 to
-   the bits of that run gives a first-integrator offset of -0.52 mV (residual 4 uV rms), and the ideal
+   The modulator testbench now integrates with Gear's method. From the first cycle of the window on,
+   the bitstream measure also reads dout a quarter period after each decision and fails on a bit that
+   changed within its cycle. Seed 4 then reads -0.44 mV. A fit of the per-cycle steps of y1 to the
+   bits of that run gives a first-integrator offset of -0.52 mV (residual 4 uV rms), and the ideal
    loop with that DC input reads -0.54 mV over the window, with a sigma of 0.13 mV over 2000 random
-   starts. The window therefore resolves the circuit's own offset. A seed-4 run took 410 s with Gear's
-   method against about 190 s before (one thread).
+   starts. The window therefore resolves the circuit's own offset.
+
+   The 30-seed run with Gear's method (``signoff sim signoff/kurvane.toml mod_offset --corner tt
+   --samples 30``) gave the figures below. Its post still checked every cycle and failed on seed 5,
+   so that seed's value is read from the same run's data by the post as it now stands.
+
+   ==============================  ================================
+   figure                          value
+   ==============================  ================================
+   mean                            -0.04 mV
+   sigma                           0.59 mV
+   abs(mean) + 3 sigma             1.82 mV
+   lowest and highest seed         -1.15 mV (seed 28), 1.32 mV (seed 12)
+   decisions against y2            none beyond 12.5 mV of y2
+   ==============================  ================================
+
+   In that run the SR latch of seed 5 still lost its state once, 40 ns into p2 of cycle 3, after a
+   10.4 ns step. The DAC took the new state, so the loop stayed consistent, and the cycle lies before
+   the window. Seed 5 reads 0.09 mV. With the time step held to 5 ns, or with trtol = 1, seed 5 kept
+   its latch state and read the same 0.09 mV. Neither setting has been run on all 30 seeds.

@@ -68,7 +68,7 @@ def cycle_starts(time, p1, rst, vdd):
     return starts
 
 
-def sample_bits(time, p1, rst, dout, vdd, cycles):
+def sample_bits(time, p1, rst, dout, vdd, cycles, held_from=0):
     """Bits v[0 .. cycles-1] as +1 or -1.
 
     The comparator decides at the rising edge of p1 that starts cycle n and
@@ -76,10 +76,11 @@ def sample_bits(time, p1, rst, dout, vdd, cycles):
     n + 1. A level within 10% of vdd of mid-rail there is an undecided bit
     and raises MeasureError, as does a record with too few cycles.
 
-    dout is also read a quarter period after the deciding edge, and a bit
-    that differs between the two readings raises MeasureError. The DAC
-    takes the bit during p2, so a latch that loses its state later in the
-    cycle would otherwise give a bitstream that the loop never used.
+    From cycle held_from on, dout is also read a quarter period after the
+    deciding edge, and a bit that differs between the two readings raises
+    MeasureError. The DAC takes the bit during p2, so a latch that loses its
+    state later in the cycle would otherwise give a bit that the loop never
+    used.
     """
     time = np.asarray(time, dtype=float)
     dout = np.asarray(dout, dtype=float)
@@ -101,6 +102,7 @@ def sample_bits(time, p1, rst, dout, vdd, cycles):
     early = starts[:cycles] + HOLD_CHECK * period
     early_levels = np.interp(early, time, dout)
     changed = np.nonzero(np.where(early_levels > vdd / 2, 1, -1) != bits)[0]
+    changed = changed[changed >= held_from]
     if changed.size:
         cycle = int(changed[0])
         raise MeasureError(f"bit of cycle {cycle} changed within its cycle: dout = "

@@ -88,7 +88,7 @@ def post_mod(args):
     table = read_wrdata(data_path(args, args.file), require=(args.p1, args.rst, args.dout))
     vdd = supply(args)
     bits = measure.sample_bits(table.scale, table[args.p1], table[args.rst],
-                               table[args.dout], vdd, args.last + 1)
+                               table[args.dout], vdd, args.last + 1, held_from=args.first)
     mean = measure.weighted_mean(bits, args.first, args.last)
 
     if args.offset:

@@ -109,6 +109,11 @@ def test_bit_lost_within_its_cycle_fails():
     with pytest.raises(MeasureError, match="bit of cycle 5 changed within its cycle"):
         measure.sample_bits(time, p1, rst, dout, VDD, 19)
 
+    expected = bits[:19].copy()
+    expected[5] = -expected[5]
+    sampled = measure.sample_bits(time, p1, rst, dout, VDD, 19, held_from=6)
+    assert np.array_equal(sampled, expected)
+
 
 def test_too_few_cycles_fail():
     bits = ideal_bits(np.full(20, 0.5), 20)
