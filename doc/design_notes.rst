@@ -140,5 +140,7 @@ figure is from the schematic. Unless a note names another run, it comes from
 
    In that run the SR latch of seed 5 still lost its state once, 40 ns into p2 of cycle 3, after a
    10.4 ns step. The DAC took the new state, so the loop stayed consistent, and the cycle lies before
-   the window. Seed 5 reads 0.09 mV. With the time step held to 5 ns, or with trtol = 1, seed 5 kept
-   its latch state and read the same 0.09 mV. Neither setting has been run on all 30 seeds.
+   the window. Seed 5 reads 0.09 mV. With the time step also held to 5 ns (``.tran 20n {tstop} 0 5n``),
+   seed 5 kept its latch state, and seeds 1, 4 and 5 read the same 0.44, -0.44 and 0.09 mV with no
+   bit changed in any cycle, at about the same run time. trtol = 1 also kept the state of seed 5, at
+   1.4 times the run time. Neither setting has been run on all 30 seeds.
