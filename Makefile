@@ -14,7 +14,7 @@ CROSS_DIR     := build/crossings
 CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
-.PHONY: all setup gmid layout layout_png demo test pytest signoff switch_r ota1_noise ota1_ff_low clean
+.PHONY: all setup gmid layout layout_png demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 
 all: gmid
@@ -53,6 +53,18 @@ pytest: setup
 signoff: setup layout
 	signoff run signoff/kv_ota1.toml
 	signoff run signoff/kurvane.toml
+	$(MAKE) --no-print-directory extracted_check
+
+# signoff labels a bench "schematic" when any cell in it is one, so this
+# confirms that the first OTA's rows ran on its extracted netlist.
+EXTRACTED_RUNS := $(foreach bench,ota1_ac int1_step int1_loop,build/signoff/kurvane/spec/$(bench)/*/)
+
+extracted_check:
+	@for run in $(EXTRACTED_RUNS); do \
+	  grep -q '^\* kv_ota1, extracted by Magic' $${run}cells.spice \
+	    || { echo "$$run: kv_ota1 is not its extracted netlist" >&2; exit 1; }; \
+	  echo "$$run: kv_ota1 extracted"; \
+	done
 
 # ---- review runs recorded outside CI --------------------------------------
 switch_r: setup
