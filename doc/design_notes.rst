@@ -194,13 +194,17 @@ figure is from the schematic. Unless a note names another run, it comes from
    10.4 ns step. The DAC took the new state, so the loop stayed consistent, and the cycle lies before
    the window. Seed 5 reads 0.09 mV. With the time step also held to 5 ns (``.tran 20n {tstop} 0 5n``),
    seed 5 kept its latch state, and seeds 1, 4 and 5 read the same 0.44, -0.44 and 0.09 mV with no
-   bit changed in any cycle, at about the same run time. trtol = 1 also kept the state of seed 5, at
-   1.4 times the run time.
+   bit changed in any cycle. trtol = 1 also kept the state of seed 5.
 
    The step matters for the figure too. Copies of the seed-4 deck run by ngspice alone, without the
    sign-off run's compatibility settings, read -0.26 mV under Gear with steps of at most 20 and
    50 ns, but -8.6 mV at 100 ns and +2.0 mV at 250 ns (schematic, with an earlier bias network). The
    same deck read -0.44 mV in the sign-off run, so one seed's figure also moves by a few tenths of
-   a mV with small numerical differences, as the idle pattern of a second-order loop would. The
-   modulator testbench therefore holds the step to 5 ns, and the 30 seeds of the sign-off run use
-   it (README).
+   a mV with small numerical differences, as the idle pattern of a second-order loop would.
+
+   With the present circuits (extracted kv_ota1), 13 seeds run through signoff with steps of at most
+   5 ns agreed with the default 20 ns in 11 seeds and differed by 0.18 mV in two. A run took about
+   600 s with the 5 ns cap against 470 s at the default, both under Gear with eight runs sharing the
+   machine, and trtol = 1 under the trapezoidal rule took 600 s for figures within 0.18 mV on four seeds.
+   The testbench therefore keeps Gear at the default step, and the bitstream measure's hold check
+   stands guard over the window.
