@@ -208,3 +208,30 @@ figure is from the schematic. Unless a note names another run, it comes from
    machine, and trtol = 1 under the trapezoidal rule took 600 s for figures within 0.18 mV on four seeds.
    The testbench therefore keeps Gear at the default step, and the bitstream measure's hold check
    stands guard over the window.
+
+2.9 Comparator bench on the whole loop filter
+   The first comparator bench carried both integrators as the load of the phase lines, at
+   reltol = 1e-6 (note 1.6), and was still running after 13 minutes at tt. The loop filter's switch
+   gates are now lumped capacitors on each phase line, each at least 1.25 times the largest gate
+   charge over vdd that the clock generator bench measures on its real loads. Two rows of the project
+   hold the real loads on p1 and p2d below their lumped values. The bench now takes about 3 to 4 minutes
+   a corner.
+
+2.10 Comparator ramp cycles without a decision edge
+   The first comparator post timed every cycle and failed on each ramp cycle whose bit did not
+   change, since d and db then have no edge to time. Ramp cycles now only read the bit at the p2d
+   edge, and only the alternating cycles are timed.
+
+2.11 Clock bench input at the default tolerance
+   The clock generator bench alternates the comparator input so that both select lines switch. At
+   +-10 mV and the default tolerance the comparator resolved the wrong way in 2 of 5 cycles, so some
+   select edges were missing. This looks like the trapezoidal ringing of note 2.8, but the bench was
+   not rerun under Gear's method. The input is now +-100 mV.
+
+3. Layout
+---------
+
+3.1 Pair dummies kept by LVS
+   The first layout of kv_ota1 shorted each input-pair dummy's source and drain but tied its gate
+   to vss. netgen kept those devices, so the layout did not match the schematic. Each dummy's gate now joins its own drain strip (dn1 or dn2), so all its terminals
+   share one net and LVS drops it. The cost is a little capacitance on dn1 and dn2.

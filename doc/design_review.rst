@@ -150,7 +150,7 @@ covers each case. Figures are from the schematic unless the run is named as extr
        latch at the long steps of p2 and held it at its metastable point, so dout read a bit that
        the DAC never used; other decisions went against the sign of y2 by up to 95 mV. The
        modulator benches now integrate with Gear's method, and the bitstream measure fails on a
-       bit that changes within its cycle (design notes 2.8).
+       bit that changes within its cycle inside the window (design notes 2.8).
      - mod_offset, 30 seeds at tt (row offset).
    * - F3
      - The comparator's offset, hysteresis and decision time came from decks that were not kept.
