@@ -138,6 +138,8 @@ figure is from the schematic. Unless a note names another run, it comes from
 2.5 Run time of the modulator benches
    mod_dc at an output step of 5 ns took 252 s at tt, against 3 minutes. At 20 ns the same run took
    149 s and gave the same bits, with power 1% lower (the average is taken over fewer points).
+   Under Gear's method (note 2.8) the run takes 450 to 535 s with eight runs sharing the machine
+   (CI on a clean clone), so it misses the 3-minute budget. It is listed in signoff/pending.
 
 2.6 Time stamps in the bench data
    In the first 30-seed mod_offset run, 3 seeds failed in the post script with "scale time does not

@@ -41,41 +41,105 @@ OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop
 ## 2. Results
 
 The table gives each row of the specification with the run that made it: `signoff run
-signoff/kurvane.toml` in CI on this machine, with its values in
-`build/signoff/kurvane/spec/values.csv`. Every figure comes from the schematic (transistors with
-junction areas and estimated wire loads, kit models at the corner). Nothing here is from an extracted
-layout yet, and the model and the decimator do not exist yet.
+signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone), with its values in
+`build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
+instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
+`cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
+still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
+`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step and int1_loop. Every other cell is a schematic with junction areas and estimated wire loads, and
+every figure is at the kit's models for the corner.
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
-| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt, ss_cold), 0.034% (ss_hot), 0.044% (ff_hot) | mod_dc, all |
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt, ss_cold, ss_hot), 0.025% (ff_hot) | mod_dc, all |
 | DC tracking at -half scale | <= 1% FS | 0.0049% | mod_neg, tt |
 | Analog power, supply and references | <= 360 uW | 153 uW | mod_dc, tt |
-| OTA1 DC gain in the p2 network | >= 60 dB | 71.9 dB (ff_hot) to 81.3 dB (ss_cold) | ota1_ac, all |
-| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 139 ns (ss_cold), 148 ns (ss_hot) | int1_step |
-| int1 phase margin, differential | >= 60 deg | 78.2 deg (ss_cold) | int1_loop, all |
-| int1 phase margin, CMFB | >= 45 deg | 82.7 deg (ff_hot) | int1_loop, all |
-| int2 phase margin, differential | >= 60 deg | 73.9 deg (ff_hot) | int2_loop, all |
-| int2 phase margin, CMFB | >= 45 deg | 56.8 deg (ss_cold) | int2_loop, all |
-| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 4.0 mV (stretch missed) | mod_offset, tt |
+| OTA1 DC gain in the p2 network | >= 60 dB | 74.8 dB (ss_hot) to 76.2 dB (ss_cold) | ota1_ac, all |
+| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 139.7 ns (ss_cold), 148.0 ns (ss_hot) | int1_step |
+| int1 phase margin, differential | >= 60 deg | 72.1 deg (ss_cold) | int1_loop, all |
+| int1 phase margin, CMFB | >= 45 deg | 82.1 deg (tt) | int1_loop, all |
+| int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
+| int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.44 mV (stretch met) | mod_offset, tt |
 | Model SNDR, model agreement, decimator | see specification | not built | listed in signoff/pending |
 
-The project adds rows of its own from the design review. They hold the Cs1 switch paths (R x Cs1 of
-3.52 ns and 3.15 ns in p2 against 5 ns, and 15.5 ns in p1 against 40 ns, worst at ss_cold), the OTA1
-gain over +-0.3 V per side (61.1 dB at ss_hot against 60 dB) and the operating point of every
-held-phase bench (within 1.8 mV of its transient against 5 mV).
+The second configuration, `signoff run signoff/kv_ota1.toml`, signs off the drawn OTA on its own
+with DRC (KLayout and Magic), LVS, extraction and the gain row at every corner. In CI it gave
+SIGNOFF PASS, with a gain of 74.8 dB (ss_hot) to 76.2 dB (ss_cold) on the extracted netlist.
 
-The offset spread is the circuit's: 29 of the 30 seeds lie within 1.5 mV, one reads -5.9 mV, and
-the mean is -0.19 mV with a sigma of 1.27 mV. An ideal loop resolves the same window to a sigma of
-0.13 mV (numpy check, design notes 2.8).
+The table below sets the extracted kv_ota1 beside its schematic in the same benches. The schematic
+figures come from `signoff sim signoff/kurvane.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot
+--schematic` on the circuits of this release. The schematic of kv_ota1 carries no wire loads, since the
+extraction replaced them.
+
+| figure | schematic | extracted (CI) |
+|---|---|---|
+| OTA1 DC gain, worst corner | 74.8 dB (ss_hot) | 74.8 dB (ss_hot) |
+| OTA1 gain over +-0.3 V per side, worst corner | 64.1 dB (ss_hot) | 64.0 dB (ss_hot) |
+| int1 settling, ss_cold / ss_hot | 140.5 / 149.5 ns | 139.7 / 148.0 ns |
+| int1 phase margin, differential, worst corner | 77.7 deg (ss_cold) | 72.1 deg (ss_cold) |
+| int1 phase margin, CMFB, worst corner | 84.6 deg (tt) | 82.1 deg (tt) |
+
+The project adds rows of its own from the design review, each at the corners that bear on it. They
+hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, and 14.7 ns in p1
+against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.0 dB at ss_hot against
+60 dB), the operating point of every held-phase bench (within 2.75 mV of its transient against
+5 mV), the comparator's decision at 1 mV (1.58 ns at ss_cold against 20 ns, with at least 487 ns of
+its window left), the clock generator's non-overlap gaps (5.36 ns and more) and the lead of p1 and
+p2 over their delayed copies (2.18 ns and more) against 1.5 ns, and the loads that the comparator
+bench lumps.
+
+The offset spread is the circuit's. Over the 30 seeds the mean is -0.08 mV and the sigma 0.45 mV,
+and every seed lies between -1.15 and +0.79 mV. An earlier run read one seed at -5.9 mV. That was
+the trapezoidal rule, which held the comparator's SR latch at its metastable point, so the bitstream
+held a bit that the DAC never used. The modulator benches now integrate with Gear's method, and the
+bitstream measure fails on a bit that changes within its cycle inside the window (design notes 2.8).
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt (schematic). It was made
-by `make demo` (scripts/plot_mod.py) and copied from `build/mod_dc_tt.png`.
+`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of a mod_dc run at tt (schematic, before kv_ota1
+was drawn). It was made by `make demo` (scripts/plot_mod.py) and copied from `build/mod_dc_tt.png`.
 
-## 3. Use
+## 3. Corner crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's
+ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
+`build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The
+table below gives the main figures of one such run on this machine, with the bias network and the
+drawn kv_ota1 of this release. The sf and fs crossings are at 1.7 V with typical passives. Every
+figure met its bar.
+
+| figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
+|---|---|---|---|---|---|---|---|---|---|
+| OTA1 gain, dB | >= 60 | 73.9 | 73.5 | 74.8 | 74.6 | 73.6 | 73.2 | 77.8 | 76.2 |
+| OTA1 gain over the swing, dB | >= 60 | 71.5 | 64.7 | 63.5 | 72.7 | 71.1 | 63.9 | 73.9 | 63.5 |
+| int1 settling, ns | <= 300 | 109.4 | 118.8 | 116.9 | 137.4 | 129.5 | 134.0 | 120.0 | 129.4 |
+| int1 wrong-way swing of y1, mV | | 837 | 817 | 829 | 895 | 867 | 853 | 866 | 842 |
+| int1 phase margin, differential / CMFB, deg | >= 60 / 45 | 71.5 / 90.1 | 77.2 / 88.4 | 77.8 / 84.4 | 78.7 / 78.6 | 79.0 / 83.8 | 80.6 / 82.9 | 75.2 / 85.6 | 78.4 / 84.0 |
+| int2 phase margin, differential / CMFB, deg | >= 60 / 45 | 72.9 / 63.0 | 74.1 / 65.2 | 74.4 / 63.8 | 74.1 / 54.5 | 73.7 / 57.4 | 75.0 / 59.0 | 73.5 / 60.2 | 74.6 / 61.0 |
+| R x Cs1, p2 from vrefp / vrefn / p1, ns | <= 5 / 5 / 40 | 2.91 / 2.63 / 10.4 | 2.05 / 2.23 / 6.05 | 1.42 / 1.53 / 3.96 | 1.69 / 1.25 / 3.71 | 2.86 / 2.26 / 6.48 | 2.14 / 2.12 / 5.21 | 1.93 / 1.91 / 7.45 | 1.81 / 2.15 / 5.65 |
+| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 7.87 / 7.82 | 9.34 / 9.16 | 6.45 / 6.38 | 5.06 / 4.13 | 8.25 / 7.59 | 8.84 / 7.81 | 6.28 / 6.05 | 7.53 / 7.73 |
+| clock leads p1 / p2, ns | >= 1.5 | 3.38 / 3.31 | 3.75 / 3.75 | 2.26 / 2.44 | 1.82 / 1.64 | 3.01 / 2.74 | 2.96 / 2.92 | 2.26 / 2.19 | 2.41 / 2.58 |
+| comparator decision at 1 mV, ns | <= 20 | 1.58 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
+
+int1_step settles slowest at ff, 1.9 V, -40 C with high passives, and mod_dc there tracked the
++half-scale input to 0.0147% of full scale at 162 uW. That mod_dc run used the trapezoidal rule,
+before the modulator testbench moved to Gear's method (design notes 2.8). The thinnest figures are
+the lead of p2 (1.64 ns against 1.5 ns) and the CMFB margin of int2 (54.5 deg against 45 deg), both
+at that crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB).
+
+## 4. Layout
+
+kv_ota1 is drawn by `layout/kv_ota1.py` (gdstk), which `make layout` runs to write
+`build/gds/kv_ota1.gds`. The input pair is a common centroid over two rows with dummies at the
+row ends, the tail and the NMOS cascodes are interdigitated in ABBA order, the lvt PMOS cascodes
+in ABBAABBA and the loads in ABBAAB. The CMFB capacitors and switches sit beside the core. The
+cell is 5211 um^2 and Magic extracts 380 fF of wiring capacitance (signoff run of
+signoff/kv_ota1.toml). `doc/kv_ota1_layout.png` is rendered by `make layout_png`
+(scripts/render_layout.py, KLayout's Python module).
+
+## 5. Use
 
 Two commands do all the set-up on a fresh machine (a Python virtual environment in `.venv` with the
 pinned packages of `requirements.txt`). The first runs the main job: the modulator at tt with the
@@ -85,43 +149,50 @@ The second passes the tests.
     make demo
     make test
 
-`make test` builds the gm/ID tables, runs the measurement tests (pytest) and then
-`signoff run signoff/kurvane.toml`. The project needs the `signoff` command, its sign-off tool, on
-PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. While the items of
-`signoff/pending` stand, the verdict is SIGNOFF OPEN.
+`make test` builds the gm/ID tables, runs the measurement tests (pytest), draws kv_ota1 and then
+runs `signoff run signoff/kv_ota1.toml` and `signoff run signoff/kurvane.toml`. The project needs
+the `signoff` command, its sign-off tool, on PATH, with Magic, Netgen and KLayout. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. While the items of `signoff/pending` stand,
+the verdict for signoff/kurvane.toml is SIGNOFF OPEN.
 
-## 4. Run time
+## 6. Run time
 
-A whole-modulator transient must take at most 3 minutes on one thread. In the CI run above, mod_dc took 145 s
-at tt and 161 s at ss_cold (wall time of the ngspice run on one thread, with other runs sharing this
-machine's 8 cores), and each mismatch sample of mod_offset took 160 to 170 s. The whole of CI took 14
-minutes 23 seconds.
+The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
+minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
+notes 2.8). In the CI run above, from the deck's writing to the end of its log, mod_dc took 499 s at
+tt and 535 s at ss_cold, and the mod_offset seeds 411 to 455 s, with eight runs sharing this
+machine's 8 cores. In an earlier CI run under the trapezoidal rule they took 145 to 170 s. A side run of four
+seeds under Gear and four under the trapezoidal rule with trtol = 1, side by side, took 470 s and
+600 s. The whole of CI took 38 minutes 40 seconds on a clean clone with an empty HOME, most of it in
+the 35 modulator transients. `signoff/pending` lists the overrun.
 
-## 5. Review runs
+## 7. Review runs
 
-These runs answer the plan's review and are not rows of the specification. Every figure is from the
-schematic.
+These runs answer the design review and are not rows of the specification. The kv_ota1 in them is
+the extracted one.
 
 | run | figure | result |
 |---|---|---|
-| `make ota1_ff_low` (ota1_ac at ff_hot with vdd = 1.7 V) | OTA1 DC gain, centre / over +-0.3 V per side | 71.2 dB / 62.6 dB |
+| `make ota1_ff_low` (ota1_ac at ff_hot with vdd = 1.7 V) | OTA1 DC gain, centre / over +-0.3 V per side | 74.8 dB / 63.5 dB |
 | ota1_noise at ss_hot | OTA1 input noise, 20 Hz to 4 kHz, flicker / white (.noise estimate) | 8.9e-11 / 1.1e-12 V^2 |
-| ota1_noise at ff_hot | the same | 8.9e-11 / 1.1e-12 V^2 |
-| switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.52 / 3.15 / 15.5 ns |
-| switch_r at ss_hot | the same | 2.64 / 2.87 / 8.53 ns |
+| ota1_noise at ff_hot | the same | 9.1e-11 / 1.1e-12 V^2 |
+| switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.66 / 3.29 / 14.7 ns |
+| switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
 
 The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
 model will fold.
 
-## 6. Layout of the tree
+## 8. Layout of the tree
 
 | path | content |
 |---|---|
 | spice/ | cells, one a file; kv_int1, kv_int2 and kv_mod are parents included by the benches |
+| layout/ | the gdstk script that draws kv_ota1 |
 | benches/ | ngspice testbenches and their shared pieces |
-| kurvane/ | measurement code: bitstream mean, settling, loop gain, SNDR, ngspice data reader |
-| scripts/ | gm/ID sweeps and lookup, plotting |
-| tests/ | pytest tests; project-written inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing, logic cells, design review table and design notes |
+| kurvane/ | measurement code: bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader |
+| scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table |
+| review/ | the configuration of the corner crossings, outside CI |
+| tests/ | pytest tests; project-written inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | sizing, logic cells, design review table, design notes and the layout picture |
