@@ -46,8 +46,9 @@ signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone), with
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
 still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
-`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step and int1_loop. Every other cell is a schematic with junction areas and estimated wire loads, and
-every figure is at the kit's models for the corner.
+`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step and int1_loop.
+Every other cell is a schematic with junction areas and estimated wire loads, and every figure is at
+the kit's models for the corner.
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
@@ -69,8 +70,8 @@ SIGNOFF PASS, with a gain of 74.8 dB (ss_hot) to 76.2 dB (ss_cold) on the extrac
 
 The table below sets the extracted kv_ota1 beside its schematic in the same benches. The schematic
 figures come from `signoff sim signoff/kurvane.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot
---schematic` on the circuits of this release. The schematic of kv_ota1 carries no wire loads, since the
-extraction replaced them.
+--schematic` on the circuits of this release. The schematic of kv_ota1 carries no wire loads, since
+the extraction replaced them.
 
 | figure | schematic | extracted (CI) |
 |---|---|---|
@@ -105,10 +106,10 @@ was drawn). It was made by `make demo` (scripts/plot_mod.py) and copied from `bu
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
 ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
-`build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The
-table below gives the main figures of one such run on this machine, with the bias network and the
-drawn kv_ota1 of this release. The sf and fs crossings are at 1.7 V with typical passives. Every
-figure met its bar.
+`build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The table
+below gives the main figures of one such run on this machine, with the bias network and the drawn
+kv_ota1 of this release. The sf and fs crossings are at 1.7 V with typical passives. Every figure
+met its bar.
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
@@ -160,11 +161,11 @@ the verdict for signoff/kurvane.toml is SIGNOFF OPEN.
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
 notes 2.8). In the CI run above, from the deck's writing to the end of its log, mod_dc took 499 s at
-tt and 535 s at ss_cold, and the mod_offset seeds 411 to 455 s, with eight runs sharing this
-machine's 8 cores. In an earlier CI run under the trapezoidal rule they took 145 to 170 s. A side run of four
-seeds under Gear and four under the trapezoidal rule with trtol = 1, side by side, took 470 s and
-600 s. The whole of CI took 38 minutes 40 seconds on a clean clone with an empty HOME, most of it in
-the 35 modulator transients. `signoff/pending` lists the overrun.
+tt and 535 s at ss_cold, and the 30 mod_offset seeds 372 to 515 s, with eight runs sharing this
+machine's 8 cores. In an earlier CI run under the trapezoidal rule they took 145 to 170 s. A side
+run of four seeds under Gear and four under the trapezoidal rule with trtol = 1, side by side, took
+470 s and 600 s. The whole of CI took 38 minutes 40 seconds on a clean clone with an empty HOME,
+most of it in the 35 modulator transients. `signoff/pending` lists the overrun.
 
 ## 7. Review runs
 
