@@ -29,7 +29,7 @@ def main(data_path, png_path, cycles=64):
     axes[2].plot(microseconds, table["v(dout)"][shown], lw=0.8)
     axes[2].set_ylabel("dout (V)")
     axes[2].set_xlabel("time after reset release (us)")
-    axes[0].set_title("kv_mod, schematic, tt, +0.45 V DC input (mod_dc)")
+    axes[0].set_title("kv_mod, schematic with kv_ota1 extracted, tt, +0.45 V DC input (mod_dc)")
     figure.tight_layout()
     figure.savefig(png_path)
 

@@ -99,8 +99,9 @@ bitstream measure fails on a bit that changes within its cycle inside the window
 Rows that are not met, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of a mod_dc run at tt (schematic, before kv_ota1
-was drawn). It was made by `make demo` (scripts/plot_mod.py) and copied from `build/mod_dc_tt.png`.
+`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of a clean-clone CI run (schematic
+cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
+draws the same plot into `build/mod_dc_tt.png`.
 
 ## 3. Corner crossings
 
