@@ -50,6 +50,10 @@ figure is from the schematic. Unless a note names another run, it comes from
    drops did not track Vdsat (load margin 0.080 V at ff_hot and 0.157 V at ss_cold), so the PMOS
    cascode on the high side left saturation at ss_hot.
 
+   A first replacement, a regular-threshold PMOS (w = 7.5, l = 4 um) in place of XRP with its gate on
+   vcp, left the loads 0.33 to 0.46 V over Vdsat and the PMOS cascode in triode at the swing edge,
+   because its threshold sits far above that of the lvt cascode that sets vcp.
+
    kv_bias now builds each target from two parts whose errors run in opposite directions. The load
    Vds target is a triode lvt PMOS (gate on vcp) in series with a shorter resistor. A triode device
    alone gave load margins from 0.070 V (ss_cold) to 0.137 V (ff_hot), the reverse of the resistor,

@@ -121,7 +121,9 @@ The schematic modulator met every transistor row at the four corners when it was
 review ran each block's shortest bench at the crossings of process, supply, temperature and
 passives, 30 mismatch seeds of mod_offset, and ota1_ac at four crossings, and read the benches for
 figures that nothing held. The table below lists what it found, with the fix and the run that now
-covers each case. Figures are from the schematic unless the run is named as extracted.
+covers each case. The figures after each fix come from the CI run of signoff/kurvane.toml and from
+``make crossings`` (README), where every bench that uses kv_ota1 simulates its extracted netlist
+and the other cells are schematics, unless a figure is named as the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +141,8 @@ covers each case. Figures are from the schematic unless the run is named as extr
      - Major
      - Each target is now a triode device in series with a resistor, whose errors run in
        opposite directions over corners (design notes 1.5). The loads sit 0.093 to 0.110 V and the
-       pair 0.086 to 0.098 V over Vdsat at the four corners. The lowest gain over the swing is
-       64.1 dB at ss_hot and 63.5 dB at the crossings.
+       pair 0.086 to 0.098 V over Vdsat at the four corners (schematic). The lowest gain over the
+       swing is 64.0 dB at ss_hot and 63.5 dB at the crossings.
      - ota1_ac at every corner (row ota1_gain_swing) and at every crossing (``make crossings``,
        README).
    * - F2
