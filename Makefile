@@ -9,6 +9,9 @@ export PYTHONPATH := $(CURDIR)
 
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
+MODEL_CONFIG  := review/model.toml
+MODEL_WORST   ?= ss_hot
+
 CROSS_CONFIG  := review/crossings.toml
 CROSS_DIR     := build/crossings
 CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
@@ -16,6 +19,7 @@ CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
 .PHONY: all setup gmid layout layout_png demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
+.PHONY: overload_model overload_tran sndr_plot
 
 all: gmid
 
@@ -77,6 +81,20 @@ ota1_noise: setup
 
 ota1_ff_low: setup
 	signoff sim signoff/kurvane.toml ota1_ac --corner ff_hot --at vdd=1.7
+
+# ---- model sweeps and overload, outside CI ---------------------------------
+# MODEL_WORST is the corner where the model bench read the lowest SNDR.
+overload_model: setup layout
+	signoff sim $(MODEL_CONFIG) overload_model --corner tt
+
+overload_tran: setup layout
+	signoff sim $(MODEL_CONFIG) overload_tran --corner tt
+
+# Writes doc/sndr_amplitude.png and doc/model_spectrum.png.
+sndr_plot: setup layout
+	signoff sim $(MODEL_CONFIG) sndr_sweep --corner tt,$(MODEL_WORST)
+	$(VPY) scripts/plot_sndr.py build/signoff/model.sim.sndr_sweep/spec/sndr_sweep \
+	    --corners tt $(MODEL_WORST) --out doc
 
 # ---- corner crossings, outside CI ----------------------------------------
 # Runs of one bench share a run folder, so each bench goes through its

@@ -50,10 +50,12 @@ def _value_at(time, signal, instant):
 
 # ---- bitstream -----------------------------------------------------------
 
-def cycle_starts(time, p1, rst, vdd):
-    """Rising p1 edges after reset release; element n starts cycle n."""
+def cycle_starts(time, p1, rst, vdd, after=0.0):
+    """Rising p1 edges after the first reset release past `after`; element n
+    starts cycle n."""
     mid = vdd / 2
     release = crossings(time, rst, mid, "fall")
+    release = release[release > after]
     if release.size == 0:
         raise MeasureError("rst never falls through vdd/2")
     t_release = release[0]
@@ -68,7 +70,7 @@ def cycle_starts(time, p1, rst, vdd):
     return starts
 
 
-def sample_bits(time, p1, rst, dout, vdd, cycles, held_from=0):
+def sample_bits(time, p1, rst, dout, vdd, cycles, held_from=0, after=0.0):
     """Bits v[0 .. cycles-1] as +1 or -1.
 
     The comparator decides at the rising edge of p1 that starts cycle n and
@@ -84,7 +86,7 @@ def sample_bits(time, p1, rst, dout, vdd, cycles, held_from=0):
     """
     time = np.asarray(time, dtype=float)
     dout = np.asarray(dout, dtype=float)
-    starts = cycle_starts(time, p1, rst, vdd)
+    starts = cycle_starts(time, p1, rst, vdd, after)
     if starts.size < cycles + 1:
         raise MeasureError(f"{max(starts.size - 1, 0)} complete cycles after reset, "
                            f"{cycles} needed")

@@ -1,13 +1,23 @@
 # ------------------------------------------------------------------------
 # model.py  behavioural model of the Kurvane modulator
 # ------------------------------------------------------------------------
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 
 import numpy as np
 
-FULL_SCALE = 0.9        # V differential, vrefp - vrefn
-FCLK       = 1.024e6    # Hz
+from kurvane import measure
+
+FULL_SCALE = 0.9          # V differential, vrefp - vrefn
+FCLK       = 1.024e6      # Hz
 OSR        = 128
+BAND       = (20.0, 4000.0)
+BOLTZMANN  = 1.380649e-23
+KELVIN     = 273.15
+
+
+class ModelError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -38,3 +48,239 @@ def modulate(u, loop=IDEAL, y1=0.0, y2=0.0):
         y1, y2 = (y1 + loop.b1 * un - loop.a1 * v * FULL_SCALE,
                   y2 + loop.c1 * y1 - loop.a2 * v * FULL_SCALE)
     return bits
+
+
+# ---- blocks ----------------------------------------------------------------
+
+class Amplifier:
+    """Static OTA input e(y) that holds the differential output at y.
+
+    e(y) = offset + integral from 0 to y of dy / A(y), with the DC gain A
+    measured at a few outputs and taken as linear in y between them. Past
+    the outermost points the edge gain holds. Gain None is an ideal OTA.
+    """
+
+    def __init__(self, outputs=None, gains=None, offset=0.0, points=2001):
+        self.offset = float(offset)
+        if gains is None:
+            self._table = None
+            return
+        outputs = np.asarray(outputs, dtype=float)
+        gains = np.asarray(gains, dtype=float)
+        order = np.argsort(outputs)
+        outputs, gains = outputs[order], gains[order]
+        if outputs.size < 2 or not np.all(np.diff(outputs) > 0):
+            raise ModelError("the gain needs at least two distinct outputs")
+        if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+            raise ModelError("every gain must be finite and positive")
+        if not outputs[0] < 0 < outputs[-1]:
+            raise ModelError("the gain must be measured on both sides of y = 0")
+
+        grid = np.linspace(outputs[0], outputs[-1], points)
+        inverse = np.interp(grid, outputs, 1.0 / gains)
+        steps = 0.5 * (inverse[1:] + inverse[:-1]) * np.diff(grid)
+        integral = np.concatenate(([0.0], np.cumsum(steps)))
+        integral -= np.interp(0.0, grid, integral)
+        self._table = (float(grid[0]), float(grid[1] - grid[0]), points,
+                       (integral + self.offset).tolist(),
+                       float(1.0 / gains[0]), float(1.0 / gains[-1]))
+
+    def input(self, y):
+        if self._table is None:
+            return self.offset
+        low, step, points, values, slope_low, slope_high = self._table
+        position = (y - low) / step
+        if position <= 0:
+            return values[0] + (y - low) * slope_low
+        if position >= points - 1:
+            return values[-1] + (y - low - (points - 1) * step) * slope_high
+        index = int(position)
+        fraction = position - index
+        return values[index] + fraction * (values[index + 1] - values[index])
+
+
+IDEAL_AMPLIFIER = Amplifier()
+
+
+@dataclass(frozen=True)
+class Integrator:
+    """Switched-capacitor integrator with a finite-gain, offset OTA.
+
+    Charge balance at the summing node over one cycle, with k the switched
+    capacitors and cp the summing-node parasitic, both over Cint, and e the
+    OTA input at the end of each p2 (offset, finite gain and noise):
+
+        y[n+1] = y[n] + (1 - settling) q[n] - (1 + cp + k) e[n+1] + (1 + cp) e[n]
+    """
+    switched: float
+    amplifier: Amplifier = IDEAL_AMPLIFIER
+    parasitic: float = 0.0
+    settling: float = 0.0
+
+    def step(self, y, error, charge, noise=0.0):
+        """(y[n+1], e[n+1]) from y[n], e[n] and the charge q[n] in volts."""
+        moved = y + (1.0 - self.settling) * charge + (1.0 + self.parasitic) * error
+        total = 1.0 + self.parasitic + self.switched
+
+        # e depends on y[n+1] only through 1/A, so a few passes converge
+        target = moved - total * error
+        for _ in range(10):
+            error_next = self.amplifier.input(target) + noise
+            previous, target = target, moved - total * error_next
+            if abs(target - previous) < 1e-12:
+                break
+        return target, error_next
+
+    def rest_error(self):
+        return self.amplifier.input(0.0)
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """Decides +1 at or above its trip point, which moves by half the
+    hysteresis against the previous decision."""
+    offset: float = 0.0
+    hysteresis: float = 0.0
+
+    def decide(self, y, previous):
+        return 1 if y >= self.offset - 0.5 * self.hysteresis * previous else -1
+
+
+# ---- noise -----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Noise:
+    """Noise sources, each a one-sided density or a per-cycle variance.
+
+    kT/C is referred to the capacitor that samples it, both sides and both
+    phases (4 kT / C differential a cycle). OTA noise is referred to the OTA
+    input: white noise sampled through the closed loop in p2 (density
+    squared over 4 tau), flicker noise as flicker_1hz / f^exponent.
+    """
+    ktc_s1: float = 0.0
+    ktc_s2: float = 0.0
+    ktc_r2: float = 0.0
+    white1: float = 0.0
+    white2: float = 0.0
+    flicker1_1hz: float = 0.0
+    flicker1_exponent: float = 1.0
+    flicker2_1hz: float = 0.0
+    flicker2_exponent: float = 1.0
+
+
+def ktc_variance(capacitance, temperature_c):
+    """Differential kT/C variance a cycle of one capacitor pair."""
+    return 4 * BOLTZMANN * (temperature_c + KELVIN) / capacitance
+
+
+def sampled_white_variance(density, tau):
+    """Variance of white noise (V/rtHz) sampled through a one-pole loop."""
+    return density ** 2 / (4 * tau)
+
+
+def flicker_sequence(rng, count, fs, density_1hz, exponent):
+    """Seeded samples whose one-sided density is density_1hz / f^exponent."""
+    if density_1hz <= 0:
+        return np.zeros(count)
+    frequencies = np.fft.rfftfreq(count, 1.0 / fs)
+    spectrum = np.fft.rfft(rng.standard_normal(count))
+    shape = np.zeros_like(frequencies)
+    shape[1:] = np.sqrt(density_1hz / frequencies[1:] ** exponent * fs / 2)
+    return np.fft.irfft(spectrum * shape, count)
+
+
+# ---- modulator -------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Modulator:
+    loop: Loop = IDEAL
+    int1: Integrator = field(default_factory=lambda: Integrator(IDEAL.b1))
+    int2: Integrator = field(default_factory=lambda: Integrator(IDEAL.c1 + IDEAL.a2))
+    comparator: Comparator = Comparator()
+    noise: Noise = Noise()
+    full_scale: float = FULL_SCALE
+    fs: float = FCLK
+
+    def sequences(self, count, seed):
+        """Noise of every source for count cycles, from one seed."""
+        rng = np.random.default_rng(seed)
+        n = self.noise
+
+        def white(variance):
+            return rng.standard_normal(count) * math.sqrt(variance)
+
+        return {
+            "s1": white(n.ktc_s1),
+            "s2": white(n.ktc_s2),
+            "r2": white(n.ktc_r2),
+            "ota1": white(n.white1) + flicker_sequence(rng, count, self.fs, n.flicker1_1hz,
+                                                      n.flicker1_exponent),
+            "ota2": white(n.white2) + flicker_sequence(rng, count, self.fs, n.flicker2_1hz,
+                                                      n.flicker2_exponent),
+        }
+
+    def run(self, u, seed=None, y1=0.0, y2=0.0, previous=1):
+        """Bits (+1 or -1, int8) and the states y1, y2 at each p1.
+
+        Cycle 0 starts from y1 and y2 with the OTA inputs at rest. seed None
+        runs without noise, as the transistor benches do.
+        """
+        u = np.asarray(u, dtype=float)
+        count = u.size
+        if seed is None:
+            zero = np.zeros(count)
+            noise = dict(s1=zero, s2=zero, r2=zero, ota1=zero, ota2=zero)
+        else:
+            noise = self.sequences(count, seed)
+        a1, b1, c1, a2 = self.loop.a1, self.loop.b1, self.loop.c1, self.loop.a2
+        int1, int2, comparator = self.int1, self.int2, self.comparator
+        e1, e2 = int1.rest_error(), int2.rest_error()
+        s1, s2, r2 = noise["s1"].tolist(), noise["s2"].tolist(), noise["r2"].tolist()
+        n1, n2 = noise["ota1"].tolist(), noise["ota2"].tolist()
+
+        bits = np.empty(count, dtype=np.int8)
+        states = np.empty((count, 2))
+        v = previous
+        for n, un in enumerate(u.tolist()):
+            states[n] = y1, y2
+
+            v = comparator.decide(y2, v)
+            dac = v * self.full_scale
+            y1_held = y1
+            y1, e1 = int1.step(y1, e1, b1 * (un + s1[n]) - a1 * dac, n1[n])
+            y2, e2 = int2.step(y2, e2, c1 * (y1_held + s2[n]) - a2 * (dac + r2[n]), n2[n])
+
+            bits[n] = v
+        return bits, states
+
+
+# ---- figures ---------------------------------------------------------------
+
+def coherent_tone(frequency, count, fs=FCLK):
+    """Frequency of the odd bin nearest the requested tone."""
+    bin_index = int(round(frequency * count / fs))
+    if bin_index % 2 == 0:
+        bin_index += 1 if frequency * count / fs >= bin_index else -1
+    return bin_index * fs / count
+
+
+def sndr(modulator, frequency, amplitude, cycles=2 ** 16, settle=1024, seed=1):
+    """SNDR in dB of the bitstream for a coherent tone near frequency."""
+    tone = coherent_tone(frequency, cycles, modulator.fs)
+    n = np.arange(cycles + settle)
+    u = amplitude * np.sin(2 * np.pi * tone / modulator.fs * n)
+    bits, _ = modulator.run(u, seed=seed)
+    return measure.sndr_db(bits[settle:], modulator.fs, tone, band=BAND), bits[settle:], tone
+
+
+def largest_stable_input(modulator, levels, cycles=2 ** 15, limit=None):
+    """Largest DC input of levels (ascending) below which every level keeps
+    both states within limit (V differential) over cycles, without noise."""
+    limit = limit if limit is not None else 2 * modulator.full_scale
+    stable = None
+    for level in levels:
+        _, states = modulator.run(np.full(cycles, level))
+        if not np.all(np.isfinite(states)) or np.max(np.abs(states)) > limit:
+            break
+        stable = level
+    return stable

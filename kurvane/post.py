@@ -88,7 +88,8 @@ def post_mod(args):
     table = read_wrdata(data_path(args, args.file), require=(args.p1, args.rst, args.dout))
     vdd = supply(args)
     bits = measure.sample_bits(table.scale, table[args.p1], table[args.rst],
-                               table[args.dout], vdd, args.last + 1, held_from=args.first)
+                               table[args.dout], vdd, args.last + 1, held_from=args.first,
+                               after=args.after_ns * 1e-9)
     mean = measure.weighted_mean(bits, args.first, args.last)
 
     if args.offset:
@@ -326,6 +327,8 @@ def parser():
     mod.add_argument("--first", type=int, default=measure.WINDOW_FIRST)
     mod.add_argument("--last", type=int, default=measure.WINDOW_LAST)
     mod.add_argument("--full-scale", type=float, default=measure.FULL_SCALE)
+    mod.add_argument("--after-ns", type=float, default=0.0,
+                     help="count cycles from the first reset release after this time")
     mod.set_defaults(handler=post_mod)
 
     settle = kinds.add_parser("settle", help="settling of an integrator step")

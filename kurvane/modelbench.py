@@ -1,0 +1,537 @@
+# ------------------------------------------------------------------------
+# modelbench.py  model and agreement benches from block simulations
+# ------------------------------------------------------------------------
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from kurvane import measure, model
+from kurvane.measure import MeasureError
+from kurvane.spicedata import SpiceDataError, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LEAF_CELLS = ("kv_bias", "kv_ota1", "kv_ota2", "kv_sc1", "kv_sc2", "kv_comp", "kv_clkgen",
+              "kv_dacdrv")
+TONES      = (500.0, 1000.0, 2000.0, 3000.0)      # Hz
+AMPLITUDE  = model.FULL_SCALE / 2                 # -6 dBFS, V peak differential
+CYCLES     = 2 ** 16
+SEED       = 1
+PARASITIC1 = 0.07    # Cp1 / Cint1, the architecture's summing-node budget
+PARASITIC2 = 0.10    # Cp2 / Cint2, switch junctions, OTA2 gates and wiring
+PROBES     = 4       # capacitor sizes that model_caps.sp can measure
+
+NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+                             r"|run simulation\(s\) aborted|\bmeasure\b.*\bfailed",
+                             re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+WALK   = re.compile(r"^walk\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def emit(name, value):
+    print(f"{name} = {value:.7g}", flush=True)
+
+
+# ---- ngspice runs ------------------------------------------------------------
+
+@dataclass
+class Setup:
+    folder: str
+    header: str
+    netlist: str
+    temperature: float
+    vdd: float
+
+    @classmethod
+    def from_environment(cls, folder=None):
+        values = {}
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+            text = os.environ.get(name)
+            if not text:
+                raise BenchError(f"{name} is not set: run the bench through signoff")
+            values[name] = text
+        folder = folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set and no --dir given")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.path.isfile(values[name]):
+                raise BenchError(f"{name}: no such file {values[name]}")
+        return cls(folder=os.path.abspath(folder), header=values["SIGNOFF_HEADER"],
+                   netlist=values["SIGNOFF_NETLIST"],
+                   temperature=float(values["SIGNOFF_TEMP"]), vdd=float(values["SIGNOFF_VDD"]))
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+LEAF_INCLUDE = re.compile(r"^\s*\.include\s+\S*spice/(" + "|".join(LEAF_CELLS) + r")\.spice\s*$",
+                          re.IGNORECASE)
+
+
+def run_deck(setup, name, deck, params=None):
+    """Run benches/<deck> in its own folder under the run folder; return its log.
+
+    The deck's own includes of leaf cells give way to the corner's header and
+    netlist, as in signoff's plain benches.
+    """
+    folder = os.path.join(setup.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(ROOT, deck), encoding="ascii") as stream:
+        lines = stream.read().splitlines()
+    body = [line for line in lines[1:] if not LEAF_INCLUDE.match(line)]
+    text = [lines[0], f".include {setup.header}", f".include {setup.netlist}"]
+    text += [f".param {key} = {value}" for key, value in (params or {}).items()]
+    with open(os.path.join(folder, "run.sp"), "w", encoding="ascii") as stream:
+        stream.write("\n".join(text + body) + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as stream:
+        stream.write(SPICEINIT.format(root=ROOT))
+
+    start = time.monotonic()
+    log_path = os.path.join(folder, "run.log")
+    with open(log_path, "w", encoding="ascii", errors="replace") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(log_path, encoding="ascii", errors="replace") as stream:
+        log_text = stream.read()
+    print(f"{name}: {deck} took {time.monotonic() - start:.1f} s", file=sys.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {log_path})")
+    failure = NGSPICE_FAILURE.search(log_text)
+    if failure:
+        raise BenchError(f"{name}: ngspice reported {failure.group(0).strip()!r} (see {log_path})")
+    return log_text
+
+
+def figures(log, names, source):
+    """Named figures of a log, each required and finite."""
+    found = {}
+    for key, text in FIGURE.findall(log):
+        try:
+            found[key.lower()] = float(text)
+        except ValueError:
+            continue
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{source}: no figure {name} in the log")
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{source}: figure {name} is not finite")
+        values[name] = found[name]
+    return values
+
+
+# ---- capacitors ----------------------------------------------------------------
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def subcircuit(netlist_text, name):
+    """Instance lines of one subcircuit, continuation lines joined."""
+    lines, inside, current = [], False, None
+    for raw in netlist_text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        head = line.strip().lower()
+        if head.startswith(".subckt"):
+            inside = head.split()[1] == name
+            continue
+        if not inside:
+            continue
+        if head.startswith(".ends"):
+            break
+        if head.startswith("+") and current is not None:
+            lines[-1] += " " + line.strip()[1:]
+        elif head and not head.startswith("*"):
+            lines.append(line.strip())
+            current = lines[-1]
+    if not lines:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return lines
+
+
+def capacitors(netlist_text, cell):
+    """{instance name: (w, l)} of the MIM capacitors of one cell."""
+    found = {}
+    for line in subcircuit(netlist_text, cell):
+        tokens = line.split()
+        if not tokens[0].lower().startswith("x") or MIM not in [t.lower() for t in tokens]:
+            continue
+        sizes = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+        if "m" in sizes or "mult" in sizes:
+            raise BenchError(f"{cell}: {tokens[0]} carries a multiplier; repeat instances instead")
+        try:
+            found[tokens[0].lower()] = (float(sizes["w"]), float(sizes["l"]))
+        except (KeyError, ValueError):
+            raise BenchError(f"{cell}: {tokens[0]} has no numeric w and l") from None
+    return found
+
+
+# Capacitor roles of the p side, by instance name in kv_sc1 and kv_sc2
+ROLES = {
+    "cs1":   ("kv_sc1", r"xcsp\d*$"),
+    "cint1": ("kv_sc1", r"xcip\d*$"),
+    "cs2":   ("kv_sc2", r"xcsp\d*$"),
+    "cr2":   ("kv_sc2", r"xcrp\d*$"),
+    "cint2": ("kv_sc2", r"xcip\d*$"),
+}
+
+
+def loop_capacitors(setup):
+    """Capacitance of each role at the corner, from the netlist's sizes and
+    one probe run of the kit's capacitor."""
+    with open(setup.netlist, encoding="ascii", errors="replace") as stream:
+        netlist_text = stream.read()
+    members = {}
+    for role, (cell, pattern) in ROLES.items():
+        members[role] = [size for name, size in capacitors(netlist_text, cell).items()
+                         if re.match(pattern, name)]
+        if not members[role]:
+            raise BenchError(f"{cell}: no capacitor for {role}")
+    sizes = sorted({size for group in members.values() for size in group})
+    if len(sizes) > PROBES:
+        raise BenchError(f"the loop filter uses {len(sizes)} capacitor sizes, "
+                         f"model_caps.sp measures {PROBES}")
+    probes = sizes + [sizes[-1]] * (PROBES - len(sizes))
+    params = {}
+    for index, (width, length) in enumerate(probes, start=1):
+        params[f"size{index}_w"] = width
+        params[f"size{index}_l"] = length
+    log = run_deck(setup, "caps", "benches/model_caps.sp", params)
+    measured = figures(log, [f"size{index}_f" for index in range(1, PROBES + 1)], "caps")
+    unit = {size: measured[f"size{index}_f"] for index, size in enumerate(probes, start=1)}
+    return {role: sum(unit[size] for size in group) for role, group in members.items()}
+
+
+# ---- integrators held in p2 ----------------------------------------------------
+
+def held_integrator(setup, name, deck):
+    """Gain against output, offset and noise of one integrator's OTA."""
+    log = run_deck(setup, name, deck)
+    values = figures(log, ["op_error_mv", "band_v2", "white_density_v"], name)
+    walk = np.array([[float(text) for text in row] for row in WALK.findall(log)])
+    if walk.shape[0] < 5:
+        raise BenchError(f"{name}: {walk.shape[0]} walk points, at least 5 needed")
+    if not np.all(np.isfinite(walk)):
+        raise BenchError(f"{name}: walk values are not finite")
+    outputs, inputs, gains = walk[:, 0], walk[:, 1], walk[:, 2]
+    order = np.argsort(outputs)
+    outputs, inputs, gains = outputs[order], inputs[order], gains[order]
+    if not outputs[0] < 0 < outputs[-1]:
+        raise BenchError(f"{name}: the walk does not cross y = 0")
+    offset = float(np.interp(0.0, outputs, inputs))
+
+    spectrum = read_wrdata(os.path.join(setup.folder, name, "noise.txt"),
+                           require=("inoise_spectrum",), min_points=10)
+    flicker_1hz, exponent = fit_flicker(spectrum.scale, np.real(spectrum["inoise_spectrum"]),
+                                        values["white_density_v"])
+    return dict(outputs=outputs, gains=gains, inputs=inputs, offset=offset,
+                white_density=values["white_density_v"], band_v2=values["band_v2"],
+                flicker_1hz=flicker_1hz, flicker_exponent=exponent,
+                op_error_mv=values["op_error_mv"])
+
+
+def fit_flicker(frequency, density, white_density):
+    """(density at 1 Hz in V^2/Hz, exponent) of the part above the white floor."""
+    excess = density ** 2 - white_density ** 2
+    usable = excess > 0.1 * density ** 2
+    if np.count_nonzero(usable) < 5:
+        return 0.0, 1.0
+    slope, intercept = np.polyfit(np.log(frequency[usable]), np.log(excess[usable]), 1)
+    return float(math.exp(intercept)), float(-slope)
+
+
+def band_power(density_1hz, exponent, white_density, band=model.BAND):
+    """Integral of white_density^2 + density_1hz / f^exponent over the band."""
+    low, high = band
+    white = white_density ** 2 * (high - low)
+    if abs(exponent - 1) < 1e-9:
+        return white + density_1hz * math.log(high / low)
+    return white + density_1hz * (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+
+
+# ---- step ------------------------------------------------------------------------
+
+def step_response(setup):
+    """(tau, residual) of each integrator in the first p2 after reset."""
+    run_deck(setup, "step", "benches/model_step.sp")
+    table = read_wrdata(os.path.join(setup.folder, "step", "step.txt"),
+                        require=("y1p", "y1n", "y2p", "y2n", "p2d", "p2"), min_points=50)
+    t0, t1 = measure.phase_window(table.scale, table["p2d"], table["p2"], setup.vdd)
+    results = {}
+    for index in (1, 2):
+        results[index] = settling_figures(table.scale, table.difference(f"y{index}p", f"y{index}n"),
+                                          t0, t1)
+    return results
+
+
+def settling_figures(time_axis, signal, t0, t1, guard=5e-9, tail=1 / 6):
+    """Closed-loop time constant and end-of-phase residual of a step.
+
+    tau is fitted to the error between 3% and 0.03% of the step, where the
+    OTA has left slewing. The residual at the end of the phase cannot be
+    told from the final value directly, so it is bounded by the drift over
+    the last sixth of the phase, against the step.
+    """
+    t_end = t1 - guard
+    y0 = float(np.interp(t0, time_axis, signal))
+    y_end = float(np.interp(t_end, time_axis, signal))
+    step = y_end - y0
+    if abs(step) < 1e-3:
+        raise MeasureError(f"no step to settle ({step:.3g} V)")
+    inside = (time_axis > t0) & (time_axis < t_end)
+    error = np.abs(signal[inside] - y_end) / abs(step)
+    times = time_axis[inside] - t0
+    slewing = np.nonzero(error > 3e-2)[0]
+    first = slewing[-1] + 1 if slewing.size else 0
+    below = np.nonzero(error[first:] < 3e-4)[0]
+    last = first + below[0] if below.size else error.size
+    linear = np.zeros(error.size, dtype=bool)
+    linear[first:last] = True
+    if np.count_nonzero(linear) < 4:
+        raise MeasureError("too few points in the linear part of the settling")
+    slope, _ = np.polyfit(times[linear], np.log(error[linear]), 1)
+    if slope >= 0:
+        raise MeasureError("the step does not settle")
+    drift = abs(y_end - float(np.interp(t_end - tail * (t_end - t0), time_axis, signal)))
+    return dict(tau=-1.0 / slope, residual=drift / abs(step), step=step)
+
+
+# ---- comparator --------------------------------------------------------------------
+
+RAMP_UP   = range(0, 10)
+RAMP_DOWN = range(10, 20)
+
+
+def comparator_trips(setup):
+    run_deck(setup, "comp", "benches/model_comp.sp")
+    table = read_wrdata(os.path.join(setup.folder, "comp", "comp_tran.txt"),
+                        require=("p1", "p2d", "d", "db", "vd"), min_points=50)
+    time_axis = table.scale
+    edges = measure.crossings(time_axis, table["p1"], setup.vdd / 2, "rise")
+    edges = edges[edges > 2.9e-6]
+    if edges.size < RAMP_DOWN[-1] + 1:
+        raise MeasureError(f"{edges.size} clock edges in the comparator record, "
+                           f"{RAMP_DOWN[-1] + 1} needed")
+    trips = []
+    for cycles, upward in ((RAMP_UP, True), (RAMP_DOWN, False)):
+        levels, bits = [], []
+        for cycle in cycles:
+            t0 = float(edges[cycle])
+            bit, _ = measure.strobed_bit(time_axis, table["p2d"], table["d"], table["db"],
+                                         setup.vdd, t0)
+            levels.append(float(np.interp(t0, time_axis, table["vd"])))
+            bits.append(bit)
+        trips.append(measure.trip_point(levels, bits, upward))
+    trip_up, trip_down = trips
+    return dict(offset=0.5 * (trip_up + trip_down), hysteresis=trip_up - trip_down)
+
+
+# ---- the model at a corner -------------------------------------------------------------
+
+def corner_model(setup):
+    """The modulator model and its parameters, from this corner's block runs."""
+    caps = loop_capacitors(setup)
+    int1 = held_integrator(setup, "int1", "benches/model_int1.sp")
+    int2 = held_integrator(setup, "int2", "benches/model_int2.sp")
+    steps = step_response(setup)
+    trips = comparator_trips(setup)
+
+    loop = model.Loop(a1=caps["cs1"] / caps["cint1"], b1=caps["cs1"] / caps["cint1"],
+                      c1=caps["cs2"] / caps["cint2"], a2=caps["cr2"] / caps["cint2"])
+    noise = model.Noise(
+        ktc_s1=model.ktc_variance(caps["cs1"], setup.temperature),
+        ktc_s2=model.ktc_variance(caps["cs2"], setup.temperature),
+        ktc_r2=model.ktc_variance(caps["cr2"], setup.temperature),
+        white1=model.sampled_white_variance(int1["white_density"], steps[1]["tau"]),
+        white2=model.sampled_white_variance(int2["white_density"], steps[2]["tau"]),
+        flicker1_1hz=int1["flicker_1hz"], flicker1_exponent=int1["flicker_exponent"],
+        flicker2_1hz=int2["flicker_1hz"], flicker2_exponent=int2["flicker_exponent"])
+    modulator = model.Modulator(
+        loop=loop,
+        int1=model.Integrator(loop.b1, model.Amplifier(int1["outputs"], int1["gains"],
+                                                       int1["offset"]),
+                              PARASITIC1, steps[1]["residual"]),
+        int2=model.Integrator(loop.c1 + loop.a2, model.Amplifier(int2["outputs"], int2["gains"],
+                                                                 int2["offset"]),
+                              PARASITIC2, steps[2]["residual"]),
+        comparator=model.Comparator(trips["offset"], trips["hysteresis"]),
+        noise=noise)
+
+    parameters = {}
+    for role, value in caps.items():
+        parameters[f"{role}_pf"] = value * 1e12
+    parameters.update(a1=loop.a1, b1=loop.b1, c1=loop.c1, a2=loop.a2,
+                      cp1=PARASITIC1, cp2=PARASITIC2)
+    for index, block in ((1, int1), (2, int2)):
+        gains_db = 20 * np.log10(block["gains"])
+        parameters[f"ota{index}_gain_centre_db"] = float(np.interp(0.0, block["outputs"], gains_db))
+        for point, (y, gain) in enumerate(zip(block["outputs"], gains_db), start=1):
+            parameters[f"ota{index}_walk{point}_y_v"] = float(y)
+            parameters[f"ota{index}_walk{point}_gain_db"] = float(gain)
+        parameters[f"int{index}_offset_mv"] = block["offset"] * 1e3
+        parameters[f"int{index}_op_error_mv"] = block["op_error_mv"]
+        parameters[f"ota{index}_white_nv"] = block["white_density"] * 1e9
+        parameters[f"ota{index}_flicker_1hz_v2"] = block["flicker_1hz"]
+        parameters[f"ota{index}_flicker_exponent"] = block["flicker_exponent"]
+        parameters[f"ota{index}_band_v2"] = block["band_v2"]
+        parameters[f"ota{index}_band_fit_v2"] = band_power(block["flicker_1hz"],
+                                                           block["flicker_exponent"],
+                                                           block["white_density"])
+        parameters[f"int{index}_tau_ns"] = steps[index]["tau"] * 1e9
+        parameters[f"int{index}_residual"] = steps[index]["residual"]
+        parameters[f"int{index}_step_v"] = steps[index]["step"]
+    parameters["comp_offset_mv"] = trips["offset"] * 1e3
+    parameters["comp_hyst_mv"] = trips["hysteresis"] * 1e3
+    parameters["ktc_s1_v2"] = noise.ktc_s1
+    parameters["ktc_s2_v2"] = noise.ktc_s2
+    parameters["ktc_r2_v2"] = noise.ktc_r2
+    parameters["ota1_sampled_white_v2"] = noise.white1
+    parameters["ota2_sampled_white_v2"] = noise.white2
+    parameters["temperature_c"] = setup.temperature
+    return modulator, parameters
+
+
+# ---- benches -----------------------------------------------------------------------------
+
+def bench_model(setup):
+    modulator, parameters = corner_model(setup)
+    for name, value in parameters.items():
+        emit(name, value)
+
+    results = {}
+    for tone in TONES:
+        start = time.monotonic()
+        value, _, frequency = model.sndr(modulator, tone, AMPLITUDE, CYCLES, seed=SEED)
+        print(f"tone {frequency:.2f} Hz: {value:.2f} dB ({time.monotonic() - start:.1f} s)",
+              file=sys.stderr)
+        results[f"sndr_{int(tone)}hz_db"] = value
+    for name, value in results.items():
+        emit(name, value)
+    name, worst = measure.worst_of(results, "min")
+    print(f"worst tone: {name}", file=sys.stderr)
+    emit("sndr_db", worst)
+
+
+def bench_agree(setup, vin=0.45):
+    modulator, parameters = corner_model(setup)
+    for name, value in parameters.items():
+        emit(name, value)
+
+    log = run_deck(setup, "mod", "benches/mod_dc.sp")
+    emit("power_uw", figures(log, ["power_uw"], "mod")["power_uw"])
+    table = read_wrdata(os.path.join(setup.folder, "mod", "mod_tran.txt"),
+                        require=("xdut.p1", "rst", "dout", "xdut.y1p", "xdut.y1n", "xdut.y2p",
+                                 "xdut.y2n"))
+    last = measure.WINDOW_LAST
+    bits = measure.sample_bits(table.scale, table["xdut.p1"], table["rst"], table["dout"],
+                               setup.vdd, last + 1, held_from=measure.WINDOW_FIRST)
+    transistors = measure.weighted_mean(bits)
+
+    # the model starts where the transistors stand at the first p1 after reset
+    start = measure.cycle_starts(table.scale, table["xdut.p1"], table["rst"], setup.vdd)[0]
+    y1 = float(np.interp(start, table.scale, table.difference("xdut.y1p", "xdut.y1n")))
+    y2 = float(np.interp(start, table.scale, table.difference("xdut.y2p", "xdut.y2n")))
+    model_bits, _ = modulator.run(np.full(last + 1, vin), seed=None, y1=y1, y2=y2)
+    modelled = measure.weighted_mean(model_bits)
+
+    emit("start_y1_mv", y1 * 1e3)
+    emit("start_y2_mv", y2 * 1e3)
+    emit("mean_transistors", transistors)
+    emit("mean_model", modelled)
+    emit("bits_differing", int(np.count_nonzero(bits != model_bits[:bits.size])))
+    emit("err_pct_fs", measure.tracking_error_pct(transistors, vin))
+    emit("diff_pct_fs", abs(transistors - modelled) * 100)
+
+
+# ---- runs outside CI ------------------------------------------------------------------------
+
+OVERLOAD_LEVELS = np.round(np.arange(0.50, 1.001, 0.01), 2)    # of full scale
+SWEEP_LEVELS    = np.arange(-80.0, 0.1, 2.0)                   # dBFS
+SWEEP_TONE      = 1000.0                                       # Hz
+
+
+def bench_overload(setup):
+    modulator, parameters = corner_model(setup)
+    for name, value in parameters.items():
+        emit(name, value)
+    levels = OVERLOAD_LEVELS * modulator.full_scale
+
+    # bounded: both states inside the supply; usable: inside the walked swing
+    walked = min(max(abs(value) for name, value in parameters.items()
+                     if re.fullmatch(rf"ota{index}_walk\d+_y_v", name)) for index in (1, 2))
+    cases = (("ideal_stable", model.Modulator(), None), ("stable", modulator, None),
+             ("usable", modulator, walked))
+    for name, candidate, limit in cases:
+        level = model.largest_stable_input(candidate, levels, cycles=CYCLES, limit=limit)
+        if level is None:
+            raise BenchError(f"{name}: the loop leaves its bound at the lowest level tried")
+        emit(f"{name}_input_v", level)
+        emit(f"{name}_input_fs", level / modulator.full_scale)
+    emit("usable_swing_v", walked)
+
+
+def bench_sweep(setup):
+    """SNDR against amplitude, written to sndr_sweep.csv, and the bits of
+    the -6 dBFS tone to spectrum_bits.npy, for the plots of the datasheet."""
+    modulator, parameters = corner_model(setup)
+    for name, value in parameters.items():
+        emit(name, value)
+    rows = []
+    for level in SWEEP_LEVELS:
+        amplitude = model.FULL_SCALE * 10 ** (level / 20)
+        _, states = modulator.run(np.full(CYCLES // 4, amplitude))
+        if np.max(np.abs(states)) > 2 * modulator.full_scale:
+            print(f"{level:.0f} dBFS: the loop overloads", file=sys.stderr)
+            break
+        value, _, tone = model.sndr(modulator, SWEEP_TONE, amplitude, CYCLES, seed=SEED)
+        rows.append((level, value))
+        print(f"{level:.0f} dBFS: {value:.2f} dB", file=sys.stderr)
+    with open(os.path.join(setup.folder, "sndr_sweep.csv"), "w", encoding="ascii") as stream:
+        stream.write("amplitude_dbfs,sndr_db\n")
+        stream.writelines(f"{level:.1f},{value:.3f}\n" for level, value in rows)
+    emit("peak_sndr_db", max(value for _, value in rows))
+
+    results = {}
+    for frequency in TONES:
+        value, bits, tone = model.sndr(modulator, frequency, AMPLITUDE, CYCLES, seed=SEED)
+        results[frequency] = (value, bits, tone)
+    frequency = min(results, key=lambda key: results[key][0])
+    value, bits, tone = results[frequency]
+    np.save(os.path.join(setup.folder, "spectrum_bits.npy"), bits)
+    emit("spectrum_tone_hz", tone)
+    emit("sndr_db", value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kurvane.modelbench",
+                                     description="Modulator model benches from block runs.")
+    parser.add_argument("bench", choices=("model", "agree", "overload", "sweep"))
+    parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
+    args = parser.parse_args(argv)
+    try:
+        setup = Setup.from_environment(args.dir)
+        {"model": bench_model, "agree": bench_agree, "overload": bench_overload,
+         "sweep": bench_sweep}[args.bench](setup)
+    except (BenchError, MeasureError, SpiceDataError, model.ModelError) as error:
+        print(f"modelbench {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------
+# test_modelbench.py  model bench on known and damaged block results
+# ------------------------------------------------------------------------
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kurvane import modelbench
+from kurvane.measure import MeasureError
+from kurvane.modelbench import BenchError
+from kurvane.spicedata import SpiceDataError, write_wrdata
+
+ROOT  = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+VDD   = 1.8
+
+
+# ---- fixtures ------------------------------------------------------------------
+
+@pytest.fixture
+def setup(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice/kv_sc1.spice").read_text()
+                       + (ROOT / "spice/kv_sc2.spice").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return modelbench.Setup(folder=str(folder), header=str(header), netlist=str(netlist),
+                            temperature=27.0, vdd=VDD)
+
+
+def step_table(path, tau1=10e-9, tau2=15e-9, t0=100e-9, t1=580e-9):
+    """p2 from t0 to t1 with first-order steps of 0.27 V and 0.18 V."""
+    time = np.arange(0, 700e-9, 1e-9)
+    rising = np.clip((time - t0 + 1e-9) / 1e-9, 0, 1) * VDD
+    falling = np.clip((t1 + 1e-9 - time) / 1e-9, 0, 1) * VDD
+    p2 = np.where(time < t0, 0.0, falling)
+    after = np.clip(time - t0, 0, None)
+    y1 = 0.27 * (1 - np.exp(-after / tau1))
+    y2 = 0.18 * (1 - np.exp(-after / tau2))
+    write_wrdata(path, "time", time, {"v(y1p)": 0.9 + y1 / 2, "v(y1n)": 0.9 - y1 / 2,
+                                      "v(y2p)": 0.9 + y2 / 2, "v(y2n)": 0.9 - y2 / 2,
+                                      "v(p2d)": rising, "v(p2)": p2})
+
+
+def noise_table(path, white=14.5e-9, flicker_1hz=5.5e-12, exponent=0.84):
+    frequency = np.logspace(math.log10(20), math.log10(4000), 47)
+    density = np.sqrt(white ** 2 + flicker_1hz / frequency ** exponent)
+    write_wrdata(path, "frequency", frequency, {"inoise_spectrum": density})
+
+
+def fake_runs(monkeypatch, files=None, logs=None):
+    """run_deck stand-in: writes each run's files and returns its log."""
+    files = files or {}
+    logs = logs or {}
+    held_log = (CASES / "model_held.log").read_text()
+
+    def run_deck(setup, name, deck, params=None):
+        folder = Path(setup.folder) / name
+        folder.mkdir(exist_ok=True)
+        for file_name, writer in files.get(name, {}).items():
+            writer(folder / file_name)
+        if name == "caps":
+            # 2 fF/um^2 with no edge bias
+            return "".join(f"size{index}_f = {2e-15 * params[f'size{index}_w'] * params[f'size{index}_l']}\n"
+                           for index in range(1, 5))
+        return logs.get(name, held_log if name.startswith("int") else "")
+
+    monkeypatch.setattr(modelbench, "run_deck", run_deck)
+
+
+def good_files():
+    return {"int1": {"noise.txt": noise_table}, "int2": {"noise.txt": noise_table},
+            "step": {"step.txt": step_table}}
+
+
+def truncate(writer):
+    def write(path):
+        writer(path)
+        text = Path(path).read_text()
+        Path(path).write_text(text[:len(text) // 2].rstrip("\n"))
+    return write
+
+
+# ---- block results with known answers ------------------------------------------------
+
+def test_loop_capacitors_from_the_netlist(setup, monkeypatch):
+    fake_runs(monkeypatch)
+    caps = modelbench.loop_capacitors(setup)
+    unit1, unit2 = 2e-15 * 31.47 ** 2, 2e-15 * 6.92 ** 2
+    assert caps["cs1"] == pytest.approx(unit1)
+    assert caps["cint1"] == pytest.approx(5 * unit1)
+    assert caps["cs2"] == pytest.approx(5 * unit2)
+    assert caps["cr2"] == pytest.approx(2 * unit2)
+    assert caps["cint2"] == pytest.approx(10 * unit2)
+
+
+def test_held_integrator_reads_gain_offset_and_noise(setup, monkeypatch):
+    fake_runs(monkeypatch, good_files())
+    block = modelbench.held_integrator(setup, "int1", "benches/model_int1.sp")
+    assert block["gains"][4] == pytest.approx(5918.05)
+    assert block["outputs"][0] == pytest.approx(-0.807821)
+    assert abs(block["offset"]) < 1e-9
+    assert block["white_density"] == pytest.approx(14.4938e-9)
+    assert block["flicker_1hz"] == pytest.approx(5.5e-12, rel=0.05)
+    assert block["flicker_exponent"] == pytest.approx(0.84, abs=0.02)
+
+
+def test_step_time_constants(setup, monkeypatch):
+    fake_runs(monkeypatch, good_files())
+    steps = modelbench.step_response(setup)
+    assert steps[1]["tau"] == pytest.approx(10e-9, rel=0.02)
+    assert steps[2]["tau"] == pytest.approx(15e-9, rel=0.02)
+    assert steps[1]["step"] == pytest.approx(0.27, rel=1e-3)
+    assert steps[1]["residual"] < 1e-9
+
+
+def test_slow_step_leaves_a_residual(setup, monkeypatch):
+    fake_runs(monkeypatch, {"step": {"step.txt": lambda path: step_table(path, tau1=60e-9)}})
+    steps = modelbench.step_response(setup)
+    # the drift over the last sixth of the 475 ns before the guard
+    drift = math.exp(-475e-9 * 5 / 6 / 60e-9) - math.exp(-475e-9 / 60e-9)
+    assert steps[1]["residual"] == pytest.approx(drift, rel=0.05)
+
+
+def test_band_power_of_flicker_and_white():
+    value = modelbench.band_power(1e-12, 1.0, 1e-8)
+    assert value == pytest.approx(1e-16 * 3980 + 1e-12 * math.log(200))
+
+
+# ---- missing and damaged results fail ---------------------------------------------------
+
+def test_missing_noise_spectrum_fails(setup, monkeypatch):
+    fake_runs(monkeypatch)
+    with pytest.raises(SpiceDataError, match="no such file"):
+        modelbench.held_integrator(setup, "int1", "benches/model_int1.sp")
+
+
+def test_truncated_step_record_fails(setup, monkeypatch):
+    fake_runs(monkeypatch, {"step": {"step.txt": truncate(step_table)}})
+    with pytest.raises(SpiceDataError, match="truncated"):
+        modelbench.step_response(setup)
+
+
+def test_walk_without_points_fails(setup, monkeypatch):
+    log = "\n".join(line for line in (CASES / "model_held.log").read_text().splitlines()
+                    if not line.startswith("walk"))
+    fake_runs(monkeypatch, good_files(), logs={"int1": log})
+    with pytest.raises(BenchError, match="walk points"):
+        modelbench.held_integrator(setup, "int1", "benches/model_int1.sp")
+
+
+def test_missing_figure_fails(setup, monkeypatch):
+    log = (CASES / "model_held.log").read_text().replace("white_density_v = 1.44938E-08", "")
+    fake_runs(monkeypatch, good_files(), logs={"int1": log})
+    with pytest.raises(BenchError, match="white_density_v"):
+        modelbench.held_integrator(setup, "int1", "benches/model_int1.sp")
+
+
+def test_missing_comparator_record_fails(setup, monkeypatch):
+    fake_runs(monkeypatch, good_files())
+    with pytest.raises(SpiceDataError, match="no such file"):
+        modelbench.comparator_trips(setup)
+
+
+def test_bench_exits_non_zero_on_a_truncated_record(setup, monkeypatch, capsys):
+    files = good_files()
+    files["step"] = {"step.txt": truncate(step_table)}
+    fake_runs(monkeypatch, files)
+    monkeypatch.setenv("SIGNOFF_HEADER", setup.header)
+    monkeypatch.setenv("SIGNOFF_NETLIST", setup.netlist)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert modelbench.main(["model", "--dir", setup.folder]) == 1
+    output = capsys.readouterr()
+    assert "sndr_db" not in output.out
+    assert "truncated" in output.err
+
+
+def test_bench_outside_signoff_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert modelbench.main(["model", "--dir", str(tmp_path)]) == 1
+
+
+# ---- ngspice failures ----------------------------------------------------------------
+
+def fake_ngspice(folder, monkeypatch, text, code):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("text, code", [
+    ("Error: unknown subckt: xota kv_ota1", 0),
+    ("doAnalyses: TRAN:  Timestep too small", 0),
+    ("run simulation(s) aborted", 0),
+    ("all fine", 1),
+])
+def test_failed_ngspice_run_fails(setup, monkeypatch, tmp_path, text, code):
+    fake_ngspice(tmp_path, monkeypatch, text, code)
+    with pytest.raises(BenchError):
+        modelbench.run_deck(setup, "step", "benches/model_step.sp")
+
+
+def test_run_deck_swaps_leaf_includes_for_the_netlist(setup, monkeypatch, tmp_path):
+    fake_ngspice(tmp_path, monkeypatch, "done", 0)
+    modelbench.run_deck(setup, "step", "benches/model_step.sp")
+    deck = (Path(setup.folder) / "step" / "run.sp").read_text().splitlines()
+    assert deck[0].startswith("first and second integrator step")
+    assert deck[1] == f".include {setup.header}"
+    assert deck[2] == f".include {setup.netlist}"
+    assert ".include spice/kv_int1.spice" in deck
+    assert not any(line.startswith(".include spice/kv_ota1") for line in deck)
