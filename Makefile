@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
 MODEL_CONFIG  := review/model.toml
-MODEL_WORST   ?= ss_hot
+MODEL_WORST   ?= ff_hot
 
 CROSS_CONFIG  := review/crossings.toml
 CROSS_DIR     := build/crossings
@@ -90,11 +90,19 @@ overload_model: setup layout
 overload_tran: setup layout
 	signoff sim $(MODEL_CONFIG) overload_tran --corner tt
 
-# Writes doc/sndr_amplitude.png and doc/model_spectrum.png.
+# Writes doc/sndr_amplitude.png and doc/model_spectrum.png. Runs of one
+# bench share a run folder, so each corner's results are copied out first.
+SWEEP_RUN := build/signoff/model.sim.sndr_sweep/spec/sndr_sweep
+
 sndr_plot: setup layout
-	signoff sim $(MODEL_CONFIG) sndr_sweep --corner tt,$(MODEL_WORST)
-	$(VPY) scripts/plot_sndr.py build/signoff/model.sim.sndr_sweep/spec/sndr_sweep \
-	    --corners tt $(MODEL_WORST) --out doc
+	rm -rf build/sndr
+	@for corner in tt $(MODEL_WORST); do \
+	    signoff sim $(MODEL_CONFIG) sndr_sweep --corner $$corner || exit 1; \
+	    mkdir -p build/sndr/$$corner; \
+	    cp $(SWEEP_RUN)/$$corner/sndr_sweep.csv $(SWEEP_RUN)/$$corner/spectrum_bits.npy \
+	        build/sndr/$$corner/ || exit 1; \
+	done
+	$(VPY) scripts/plot_sndr.py build/sndr --corners tt $(MODEL_WORST) --out doc
 
 # ---- corner crossings, outside CI ----------------------------------------
 # Runs of one bench share a run folder, so each bench goes through its

@@ -51,7 +51,8 @@ the run that covers it in this project.
      - Input pair of about 100 um^2 at L of at least 1 um, PMOS loads of at least 100 um^2 at
        gm/ID up to 8, flicker budget of 1.0e-10 V^2.
      - ota1_noise: .noise of kv_ota1 in the p2 network, flicker and white printed apart
-       (estimates, recorded at ss_hot and ff_hot in the README).
+       (estimates, recorded at ss_hot and ff_hot in the README). The model bench injects that
+       noise and prints the SNDR at tones of 0.5, 1, 2 and 3 kHz, the worst as sndr_db.
    * - R5
      - 39 whole-modulator transients at 6 to 10 minutes each did not fit the CI budget.
      - Major
@@ -82,7 +83,9 @@ the run that covers it in this project.
      - The loop diverges for DC inputs near full scale.
      - Minor
      - The datasheet states the usable input range from the model, and rst restores the loop.
-     - Not built yet (needs the model). Listed in signoff/pending.
+     - make overload_model (the model's largest stable and usable DC inputs at tt) and make
+       overload_tran (kv_mod overloaded, reset and tracking +half scale again), recorded in the
+       design notes (section 4).
 
 2. Second review
 ----------------
@@ -112,7 +115,8 @@ review itself.
      - Major
      - ota1_ac also walks the outputs over +-0.3 V per side and prints the lowest gain
        (gain_swing_db), held to 60 dB by a row of the project at every corner.
-     - ota1_ac. The model's gain against y1 waits for the model.
+     - ota1_ac. The model takes each OTA's gain at nine outputs over +-0.4 V per side from its
+       own held-p2 runs and integrates 1/A(y) into the OTA input at each cycle.
 
 3. Review of the first circuit
 ------------------------------

@@ -129,6 +129,21 @@ def test_reset_never_released_fails():
         measure.sample_bits(time, p1, np.full_like(time, VDD), dout, VDD, 10)
 
 
+def test_cycles_counted_from_a_later_release():
+    # a second reset pulse over cycles 20 to 27 of the record; cycle 0 then
+    # starts at the first p1 after its release
+    bits = ideal_bits(np.full(60, 0.5), 60)
+    time, p1, rst, dout = modulator_waveforms(bits)
+    assert_at, release = (8 + 20) * PERIOD, (8 + 27.5) * PERIOD
+    rst = np.where((time > assert_at) & (time < release), VDD, rst)
+    sampled = measure.sample_bits(time, p1, rst, dout, VDD, 20, after=assert_at)
+    assert np.array_equal(sampled, bits[28:48])
+    first = measure.sample_bits(time, p1, rst, dout, VDD, 19)
+    assert np.array_equal(first, bits[:19])
+    with pytest.raises(MeasureError, match="rst never falls"):
+        measure.sample_bits(time, p1, rst, dout, VDD, 10, after=release + PERIOD)
+
+
 def test_triangular_weights():
     weights = measure.triangular_weights(201)
     assert weights[0] == weights[-1] == 1
