@@ -241,3 +241,164 @@ figure is from the schematic. Unless a note names another run, it comes from
    The first layout of kv_ota1 shorted each input-pair dummy's source and drain but tied its gate
    to vss. netgen kept those devices, so the layout did not match the schematic. Each dummy's gate now joins its own drain strip (dn1 or dn2), so all its terminals
    share one net and LVS drops it. The cost is a little capacitance on dn1 and dn2.
+
+4. Modulator model
+------------------
+
+4.1 Equations
+   ``kurvane/model.py`` runs the loop one clock cycle at a time. Every voltage is differential, d is
+   the DAC level and e is each OTA's input at the end of p2. The integrator lines follow from charge
+   balance at the summing node over one cycle, where k is the switched capacitance over Cint (b1 for
+   the first integrator, c1 + a2 for the second) and cp the summing-node parasitic over Cint.
+
+   ::
+
+      v[n]    = +1 if y2[n] >= vc - (h/2) v[n-1], else -1
+      d[n]    = 0.9 V x v[n]
+      y1[n+1] = y1[n] + (1 - r1) (b1 (u[n] + s1[n]) - a1 d[n])
+                      - (1 + cp1 + b1) e1[n+1] + (1 + cp1) e1[n]
+      y2[n+1] = y2[n] + (1 - r2) (c1 (y1[n] + s2[n]) - a2 (d[n] + t2[n]))
+                      - (1 + cp2 + c1 + a2) e2[n+1] + (1 + cp2) e2[n]
+      e[n]    = vos + integral from 0 to y[n] of dy / A(y) + n[n]
+
+   A(y) is the OTA's DC gain with its output held at y, so a gain that falls towards the swing edge
+   gives both leakage and a distortion that grows with the signal. vos enters the first integrator
+   exactly as an input offset. s1, s2 and t2 are the kT/C noise of Cs1, Cs2 and Cr2, and n is the
+   OTA noise, each a seeded sequence. With ideal parts the model gives the same bits as the ideal
+   loop (``modulate``), which the decimator's bench uses.
+
+4.2 Parameters
+   The model bench (``python3 -m kurvane.modelbench model``) simulates every block it needs at its
+   own corner, through the corner's header and netlist, so kv_ota1 is its extracted netlist. The
+   table below gives each parameter and its run. Every run is a deck under ``benches/``.
+
+   ======================  ========================================================  =================
+   parameter               run                                                       kind
+   ======================  ========================================================  =================
+   a1, b1, c1, a2          MIM sizes in the simulated kv_sc1 and kv_sc2, unit        schematic
+                           capacitance from model_caps.sp at the corner
+   A(y), vos (each OTA)    model_int1.sp, model_int2.sp: the integrator held in p2,  extracted (OTA1),
+                           outputs walked over +-0.4 V per side in nine points,      schematic (OTA2)
+                           gain at 10 Hz and OTA input at each
+   r1, r2                  model_step.sp: residual at the end of the first p2 after  extracted (OTA1),
+                           reset, bounded by the drift over its last sixth           schematic (OTA2)
+   tau1, tau2              model_step.sp: exponential fit between 3% and 0.03%       extracted (OTA1),
+                           of the step                                               schematic (OTA2)
+   vc, h                   model_comp.sp: trip points of a 0.1 mV ramp each way      schematic
+   kT/C (s1, s2, t2)       4kT/C a cycle per capacitor pair, at the corner's         computed
+                           temperature and capacitance
+   OTA white noise         .noise density at 1 MHz in the held runs, sampled as      estimate
+                           density squared over 4 tau
+   OTA flicker noise       .noise from 20 Hz to 4 kHz, fitted as K / f^ef above      estimate
+                           the white floor
+   cp1, cp2                0.07 (the architecture's Cp1 budget) and 0.10             design values
+   ======================  ========================================================  =================
+
+   The noise parameters are estimates, because ngspice has no periodic noise analysis. The step and
+   comparator decks are shorter forms of int1_step and comp. model_step.sp runs at reltol 1e-4 with
+   steps of at most 5 ns and records only the measured p2, and its settling time matched int1_step's
+   (125.6 against 126.4 ns at tt). model_comp.sp ramps over +-0.45 mV in 20 cycles at reltol 1e-5,
+   and read the same trip points as at 1e-6 (+-0.0019 mV at tt) in about half the time. The trip
+   points are therefore known to the ramp's 0.1 mV step.
+
+4.3 Results
+   The table below gives the model bench at each corner (``signoff sim signoff/kurvane.toml model
+   --corner C``, one corner after another, with kv_ota1 extracted and every other cell schematic).
+   SNDR is for a -6 dBFS tone (0.45 V peak) on a coherent odd bin of 2^16 cycles, with noise from
+   20 Hz to 4 kHz and seed 1. sndr_db is the worst of the four tones.
+
+   =========================  ========  ========  ========  ========
+   figure                     tt        ss_cold   ss_hot    ff_hot
+   =========================  ========  ========  ========  ========
+   SNDR at 516 Hz, dB         83.11     81.88     81.87     82.46
+   SNDR at 1016 Hz, dB        82.55     82.76     82.83     81.41
+   SNDR at 2016 Hz, dB        84.09     84.14     82.88     82.18
+   SNDR at 3016 Hz, dB        83.04     83.24     84.32     82.43
+   sndr_db, dB                82.55     81.88     81.87     81.41
+   OTA1 gain, centre, dB      75.44     76.18     74.78     75.43
+   OTA1 gain at 0.81 V, dB    64.32     65.13     48.92     60.98
+   OTA1 white, nV/rtHz        14.5      12.3      16.7      16.7
+   OTA1 .noise in band, V^2   8.2e-11   7.4e-11   9.1e-11   9.3e-11
+   tau1, ns                   7.98      9.63      10.46     7.49
+   r1                         3.2e-6    2.4e-6    6.1e-6    3.4e-7
+   Cs1, pF                    2.000     2.243     2.243     1.769
+   comparator hysteresis, mV  0.004     0.005     0.005     0.003
+   bench time, s              114       110       85        87
+   =========================  ========  ========  ========  ========
+
+   The gain at 0.81 V differential (+-0.4 V per side) lies past the +-0.3 V per side that the
+   project's own row holds, and falls to 48.9 dB at ss_hot. The -6 dBFS tone keeps y1 within about
+   +-0.5 V differential, and over +-0.61 V the gain is at least 64.0 dB at every corner (ss_hot).
+
+   At ff_hot, the worst corner, the in-band noise splits as follows (model parameters over the
+   oversampling ratio, quantization from the ideal loop at the same tone): quantization 3.5e-10 V^2,
+   Cs1 kT/C 8.7e-11, OTA1 sampled white noise 7.2e-11 and OTA1 flicker noise 9.0e-11, together
+   6.0e-10 V^2 or 82.3 dB. The model reads 81.4 dB, since the second integrator's noise, the finite
+   gain and the scatter of one seed and one tone add to that sum. The 86 dB stretch row is missed at
+   every corner, as the architecture expects, since quantization alone is 84 to 85 dB.
+
+4.4 Amplitude sweep and spectrum
+   ``make sndr_plot`` runs the model at tt and at ff_hot, the corner where the model bench reads the
+   lowest SNDR, for a 1 kHz tone from -80 to 0 dBFS in 2 dB steps, and stops at the first level that
+   overloads the loop. ``scripts/plot_sndr.py`` draws ``doc/sndr_amplitude.png`` and
+   ``doc/model_spectrum.png`` (the worst tone at -6 dBFS, ff_hot) from that run, so both plots are
+   model figures with parameters from schematic cells and the extracted kv_ota1. The SNDR peaks at
+   82.5 dB (tt, -6 dBFS) and 82.9 dB (ff_hot, -4 dBFS) and falls to 77.3 and 78.2 dB at -2 dBFS,
+   where the loop nears overload.
+
+4.5 Agreement
+   The agreement bench (``python3 -m kurvane.modelbench agree``) runs benches/mod_dc.sp itself, with
+   the stimulus, options and window of mod_dc, and the model from the transistors' own y1 and y2 at
+   the first p1 after reset, at +half scale and without noise, since the transistor run is silent.
+   The bitstreams part after a few cycles, as two runs of a chaotic loop do, but their weighted means
+   agree. Figures below are from ``signoff sim signoff/kurvane.toml agree --corner C``, one corner
+   after another, with kv_ota1 extracted.
+
+   =====================================  =========  =========  =========  =========
+   figure                                 tt         ss_cold    ss_hot     ff_hot
+   =====================================  =========  =========  =========  =========
+   transistor mean, cycles 40 to 240      0.500049   0.500049   0.500049   0.500245
+   model mean, same window                0.499657   0.499853   0.500049   0.499657
+   diff_pct_fs (limit 0.5)                0.039      0.020      0.000      0.059
+   y1, y2 at the first p1, mV             0.4, 0.1   39.8, 0.0  -1.3, 0.0  0.3, -0.2
+   bits that differ of 241                84         56         58         44
+   block runs / kv_mod run, s             110 / 405  86 / 408   86 / 359   89 / 322
+   whole bench, s                         519        496        448        414
+   =====================================  =========  =========  =========  =========
+
+   The model was run without noise from those states. Its largest difference, 0.059% of full
+   scale at ff_hot, is a ninth of the 0.5% row.
+
+4.6 Overload
+   ``make overload_model`` builds the model from its own tt block runs and steps a DC input from 0.50
+   to 1.00 of full scale in steps of 0.01, 2^16 cycles each without noise. The table below gives the
+   largest level below which every level stays bounded. Bounded means both states within the
+   supply (1.8 V differential). Usable means both within the swing over which the OTA gains were
+   measured (0.806 V differential), where the model's gain holds.
+
+   ===========================================  ===================
+   figure (model, tt, make overload_model)      largest DC input
+   ===========================================  ===================
+   ideal loop, bounded                          0.90 FS (0.810 V)
+   model, bounded                               0.90 FS (0.810 V)
+   model, usable                                0.79 FS (0.711 V)
+   ===========================================  ===================
+
+   ``make overload_tran`` runs kv_mod at tt (schematic cells, kv_ota1 extracted) for 100 cycles at
+   0.855 V (0.95 FS), asserts rst for 8 cycles while the input moves to +0.45 V, and measures the
+   bitstream over cycles 40 to 240 after the second release. While overloaded, y1 reached 0.70 V
+   and y2 1.43 V differential. At +half scale the ideal loop keeps them within 0.45 and 0.27 V, and
+   at 0.95 FS it takes y2 to 3.5 V in the same 100 cycles. After the release the mean was 0.500049,
+   an error of 0.0049% of full scale, the same as mod_dc, so rst restores the loop. The run took
+   569 s.
+
+4.7 Circuit slips that move the model
+   The model takes its capacitor ratios and kT/C from the simulated netlist and its noise from the
+   extracted OTA, so a slip in either reaches sndr_db. In a copy of the project with Cs1 drawn as
+   22.2 x 22.2 um in kv_sc1 (about 1 pF, half its area), the model bench read 78.3 dB at tt and
+   77.8 dB at ff_hot (``signoff sim signoff/kurvane.toml model`` in that copy, kv_ota1 extracted).
+   a1 and b1 halve, and with them the loop's in-band gain a1 c1, so the shaped quantization noise
+   rises by about 6 dB, while the kT/C of Cs1 doubles. A side run of the model in Python alone,
+   with the tt block parameters and the OTA1 flicker density scaled, read 80.6 dB at four times the
+   density and 79.4 dB at eight times, so an input pair and loads drawn at an eighth of their area
+   would also fail the row. Neither slip is a planted fault of the project.

@@ -46,7 +46,8 @@ signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone), with
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
 still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
-`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step and int1_loop.
+`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step, int1_loop,
+model and agree.
 Every other cell is a schematic with junction areas and estimated wire loads, and every figure is at
 the kit's models for the corner.
 
@@ -62,7 +63,13 @@ the kit's models for the corner.
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
 | Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.44 mV (stretch met) | mod_offset, tt |
-| Model SNDR, model agreement, decimator | see specification | not built | listed in signoff/pending |
+| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz | >= 80 dB (stretch 86 dB) | 81.41 dB (ff_hot) to 82.55 dB (tt), stretch missed | model, all |
+| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.000% (ss_hot) to 0.059% (ff_hot) | agree, all |
+| Decimator | see specification | not built | listed in signoff/pending |
+
+The model and agreement rows come from `signoff sim signoff/kurvane.toml model` and `agree`, run one
+corner after another on this machine before they entered CI, with kv_ota1 extracted. Design notes 4
+gives their parameters and figures.
 
 The second configuration, `signoff run signoff/kv_ota1.toml`, signs off the drawn OTA on its own
 with DRC (KLayout and Magic), LVS, extraction and the gain row at every corner. In CI it gave
@@ -180,10 +187,13 @@ the extracted one.
 | ota1_noise at ff_hot | the same | 9.1e-11 / 1.1e-12 V^2 |
 | switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.66 / 3.29 / 14.7 ns |
 | switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
+| `make overload_model` (model, tt) | largest DC input with the states bounded / within the measured OTA swing | 0.90 / 0.79 of full scale |
+| `make overload_tran` (transistors, tt) | error over cycles 40 to 240 after 100 cycles at 0.95 FS and an 8-cycle rst | 0.0049% FS |
+| `make sndr_plot` (model, tt and ff_hot) | peak SNDR, 1 kHz tone | 82.5 dB (-6 dBFS) / 82.9 dB (-4 dBFS) |
 
 The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
-model will fold.
+model folds (design notes 4).
 
 ## 8. Layout of the tree
 
@@ -192,7 +202,7 @@ model will fold.
 | spice/ | cells, one a file; kv_int1, kv_int2 and kv_mod are parents included by the benches |
 | layout/ | the gdstk script that draws kv_ota1 |
 | benches/ | ngspice testbenches and their shared pieces |
-| kurvane/ | measurement code: bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader |
+| kurvane/ | measurement code (bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader), the modulator model and its benches |
 | scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table |
 | review/ | the configuration of the corner crossings, outside CI |
 | tests/ | pytest tests; project-written inputs in tests/cases/, planted faults in tests/faults/ |
