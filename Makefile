@@ -15,6 +15,7 @@ CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
 .PHONY: all setup gmid layout layout_png demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
+.PHONY: ota1_bode power_blocks datasheet
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 
 all: gmid
@@ -65,6 +66,24 @@ extracted_check:
 	    || { echo "$$run: kv_ota1 is not its extracted netlist" >&2; exit 1; }; \
 	  echo "$$run: kv_ota1 extracted"; \
 	done
+
+# ---- datasheet ----------------------------------------------------------------
+OTA1_AC_TT := build/signoff/kurvane.sim.ota1_ac/spec/ota1_ac/tt
+
+ota1_bode: setup layout
+	mkdir -p build/bode
+	signoff sim signoff/kurvane.toml ota1_ac --corner tt --schematic
+	cp $(OTA1_AC_TT)/ota1_bode.txt build/bode/schematic.txt
+	signoff sim signoff/kurvane.toml ota1_ac --corner tt
+	cp $(OTA1_AC_TT)/ota1_bode.txt build/bode/extracted.txt
+	$(VPY) scripts/plot_bode.py doc/ota1_bode.png tt schematic=build/bode/schematic.txt extracted=build/bode/extracted.txt
+
+power_blocks: setup layout
+	$(VPY) scripts/power_deck.py build/power/mod_power.sp
+	signoff sim review/power.toml mod_power --corner tt
+
+datasheet: setup
+	$(VPY) scripts/datasheet.py doc/datasheet_tables.rst
 
 # ---- review runs recorded outside CI --------------------------------------
 switch_r: setup

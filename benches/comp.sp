@@ -18,6 +18,7 @@ comparator offset, hysteresis and decision time
 * The precharged latch nodes settle only to about 1 mV at the default
 * tolerance, which shows as memory of the last decision.
 .option reltol=1e-6
+.option klu
 
 .param tstop = {tclk + 65.8*tper}
 .param tmove = {tclk + 0.75*tper}

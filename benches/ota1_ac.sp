@@ -90,5 +90,15 @@ foreach offset 0 -3e-3 3e-3 -6e-3 6e-3
 end
 echo "gain_swing_db = $worst"
 echo "swing_reached_v = $reach"
+
+*---- response at the centre, for the datasheet -------------------------------
+alter vtp dc = 0
+alter vtn dc = 0
+op
+ac dec 20 10 1g
+let response = (v(outp) - v(outn))/(v(gp) - v(gn))
+let gain_curve = db(abs(response))
+let phase_curve = 180/pi*cph(response)
+wrdata ota1_bode.txt gain_curve phase_curve
 .endc
 .end
