@@ -14,7 +14,7 @@ CROSS_DIR     := build/crossings
 CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
-.PHONY: all setup gmid layout layout_png demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
+.PHONY: all setup gmid layout layout_png dec_cases demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 
 all: gmid
@@ -38,6 +38,10 @@ layout: setup
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/render_layout.py build/gds/kv_ota1.gds doc/kv_ota1_layout.png
+
+# ---- decimator bitstream cases (committed with their generator) ----------
+dec_cases: setup
+	$(VPY) scripts/dec_cases.py tests/cases
 
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup
