@@ -105,7 +105,9 @@ review itself.
      - Major
      - The decimator must carry 23 bits, or saturate a 23-bit result to 22 bits, and its bench
        must hold runs of constant ones and zeros checked against unbounded integers.
-     - Not built yet: the rule is part of the decimator's pending entry.
+     - kv_sinc3 carries 23 bits and clamps the result to 22 bits. dec_bench holds runs of ones and
+       zeros (case dec_runs) against the reference in unbounded integers (row decimator_bench), and
+       the planted fault fault_logic, which wraps in place of the clamp, fails that row.
    * - S2
      - Gain over the output swing was neither measured nor modelled. A gain that falls to 40 dB at
        +-0.25 V per side would pass ota1_ac at the centre.

@@ -1,0 +1,196 @@
+Kurvane sinc3 decimator
+=======================
+
+1. Design
+---------
+
+kv_sinc3 (``rtl/kv_sinc3.sv``) turns the modulator's bitstream into 22-bit words at 8 kS/s. It
+is a sinc3 decimator by 128 in the Hogenauer form: three integrators run at the 1.024 MHz
+modulator clock, and three combs with a delay of one output sample run once every 128 clocks. The
+bit is taken as +1 when din is 1 and as -1 when it is 0. The DC gain is 128^3 = 2^21, so a full-scale
+input gives +-2^21, and +2^21 is one code beyond the largest 22-bit word. Every register therefore
+carries 23 bits and wraps, and only the final result is clamped to 22 bits. Wrapping inside a Hogenauer
+decimator is harmless because the true result always fits in 23 bits.
+
+The recursions below are those of the RTL and of its reference model (``kurvane/sinc3.py``), with
+x[n] = +-1 the bit taken at clock edge n and k counting output words.
+
+::
+
+    i1[n+1] = i1[n] + x[n]        c1[k] = i3[128k + 127] - i3[128k - 1]
+    i2[n+1] = i2[n] + i1[n]       c2[k] = c1[k] - c1[k-1]
+    i3[n+1] = i3[n] + i2[n]       c3[k] = c2[k] - c2[k-1]      word[k] = clamp(c3[k])
+
+The same result is the convolution of the bitstream with three 128-tap boxcars (382 taps, summing
+to 2^21), which the tests of the reference check. Reset clears every register and the decimation
+count, so the history before reset counts as zero input.
+
+2. Ports
+--------
+
+The ports of kv_sinc3 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 8 70
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - Modulator clock, 1.024 MHz. Every register is clocked on its rising edge.
+   * - rst
+     - in
+     - 1
+     - Synchronous reset, active high, the same sense as the modulator's rst.
+   * - din
+     - in
+     - 1
+     - Modulator bit (dout of kv_mod), 1 for +1 and 0 for -1.
+   * - word
+     - out
+     - 22
+     - Two's-complement result, clamped to -2^21 ... 2^21 - 1, so a full-scale run of ones reads
+       2^21 - 1. Held between strobes.
+   * - valid
+     - out
+     - 1
+     - High for one clock cycle when a new word is loaded, once every 128 cycles (8 kHz).
+
+The architecture (section 10) gives the decimator an active-low reset. kv_sinc3 takes rst active
+high instead, so that one line resets the modulator and the decimator together.
+
+3. Timing and word format
+-------------------------
+
+Counting the first rising edge with rst low as edge 0, the words are loaded at edges 127, 255,
+383 and so on, and valid is high from each of those edges to the next. The word loaded at edge n
+covers the bits taken at edges n - 384 to n - 3, so the newest bit reaches the output three clock
+cycles after it was taken. The first three words after a reset are partial, because their window
+reaches back before the reset. The fourth word is the first that is settled. A constant input
+gives +-2^21 from the fourth word on (2^21 - 1 after the clamp), and the third word reads
++-(2^21 - 1) since it lacks only the oldest tap.
+
+The word is the weighted mean of the bits scaled by 2^21. Full scale of the modulator (0.9 V
+differential) is 2^21, so one code is 0.43 uV differential, and a half-scale DC input reads
+2^20 = 1048576 once settled. The table below gives a few codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Input (bit density of ones)
+     - Settled result
+     - Word
+   * - all ones (1.0)
+     - 2^21
+     - 2^21 - 1 = 2097151 (clamped)
+   * - three ones in four (0.75)
+     - 2^20
+     - 1048576
+   * - half ones (0.5)
+     - 0
+     - 0
+   * - all zeros (0.0)
+     - -2^21
+     - -2097152
+
+4. Verification
+---------------
+
+4.1 Self-checking bench (dec_bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/dec_tb.sv`` drives kv_sinc3 in Icarus (``iverilog -g2012``) from a case file and writes
+every strobe with its clock edge and the word in binary, followed by an end line with the number of
+cycles it ran. ``python3 -m kurvane.decbench bench`` compiles the bench, runs each case, and
+compares every word with the reference, which works with unbounded Python integers and applies the
+same clamp. A word counts as an error when it differs, holds an X or Z bit, is missing, or is
+strobed at an edge where the reference has none. The command prints ``errors`` and ``words`` (the
+number of reference words compared) and fails, printing no figures, when a simulation output is
+missing, unreadable or ends early.
+
+The cases are in ``tests/cases/`` and are written by ``scripts/dec_cases.py`` (``make dec_cases``),
+which takes the tone and DC bitstreams from the ideal loop of the model (``kurvane.model.modulate``
+with the loop ``IDEAL``). The model has no corner of its own yet, so these bitstreams belong to no
+corner. Each case opens with four reset cycles, as the table below lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 12 12
+
+   * - Case
+     - Content
+     - Cycles
+     - Words
+   * - dec_tone
+     - -6 dBFS tone at 1 kHz
+     - 4100
+     - 32
+   * - dec_dc
+     - +half-scale DC input (+0.45 V)
+     - 2564
+     - 20
+   * - dec_runs
+     - runs of ones and zeros of 6, 6, 5 and 5 words (the last two 60 cycles longer), so the
+       result reaches +-2^21
+     - 2940
+     - 22
+   * - dec_reset
+     - tone and DC segments, each started by a reset pulse of 1 to 5 cycles at a different phase
+       of the decimation count, the loop restarting from zero after each
+     - 4413
+     - 32
+
+4.2 Reset test (dec_reset)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/dec_reset_tb.sv`` starts with rst and din unknown, asserts rst for four cycles, plays the
+dec_tone case (which opens with its own four reset cycles), and asserts rst again for three cycles
+at cycle 1000, which is not a multiple of 128. din is driven unknown in every reset cycle. After the first rising edge with rst asserted, the
+bench samples word and valid once a cycle, at the falling edge, and counts every bit that is X or Z.
+``python3 -m kurvane.decbench reset`` prints that count as ``unknown_bits``, and fails when the
+bench output lacks its end line or sampled no cycle.
+
+4.3 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The fault fault_logic (``tests/faults/sinc3_wrap.patch``) cuts the result to its low 22 bits in
+place of the clamp. Only a full-scale run of ones shows it, where +2^21 wraps to -2^21, and the
+dec_runs case holds such runs.
+
+5. Results
+----------
+
+The figures below come from ``signoff sim signoff/kurvane.toml dec_bench`` and ``signoff sim
+signoff/kurvane.toml dec_reset`` (Icarus Verilog 13.0 on the RTL), and from a ``signoff run`` of
+the spec check limited to the decimator's rows, which passed decimator_bench,
+decimator_bench_words and decimator_reset. The planted fault was run by hand on a patched copy
+through ``signoff sim``, not through signoff's faults check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Result
+     - Limit
+   * - dec_bench.errors
+     - 0
+     - 0 words
+   * - dec_bench.words
+     - 106
+     - at least 64 words
+   * - dec_reset.unknown_bits
+     - 0 (4107 samples)
+     - 0 bits
+   * - dec_bench.errors with fault_logic
+     - 5 (all in dec_runs)
+     - must fail
+
+Yosys (``synth -top kv_sinc3``, generic gates, no Liberty) reads the RTL with no warning and maps
+it to 932 cells, 168 of them flip-flops. The placed and routed figures come from the stock OpenROAD
+flow, not from this note.
