@@ -145,6 +145,37 @@ figure is from the schematic. Unless a note names another run, it comes from
    Under Gear's method (note 2.8) the run takes 450 to 535 s with eight runs sharing the machine
    (CI on a clean clone), so it misses the 3-minute budget. It is listed in signoff/pending.
 
+   A CI run of that release on another machine ended SIGNOFF FAIL after 44.5 minutes. The part of
+   its log that was kept shows only a failed spec check, with no row named. The modulator benches had
+   a 10-minute time-out, and the slowest of them took 535 s here, so a run on a machine 13% slower
+   would time out. Their time-out is now 25 minutes. The cause was not confirmed.
+
+   The run was then tried on the first 40 cycles of the tt deck, copied out of a sign-off run and
+   run by ngspice alone (``build/scratch/speed``, not kept). Times are given only where both cases
+   ran side by side on one thread each. The step counts do not depend on the load.
+
+   ==============================  ===================  ============================================
+   case                            steps (accepted,     result against the default
+                                   rejected), time
+   ==============================  ===================  ============================================
+   default (Gear, sparse solver)   12034, 4598, 92 s
+   KLU solver                      12041, 4601, 81 s    y1 and y2 within 0.06 mV, same bits
+   KLU, trtol = 14                 6819, 2342           y2 off by 1.6 mV. Over 256 cycles the latch
+                                                        lost its state in cycle 151, so the
+                                                        bitstream measure failed
+   trtol = 20                      5601, 1452           the latch lost its state in cycle 2
+   KLU, step cap 50 ns             10993, 4600          slower than KLU alone
+   KLU, itl4 = 40                  not finished         slower; the rejected steps are not Newton
+                                                        failures
+   KLU, maxord = 3                 12024, 4629          no change
+   ==============================  ===================  ============================================
+
+   Only KLU kept the figures, and the modulator and comparator benches use it. A whole mod_dc run
+   at tt with KLU through ``signoff sim`` gave the same figures as CI (0.0049% FS, 152.8 uW) in
+   509 s with other runs sharing the machine. The comparator bench went from 259 to 151 s at tt
+   with identical figures, side by side. The rejected steps are truncation-error rejections,
+   and nothing that kept the latch's state reduced it.
+
 2.6 Time stamps in the bench data
    In the first 30-seed mod_offset run, 3 seeds failed in the post script with "scale time does not
    increase". The benches wrote time with 7 digits, so two points 1 ps apart near 62 us printed as

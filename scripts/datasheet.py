@@ -157,6 +157,51 @@ def spec_rows(config, values, run_root, locked_names):
     return rows
 
 
+def printed_figure(path, name):
+    """The last "name = number" that a run printed, or None."""
+    if not path.is_file():
+        return None
+    value = None
+    for line in path.read_text(errors="replace").splitlines():
+        left, _, right = line.partition("=")
+        if left.strip() == name and right.strip():
+            try:
+                value = float(right.split()[0])
+            except ValueError:
+                raise DatasheetError(f"{path}: unreadable {name}: {line!r}") from None
+    return value
+
+
+def offset_seeds(run_root):
+    """Offset of every mismatch seed of mod_offset, in seed order."""
+    seeds = []
+    for folder in (run_root / "mod_offset").glob("tt_sample_*"):
+        value = printed_figure(folder / "post.log", "offset_mv")
+        if value is None:
+            raise DatasheetError(f"{folder}: no offset_mv")
+        seeds.append((int(folder.name.rsplit("_", 1)[1]), value))
+    return sorted(seeds)
+
+
+def power_blocks(path):
+    """Mean power of each block from the mod_power run (make power_blocks)."""
+    names = {"xbias": "kv_bias (with the vcm divider on the references)",
+             "xclk": "kv_clkgen", "xint1": "kv_int1 (OTA1, switches, DAC charge)",
+             "xint2": "kv_int2 (OTA2, switches, DAC charge)", "xcomp": "kv_comp",
+             "xdac": "kv_dacdrv", "xmo": "output buffers"}
+    rows = []
+    for key, label in names.items():
+        value = printed_figure(path, f"power_{key}_uw")
+        if value is None:
+            raise DatasheetError(f"{path}: no power_{key}_uw")
+        rows.append((label, number(value)))
+    total = printed_figure(path, "power_uw")
+    if total is None:
+        raise DatasheetError(f"{path}: no power_uw")
+    rows.append(("total, supply and references", number(total)))
+    return rows
+
+
 def commit_name():
     try:
         result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
@@ -170,6 +215,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out")
     parser.add_argument("--build", default="build/signoff")
+    parser.add_argument("--power", default="build/signoff/power.sim.mod_power/spec/mod_power/tt/run.log")
     args = parser.parse_args(argv)
 
     build = ROOT / args.build
@@ -208,6 +254,35 @@ def main(argv=None):
             table(("Corner", "DC gain", "Unit"), ota_rows),
             "",
         ]
+    seeds = offset_seeds(run_root)
+    if seeds:
+        offsets = [value for _, value in seeds]
+        count = len(offsets)
+        mean = sum(offsets) / count
+        sigma = (sum((value - mean) ** 2 for value in offsets) / (count - 1)) ** 0.5
+        lines += [
+            f"The offset of each of the {count} mismatch seeds of mod_offset (tt, schematic with kv_ota1"
+            f" extracted) is summarised below.",
+            "",
+            table(("Seeds", "Mean (mV)", "Sigma (mV)", "Lowest (mV)", "Highest (mV)",
+                   "abs(mean) + 3 sigma (mV)"),
+                  [(count, number(mean), number(sigma), number(min(offsets)), number(max(offsets)),
+                    number(abs(mean) + 3 * sigma))]),
+            "",
+        ]
+
+    power_log = ROOT / args.power
+    if power_log.is_file():
+        stamp = datetime.datetime.fromtimestamp(power_log.stat().st_mtime, datetime.timezone.utc)
+        lines += [
+            f"Mean power by block over cycles 40 to 240 at tt with the +half-scale input, from"
+            f" `make power_blocks` (schematic with kv_ota1 extracted, run {stamp:%Y-%m-%d %H:%M} UTC):",
+            "",
+            table(("Block", "Power (uW)"), power_blocks(power_log)),
+            "",
+        ]
+    else:
+        lines += [f"Power by block: {args.power} is missing, so `make power_blocks` was not run.", ""]
     out.write_text("\n".join(lines))
     print(f"{out.relative_to(ROOT)}: {len(rows)} rows")
     return 0
