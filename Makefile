@@ -107,5 +107,20 @@ crossing_mod_dc:
 	signoff sim $(CROSS_CONFIG) mod_dc --corner $$corner > $(CROSS_DIR)/mod_dc.$$corner.log 2>&1; \
 	echo $$? > $(CROSS_DIR)/mod_dc.$$corner.rc
 
+# ---- decimator through the stock OpenROAD flow -----------------------------
+FLOW_RESULTS := build/flow/results/sky130hd/kv_sinc3/base
+
+.PHONY: flow flow_fmax flow_png
+
+flow:
+	env -u SIGNOFF_DIR bash scripts/dec_flow.sh
+
+flow_fmax: flow
+	$(PYTHON) scripts/dec_fmax.py build/flow > build/flow/fmax.txt; \
+	status=$$?; cat build/flow/fmax.txt; exit $$status
+
+flow_png: flow
+	$${PYTHON_EXE:-python3} scripts/render_routed.py $(FLOW_RESULTS)/6_final.gds doc/kv_sinc3_routed.png
+
 clean:
 	rm -rf build
