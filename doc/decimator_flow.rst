@@ -1,0 +1,169 @@
+Kurvane decimator layout flow
+=============================
+
+1. Design
+---------
+
+The sinc3 decimator kv_sinc3 (rtl/kv_sinc3.sv) is placed and routed on sky130hd by the stock
+OpenROAD-flow-scripts (ORFS) flow, with no macros and no edits to the flow itself.
+scripts/dec_flow.sh runs the flow with its work, logs and results in one run folder (build/flow from
+``make flow``, the bench's own folder under signoff). It then times the routed block once for each
+Liberty corner, in a separate OpenROAD session that loads that corner's Liberty alone, the flow's
+extracted parasitics and the committed constraints with a 5% derate, early and late. The script prints
+the route violations and the worst of setup and hold slack at each corner. It exits non-zero when a
+step fails or a figure cannot be read.
+
+The route violations are the detailed router's DRC markers kept in the routed database, plus the nets
+that OpenROAD's antenna check flags on it.
+
+2. Flow settings
+----------------
+
+The flow reads its settings from flow/config.mk. The values that differ from the platform's defaults
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Variable
+     - Value
+     - Purpose
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - SystemVerilog front end of Yosys
+   * - ABC_AREA
+     - 1
+     - area mapping, since the clock is slow
+   * - CORNERS
+     - slow fast
+     - repair at both Liberty corners
+   * - SLOW_LIB_FILES
+     - sky130_fd_sc_hd__ss_100C_1v60
+     - slow corner
+   * - FAST_LIB_FILES
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - fast corner
+   * - CORE_UTILIZATION
+     - 40
+     - core size from the cell area
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - hold repair margin
+   * - SKIP_CTS_REPAIR_TIMING
+     - 1
+     - repair moves to POST_CTS_TCL
+   * - POST_CTS_TCL
+     - flow/post_cts.tcl
+     - rereads the SDC once the tree is built, then repairs
+
+The kit has no Liberty at 1.7 V or 1.9 V. The slow corner is therefore taken at 1.60 V and 100 C, and
+the fast corner at 1.95 V and -40 C, both beyond the product's supply and temperature range.
+
+Note that the flow drops SDC_FILE before the clock tree step, so the constraints are passed to
+post_cts.tcl again as DECIMATOR_SDC. Reading them after the tree is built makes the port delays count
+from the registers' mean clock arrival instead of the clock port.
+
+3. Constraints
+--------------
+
+flow/constraint.sdc holds the constraints below. The same file is read by the flow and by the timing
+step of scripts/dec_flow.sh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Constraint
+     - Value
+   * - Clock clk
+     - 976.5625 ns (1.024 MHz)
+   * - Derate
+     - 0.95 early, 1.05 late, on cells and nets
+   * - Input delay, din and rst
+     - 0 to 195.3 ns (20% of the period) after the registers' mean clock arrival
+   * - Output delay, word and valid
+     - 0 to 195.3 ns, from the same reference
+   * - Drivers
+     - sky130_fd_sc_hd__buf_2 on every input, clk included
+   * - Output load
+     - 10 fF
+
+The port budgets are assumptions of this flow. The block that drives din and rst, and the one that
+takes word and valid, must hold them.
+
+4. Results
+----------
+
+The figures below come from the routed layout of the RTL at commit d621dc2, with the flow's own
+OpenRCX parasitics. The run of ``make flow`` (build/flow, flow on two threads) and
+``signoff sim signoff/kurvane.toml dec_flow`` gave the same figures. The flow took 214 s in the first
+of those runs, and the whole signoff bench took 3 min 52 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Figure
+     - Value
+     - Limit of the specification
+   * - Route violations (DRC and antenna)
+     - 0
+     - 0
+   * - Worst slack at the slow corner
+     - 0.625 ns (hold)
+     - at least 0 ns
+   * - Worst slack at the fast corner
+     - 0.223 ns (hold)
+     - at least 0 ns
+   * - Worst setup slack, slow corner
+     - 771.6 ns
+     - none
+   * - Cells, without fill, tap and decap cells
+     - 1343
+     - none
+   * - Cell area
+     - 11809 um2
+     - none
+   * - Die
+     - 168.6 um x 168.6 um
+     - none
+
+Synthesis gives 1316 cells, of which 168 are flip-flops (sky130_fd_sc_hd__dfxtp_1). The worst hold path
+at both corners runs from the rst port to a register, since the input's earliest arrival is set at the
+registers' mean clock arrival. The worst hold path between registers has 0.80 ns of slack at the slow
+corner and 0.26 ns at the fast corner. The worst setup path at the product's clock starts at din and
+takes 206 ns of its 977 ns, most of it the 195.3 ns input budget.
+
+doc/kv_sinc3_routed.png shows li1 and the five metal layers of that routed block. It is drawn by
+scripts/render_routed.py from the flow's GDS through ``make flow_png``.
+
+5. Highest clock
+----------------
+
+``make flow_fmax`` times the routed block of section 4 again at shorter periods, with the same
+constraints and derate and the port budgets still at 20% of the period. The block is not placed or
+routed again. A bisection between 1 ns and the product's period gave the result below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Figure
+     - Value
+   * - Shortest period met at both corners
+     - 17.79 ns
+   * - Highest clock
+     - 56.2 MHz
+   * - Limiting check
+     - setup between registers at the slow corner
+
+At 17.76 ns the slow corner's setup slack is -0.016 ns. Hold slack does not change with the period and
+stays at 0.223 ns at the fast corner. The highest clock is 55 times the product's 1.024 MHz.
+
+6. What was not run
+-------------------
+
+The flow's own DRC and LVS targets (``make drc``, ``make lvs``) were not run, and signoff does not judge
+this layout's DRC or LVS, since the decimator has no configuration of kind block. Power and IR drop were
+not analysed. The timing corners are the two Liberty corners above, and no typical corner is reported.
