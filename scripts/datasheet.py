@@ -194,10 +194,14 @@ def power_blocks(path):
         value = printed_figure(path, f"power_{key}_uw")
         if value is None:
             raise DatasheetError(f"{path}: no power_{key}_uw")
-        rows.append((label, number(value)))
+        rows.append((label, value))
     total = printed_figure(path, "power_uw")
     if total is None:
         raise DatasheetError(f"{path}: no power_uw")
+    # iref enters kv_bias through its own pin, from a testbench source hung on vdd
+    blocks = sum(float(value) for _, value in rows)
+    rows = [(label, number(value)) for label, value in rows]
+    rows.append(("remainder: iref, drawn from vdd by the testbench", number(total - blocks)))
     rows.append(("total, supply and references", number(total)))
     return rows
 

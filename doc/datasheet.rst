@@ -1,0 +1,161 @@
+Kurvane sensor ADC modulator
+============================
+
+1. Description
+--------------
+
+Kurvane is the sensor ADC modulator of a low-power microcontroller: a second-order, fully
+differential switched-capacitor delta-sigma modulator on SKY130 at 1.8 V, followed by a sinc3
+decimator. It samples at 1.024 MHz with an oversampling ratio of 128, so the signal band is 4 kHz
+and the decimator delivers 22-bit words at 8 kS/s. Full scale is +-0.9 V differential, set by the
+references vrefn = 0.45 V and vrefp = 1.35 V. Both integrators are built around NMOS-input
+telescopic cascode OTAs with switched-capacitor common-mode feedback, so the analog part draws
+about 150 uW at 1.8 V. All bias comes from one 10 uA reference current.
+
+The loop is a Boser-Wooley structure with two delaying integrators and a 1-bit quantizer, with
+b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2 as ratios of the drawn capacitors. The quantizer is a StrongARM
+comparator with an SR latch, and a non-overlapping clock generator makes every phase from clk.
+
+::
+
+                +-------------------- kv_bias <-- iref (10 uA)
+                |  vbn vcn vcp vbp vcmi vcm
+                v
+     vinp --> kv_int1 --y1--> kv_int2 --y2--> kv_comp --d/db--> buffers --> dout --> kv_sinc3 --> word, valid
+     vinn --> (Cs1, Cint1,    (Cs2, Cr2,        |  (StrongARM,
+               kv_ota1)        Cint2, kv_ota2)  |   SR latch)
+                ^                 ^             v
+                |                 +------- kv_dacdrv (sel = p2d AND d)
+                +------------------------------ selp/seln
+     clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block and to kv_sinc3
+
+2. Pins
+-------
+
+The modulator's pins are listed below. The decimator's are in section 9.
+
+=============  =========  ==========================================================
+Pin            Direction  Function
+=============  =========  ==========================================================
+vinp, vinn     in         differential input, common mode 0.9 V
+vrefp, vrefn   in         references, 1.35 V and 0.45 V
+iref           in         10 uA bias current, sunk by kv_bias
+clk            in         1.024 MHz clock, p1 while high
+rst            in         active high, at least 8 cycles; shorts both integrators
+dout, doutb    out        bitstream, 1 when the loop's input is positive
+vdd, vss       supply     1.7 to 1.9 V
+=============  =========  ==========================================================
+
+3. Operating conditions
+-----------------------
+
+Every figure of section 4 holds over the conditions below. The corners of the sign-off run combine
+them as the table shows.
+
+=========  =======  =====  =======  ===================  ==========================================
+Corner     Process  vdd    Temp.    Resistors, MIM caps  Sets
+=========  =======  =====  =======  ===================  ==========================================
+tt         tt       1.8 V  27 C     typical
+ss_cold    ss       1.7 V  -40 C    high                 headroom (threshold high, supply low)
+ss_hot     ss       1.7 V  85 C     high                 speed and kT/C noise
+ff_hot     ff       1.9 V  85 C     low                  DC gain and leakage
+=========  =======  =====  =======  ===================  ==========================================
+
+The clock is 1.024 MHz with 1 ns edges through 50 ohm, and the input, the references and iref are
+fed through their source impedance in every testbench. The corner crossings of section 3 of the
+README (slow transistors with fast passives, fast transistors at 1.7 V, the skewed processes) were
+run once on the block testbenches, outside the sign-off run.
+
+4. Electrical characteristics
+-----------------------------
+
+The table below is written by ``make datasheet`` (``scripts/datasheet.py``) from the values of the
+last ``signoff run`` in the build folder, with the commit and time of that run. Each row gives its
+limit, the typical figure at tt, the worst figure with its corner, the testbench and the source of
+the figure. A source reads "model" for the Python model with parameters from block simulations at
+the same corner, "schematic" for SPICE cells with junction areas and estimated wire loads, and
+"kv_ota1 extracted" where the first OTA is its layout extracted by Magic (capacitance only). Kind
+"specification" rows are the binding rows, "stretch" rows are printed and gate nothing, and
+"project" rows are bars that the design review added. Noise figures in the model are estimates from
+.noise, since ngspice has no periodic noise analysis.
+
+.. include:: datasheet_tables.rst
+
+The decimator rows come from the RTL in Icarus and from the routed block of the stock OpenROAD flow
+on sky130hd, not from a corner of the modulator. Every row that is not met, and every part that is
+not built, is listed in ``signoff/pending``.
+
+5. Typical performance
+----------------------
+
+The model's spectrum at -6 dBFS at the worst corner and its SNDR against input amplitude are shown
+below. Both come from the model with parameters from block simulations at that corner
+(``make sndr_plot``).
+
+.. image:: model_spectrum.png
+
+.. image:: sndr_amplitude.png
+
+The integrator outputs and the bitstream of the mod_dc run at tt (+0.45 V DC input, schematic with
+kv_ota1 extracted, ``scripts/plot_mod.py``) are shown below.
+
+.. image:: mod_dc_tt.png
+
+The first OTA's gain and phase from its gates to its outputs in the first integrator's p2 network
+at tt are shown below, schematic and extracted (``make ota1_bode``). The rise above 100 MHz is the
+feed-forward path through the integrating capacitors.
+
+.. image:: ota1_bode.png
+
+6. Input range and overload
+---------------------------
+
+Section 6 of the design notes gives the model's largest stable DC input and the transistor run that
+overloads the loop and recovers after rst.
+
+7. Power
+--------
+
+The analog power is the mean power delivered by the supply and the references over cycles 40 to 240
+at the +half-scale input, decimator excluded. Section 4 gives it at tt, and its split by block is
+the last table there.
+
+8. Offset
+---------
+
+Kurvane has no trim, so every offset figure is before trim. The offset of the whole modulator at zero
+input is measured over cycles 40 to 240 in 30 mismatch seeds at tt, and section 4 gives the spread.
+The input pair is a common centroid in the drawn kv_ota1, but the mismatch run uses the extracted
+kv_ota1 with the kit's mismatch models, so the layout's gradients are not in the figure.
+
+9. Decimator
+------------
+
+kv_sinc3 is a sinc3 decimator by 128 on the modulator clock: three integrators at 1.024 MHz, three
+combs at 8 kHz, and a 22-bit two's-complement word clamped from a 23-bit result, so a full-scale run
+of ones reads 2^21 - 1. One code is 0.43 uV differential at the input, and a half-scale DC input
+reads 2^20 once settled. Its ports are listed below.
+
+=====  =========  =====  =========================================================================
+Port   Direction  Width  Function
+=====  =========  =====  =========================================================================
+clk    in         1      modulator clock, 1.024 MHz, rising edge
+rst    in         1      synchronous reset, active high, the same sense as the modulator's rst
+din    in         1      modulator bit (dout), 1 for +1 and 0 for -1
+word   out        22     two's-complement result, clamped to -2^21 to 2^21 - 1, held between strobes
+valid  out        1      high for one clock cycle when a new word is loaded, every 128 cycles
+=====  =========  =====  =========================================================================
+
+Counting the first rising edge with rst low as edge 0, words load at edges 127, 255, 383 and on.
+The word loaded at edge n covers the bits taken at edges n - 384 to n - 3. The first three words
+after reset are partial, and the fourth is the first settled word. The decimator note gives its
+equations and testbenches, and its flow note the routed block.
+
+10. Layout
+----------
+
+The first OTA with its CMFB, kv_ota1, is drawn by ``layout/kv_ota1.py`` (gdstk) with a
+common-centroid input pair, and signed off on its own in DRC, LVS and extraction by
+``signoff run signoff/kv_ota1.toml``. The other cells are schematics.
+
+.. image:: kv_ota1_layout.png
