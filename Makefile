@@ -17,7 +17,8 @@ CROSS_DIR     := build/crossings
 CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
-.PHONY: all setup gmid layout layout_png demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
+.PHONY: all setup gmid layout layout_png dec_cases demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
+.PHONY: ota1_bode power_blocks datasheet
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 .PHONY: overload_model overload_tran sndr_plot
 
@@ -42,6 +43,10 @@ layout: setup
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/render_layout.py build/gds/kv_ota1.gds doc/kv_ota1_layout.png
+
+# ---- decimator bitstream cases (committed with their generator) ----------
+dec_cases: setup
+	$(VPY) scripts/dec_cases.py tests/cases
 
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup
@@ -69,6 +74,24 @@ extracted_check:
 	    || { echo "$$run: kv_ota1 is not its extracted netlist" >&2; exit 1; }; \
 	  echo "$$run: kv_ota1 extracted"; \
 	done
+
+# ---- datasheet ----------------------------------------------------------------
+OTA1_AC_TT := build/signoff/kurvane.sim.ota1_ac/spec/ota1_ac/tt
+
+ota1_bode: setup layout
+	mkdir -p build/bode
+	signoff sim signoff/kurvane.toml ota1_ac --corner tt --schematic
+	cp $(OTA1_AC_TT)/ota1_bode.txt build/bode/schematic.txt
+	signoff sim signoff/kurvane.toml ota1_ac --corner tt
+	cp $(OTA1_AC_TT)/ota1_bode.txt build/bode/extracted.txt
+	$(VPY) scripts/plot_bode.py doc/ota1_bode.png tt schematic=build/bode/schematic.txt extracted=build/bode/extracted.txt
+
+power_blocks: setup layout
+	$(VPY) scripts/power_deck.py build/power/mod_power.sp
+	signoff sim review/power.toml mod_power --corner tt
+
+datasheet: setup
+	$(VPY) scripts/datasheet.py doc/datasheet_tables.rst
 
 # ---- review runs recorded outside CI --------------------------------------
 switch_r: setup
@@ -132,6 +155,21 @@ crossing_mod_dc:
 	echo "crossings: mod_dc at $$corner"; \
 	signoff sim $(CROSS_CONFIG) mod_dc --corner $$corner > $(CROSS_DIR)/mod_dc.$$corner.log 2>&1; \
 	echo $$? > $(CROSS_DIR)/mod_dc.$$corner.rc
+
+# ---- decimator through the stock OpenROAD flow -----------------------------
+FLOW_RESULTS := build/flow/results/sky130hd/kv_sinc3/base
+
+.PHONY: flow flow_fmax flow_png
+
+flow:
+	env -u SIGNOFF_DIR bash scripts/dec_flow.sh
+
+flow_fmax: flow
+	$(PYTHON) scripts/dec_fmax.py build/flow > build/flow/fmax.txt; \
+	status=$$?; cat build/flow/fmax.txt; exit $$status
+
+flow_png: flow
+	$${PYTHON_EXE:-python3} scripts/render_routed.py $(FLOW_RESULTS)/6_final.gds doc/kv_sinc3_routed.png
 
 clean:
 	rm -rf build
