@@ -65,7 +65,7 @@ the kit's models for the corner.
 | Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.44 mV (stretch met) | mod_offset, tt |
 | Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz | >= 80 dB (stretch 86 dB) | 81.41 dB (ff_hot) to 82.55 dB (tt), stretch missed | model, all |
 | Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.000% (ss_hot) to 0.059% (ff_hot) | agree, all |
-| Decimator | see specification | not built | listed in signoff/pending |
+| Decimator bench, reset test and flow | see specification | not recorded in this table | dec_bench, dec_reset, dec_flow |
 
 The model and agreement rows come from `signoff sim signoff/kurvane.toml model` and `agree`, run one
 corner after another on this machine before they entered CI, with kv_ota1 extracted. Design notes 4
