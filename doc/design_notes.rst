@@ -433,6 +433,6 @@ figure is from the schematic. Unless a note names another run, it comes from
    with the tt block parameters and the OTA1 flicker density scaled, read 80.6 dB at four times the
    density and 79.4 dB at eight times, so an input pair and loads drawn at an eighth of their area
    would also fail the row. Neither slip is a planted fault. The planted fault of the model
-   (fault_circuit_model) draws Cs1 at 9.95 um a side, so a1 = b1 fall to about 0.02. That fault was
-   not run here, but the ideal loop with those ratios alone reads 64.6 to 67.5 dB over the four
-   tones (Python, no noise).
+   (fault_circuit_model) draws Cs1 at 9.95 um a side, so a1 = b1 fall to 0.020. In a copy with that
+   patch applied, the model bench read 65.1 dB at tt (``signoff sim ... model --corner tt``, worst
+   tone 516 Hz). It was not run at the other corners, nor through signoff's fault check.
