@@ -413,12 +413,17 @@ def bench_model(setup):
     for name, value in parameters.items():
         emit(name, value)
 
+    emit("amplitude_v", AMPLITUDE)
+    emit("cycles", CYCLES)
+    emit("seed", SEED)
+
     results = {}
     for tone in TONES:
         start = time.monotonic()
         value, _, frequency = model.sndr(modulator, tone, AMPLITUDE, CYCLES, seed=SEED)
         print(f"tone {frequency:.2f} Hz: {value:.2f} dB ({time.monotonic() - start:.1f} s)",
               file=sys.stderr)
+        emit(f"tone_{int(tone)}hz_hz", frequency)
         results[f"sndr_{int(tone)}hz_db"] = value
     for name, value in results.items():
         emit(name, value)
