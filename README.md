@@ -6,7 +6,10 @@ clocked at 1.024 MHz with an oversampling ratio of 128 for a 4 kHz band. Full sc
 differential, set by the references vrefn = 0.45 V and vrefp = 1.35 V. Both integrators are built
 around NMOS-input telescopic cascode OTAs with switched-capacitor common-mode feedback, biased from
 one 10 uA reference. The circuits are SPICE subcircuits in `spice/`, one cell a file, sized from gm/ID
-tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's devices.
+tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's devices. A sinc3 decimator by
+128 in SystemVerilog (`rtl/kv_sinc3.sv`) turns the bitstream into 22-bit words at 8 kS/s, and a
+Python model of the modulator's errors and noise (`kurvane/model.py`) gives the SNDR from block
+simulations at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -37,6 +40,17 @@ OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop
 | rst | in | active high, at least 8 cycles; shorts both integrators |
 | dout, doutb | out | bitstream, 1 when the loop's input is positive |
 | vdd, vss | supply | 1.7 to 1.9 V |
+
+The decimator kv_sinc3 carries 23 bits in every register and saturates the result to a 22-bit word,
+so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the modulator clock, 1.024 MHz, rising edge |
+| rst | in | synchronous, active high, the same line as the modulator's rst |
+| din | in | the bit (dout), 1 for +1 and 0 for -1 |
+| word[21:0] | out | two's complement, saturated to -2^21 ... 2^21 - 1, held between strobes |
+| valid | out | high for one cycle in 128 (8 kHz) when a new word is loaded |
 
 ## 2. Results
 
@@ -164,6 +178,19 @@ the `signoff` command, its sign-off tool, on PATH, with Magic, Netgen and KLayou
 is the verdict, and only SIGNOFF PASS is signed off. While the items of `signoff/pending` stand,
 the verdict for signoff/kurvane.toml is SIGNOFF OPEN.
 
+Other targets run what CI does not, and record it.
+
+| target | run |
+|---|---|
+| `make datasheet` | writes `doc/datasheet_tables.rst` from the values of the last `signoff run` in `build/` |
+| `make ota1_bode` | OTA1 gain and phase at tt, schematic and extracted, to `doc/ota1_bode.png` |
+| `make power_blocks` | mod_dc at tt with a supply meter on every block (`review/power.toml`) |
+| `make sndr_plot` | the model's SNDR against amplitude and its spectrum, to `doc/` |
+| `make overload_model`, `make overload_tran` | the model's largest stable input; a transistor run that overloads and recovers after rst |
+| `make flow`, `make flow_fmax`, `make flow_png` | the decimator through the stock OpenROAD flow, its highest clock, its picture |
+| `make dec_cases` | the decimator's bitstream cases in `tests/cases/`, from the model |
+| `make crossings` | the block benches at the corner crossings (section 3) |
+
 ## 6. Run time
 
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
@@ -203,8 +230,10 @@ model folds (design notes 4).
 | layout/ | the gdstk script that draws kv_ota1 |
 | benches/ | ngspice testbenches and their shared pieces |
 | kurvane/ | measurement code (bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader), the modulator model and its benches |
-| scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table |
-| review/ | the configuration of the corner crossings, outside CI |
+| scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table, the decimator's cases and flow, the datasheet tables |
+| rtl/ | the sinc3 decimator, kv_sinc3.sv |
+| flow/ | the decimator's configuration and constraints for the stock OpenROAD flow |
+| review/ | configurations outside CI: corner crossings, power by block, model sweeps |
 | tests/ | pytest tests; project-written inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | sizing, logic cells, design review table, design notes and the layout picture |
+| doc/ | datasheet, sizing, logic cells, decimator and its flow, design review table, design notes, plots |
