@@ -125,7 +125,7 @@ usable range                                 0.79 of full scale (0.711 V)
 An overloaded loop is restored by rst. In ``make overload_tran`` the transistor modulator at tt ran
 100 cycles at 0.95 of full scale, rst was asserted for 8 cycles while the input moved to +0.45 V,
 and after its release the loop tracked the input to 0.0049% of full scale over cycles 40 to 240,
-the same as mod_dc. The design notes (section 4.6) give the run in full. The SNDR against amplitude
+the same as mod_dc. Kurvane design notes, section 4.6, give the run in full. The SNDR against amplitude
 in section 5 falls at -2 dBFS, where the loop nears overload.
 
 7. Power
@@ -163,15 +163,15 @@ valid  out        1      high for one clock cycle when a new word is loaded, eve
 
 Counting the first rising edge with rst low as edge 0, words load at edges 127, 255, 383 and on.
 The word loaded at edge n covers the bits taken at edges n - 384 to n - 3. The first three words
-after reset are partial, and the fourth is the first settled word. The decimator note gives its
-equations and testbenches, and its flow note the routed block.
+after reset are partial, and the fourth is the first settled word. Kurvane sinc3 decimator gives its
+equations and testbenches, and Kurvane decimator layout flow the routed block.
 
 The decimator goes through the stock OpenROAD flow on sky130hd at the 1.024 MHz clock
 (``scripts/dec_flow.sh``), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners with a 5% derate. Its route violations and slacks are rows of section 4. The routed
 block is 168.6 um a side, with 1343 cells and 11809 um^2 of cell area, and ``make flow_fmax``
-timed it at up to 56.2 MHz at the slow corner, limited by setup between registers (run of the
-flow note). Its inputs din and rst have no synchroniser. The flow times them as changing between 0
+timed it at up to 56.2 MHz at the slow corner, limited by setup between registers (Kurvane
+decimator layout flow, section 5). Its inputs din and rst have no synchroniser. The flow times them as changing between 0
 and 20% of the period after the rising edge of clk, and dout changes a few ns after that edge, once
 the comparator has decided at the start of p1 and the output buffers have switched.
 
