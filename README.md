@@ -55,15 +55,17 @@ so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.
 ## 2. Results
 
 The table gives each row of the specification with the run that made it: `signoff run
-signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone), with its values in
-`build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
-instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
-`cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
-still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
-`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step, int1_loop,
-model and agree.
-Every other cell is a schematic with junction areas and estimated wire loads, and every figure is at
-the kit's models for the corner.
+signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
+commit d88cdd1), with its values in `build/signoff/kurvane/spec/values.csv`. That run ended SIGNOFF
+PASS, with every row met and the three planted faults of this configuration caught. The first OTA,
+kv_ota1, is drawn. Every bench that instantiates it simulates its netlist extracted by Magic
+(capacitance only), and each run folder's `cells.spice` says so. signoff's table labels those
+figures "schematic", since the other cells are still schematics; `signoff/pending` lists that as a
+tool item, and `make extracted_check`, which `make test` runs, confirms the extracted netlist in
+each run of ota1_ac, int1_step, int1_loop, model and agree. Every other cell is a schematic with
+junction areas and estimated wire loads, and every figure is at the kit's models for the corner.
+The datasheet's tables (`doc/datasheet_tables.rst`) were written from the same run by
+`make datasheet`.
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
@@ -77,13 +79,16 @@ the kit's models for the corner.
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
 | Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.44 mV (stretch met) | mod_offset, tt |
-| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz | >= 80 dB (stretch 86 dB) | 81.41 dB (ff_hot) to 82.55 dB (tt), stretch missed | model, all |
+| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 81.41 dB (ff_hot) to 82.55 dB (tt), stretch missed | model, all |
 | Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.000% (ss_hot) to 0.059% (ff_hot) | agree, all |
-| Decimator bench, reset test and flow | see specification | not recorded in this table | dec_bench, dec_reset, dec_flow |
+| Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 106 | dec_bench |
+| Decimator output bits X or Z after reset (RTL, Icarus) | 0 | 0 | dec_reset |
+| Decimator route violations (stock OpenROAD flow, sky130hd) | 0 | 0 | dec_flow |
+| Decimator worst slack, slow / fast Liberty corner, 5% derate | >= 0 ns | 0.625 / 0.223 ns (hold) | dec_flow |
 
-The model and agreement rows come from `signoff sim signoff/kurvane.toml model` and `agree`, run one
-corner after another on this machine before they entered CI, with kv_ota1 extracted. Design notes 4
-gives their parameters and figures.
+The model's SNDR is an estimate, since its noise parameters come from .noise (ngspice has no
+periodic noise analysis). The 86 dB stretch is under this loop's quantization floor of 84 to 85 dB,
+as the architecture expects. Design notes 4 give the model's parameters and every figure.
 
 The second configuration, `signoff run signoff/kv_ota1.toml`, signs off the drawn OTA on its own
 with DRC (KLayout and Magic), LVS, extraction and the gain row at every corner. In CI it gave
@@ -195,12 +200,15 @@ Other targets run what CI does not, and record it.
 
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
-notes 2.8). In the CI run above, from the deck's writing to the end of its log, mod_dc took 499 s at
-tt and 535 s at ss_cold, and the 30 mod_offset seeds 372 to 515 s, with eight runs sharing this
-machine's 8 cores. In an earlier CI run under the trapezoidal rule they took 145 to 170 s. A side
-run of four seeds under Gear and four under the trapezoidal rule with trtol = 1, side by side, took
-470 s and 600 s. The whole of CI took 38 minutes 40 seconds on a clean clone with an empty HOME,
-most of it in the 35 modulator transients. `signoff/pending` lists the overrun.
+notes 2.8). In the CI run of section 2, from the deck's writing to the end of its log, mod_dc took
+397 to 435 s, mod_neg 415 s and the 30 mod_offset seeds 272 to 424 s, with eight runs sharing this
+machine's 8 cores, and the agreement bench runs one more modulator transient at each corner. The
+model bench took 72 to 81 s a corner and the decimator's flow 171 s. Under the trapezoidal rule the
+transients took 145 to 170 s, but that rule gave decisions that the circuit would not. The KLU
+solver, which the modulator and comparator benches now use, took about 10% off a transient with the
+same steps. Looser time-step tolerances lost the latch's state (design notes 2.5). The whole of CI
+took 36 minutes 27 seconds on a clean clone with an empty HOME, most of it in the 39 modulator
+transients. `signoff/pending` lists the overrun.
 
 ## 7. Review runs
 
