@@ -169,7 +169,7 @@ flow_fmax: flow
 	status=$$?; cat build/flow/fmax.txt; exit $$status
 
 flow_png: flow
-	$${PYTHON_EXE:-python3} scripts/render_routed.py $(FLOW_RESULTS)/6_final.gds doc/kv_sinc3_routed.png
+	$${PYTHON_EXE:-python3} scripts/render_layout.py $(FLOW_RESULTS)/6_final.gds doc/kv_sinc3_routed.png routed 700
 
 clean:
 	rm -rf build

@@ -136,7 +136,7 @@ corner and 0.26 ns at the fast corner. The worst setup path at the product's clo
 takes 206 ns of its 977 ns, most of it the 195.3 ns input budget.
 
 doc/kv_sinc3_routed.png shows li1 and the five metal layers of that routed block. It is drawn by
-scripts/render_routed.py from the flow's GDS through ``make flow_png``.
+scripts/render_layout.py from the flow's GDS through ``make flow_png``.
 
 5. Highest clock
 ----------------
