@@ -179,7 +179,8 @@ The second passes the tests.
 
 `make test` builds the gm/ID tables, runs the measurement tests (pytest), draws kv_ota1 and then
 runs `signoff run signoff/kv_ota1.toml` and `signoff run signoff/kurvane.toml`. The project needs
-the `signoff` command, its sign-off tool, on PATH, with Magic, Netgen and KLayout. Its last line
+the `signoff` command, its sign-off tool, on PATH, with ngspice, Magic, Netgen, KLayout, Icarus
+Verilog, Yosys, and OpenROAD with its flow scripts in `$FLOW_HOME`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. While the items of `signoff/pending` stand,
 the verdict for signoff/kurvane.toml is SIGNOFF OPEN.
 
