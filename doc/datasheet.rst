@@ -82,8 +82,10 @@ the same corner, "schematic" for SPICE cells with junction areas and estimated w
 .. include:: datasheet_tables.rst
 
 The decimator rows come from the RTL in Icarus and from the routed block of the stock OpenROAD flow
-on sky130hd, not from a corner of the modulator. Every row that is not met, and every part that is
-not built, is listed in ``signoff/pending``.
+on sky130hd, not from a corner of the modulator. Every binding row was met in that run. Of the
+stretch rows, the 3 mV offset is met and the 86 dB SNDR is missed, since the quantization floor of
+this second-order loop is 84 to 85 dB. ``signoff/pending`` lists what is still open: the run time
+of the sign-off run against its 30-minute aim, and a labelling fault of the sign-off tool.
 
 5. Typical performance
 ----------------------
