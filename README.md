@@ -122,8 +122,10 @@ the trapezoidal rule, which held the comparator's SR latch at its metastable poi
 held a bit that the DAC never used. The modulator benches now integrate with Gear's method, and the
 bitstream measure fails on a bit that changes within its cycle inside the window (design notes 2.8).
 
-Rows that are not met, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints.
+Every part of the specification is built, and every binding row is met. What is still open is
+listed with its reason in `signoff/pending`, which CI prints: the run time of CI against its
+30-minute aim (section 6) and the "schematic" label that signoff puts on figures from the extracted
+kv_ota1.
 
 `doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of a clean-clone CI run (schematic
 cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
