@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -433,11 +434,15 @@ def bench_model(setup):
 
 
 def bench_agree(setup, vin=0.45):
-    modulator, parameters = corner_model(setup)
+    # The modulator transient runs beside the block runs, each ngspice on one
+    # thread, because this bench comes last in the sign-off run and sets its end.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transient = pool.submit(run_deck, setup, "mod", "benches/mod_dc.sp")
+        modulator, parameters = corner_model(setup)
+        log = transient.result()
     for name, value in parameters.items():
         emit(name, value)
 
-    log = run_deck(setup, "mod", "benches/mod_dc.sp")
     emit("power_uw", figures(log, ["power_uw"], "mod")["power_uw"])
     table = read_wrdata(os.path.join(setup.folder, "mod", "mod_tran.txt"),
                         require=("xdut.p1", "rst", "dout", "xdut.y1p", "xdut.y1n", "xdut.y2p",
