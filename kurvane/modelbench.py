@@ -435,7 +435,7 @@ def bench_model(setup):
 
 def bench_agree(setup, vin=0.45):
     # The modulator transient runs beside the block runs, each ngspice on one
-    # thread, because this bench comes last in the sign-off run and sets its end.
+    # thread, because this bench starts late in the sign-off run.
     with ThreadPoolExecutor(max_workers=1) as pool:
         transient = pool.submit(run_deck, setup, "mod", "benches/mod_dc.sp")
         modulator, parameters = corner_model(setup)

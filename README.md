@@ -56,7 +56,7 @@ so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.
 
 The table gives each row of the specification with the run that made it: `signoff run
 signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit fd858a2), with its values in `build/signoff/kurvane/spec/values.csv`. That run ended SIGNOFF
+commit eee0bc4), with its values in `build/signoff/kurvane/spec/values.csv`. That run ended SIGNOFF
 PASS, with every row met and the three planted faults of this configuration caught. The first OTA,
 kv_ota1, is drawn. Every bench that instantiates it simulates its netlist extracted by Magic
 (capacitance only), and each run folder's `cells.spice` says so. signoff's table labels those
@@ -204,15 +204,16 @@ Other targets run what CI does not, and record it.
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
 notes 2.8). In the CI run of section 2, from the deck's writing to the end of its log, mod_dc took
-242 to 265 s, mod_neg 270 s and the 30 mod_offset seeds 256 to 319 s, with eight runs sharing this
-machine's 8 cores. The agreement bench, which runs one more modulator transient with its block runs,
-took 377 to 411 s a corner, the model bench 80 to 82 s and the decimator's flow 174 s. Under the
-trapezoidal rule the transients took 145 to 170 s, but that rule gave decisions that the circuit
+244 to 269 s, mod_neg 270 s and the 30 mod_offset seeds 247 to 370 s, with eight runs sharing this
+machine's 8 cores. The agreement bench, which runs one more modulator transient beside its block
+runs, took 322 to 374 s a corner, the model bench 77 to 91 s and the decimator's flow 196 s. Under
+the trapezoidal rule the transients took 145 to 170 s, but that rule gave decisions that the circuit
 would not. The KLU solver, which the modulator and comparator benches now use, took about 10% off a
 transient with the same steps, and looser time-step tolerances lost the latch's state (design notes
-2.5). The whole of CI took 31 minutes 35 seconds on a clean clone with an empty HOME, most of it in
-the 39 modulator transients. An earlier run of the same benches, with other simulations sharing the
-machine, took 36 minutes 27 seconds. `signoff/pending` lists the overrun.
+2.5). The whole of CI took 32 minutes 9 seconds on a clean clone with an empty HOME, most of it in
+the 39 modulator transients, and 31 minutes 35 seconds in the run before it. An earlier run of the
+same benches, with other simulations sharing the machine, took 36 minutes 27 seconds.
+`signoff/pending` lists the overrun.
 
 ## 7. Review runs
 
