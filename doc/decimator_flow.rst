@@ -8,7 +8,7 @@ The sinc3 decimator kv_sinc3 (rtl/kv_sinc3.sv) is placed and routed on sky130hd 
 OpenROAD-flow-scripts (ORFS) flow, with no macros and no edits to the flow itself.
 scripts/dec_flow.sh runs the flow with its work, logs and results in one run folder (build/flow from
 ``make flow``, the bench's own folder under signoff). It then times the routed block once for each
-Liberty corner, in a separate OpenROAD session that loads that corner's Liberty alone, the flow's
+Liberty corner, in a separate OpenROAD run that loads that corner's Liberty alone, the flow's
 extracted parasitics and the committed constraints with a 5% derate, early and late. The script prints
 the route violations and the worst of setup and hold slack at each corner. It exits non-zero when a
 step fails or a figure cannot be read.
