@@ -265,6 +265,17 @@ figure is from the schematic. Unless a note names another run, it comes from
    select edges were missing. This looks like the trapezoidal ringing of note 2.8, but the bench was
    not rerun under Gear's method. The input is now +-100 mV.
 
+2.12 Step benches without the second integrator's load
+   int1_step and the model's step deck build the loop filter from its parts, and both left y2
+   unloaded and y1 and y2 without the wire loads that kv_mod gives them (15 fF and 10 fF a side).
+   In the modulator, y2 drives the comparator, whose clocked input pair kicks back onto it. Both
+   decks now share benches/step_tb.inc, which adds kv_comp (its outputs on nets of their own, since
+   the bit is held) and those wire loads. int1_step at ss_hot moved from 148.0 to 148.4 ns
+   (``signoff sim signoff/kurvane.toml int1_step --corner ss_hot``, kv_ota1 extracted). The model
+   bench's settling residual bounds rose (int2 at tt from 0.9e-6 to 3.2e-6), and its sndr_db moved
+   from 82.55 to 82.01 dB at tt, within the scatter of one seed and one tone. The lowest corner is
+   now ss_hot at 81.38 dB (``signoff sim signoff/kurvane.toml model``, all four corners).
+
 3. Layout
 ---------
 
