@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
 MODEL_CONFIG  := review/model.toml
-MODEL_WORST   ?= ff_hot
+MODEL_WORST   ?= ss_hot
 
 CROSS_CONFIG  := review/crossings.toml
 CROSS_DIR     := build/crossings

@@ -346,6 +346,9 @@ figure is from the schematic. Unless a note names another run, it comes from
 4.3 Results
    The table below gives the model bench at each corner (``signoff sim signoff/kurvane.toml model
    --corner C``, one corner after another, with kv_ota1 extracted and every other cell schematic).
+   These runs came before the step deck gained the comparator load of note 2.12. The CI run after it
+   read sndr_db of 82.01 (tt), 82.84 (ss_cold), 81.38 (ss_hot) and 81.72 dB (ff_hot), and the
+   datasheet's tables come from that run.
    SNDR is for a -6 dBFS tone (0.45 V peak) on a coherent odd bin of 2^16 cycles, with noise from
    20 Hz to 4 kHz and seed 1. sndr_db is the worst of the four tones.
 
@@ -380,13 +383,14 @@ figure is from the schematic. Unless a note names another run, it comes from
    every corner, as the architecture expects, since quantization alone is 84 to 85 dB.
 
 4.4 Amplitude sweep and spectrum
-   ``make sndr_plot`` runs the model at tt and at ff_hot, the corner where the model bench reads the
-   lowest SNDR, for a 1 kHz tone from -80 to 0 dBFS in 2 dB steps, and stops at the first level that
-   overloads the loop. ``scripts/plot_sndr.py`` draws ``doc/sndr_amplitude.png`` and
-   ``doc/model_spectrum.png`` (the worst tone at -6 dBFS, ff_hot) from that run, so both plots are
-   model figures with parameters from schematic cells and the extracted kv_ota1. The SNDR peaks at
-   82.5 dB (tt, -6 dBFS) and 82.9 dB (ff_hot, -4 dBFS) and falls to 77.3 and 78.2 dB at -2 dBFS,
-   where the loop nears overload.
+   ``make sndr_plot`` runs the model at tt and at ss_hot, the corner where the model bench read the
+   lowest SNDR in the last CI run, for a 1 kHz tone from -80 to 0 dBFS in 2 dB steps, and stops at
+   the first level that overloads the loop. ``scripts/plot_sndr.py`` draws ``doc/sndr_amplitude.png``
+   and ``doc/model_spectrum.png`` (the worst tone at -6 dBFS, ss_hot) from that run, so both plots
+   are model figures with parameters from schematic cells and the extracted kv_ota1. The SNDR peaks
+   at 82.2 dB (tt) and 82.1 dB (ss_hot), both at -6 dBFS, and falls to 78.4 and 78.0 dB at -2 dBFS,
+   where the loop nears overload. An earlier run at tt and ff_hot, before note 2.12, peaked at
+   82.5 and 82.9 dB.
 
 4.5 Agreement
    The agreement bench (``python3 -m kurvane.modelbench agree``) runs benches/mod_dc.sp itself, with
@@ -416,7 +420,8 @@ figure is from the schematic. Unless a note names another run, it comes from
    to 1.00 of full scale in steps of 0.01, 2^16 cycles each without noise. The table below gives the
    largest level below which every level stays bounded. Bounded means both states within the
    supply (1.8 V differential). Usable means both within the swing over which the OTA gains were
-   measured (0.806 V differential), where the model's gain holds.
+   measured (0.806 V differential), where the model's gain holds. A rerun after note 2.12 gave the
+   same levels.
 
    ===========================================  ===================
    figure (model, tt, make overload_model)      largest DC input

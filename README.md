@@ -56,7 +56,7 @@ so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.
 
 The table gives each row of the specification with the run that made it: `signoff run
 signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit eee0bc4), with its values in `build/signoff/kurvane/spec/values.csv`. That run ended SIGNOFF
+commit e6a4578), with its values in `build/signoff/kurvane/spec/values.csv`. That run ended SIGNOFF
 PASS, with every row met and the three planted faults of this configuration caught. The first OTA,
 kv_ota1, is drawn. Every bench that instantiates it simulates its netlist extracted by Magic
 (capacitance only), and each run folder's `cells.spice` says so. signoff's table labels those
@@ -73,13 +73,13 @@ The datasheet's tables (`doc/datasheet_tables.rst`) were written from the same r
 | DC tracking at -half scale | <= 1% FS | 0.0049% | mod_neg, tt |
 | Analog power, supply and references | <= 360 uW | 153 uW | mod_dc, tt |
 | OTA1 DC gain in the p2 network | >= 60 dB | 74.8 dB (ss_hot) to 76.2 dB (ss_cold) | ota1_ac, all |
-| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 139.7 ns (ss_cold), 148.0 ns (ss_hot) | int1_step |
+| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.1 ns (ss_cold), 148.4 ns (ss_hot) | int1_step |
 | int1 phase margin, differential | >= 60 deg | 72.1 deg (ss_cold) | int1_loop, all |
 | int1 phase margin, CMFB | >= 45 deg | 82.1 deg (tt) | int1_loop, all |
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
 | Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.44 mV (stretch met) | mod_offset, tt |
-| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 81.41 dB (ff_hot) to 82.55 dB (tt), stretch missed | model, all |
+| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 81.38 dB (ss_hot) to 82.84 dB (ss_cold), stretch missed | model, all |
 | Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.000% (ss_hot) to 0.059% (ff_hot) | agree, all |
 | Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 106 | dec_bench |
 | Decimator output bits X or Z after reset (RTL, Icarus) | 0 | 0 | dec_reset |
@@ -103,7 +103,7 @@ the extraction replaced them.
 |---|---|---|
 | OTA1 DC gain, worst corner | 74.8 dB (ss_hot) | 74.8 dB (ss_hot) |
 | OTA1 gain over +-0.3 V per side, worst corner | 64.1 dB (ss_hot) | 64.0 dB (ss_hot) |
-| int1 settling, ss_cold / ss_hot | 140.5 / 149.5 ns | 139.7 / 148.0 ns |
+| int1 settling, ss_cold / ss_hot | 140.8 / 149.9 ns | 140.1 / 148.4 ns |
 | int1 phase margin, differential, worst corner | 77.7 deg (ss_cold) | 72.1 deg (ss_cold) |
 | int1 phase margin, CMFB, worst corner | 84.6 deg (tt) | 82.1 deg (tt) |
 
@@ -204,15 +204,15 @@ Other targets run what CI does not, and record it.
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
 notes 2.8). In the CI run of section 2, from the deck's writing to the end of its log, mod_dc took
-244 to 269 s, mod_neg 270 s and the 30 mod_offset seeds 247 to 370 s, with eight runs sharing this
+258 to 284 s, mod_neg 277 s and the 30 mod_offset seeds 264 to 391 s, with eight runs sharing this
 machine's 8 cores. The agreement bench, which runs one more modulator transient beside its block
-runs, took 322 to 374 s a corner, the model bench 77 to 91 s and the decimator's flow 196 s. Under
+runs, took 317 to 360 s a corner, the model bench 90 to 113 s and the decimator's flow 196 s. Under
 the trapezoidal rule the transients took 145 to 170 s, but that rule gave decisions that the circuit
 would not. The KLU solver, which the modulator and comparator benches now use, took about 10% off a
 transient with the same steps, and looser time-step tolerances lost the latch's state (design notes
-2.5). The whole of CI took 32 minutes 9 seconds on a clean clone with an empty HOME, most of it in
-the 39 modulator transients, and 31 minutes 35 seconds in the run before it. An earlier run of the
-same benches, with other simulations sharing the machine, took 36 minutes 27 seconds.
+2.5). The whole of CI took 33 minutes 1 second on a clean clone with an empty HOME, most of it in
+the 39 modulator transients, and 31 min 35 s and 32 min 9 s in the two runs before it. An earlier
+run, with other simulations sharing the machine, took 36 minutes 27 seconds.
 `signoff/pending` lists the overrun.
 
 ## 7. Review runs
@@ -229,7 +229,7 @@ the extracted one.
 | switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
 | `make overload_model` (model, tt) | largest DC input with the states bounded / within the measured OTA swing | 0.90 / 0.79 of full scale |
 | `make overload_tran` (transistors, tt) | error over cycles 40 to 240 after 100 cycles at 0.95 FS and an 8-cycle rst | 0.0049% FS |
-| `make sndr_plot` (model, tt and ff_hot) | peak SNDR, 1 kHz tone | 82.5 dB (-6 dBFS) / 82.9 dB (-4 dBFS) |
+| `make sndr_plot` (model, tt and ss_hot) | peak SNDR, 1 kHz tone | 82.2 dB / 82.1 dB, both at -6 dBFS |
 
 The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
