@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from kurvane import measure
+from kurvane import measure, sinc3
 
 FULL_SCALE = 0.9          # V differential, vrefp - vrefn
 FCLK       = 1.024e6      # Hz
@@ -117,15 +117,30 @@ class Integrator:
     parasitic: float = 0.0
     settling: float = 0.0
 
-    def step(self, y, error, charge, noise=0.0):
-        """(y[n+1], e[n+1]) from y[n], e[n] and the charge q[n] in volts."""
-        moved = y + (1.0 - self.settling) * charge + (1.0 + self.parasitic) * error
-        total = 1.0 + self.parasitic + self.switched
+    def step(self, y, error, charge, noise=0.0, sign=1):
+        """(y[n+1], e[n+1]) from y[n], e[n] and the charge q[n] in volts.
 
-        # e depends on y[n+1] only through 1/A, so a few passes converge
+        sign is the chopper's state, -1 while its quads are crossed.
+        """
+        moved = y + (1.0 - self.settling) * charge + (1.0 + self.parasitic) * error
+        return self._balance(moved, 1.0 + self.parasitic + self.switched, error, noise, sign)
+
+    def swap(self, y, error, noise=0.0, sign=1):
+        """(y, e) in p1 after the chopper quads change to sign.
+
+        Only Cint and the parasitic hold the summing node, so the OTA steps
+        its output until its own input balances again, and y + (1 + cp) e
+        keeps its value.
+        """
+        total = 1.0 + self.parasitic
+        return self._balance(y + total * error, total, error, noise, sign)
+
+    def _balance(self, moved, total, error, noise, sign):
+        # crossed quads turn the OTA round, so it holds -y with its own input -e;
+        # e depends on y only through 1/A, so a few passes converge
         target = moved - total * error
         for _ in range(10):
-            error_next = self.amplifier.input(target) + noise
+            error_next = sign * (self.amplifier.input(sign * target) + noise)
             previous, target = target, moved - total * error_next
             if abs(target - previous) < 1e-12:
                 break
@@ -200,6 +215,8 @@ class Modulator:
     noise: Noise = Noise()
     full_scale: float = FULL_SCALE
     fs: float = FCLK
+    chop: bool = False
+    chop_offset: float = 0.0    # V at the input, left by the chopper's own injection
 
     def sequences(self, count, seed):
         """Noise of every source for count cycles, from one seed."""
@@ -223,7 +240,9 @@ class Modulator:
         """Bits (+1 or -1, int8) and the states y1, y2 at each p1.
 
         Cycle 0 starts from y1 and y2 with the OTA inputs at rest. seed None
-        runs without noise, as the transistor benches do.
+        runs without noise, as the transistor benches do. With chop set, the
+        first integrator's quads are straight in even cycles and crossed in
+        odd ones, and they change in p1.
         """
         u = np.asarray(u, dtype=float)
         count = u.size
@@ -238,16 +257,23 @@ class Modulator:
         s1, s2, r2 = noise["s1"].tolist(), noise["s2"].tolist(), noise["r2"].tolist()
         n1, n2 = noise["ota1"].tolist(), noise["ota2"].tolist()
 
+        residual = self.chop_offset if self.chop else 0.0
+
         bits = np.empty(count, dtype=np.int8)
         states = np.empty((count, 2))
         v = previous
+        sign, held_noise = 1, 0.0
         for n, un in enumerate(u.tolist()):
+            if self.chop and n > 0:
+                sign = -sign
+                y1, e1 = int1.swap(y1, e1, held_noise, sign)
             states[n] = y1, y2
 
             v = comparator.decide(y2, v)
             dac = v * self.full_scale
             y1_held = y1
-            y1, e1 = int1.step(y1, e1, b1 * (un + s1[n]) - a1 * dac, n1[n])
+            y1, e1 = int1.step(y1, e1, b1 * (un + residual + s1[n]) - a1 * dac, n1[n], sign)
+            held_noise = n1[n]
             y2, e2 = int2.step(y2, e2, c1 * (y1_held + s2[n]) - a2 * (dac + r2[n]), n2[n])
 
             bits[n] = v
@@ -271,6 +297,28 @@ def sndr(modulator, frequency, amplitude, cycles=2 ** 16, settle=1024, seed=1):
     u = amplitude * np.sin(2 * np.pi * tone / modulator.fs * n)
     bits, _ = modulator.run(u, seed=seed)
     return measure.sndr_db(bits[settle:], modulator.fs, tone, band=BAND), bits[settle:], tone
+
+
+def decimated(bits):
+    """Words of the reference decimator (unbounded integers) over its full
+    scale, one for every DECIMATION bits, the filter reset before bit 0."""
+    cycles = [(True, 0)] + [(False, 1 if bit > 0 else 0) for bit in bits]
+    return np.array([value for _, value in sinc3.comb_outputs(cycles)],
+                    dtype=float) / sinc3.FULL_SCALE
+
+
+def sndr_words(modulator, frequency, amplitude, cycles=2 ** 16, settle=1024, seed=1):
+    """SNDR in dB of the bitstream and of the decimated words, and the tone,
+    for a coherent tone near frequency. The words are the last cycles /
+    DECIMATION of the run, so the filter has filled."""
+    tone = coherent_tone(frequency, cycles, modulator.fs)
+    n = np.arange(cycles + settle)
+    u = amplitude * np.sin(2 * np.pi * tone / modulator.fs * n)
+    bits, _ = modulator.run(u, seed=seed)
+    words = decimated(bits)[-(cycles // sinc3.DECIMATION):]
+    word_rate = modulator.fs / sinc3.DECIMATION
+    return (measure.sndr_db(bits[settle:], modulator.fs, tone, band=BAND),
+            measure.sndr_db(words, word_rate, tone, band=BAND), tone)
 
 
 def largest_stable_input(modulator, levels, cycles=2 ** 15, limit=None):

@@ -160,3 +160,63 @@ def test_largest_stable_input_of_ideal_loop():
     levels = np.arange(0.50, 0.96, 0.05) * model.FULL_SCALE
     stable = model.largest_stable_input(Modulator(), levels, cycles=2 ** 13)
     assert 0.5 * model.FULL_SCALE <= stable < 0.95 * model.FULL_SCALE
+
+
+# ---- chopped first integrator ---------------------------------------------------
+
+def test_crossed_quads_turn_the_offset_round():
+    integrator = Integrator(0.2, Amplifier(offset=1e-3), 0.07)
+    _, straight = integrator.step(0.1, 1e-3, 0.05, sign=1)
+    _, crossed = integrator.step(0.1, -1e-3, 0.05, sign=-1)
+    assert straight == pytest.approx(1e-3)
+    assert crossed == pytest.approx(-1e-3)
+
+
+def test_swap_keeps_the_charge_on_cint():
+    # y + (1 + cp) e holds through a change of the quads in p1
+    cp, offset = 0.07, 2e-3
+    integrator = Integrator(0.2, Amplifier([-1, 1], [300.0, 300.0], offset), cp)
+    y, error = 0.25, offset + 0.25 / 300
+    y_swapped, error_swapped = integrator.swap(y, error, sign=-1)
+    assert error_swapped == pytest.approx(-(offset - y_swapped / 300), rel=1e-9)
+    assert y_swapped + (1 + cp) * error_swapped == pytest.approx(y + (1 + cp) * error, rel=1e-12)
+    assert y_swapped - y == pytest.approx((1 + cp) * (error - error_swapped), rel=1e-9)
+
+
+def test_chopping_removes_the_ota_offset_but_not_its_own():
+    amplifier = Amplifier(offset=1e-3)
+    plain = Modulator(int1=Integrator(0.2, amplifier, 0.07))
+    chopped = Modulator(int1=Integrator(0.2, amplifier, 0.07), chop=True)
+    residual = Modulator(int1=Integrator(0.2, amplifier, 0.07), chop=True, chop_offset=-0.5e-3)
+    u = np.full(100000, 0.1)
+    errors = [model.FULL_SCALE * run.run(u)[0][1000:].mean() - 0.1
+              for run in (plain, chopped, residual)]
+    assert errors[0] == pytest.approx(-1e-3, abs=0.03e-3)
+    assert errors[1] == pytest.approx(0.0, abs=0.03e-3)
+    assert errors[2] == pytest.approx(-0.5e-3, abs=0.03e-3)
+
+
+def test_chop_offset_is_ignored_unless_chopping():
+    bits_plain, _ = Modulator(chop_offset=5e-3).run(np.full(4000, 0.1))
+    bits_ideal, _ = Modulator().run(np.full(4000, 0.1))
+    assert np.array_equal(bits_plain, bits_ideal)
+
+
+# ---- decimated words -----------------------------------------------------------------
+
+def test_decimated_words_of_a_constant_stream():
+    # one word every 128 bits; the third and later see only ones
+    words = model.decimated(np.ones(128 * 6, dtype=np.int8))
+    assert words.size == 6
+    assert words[0] < 0.5
+    assert words[3:] == pytest.approx([1.0, 1.0, 1.0])
+    assert model.decimated(-np.ones(128 * 6, dtype=np.int8))[-1] == pytest.approx(-1.0)
+
+
+def test_words_of_the_ideal_loop_beat_its_bitstream():
+    # the sinc3 removes the shaped noise above the band that the bitstream's
+    # band edge already excludes, so both read alike within a few dB
+    bits_db, words_db, tone = model.sndr_words(Modulator(), 1000.0, 0.45, seed=None)
+    assert tone == pytest.approx(1015.625)
+    assert 83.0 < bits_db < 87.0
+    assert 86.0 < words_db < 92.0
