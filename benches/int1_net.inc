@@ -1,9 +1,11 @@
 ************************************************************************
 * int1_net.inc  first integrator opened at the OTA inputs
 ************************************************************************
-* kv_sc1 and kv_ota1 are joined through the injection sources of the loop
-* measurement, the n side reversed so that equal magnitudes inject a
+* kv_sc1, kv_chop1 and kv_ota1 are joined through the injection sources of
+* the loop measurement, the n side reversed so that equal magnitudes inject a
 * differential signal, and the second integrator's network is the load. The
+* chopper lines are held in the state that the deck's crossed parameter
+* names (0 straight, 1 crossed). The
 * input sits at the references with the bit at 1, so Cs1 carries no charge
 * and the transient settles to the operating point the held benches use.
 
@@ -13,14 +15,25 @@ Rinp   vinps  vinp   100
 Vinn   vinns  0      dc {vrefn} pwl(0 0 2u {vrefn})
 Rinn   vinns  vinn   100
 
-*---- network, break and OTA ---------------------------------------------
-XSC    vinp vinn xp xn outp outn vrefp vrefn vcmi
+*---- network, chopper, break and OTA ------------------------------------
+XSC    vinp vinn sp sn outp outn vrefp vrefn vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd 0   kv_sc1
+XCHOP  sp sn xp xn op on outp outn ch1 ch1b ch2 ch2b vdd 0               kv_chop1
 Vtp    gp     xp     dc 0 ac 0
 Vtn    xn     gn     dc 0 ac 0
 Itp    0      xp     dc 0 ac 0
 Itn    xn     0      dc 0 ac 0
-XOTA   gp gn outp outn vbn vcn vcp vbp vcm c1 c1b c2 c2b vdd 0            kv_ota1
+XOTA   gp gn op on vbn vcn vcp vbp vcm c1 c1b c2 c2b vdd 0                kv_ota1
+
+*---- chopper lines, held ----------------------------------------------------
+Vch1   ch1s   0      dc {vdd*(1 - crossed)}
+Vch1b  ch1bs  0      dc {vdd*crossed}
+Vch2   ch2s   0      dc {vdd*crossed}
+Vch2b  ch2bs  0      dc {vdd*(1 - crossed)}
+Rch1   ch1s   ch1    50
+Rch1b  ch1bs  ch1b   50
+Rch2   ch2s   ch2    50
+Rch2b  ch2bs  ch2b   50
 
 *---- next stage: second integrator's network ------------------------------
 XSC2   outp outn x2p x2n y2p y2n vrefp vrefn vcm vcmi
@@ -46,10 +59,10 @@ Ry2n   y2n    vcm    1g noisy=0
 * The control section sets 10 Mohm after the reference transient, which
 * that path would otherwise pull towards the output common mode.
 Vsum   vsum   0      dc 0.8
-Rdxp   xp     vsum   200meg noisy=0
-Rdxn   xn     vsum   200meg noisy=0
-Rdip   xn     outp   10g noisy=0
-Rdin   xp     outn   10g noisy=0
+Rdxp   sp     vsum   200meg noisy=0
+Rdxn   sn     vsum   200meg noisy=0
+Rdip   sn     outp   10g noisy=0
+Rdin   sp     outn   10g noisy=0
 Bcm    ocm    0      v = (v(outp) + v(outn))/2
 Vbat   ocm    osrv   0
 Rsrv   osrv   xota.cmfb  1e15 noisy=0

@@ -4,27 +4,7 @@ first integrator settling after the largest DAC step
 ************************************************************************
 * The largest charge the first integrator moves (step_tb.inc). The first
 * p2 after reset is measured, from y1 = 0.
-.include spice/kv_int1.spice
-.include spice/kv_int2.spice
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14
-
-.param tper  = {1/fclk}
-.param tclk  = 3u
-.param trel  = {tclk + 7.875*tper}
-.param tstop = {tclk + 9.2*tper}
-.csparam tper  = {tper}
-.csparam tclk  = {tclk}
-
-.include benches/step_tb.inc
-
-.tran 0.2n {tstop} {tclk + 7.9*tper} 0.2n
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=15
-save v(y1p) v(y1n) v(xint1.xp) v(xint1.xn) v(p2d) v(p2)
-run
-wrdata step.txt v(y1p) v(y1n) v(xint1.xp) v(xint1.xn) v(p2d) v(p2)
-.endc
+.param tstop = {3u + 9.2/fclk}
+.param chop  = 0
+.include benches/step_run.inc
 .end

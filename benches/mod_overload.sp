@@ -45,9 +45,13 @@ Rclk   clks   clk    50
 Vrst   rsts   0      pwl(0 0 2u {vdd} {trel} {vdd} {trel + 1n} 0
 +                        {trst} 0 {trst + 1n} {vdd} {trel2} {vdd} {trel2 + 1n} 0)
 Rrst   rsts   rst    50
+Vchop  chops  0      0
+Rchop  chops  chop   1k
+Vord3  ord3s  0      0
+Rord3  ord3s  ord3   1k
 
 *---- modulator and its load ---------------------------------------------
-XDUT   vinp vinn vrefp vrefn iref clk rst dout doutb vdd 0   kv_mod
+XDUT   vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb vdd 0   kv_mod
 Cdout  dout   0      10f
 Cdoutb doutb  0      10f
 

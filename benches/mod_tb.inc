@@ -1,7 +1,8 @@
 ************************************************************************
 * mod_tb.inc  kv_mod testbench body with DC input
 ************************************************************************
-* The deck that includes this sets vin (differential DC input, volts).
+* The deck that includes this sets vin (differential DC input, volts) and
+* chop (the mode pin, 0 or 1). ord3 is held low.
 .include spice/kv_int1.spice
 .include spice/kv_int2.spice
 .include spice/kv_mod.spice
@@ -13,6 +14,7 @@
 .csparam tper  = {tper}
 .csparam tclk  = {tclk}
 .csparam vin   = {vin}
+.csparam chop  = {chop}
 
 *---- supply and references, ramped with reset asserted -------------------
 Vdd    vdd    0      pwl(0 0 2u {vdd})
@@ -33,9 +35,13 @@ Vclk   clks   0      pulse(0 {vdd} {tclk} 1n 1n {tper/2 - 1n} {tper})
 Rclk   clks   clk    50
 Vrst   rsts   0      pwl(0 0 2u {vdd} {trel} {vdd} {trel + 1n} 0)
 Rrst   rsts   rst    50
+Vchop  chops  0      pwl(0 0 2u {chop*vdd})
+Rchop  chops  chop   1k
+Vord3  ord3s  0      0
+Rord3  ord3s  ord3   1k
 
 *---- modulator and its load ---------------------------------------------
-XDUT   vinp vinn vrefp vrefn iref clk rst dout doutb vdd 0   kv_mod
+XDUT   vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb vdd 0   kv_mod
 Cdout  dout   0      10f
 Cdoutb doutb  0      10f
 

@@ -16,6 +16,7 @@ first and second integrator step response for the model
 .param trel  = {tclk + 7.875*tper}
 .param tstop = {trel + 1.325*tper}
 
+.param chop  = 0
 .include benches/step_tb.inc
 
 .tran 0.2n {tstop} {trel} 5n

@@ -9,7 +9,9 @@ first OTA differential gain in the integrating phase
 * 200M paths).
 .include spice/kv_bias.spice
 .include spice/kv_sc1.spice
+.include spice/kv_chop1.spice
 .include spice/kv_sc2.spice
+.param crossed = 0
 .include benches/held_sources.inc
 .include benches/int1_net.inc
 .tran 2n {ttran}

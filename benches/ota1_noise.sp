@@ -8,6 +8,7 @@ first OTA noise in the integrating phase, .noise estimate
 * the band total less that white part. ngspice has no periodic noise
 * analysis, so these are estimates for the held p2 network. Bench-only
 * resistors are noiseless.
+.param crossed = 0
 .include benches/held_sources.inc
 .include benches/int1_net.inc
 .tran 2n {ttran}

@@ -113,6 +113,26 @@ def sample_bits(time, p1, rst, dout, vdd, cycles, held_from=0, after=0.0):
     return bits
 
 
+def group_drift(time, p1, rst, signal, vdd, cycles, group=4, at=0.45):
+    """Mean change of signal over each group of cycles.
+
+    signal is read at a fraction `at` of a period after the p1 edges that
+    start cycles 0, group, 2 group ... cycles, so cycles must be a whole
+    number of groups and the record must reach past the last of them.
+    """
+    if cycles < group or cycles % group:
+        raise MeasureError(f"{cycles} cycles are not a whole number of groups of {group}")
+    time = np.asarray(time, dtype=float)
+    starts = cycle_starts(time, p1, rst, vdd)
+    if starts.size < cycles + 2:
+        raise MeasureError(f"{max(starts.size - 1, 0)} complete cycles after reset, "
+                           f"{cycles + 1} needed")
+    period = float(np.median(np.diff(starts)))
+    instants = starts[0:cycles + 1:group] + at * period
+    values = np.array([_value_at(time, signal, instant) for instant in instants])
+    return float(np.mean(np.diff(values)))
+
+
 def triangular_weights(count):
     index = np.arange(count)
     return np.minimum(index + 1, count - index).astype(float)

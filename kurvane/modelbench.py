@@ -2,6 +2,7 @@
 # modelbench.py  model and agreement benches from block simulations
 # ------------------------------------------------------------------------
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -19,8 +20,8 @@ from kurvane.spicedata import SpiceDataError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-LEAF_CELLS = ("kv_bias", "kv_ota1", "kv_ota2", "kv_sc1", "kv_sc2", "kv_comp", "kv_clkgen",
-              "kv_dacdrv")
+LEAF_CELLS = ("kv_bias", "kv_ota1", "kv_ota2", "kv_sc1", "kv_sc2", "kv_chop1", "kv_comp",
+              "kv_clkgen", "kv_dacdrv", "kv_modectl")
 TONES      = (500.0, 1000.0, 2000.0, 3000.0)      # Hz
 AMPLITUDE  = model.FULL_SCALE / 2                 # -6 dBFS, V peak differential
 CYCLES     = 2 ** 16
@@ -342,10 +343,30 @@ def comparator_trips(setup):
     return dict(offset=0.5 * (trip_up + trip_down), hysteresis=trip_up - trip_down)
 
 
+# ---- chopper residual ----------------------------------------------------------------
+
+OFFSET_CYCLES = 32
+OFFSET_GROUP  = 4
+
+
+def chopped_offset(setup, coefficient):
+    """Input-referred offset that the first integrator keeps with chop = 1."""
+    run_deck(setup, "offset", "benches/model_offset.sp")
+    table = read_wrdata(os.path.join(setup.folder, "offset", "offset_chopped.txt"),
+                        require=("p1", "rst", "y1p", "y1n"), min_points=50)
+    drift = measure.group_drift(table.scale, table["p1"], table["rst"],
+                                table.difference("y1p", "y1n"), setup.vdd, OFFSET_CYCLES,
+                                OFFSET_GROUP)
+    return drift / (OFFSET_GROUP * coefficient)
+
+
 # ---- the model at a corner -------------------------------------------------------------
 
-def corner_model(setup):
-    """The modulator model and its parameters, from this corner's block runs."""
+def corner_model(setup, chopped=True):
+    """The modulator model and its parameters, from this corner's block runs.
+
+    chopped False leaves out the run that the chopped mode alone needs.
+    """
     caps = loop_capacitors(setup)
     int1 = held_integrator(setup, "int1", "benches/model_int1.sp")
     int2 = held_integrator(setup, "int2", "benches/model_int2.sp")
@@ -404,6 +425,12 @@ def corner_model(setup):
     parameters["ota1_sampled_white_v2"] = noise.white1
     parameters["ota2_sampled_white_v2"] = noise.white2
     parameters["temperature_c"] = setup.temperature
+
+    if chopped:
+        # the drift deck reads the offset through the drawn Cs1/Cint1
+        residual = chopped_offset(setup, loop.b1)
+        parameters["chop_offset_mv"] = residual * 1e3
+        modulator = dataclasses.replace(modulator, chop_offset=residual)
     return modulator, parameters
 
 
@@ -418,19 +445,30 @@ def bench_model(setup):
     emit("cycles", CYCLES)
     emit("seed", SEED)
 
+    modes = (("", modulator), ("chop_", dataclasses.replace(modulator, chop=True)))
     results = {}
-    for tone in TONES:
-        start = time.monotonic()
-        value, _, frequency = model.sndr(modulator, tone, AMPLITUDE, CYCLES, seed=SEED)
-        print(f"tone {frequency:.2f} Hz: {value:.2f} dB ({time.monotonic() - start:.1f} s)",
-              file=sys.stderr)
-        emit(f"tone_{int(tone)}hz_hz", frequency)
-        results[f"sndr_{int(tone)}hz_db"] = value
+    for prefix, mode in modes:
+        bit_results, word_results = {}, {}
+        for tone in TONES:
+            start = time.monotonic()
+            bits_db, words_db, frequency = model.sndr_words(mode, tone, AMPLITUDE, CYCLES,
+                                                            seed=SEED)
+            print(f"{prefix or 'base_'}tone {frequency:.2f} Hz: bits {bits_db:.2f} dB, "
+                  f"words {words_db:.2f} dB ({time.monotonic() - start:.1f} s)",
+                  file=sys.stderr)
+            if not prefix:
+                emit(f"tone_{int(tone)}hz_hz", frequency)
+            bit_results[f"sndr_{prefix}{int(tone)}hz_db"] = bits_db
+            word_results[f"sndr_{prefix}words_{int(tone)}hz_db"] = words_db
+        for group, figure in ((bit_results, f"sndr_{prefix}db"),
+                              (word_results, f"sndr_{prefix}words_db")):
+            for name, value in group.items():
+                emit(name, value)
+            name, worst = measure.worst_of(group, "min")
+            print(f"worst tone of {figure}: {name}", file=sys.stderr)
+            results[figure] = worst
     for name, value in results.items():
         emit(name, value)
-    name, worst = measure.worst_of(results, "min")
-    print(f"worst tone: {name}", file=sys.stderr)
-    emit("sndr_db", worst)
 
 
 def bench_agree(setup, vin=0.45):
@@ -438,7 +476,7 @@ def bench_agree(setup, vin=0.45):
     # thread, because this bench starts late in the sign-off run.
     with ThreadPoolExecutor(max_workers=1) as pool:
         transient = pool.submit(run_deck, setup, "mod", "benches/mod_dc.sp")
-        modulator, parameters = corner_model(setup)
+        modulator, parameters = corner_model(setup, chopped=False)
         log = transient.result()
     for name, value in parameters.items():
         emit(name, value)

@@ -111,9 +111,30 @@ def post_settle(args):
                               guard=args.guard_ns * 1e-9, tolerance=args.tolerance)
     summing_peak = measure.peak_abs(table.scale, trace(table, args.sum), t0, t1)
 
-    emit("settle_ns", result.settle_time * 1e9)
-    emit("wrong_way_mv", result.wrong_way * 1e3)
-    emit("sum_peak_mv", summing_peak * 1e3)
+    suffix = f"_{args.label}" if args.label else ""
+    emit(f"settle{suffix}_ns", result.settle_time * 1e9)
+    emit(f"wrong_way{suffix}_mv", result.wrong_way * 1e3)
+    emit(f"sum_peak{suffix}_mv", summing_peak * 1e3)
+
+
+def post_drift(args):
+    """Input-referred offset of an open-loop integrator from its drift, for
+    each run, and the change between the first and last run of one draw."""
+    files = names(args.files)
+    if len(files) < 2:
+        raise UsageError("--files needs at least two runs")
+    labels = names(args.labels, (len(files),))
+    vdd = supply(args)
+    offsets = []
+    for label, name in zip(labels, files):
+        table = read_wrdata(data_path(args, name),
+                            require=[args.p1, args.rst] + names(args.out))
+        drift = measure.group_drift(table.scale, table[args.p1], table[args.rst],
+                                    trace(table, args.out), vdd, args.cycles, args.group)
+        offsets.append(drift / (args.group * args.coefficient))
+    for label, offset in zip(labels, offsets):
+        emit(f"{label}_mv", offset * 1e3)
+    emit("draw_change_uv", abs(offsets[-1] - offsets[0]) * 1e6)
 
 
 def _same_frequencies(first, second):
@@ -343,7 +364,21 @@ def parser():
     settle.add_argument("--after-ns", type=float, default=0.0)
     settle.add_argument("--guard-ns", type=float, default=5.0)
     settle.add_argument("--tolerance", type=float, default=1e-3)
+    settle.add_argument("--label", help="word added to each figure's name (settle_LABEL_ns)")
     settle.set_defaults(handler=post_settle)
+
+    drift = kinds.add_parser("drift", help="offset of an open-loop integrator from its drift")
+    common(drift)
+    drift.add_argument("--files", required=True, help="runs of one draw, FILE,FILE,...")
+    drift.add_argument("--labels", required=True, help="a figure name for each run")
+    drift.add_argument("--out", default="y1p,y1n")
+    drift.add_argument("--p1", default="p1")
+    drift.add_argument("--rst", default="rst")
+    drift.add_argument("--cycles", type=int, default=32)
+    drift.add_argument("--group", type=int, default=4)
+    drift.add_argument("--coefficient", type=float, default=0.2,
+                       help="input to output gain a cycle, Cs1/Cint1")
+    drift.set_defaults(handler=post_drift)
 
     loop = kinds.add_parser("loop", help="phase margins from AC runs")
     loop.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")

@@ -3,9 +3,10 @@
 ************************************************************************
 .subckt kv_int1 inp inn outp outn vrefp vrefn vcm vcmi
 + p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
-+ vbn vcn vcp vbp rst vdd vss
++ ch1 ch1b ch2 ch2b vbn vcn vcp vbp rst vdd vss
 
 XSC   inp inn xp xn outp outn vrefp vrefn vcmi
 +     p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd vss  kv_sc1
-XOTA  xp xn outp outn vbn vcn vcp vbp vcm p1 p1b p2 p2b vdd vss        kv_ota1
+XCHOP xp xn gp gn op on outp outn ch1 ch1b ch2 ch2b vdd vss             kv_chop1
+XOTA  gp gn op on vbn vcn vcp vbp vcm p1 p1b p2 p2b vdd vss            kv_ota1
 .ends kv_int1

@@ -1,16 +1,17 @@
 ************************************************************************
-* kv_mod.spice  second-order delta-sigma modulator top
+* kv_mod.spice  delta-sigma modulator top
 ************************************************************************
-.subckt kv_mod vinp vinn vrefp vrefn iref clk rst dout doutb vdd vss
+.subckt kv_mod vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb vdd vss
 
 *---- bias and clocks ---------------------------------------------------
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd vss               kv_bias
 XCLK   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss                     kv_clkgen
+XMODE  clk rst chop ord3 p2d p1 ch1 ch1b ch2 ch2b m3 m3b vdd vss       kv_modectl
 
 *---- loop filter -------------------------------------------------------
 XINT1  vinp vinn y1p y1n vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
-+      vbn vcn vcp vbp rst vdd vss                                     kv_int1
++      ch1 ch1b ch2 ch2b vbn vcn vcp vbp rst vdd vss                   kv_int1
 XINT2  y1p y1n y2p y2n vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
 +      vbn vcn vcp vbp rst vdd vss                                     kv_int2
@@ -46,6 +47,12 @@ Cwsp   selp  vss   30f   $ DAC select lines
 Cwspb  selpb vss   30f
 Cwsn   seln  vss   30f
 Cwsnb  selnb vss   30f
+Cwc1   ch1   vss   30f   $ chopper lines to int1
+Cwc1b  ch1b  vss   30f
+Cwc2   ch2   vss   30f
+Cwc2b  ch2b  vss   30f
+Cwm3   m3    vss   2f    $ latched ord3, unused in this mode set
+Cwm3b  m3b   vss   2f
 Cwd    d     vss   5f
 Cwdb   db    vss   5f
 Cwdn   dn    vss   2f

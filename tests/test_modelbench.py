@@ -217,3 +217,21 @@ def test_run_deck_swaps_leaf_includes_for_the_netlist(setup, monkeypatch, tmp_pa
     assert deck[2] == f".include {setup.netlist}"
     assert ".include spice/kv_int1.spice" in deck
     assert not any(line.startswith(".include spice/kv_ota1") for line in deck)
+
+
+# ---- chopper residual -------------------------------------------------------------------
+
+def test_chopped_offset_from_the_drift(setup, monkeypatch):
+    from test_post import write_drift
+    fake_runs(monkeypatch, files={"offset": {
+        "offset_chopped.txt": lambda path: write_drift(path.parent, -30e-6, path.name)}})
+    assert modelbench.chopped_offset(setup, 0.2) == pytest.approx(-30e-6, rel=1e-3)
+    assert modelbench.chopped_offset(setup, 0.1) == pytest.approx(-60e-6, rel=1e-3)
+
+
+def test_truncated_offset_record_fails(setup, monkeypatch):
+    from test_post import write_drift
+    fake_runs(monkeypatch, files={"offset": {
+        "offset_chopped.txt": truncate(lambda path: write_drift(path.parent, 1e-4, path.name))}})
+    with pytest.raises((SpiceDataError, MeasureError)):
+        modelbench.chopped_offset(setup, 0.2)

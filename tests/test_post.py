@@ -183,6 +183,83 @@ def test_settle_damaged_output_fails(tmp_path, how):
     assert_fails(result, figures, "settle")
 
 
+def test_settle_label_names_the_figures(tmp_path):
+    expected = write_step(tmp_path, 25e-9)
+    result, figures = post("settle", "--label", "crossed", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"settle_crossed_ns", "wrong_way_crossed_mv", "sum_peak_crossed_mv"}
+    assert figures["settle_crossed_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+
+
+# ---- open-loop drift -------------------------------------------------------
+
+PATTERN = (1, -1, -1, 1)
+
+
+def write_drift(folder, offset, name, cycles=34, coefficient=0.2):
+    """An integrator stepped by the bit pattern +, -, -, + and an offset,
+    its output moving at the middle of each p2."""
+    time, p1, rst, _ = modulator_waveforms(np.ones(cycles, dtype=int))
+    level, steps_t, steps_v = 0.0, [0.0], [0.0]
+    for n in range(cycles):
+        middle = (8 + n + 0.75) * 976.6e-9
+        steps_t += [middle, middle + 5e-9]
+        steps_v += [level, level - 0.18 * PATTERN[n % 4] + coefficient * offset]
+        level = steps_v[-1]
+    y = np.interp(time, steps_t, steps_v)
+    write_wrdata(folder / name, "time", time,
+                 {"v(p1)": p1, "v(rst)": rst, "v(y1p)": 0.9 + y / 2, "v(y1n)": 0.9 - y / 2})
+
+
+DRIFT_FILES = ("--files", "a.txt,b.txt,c.txt", "--labels", "offset,offset_chop,offset_again")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_offsets_and_draw_change(tmp_path, sign):
+    write_drift(tmp_path, sign * 0.8e-3, "a.txt")
+    write_drift(tmp_path, sign * 20e-6, "b.txt")
+    write_drift(tmp_path, sign * 0.8005e-3, "c.txt")
+    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"offset_mv", "offset_chop_mv", "offset_again_mv", "draw_change_uv"}
+    assert figures["offset_mv"] == pytest.approx(sign * 0.8, rel=1e-3)
+    assert figures["offset_chop_mv"] == pytest.approx(sign * 0.02, rel=1e-3)
+    assert figures["draw_change_uv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_drift_uses_the_coefficient(tmp_path):
+    for name in ("a.txt", "b.txt", "c.txt"):
+        write_drift(tmp_path, 1e-3, name, coefficient=0.1)
+    result, figures = post("drift", *DRIFT_FILES, "--coefficient", "0.1", folder=tmp_path,
+                           vdd=VDD)
+    assert figures["offset_mv"] == pytest.approx(1.0, rel=1e-3)
+    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "garbled"])
+def test_drift_damaged_run_fails(tmp_path, how):
+    for name in ("a.txt", "b.txt", "c.txt"):
+        write_drift(tmp_path, 1e-3, name)
+    damage(tmp_path / "b.txt", how)
+    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "drift")
+
+
+def test_drift_short_record_fails(tmp_path):
+    for name in ("a.txt", "b.txt", "c.txt"):
+        write_drift(tmp_path, 1e-3, name, cycles=20)
+    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "drift")
+    assert "needed" in result.stderr
+
+
+def test_drift_labels_must_match_files(tmp_path):
+    result, figures = post("drift", "--files", "a.txt,b.txt", "--labels", "offset",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "drift")
+
+
 # ---- loop gain -----------------------------------------------------------
 
 TIAN_COLUMNS = ("--fwd", "bp,bn", "--ret", "ap,an", "--vx", "vxp,vxn")
