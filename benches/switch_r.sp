@@ -9,6 +9,12 @@ on-resistance of the Cs1 paths against their budgets
 * from vcmi - 0.1 V to vcmi + 0.45 V. The p1 path runs from the input
 * through the input gate and the bottom-plate gate to vcmi, the input swept
 * from vrefn to vrefp.
+*
+* Each chopper path is driven at 1 kHz from its summing-node or OTA end,
+* with the other nodes of its quad held at the same level, so R = 1/Re(Y).
+* Both quads are swept from 0.35 V to 1.35 V in both chopper states. That
+* covers the summing nodes' jump at the start of p2 and the wrong-way
+* excursion of the OTA outputs, which int1_step takes to 0.38 V at ss_hot.
 .include benches/held_sources.inc
 
 *---- network under test -----------------------------------------------
@@ -21,6 +27,25 @@ XSC    vinp vinn xp xn outp outn vrefp vrefn vcmi
 Rxp    xp     vcmi   1g
 Rop    outp   0      1g
 Ron    outn   0      1g
+
+*---- chopper quads under test -----------------------------------------
+Vch1   ch1s   0      dc 0
+Vch1b  ch1bs  0      dc 0
+Vch2   ch2s   0      dc 0
+Vch2b  ch2bs  0      dc 0
+Rch1   ch1s   ch1    50
+Rch1b  ch1bs  ch1b   50
+Rch2   ch2s   ch2    50
+Rch2b  ch2bs  ch2b   50
+Vcsp   csp    0      dc 0.9 ac 0
+Vcsn   csn    0      dc 0.9 ac 0
+Vcip   cip    0      dc 0.9
+Vcin   cin    0      dc 0.9
+Vcop   cop    0      dc 0.9 ac 0
+Vcon   con    0      dc 0.9 ac 0
+Vcyp   cyp    0      dc 0.9
+Vcyn   cyn    0      dc 0.9
+XCH    csp csn cip cin cop con cyp cyn ch1 ch1b ch2 ch2b vdd 0   kv_chop1
 
 .control
 set vddv = "$&vddv"
@@ -98,5 +123,71 @@ foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
   end
 end
 echo "rc_p1_ns = $worst"
+alter vin acmag = 0
+
+*---- chopper quads, straight (ch1) and crossed (ch2) ---------------------
+set worst_in = 0
+set worst_out = 0
+foreach line 1 2
+  if $line = 1
+    alter vch1 dc = $vddv
+    alter vch1b dc = 0
+    alter vch2 dc = 0
+    alter vch2b dc = $vddv
+  else
+    alter vch1 dc = 0
+    alter vch1b dc = $vddv
+    alter vch2 dc = $vddv
+    alter vch2b dc = 0
+  end
+
+  * input quad
+  set step = 0
+  while $step <= 40
+    let sweep = 0.35 + 0.025*$step
+    set level = "$&sweep"
+    alter vcsp dc = $level
+    alter vcsn dc = $level
+    alter vcip dc = $level
+    alter vcin dc = $level
+    foreach end sp sn
+      alter vc{$end} acmag = 1
+      ac lin 1 1k 1k
+      let r_ohm = -1/real(i(vc{$end}))
+      echo "input quad, ch$line on, $end at $level V: R = $&r_ohm ohm"
+      if r_ohm > $worst_in
+        set worst_in = "$&r_ohm"
+      end
+      alter vc{$end} acmag = 0
+    end
+    let sweep = $step + 1
+    set step = "$&sweep"
+  end
+
+  * output quad
+  set step = 0
+  while $step <= 40
+    let sweep = 0.35 + 0.025*$step
+    set level = "$&sweep"
+    alter vcop dc = $level
+    alter vcon dc = $level
+    alter vcyp dc = $level
+    alter vcyn dc = $level
+    foreach end op on
+      alter vc{$end} acmag = 1
+      ac lin 1 1k 1k
+      let r_ohm = -1/real(i(vc{$end}))
+      echo "output quad, ch$line on, $end at $level V: R = $&r_ohm ohm"
+      if r_ohm > $worst_out
+        set worst_out = "$&r_ohm"
+      end
+      alter vc{$end} acmag = 0
+    end
+    let sweep = $step + 1
+    set step = "$&sweep"
+  end
+end
+echo "chop_in_ohm = $worst_in"
+echo "chop_out_ohm = $worst_out"
 .endc
 .end
