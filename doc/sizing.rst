@@ -302,7 +302,150 @@ clock generator or second integrator, so it is not the settling bench. The resul
 | kv_ota2 | ss_hot  | 603                  | 480                 | 191                |
 +---------+---------+----------------------+---------------------+--------------------+
 
-5. Limits and open points
+5. Chopper quads
+================
+
+kv_chop1 holds the two chopper quads of the first integrator. The input quad sits between the
+summing nodes of kv_sc1 and the gates of kv_ota1, and the output quad between the outputs of kv_ota1
+and the integrator outputs (the plates of Cint1 and y1). Every path is a transmission gate of
+low-threshold devices. The input quad is led by its PMOS half, like the bottom-plate switch of
+kv_sc1, because the summing nodes reach 1.3 V at the start of p2. kv_int1 joins kv_sc1, kv_chop1 and
+kv_ota1. The ports are given below, in this order.
+
++--------------+---------------------------------------------------------------------------+
+| port         | function                                                                  |
++==============+===========================================================================+
+| sp, sn       | summing nodes, kv_sc1's xp and xn                                         |
++--------------+---------------------------------------------------------------------------+
+| ip, in       | inputs of kv_ota1                                                         |
++--------------+---------------------------------------------------------------------------+
+| op, on       | outputs of kv_ota1                                                        |
++--------------+---------------------------------------------------------------------------+
+| yp, yn       | integrator outputs, kv_sc1's outp and outn                                |
++--------------+---------------------------------------------------------------------------+
+| ch1, ch1b    | high (low) closes the straight paths sp-ip, sn-in, op-yp and on-yn        |
++--------------+---------------------------------------------------------------------------+
+| ch2, ch2b    | high (low) closes the crossed paths sp-in, sn-ip, op-yn and on-yp         |
++--------------+---------------------------------------------------------------------------+
+| vdd, vss     | supply, with the PMOS bodies on vdd and the NMOS bodies on vss            |
++--------------+---------------------------------------------------------------------------+
+
+5.1 Sizes
+---------
+
+Each input-quad path must stay under 500 ohm and each output-quad path under 1 kohm at ss_cold and
+ss_hot (the architecture, sections 6 and 12.1). Both quads are held over 0.35 V to 1.35 V. That
+covers the summing nodes' jump at the start of p2 and the wrong-way excursion of the OTA outputs,
+which int1_step takes to 0.44 V at ss_cold and 0.38 V at ss_hot. A path is weakest near 0.93 V at
+ss_cold, where the NMOS half has lost most of its overdrive to body effect and the PMOS half is
+barely on. Below that point the NMOS half carries the path and above it the PMOS half. The table
+gives the size of every path.
+
++------------------------------+-----------------+-----------+--------------------------------------+
+| devices                      | type            | W/L (um)  | reason                               |
++==============================+=================+===========+======================================+
+| XMis1, XMis3, XMic1, XMic3   | nfet_01v8_lvt   | 16/0.15   | low end and the 0.93 V crossover     |
++------------------------------+-----------------+-----------+--------------------------------------+
+| XMis2, XMis4, XMic2, XMic4   | pfet_01v8_lvt   | 39/0.35   | top end, 444 ohm worst at ss_cold    |
++------------------------------+-----------------+-----------+--------------------------------------+
+| XMos1, XMos3, XMoc1, XMoc3   | nfet_01v8_lvt   | 9/0.15    | low end and the 0.93 V crossover     |
++------------------------------+-----------------+-----------+--------------------------------------+
+| XMos2, XMos4, XMoc2, XMoc4   | pfet_01v8_lvt   | 19/0.35   | top end, 890 ohm worst at ss_cold    |
++------------------------------+-----------------+-----------+--------------------------------------+
+
+The widths were chosen for the least gate area with about 10% margin at ss_cold. A design-time sweep
+of the conductance per micron of both devices over the range at ss_cold and ss_hot (schematic,
+scratch deck, not kept) showed that area nearly flat against the split between the halves. For a
+450 ohm input path it stays within 2% of its minimum for NMOS widths of 14 um to 28 um, and for a
+900 ohm output path within 1% for 8 um to 12 um. A width near the narrow end of each range was
+taken, because it puts the least junction area on the summing nodes. A path takes 16.05 um^2 of
+gate in the input quad and 8.0 um^2 in the output quad, 96.2 um^2 for the cell.
+
+5.2 Path resistance
+-------------------
+
+switch_r drives each path at 1 kHz from its summing-node or OTA end with the other nodes of its quad
+held at the same level, in both chopper states, in steps of 25 mV over 0.35 V to 1.35 V. The figures
+below are the worst path of each quad (schematic, ``signoff sim signoff/kurvane.toml switch_r
+--corner CORNER`` and ``signoff sim review/crossings.toml switch_r --corner CORNER``). Where the two
+quads peak at different levels, the input quad's comes first.
+
++-----------------+-----------------+------------------+---------------------------+
+| corner          | input quad (ohm)| output quad (ohm)| worst level (V)           |
++=================+=================+==================+===========================+
+| tt              | 197.8           | 400.3            | 1.1                       |
++-----------------+-----------------+------------------+---------------------------+
+| ss_cold         | 443.6           | 889.6            | 0.925                     |
++-----------------+-----------------+------------------+---------------------------+
+| ss_hot          | 293.3           | 594.1            | 1.0                       |
++-----------------+-----------------+------------------+---------------------------+
+| ff_hot          | 148.5           | 301.1            | 1.275                     |
++-----------------+-----------------+------------------+---------------------------+
+| ss_cold_low_rc  | 443.6           | 889.6            | 0.925                     |
++-----------------+-----------------+------------------+---------------------------+
+| ss_hot_low_rc   | 293.3           | 594.1            | 1.0                       |
++-----------------+-----------------+------------------+---------------------------+
+| ff_hot_low_vdd  | 186.9           | 378.0            | 1.075 / 1.1               |
++-----------------+-----------------+------------------+---------------------------+
+| ff_cold_high_rc | 130.4           | 264.9            | 1.225                     |
++-----------------+-----------------+------------------+---------------------------+
+| sf_cold         | 330.3           | 661.8            | 1.025                     |
++-----------------+-----------------+------------------+---------------------------+
+| sf_hot          | 251.8           | 508.1            | 1.075 / 1.1               |
++-----------------+-----------------+------------------+---------------------------+
+| fs_cold         | 224.8           | 456.0            | 0.925                     |
++-----------------+-----------------+------------------+---------------------------+
+| fs_hot          | 216.9           | 440.0            | 0.975 / 1.0               |
++-----------------+-----------------+------------------+---------------------------+
+
+The rows chop_in_path (500 ohm) and chop_out_path (1 kohm) hold these figures at ss_cold and ss_hot.
+The straight and crossed paths read the same to the printed digits.
+
+5.3 Summing-node load and line charge
+-------------------------------------
+
+The input quad adds junction and gate capacitance to each summing node, which counts in Cp1. The
+capacitance was read at 1 MHz with the summing node and the OTA input that the closed path joins
+driven together, and every other node held. The charge of a chopper line was read as the line rose
+from 0 V to vdd in 1 ns. Its partner line held the same paths off, the other pair of lines held the
+other paths off, and the input and output quads sat at 0.87 V and 0.9 V. Both include the cell's
+estimated wiring (10 fF on each OTA input and 20 fF on each line). The figures below are the
+schematic's, from scratch decks that are not kept.
+
++------------------------------------------------------+----------+----------+
+| figure                                               | ss_cold  | ff_hot   |
++======================================================+==========+==========+
+| capacitance added to a summing node at 0.87 V (fF)   | 195      | 243      |
++------------------------------------------------------+----------+----------+
+| the same, over 0.35 V to 1.3 V (fF)                  | 137-258  | 141-253  |
++------------------------------------------------------+----------+----------+
+| ch1 or ch2, rising-edge charge over vdd (fF)         | 60       | 68       |
++------------------------------------------------------+----------+----------+
+| ch1b or ch2b, rising-edge charge over vdd (fF)       | 104      | 145      |
++------------------------------------------------------+----------+----------+
+
+With the OTA's gates at about 0.56 pF, the input quad takes Cp1 past its 0.7 pF budget (the
+architecture, section 7), so its cost was judged on the settling. A scratch copy of kv_int1 joined
+kv_sc1, kv_chop1 and kv_ota1 (its extracted netlist), held the chopper lines by DC sources through
+50 ohm, and ran the int1_step setup at the slow corners. The table sets it beside int1_step without
+the chopper (schematic cells with the extracted kv_ota1, both runs).
+
++-----------------------------+------------------+-----------------+
+| int1 settling to 0.1%       | ss_cold (ns)     | ss_hot (ns)     |
++=============================+==================+=================+
+| without the chopper         | 140.1            | 148.4           |
++-----------------------------+------------------+-----------------+
+| straight (ch1)              | 141.2            | 152.9           |
++-----------------------------+------------------+-----------------+
+| crossed (ch2)               | 141.2            | 153.0           |
++-----------------------------+------------------+-----------------+
+
+Settling grows by at most 4.6 ns against the 300 ns row, so the switches were not narrowed to save
+Cp1, whose 500 ohm bar leaves little room in any case. The wrong-way swing of y1 falls from 881 mV
+to 792 mV at ss_cold, because the larger Cp1 takes part of the step at the summing nodes. int1_loop
+with the chopper was not run.
+
+6. Limits and open points
 =========================
 
 The saturation margin falls below 100 mV at the fast, hot corners, on the loads and the tail (0.098 V
