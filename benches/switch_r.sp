@@ -11,7 +11,9 @@ on-resistance of the Cs1 paths against their budgets
 * from vrefn to vrefp.
 *
 * Each chopper path is driven at 1 kHz from its summing-node or OTA end,
-* with the other nodes of its quad held at the same level, so R = 1/Re(Y).
+* with the other nodes of its quad held at the same level, and R = 1/Re(Y)
+* is read from the current into the end that the state must reach, so a
+* path closed to the wrong node reads open.
 * Both quads are swept from 0.35 V to 1.35 V in both chopper states. That
 * covers the summing nodes' jump at the start of p2 and the wrong-way
 * excursion of the OTA outputs, which int1_step takes to 0.38 V at ss_hot.
@@ -150,11 +152,23 @@ foreach line 1 2
     alter vcsn dc = $level
     alter vcip dc = $level
     alter vcin dc = $level
-    foreach end sp sn
+    foreach side 1 2
+      set end = sp
+      set far = ip
+      if $side = 2
+        set end = sn
+        set far = in
+      end
+      if $line = 2
+        set far = in
+        if $side = 2
+          set far = ip
+        end
+      end
       alter vc{$end} acmag = 1
       ac lin 1 1k 1k
-      let r_ohm = -1/real(i(vc{$end}))
-      echo "input quad, ch$line on, $end at $level V: R = $&r_ohm ohm"
+      let r_ohm = 1/abs(real(i(vc{$far})))
+      echo "input quad, ch$line on, $end to $far at $level V: R = $&r_ohm ohm"
       if r_ohm > $worst_in
         set worst_in = "$&r_ohm"
       end
@@ -173,11 +187,23 @@ foreach line 1 2
     alter vcon dc = $level
     alter vcyp dc = $level
     alter vcyn dc = $level
-    foreach end op on
+    foreach side 1 2
+      set end = op
+      set far = yp
+      if $side = 2
+        set end = on
+        set far = yn
+      end
+      if $line = 2
+        set far = yn
+        if $side = 2
+          set far = yp
+        end
+      end
       alter vc{$end} acmag = 1
       ac lin 1 1k 1k
-      let r_ohm = -1/real(i(vc{$end}))
-      echo "output quad, ch$line on, $end at $level V: R = $&r_ohm ohm"
+      let r_ohm = 1/abs(real(i(vc{$far})))
+      echo "output quad, ch$line on, $end to $far at $level V: R = $&r_ohm ohm"
       if r_ohm > $worst_out
         set worst_out = "$&r_ohm"
       end
