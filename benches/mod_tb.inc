@@ -41,6 +41,8 @@ Cdoutb doutb  0      10f
 
 * Gear integration, because the trapezoidal rule rang at the long steps of p2 and
 * flipped comparator decisions, and once held the SR latch at its metastable point.
+* Damped with xmu = 0.2 to 0.45 it ran in half the time, but the SR latch still
+* lost its state at the fall of p1 (design notes 2.5).
 * KLU takes the same steps as the default solver and about 10% less time.
 .options method=gear klu
 .tran 20n {tstop}

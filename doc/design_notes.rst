@@ -176,6 +176,119 @@ figure is from the schematic. Unless a note names another run, it comes from
    with identical figures, side by side. The rejected steps are truncation-error rejections,
    and nothing that kept the latch's state reduced it.
 
+   The damped trapezoidal rule (``.options method=trap xmu=X klu``, where xmu = 0.5 is the
+   undamped rule) was then tried on whole runs, schematic cells with the extracted kv_ota1. Each
+   mod_dc case is a copy of the sign-off deck with ``rusage all`` added at the end of its control
+   section, run by ``signoff sim`` at tt on one thread from a scratch configuration (not kept).
+   ``.options acct`` prints nothing from a deck that has a control section. Gear and xmu = 0.4 ran
+   side by side with no other run of this clone on the machine, then xmu = 0.3 beside xmu = 0.45,
+   and xmu = 0.2 beside the two comparator runs below. Time is the wall time of ``signoff sim``.
+   The last column counts the cycles, out of all 248 after reset, whose dout changed between a
+   quarter period after the deciding edge and the end of the cycle, read from each run's
+   mod_tran.txt at the measure's own instants. The bitstream measure checks only the window
+   (cycles 40 to 240).
+
+   ======================  ================  =====  ==============================  ====================
+   case, mod_dc at tt      steps (accepted,  time   figures                         bits changed within
+                           rejected)                                                 their cycle
+   ======================  ================  =====  ==============================  ====================
+   Gear, KLU               76247, 29353      233 s  0.0049% FS, 152.8 uW            none
+   trap, xmu = 0.4, KLU    37402, 7472       105 s  0.034% FS, 153.1 uW             cycles 0 and 27
+   trap, xmu = 0.45, KLU   38828, 8141       114 s  failed in cycle 56, 153.6 uW    cycles 56 and 239
+   trap, xmu = 0.3, KLU    38872, 11811      130 s  failed in cycle 92, 152.8 uW    13, cycles 3 to 218
+   trap, xmu = 0.2, KLU    39660, 13933      137 s  failed in cycle 40, 152.7 uW    59, cycles 16 to 247
+   ======================  ================  =====  ==============================  ====================
+
+   Every damped case lost the SR latch's state in the same way. The comparator decides at the rise
+   of p1 and the latch holds the bit, but when p1 falls and the StrongARM precharges, dout flips
+   about 477 ns into the cycle, ahead of p2d, so the DAC takes the flipped bit. In cycle 92 of the
+   xmu = 0.3 run, y2 stood at -80 mV, the comparator decided -1, and dout turned to +1 at the fall
+   of p1. xmu = 0.4 passed the measure only because both of its changed bits lie before the window.
+   In that run nine bits went against the sign of y2 at the deciding edge, by up to 26 mV, against
+   one by 0.09 mV under Gear. The figures alone would not have shown the fault. Read from the bits
+   as the DAC used them, the xmu = 0.2 and 0.3 runs give 0.0049% FS, as Gear does, and the
+   xmu = 0.45 run gives 0.034% FS, as xmu = 0.4 does.
+
+   The 30 mismatch seeds of mod_offset at tt ran with the modulator testbench set to xmu = 0.4
+   (``signoff sim signoff/kurvane.toml mod_offset --corner tt --samples 30 -j 3``, three seeds at a
+   time on one thread each, 1138 s in all). 26 of the 30 seeds failed the bitstream measure on a
+   bit that changed within its cycle, so signoff gave no offset. Seeds 1, 15, 22 and 29 kept every
+   bit in all 248 cycles and read -0.97, -0.26, +0.44 and -1.15 mV. The table gives each failing
+   seed with the first changed cycle in the window, which the measure reports, and the number of
+   changed cycles in the window and in all cycles.
+
+   ====  =====  =============  ====  =====  =============
+   seed  cycle  changed,       seed  cycle  changed,
+                window / all                window / all
+   ====  =====  =============  ====  =====  =============
+   2     50     20 / 23        16    40     36 / 45
+   3     41     36 / 47        17    40     51 / 58
+   4     160    1 / 2          18    46     49 / 63
+   5     40     41 / 51        19    60     13 / 18
+   6     62     16 / 16        20    88     3 / 6
+   7     98     2 / 4          21    40     39 / 45
+   8     40     8 / 11         23    48     42 / 47
+   9     83     5 / 5          24    40     54 / 64
+   10    48     38 / 42        25    42     33 / 37
+   11    42     31 / 37        26    41     19 / 22
+   12    48     20 / 26        27    40     27 / 32
+   13    79     10 / 14        28    40     10 / 11
+   14    100    1 / 1          30    46     30 / 33
+   ====  =====  =============  ====  =====  =============
+
+   Read from the bits just before each next decision, as the DAC used them, the 30 seeds give a
+   mean of -0.12 mV and a sigma of 0.50 mV (abs(mean) + 3 sigma = 1.63 mV), with seeds between
+   -1.15 mV (seed 29) and +0.79 mV (seed 9). That is the spread of the CI run under Gear (mean
+   -0.08 mV, sigma 0.45 mV, seeds between -1.15 and +0.79 mV), so the loop stayed consistent, but
+   the bitstream carries states that the circuit would not hold.
+
+   The comparator bench runs at reltol = 1e-6 with KLU and ngspice's default method, the undamped
+   trapezoidal rule (note 1.6). A copy with ``.options method=trap xmu=0.4`` added ran beside a
+   copy of the bench as it stands, from the same scratch configuration, each taking the four
+   corners in turn on one thread, with one modulator run beside them. The table gives each
+   corner's steps and ngspice's analysis time, and the figures with both methods (default /
+   damped). Offset read under 2e-8 mV and the decision window 488.58 to 488.84 ns at every corner
+   with both methods.
+
+   =========  =====================  =====================  ==================  ==================
+   corner     default, steps         damped, steps          decision time, ns   hysteresis, uV
+              (accepted, rejected)   (accepted, rejected)
+   =========  =====================  =====================  ==================  ==================
+   tt         163722, 46738, 137 s   168802, 61632, 143 s   1.086 / 1.082       3.78 / 3.78
+   ss_cold    164748, 48321, 135 s   168386, 58300, 147 s   1.583 / 1.574       4.60 / 4.60
+   ss_hot     160564, 45291, 124 s   165830, 61166, 137 s   1.358 / 1.353       5.38 / 5.38
+   ff_hot     162091, 45089, 125 s   168439, 64217, 141 s   0.905 / 0.902       3.21 / 3.21
+   =========  =====================  =====================  ==================  ==================
+
+   The damped rule kept the comparator's figures but took 21 to 42% more rejected steps and 4 to
+   13% more time at each corner, 576 s against 528 s for the four corners, so the comparator
+   bench keeps the default method.
+
+   The agreement bench ran at the four corners with the modulator testbench set to xmu = 0.4
+   (``signoff sim signoff/kurvane.toml agree --corner tt,ss_cold,ss_hot,ff_hot -j 1``, the corners
+   in turn, each transient beside its block runs, 442 s in all). The table sets its figures beside
+   those under Gear in note 4.5 (error against +half scale, model difference).
+
+   =========  ==================================  =============  ==========  ==================
+   corner     damped, xmu = 0.4                   changed        kv_mod run  Gear (note 4.5)
+                                                  cycles, all
+   =========  ==================================  =============  ==========  ==================
+   tt         0.034% FS, 0.020% FS, 153.1 uW      2 (0 and 27)   115 s       0.0049%, 0.039%
+   ss_cold    failed in cycle 41, 138.2 uW        57             117 s       0.0049%, 0.020%
+   ss_hot     failed in cycle 43, 149.3 uW        17             101 s       0.0049%, 0.000%
+   ff_hot     failed in cycle 43, 172.4 uW        24             107 s       0.0245%, 0.059%
+   =========  ==================================  =============  ==========  ==================
+
+   Read from the bits as the DAC used them, the ss_hot transient tracks to 0.23% FS against
+   0.0049% under Gear.
+
+   Gear's method with KLU is therefore kept in the modulator testbench, which serves mod_dc,
+   mod_neg, mod_offset and the agreement bench's transient, and the overload run keeps its own
+   Gear line. The comparator bench keeps the default method. mod_dc at the crossing ff, 1.9 V, -40 C with high
+   passives (``signoff sim review/crossings.toml mod_dc --corner ff_cold_high_rc``, Gear with KLU,
+   schematic cells with the extracted kv_ota1) tracked the +half-scale input to 0.034% FS at
+   162.0 uW, with no bit changed in any cycle. It took 305 s beside the two comparator runs.
+
 2.6 Time stamps in the bench data
    In the first 30-seed mod_offset run, 3 seeds failed in the post script with "scale time does not
    increase". The benches wrote time with 7 digits, so two points 1 ps apart near 62 us printed as
