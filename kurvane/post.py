@@ -305,6 +305,190 @@ def post_clock(args):
     emit("clk_edge_ns", slowest * 1e9)
 
 
+# Chopper lines as (name, PMOS gate); straight closes the ch1 pair and crossed
+# the ch2 pair.
+CHOPPER_LINES = (("ch1", False), ("ch1b", True), ("ch2", False), ("ch2b", True))
+STRAIGHT, CROSSED = "straight", "crossed"
+
+
+def chopper_state(time, table, vdd, instant, level):
+    """straight or crossed at instant, each line within level x vdd of its rail."""
+    on_pair = []
+    for name, pmos in CHOPPER_LINES:
+        value = float(np.interp(instant, time, table[name])) / vdd
+        if value >= 1 - level:
+            high = True
+        elif value <= level:
+            high = False
+        else:
+            raise MeasureError(f"{name} at {value * vdd:.3g} V at t = {instant:.6g} s, "
+                               f"between its rails")
+        on_pair.append(high != pmos)
+    if on_pair == [True, True, False, False]:
+        return STRAIGHT
+    if on_pair == [False, False, True, True]:
+        return CROSSED
+    raise MeasureError(f"chopper lines in neither state at t = {instant:.6g} s: "
+                       + ", ".join(f"{name} {'on' if on else 'off'}"
+                                   for (name, _), on in zip(CHOPPER_LINES, on_pair)))
+
+
+def latched_bit(time, table, vdd, instant, level):
+    """ord3 as latched: m3 and m3b at opposite rails."""
+    m3, m3b = (float(np.interp(instant, time, table[name])) / vdd for name in ("m3", "m3b"))
+    if m3 >= 1 - level and m3b <= level:
+        return 1
+    if m3 <= level and m3b >= 1 - level:
+        return 0
+    raise MeasureError(f"m3 = {m3 * vdd:.3g} V and m3b = {m3b * vdd:.3g} V at t = {instant:.6g} s")
+
+
+def chop_bit(states, label):
+    """1 when the states alternate cycle by cycle, 0 when all are straight."""
+    if len(states) < 2:
+        raise MeasureError(f"{label}: {len(states)} cycles, at least 2 needed")
+    if all(state == STRAIGHT for state in states):
+        return 0
+    if all(first != second for first, second in zip(states, states[1:])):
+        return 1
+    raise MeasureError(f"{label}: lines neither chopping nor straight: {', '.join(states)}")
+
+
+def mean_over(time, signal, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.interp(t, time, signal)
+    return float(np.trapezoid(y, t)) / (stop - start)
+
+
+def post_modectl(args):
+    pins = ("rst", "chop", "ord3")
+    lines = [name for name, _ in CHOPPER_LINES]
+    require = ["p1", "p2d", "m3", "m3b", *lines, *pins] + ([args.supply] if args.supply else [])
+    table = read_wrdata(data_path(args, args.file), require=require)
+    vdd = supply(args)
+    time = table.scale
+    period = 1.0 / args.fclk
+    level = args.level
+    after = args.after_ns * 1e-9
+
+    # ---- sequence from the pins
+    releases = measure.crossings(time, table["rst"], vdd / 2, "fall")
+    releases = releases[releases > after]
+    if releases.size != 2:
+        raise MeasureError(f"{releases.size} falls of rst after t = {after:.6g} s, expected 2")
+    asserted = measure.first_after(measure.crossings(time, table["rst"], vdd / 2, "rise"),
+                                   releases[0])
+    if asserted > releases[1]:
+        raise MeasureError("rst is not asserted between its two falls")
+    changes = [measure.crossings(time, table[name], vdd / 2, direction)
+               for name in ("chop", "ord3") for direction in ("rise", "fall")]
+    changes = np.sort(np.concatenate(changes))
+    changes = changes[(changes > releases[0]) & (changes < asserted)]
+    if changes.size == 0:
+        raise MeasureError("no change of chop or ord3 between the release and the next reset")
+    pin_change = float(changes[0])
+
+    # ---- cycles, each sampled in p1 and in p2
+    starts = measure.crossings(time, table["p1"], vdd / 2, "rise")
+
+    def cycles(first, last):
+        chosen = starts[(starts > first) & (starts + period < last)]
+        states = []
+        for start in chosen:
+            in_p1 = chopper_state(time, table, vdd, start + 0.25 * period, level)
+            in_p2 = chopper_state(time, table, vdd, start + 0.75 * period, level)
+            if in_p1 != in_p2:
+                raise MeasureError(f"lines changed within the cycle from t = {start:.6g} s")
+            states.append(in_p1)
+        return chosen, states
+
+    run_starts, run_states = cycles(releases[0], asserted)
+    last_start, last_states = cycles(releases[1], time[-1])
+    if len(last_states) < args.min_cycles:
+        raise MeasureError(f"{len(last_states)} cycles after the second reset, "
+                           f"{args.min_cycles} needed")
+    before = run_starts + period < pin_change
+    after_change = run_starts > pin_change
+    run_list = list(run_states)
+    states_before = [state for state, keep in zip(run_list, before) if keep]
+    states_after = [state for state, keep in zip(run_list, after_change) if keep]
+
+    expected = [STRAIGHT if index % 2 == 0 else CROSSED for index in range(len(run_list))]
+    order_errors = sum(state != want for state, want in zip(run_list, expected))
+
+    def ord3_bits(chosen):
+        return {latched_bit(time, table, vdd, start + 0.5 * period, level) for start in chosen}
+
+    bits_before = (chop_bit(states_before, "before the pin change"),
+                   ord3_bits(run_starts[before]))
+    bits_after = (chop_bit(states_after, "after the pin change"),
+                  ord3_bits(run_starts[after_change]))
+    bits_reset = (chop_bit(last_states, "after the second reset"), ord3_bits(last_start))
+    for label, (_, ord3) in (("before the pin change", bits_before),
+                             ("after the pin change", bits_after),
+                             ("after the second reset", bits_reset)):
+        if len(ord3) != 1:
+            raise MeasureError(f"m3 moved {label}")
+
+    def moved(first, second):
+        return int(first[0] != second[0]) + int(first[1] != second[1])
+
+    # ---- swaps between the fall of p2d and the rise of p1
+    p2d_off = measure.crossings(time, table["p2d"], level * vdd, "fall")
+    p1_leave = measure.crossings(time, table["p1"], level * vdd, "rise")
+    reach = period / 4
+    gaps = {(STRAIGHT, CROSSED): [], (CROSSED, STRAIGHT): []}
+    p2d_margins, p1_margins, edges, p2d_edges = [], [], [], []
+    for index in range(1, len(run_list)):
+        old, new = run_list[index - 1], run_list[index]
+        if old == new:
+            continue
+        t_p2d = float(p2d_off[(p2d_off > run_starts[index - 1]) & (p2d_off < run_starts[index])][-1])
+        t_p1 = measure.first_after(p1_leave, t_p2d)
+        search = t_p2d - args.early_ns * 1e-9
+        old_ends, new_starts, all_starts, all_ends = [], [], [], []
+        for name, pmos in CHOPPER_LINES:
+            turning_on = (name in ("ch1", "ch1b")) == (new == STRAIGHT)
+            falling = turning_on == pmos
+            start, end = measure.edge_span(time, table[name], vdd, search, falling, level)
+            if start > t_p1 + reach:
+                raise MeasureError(f"{name}: no edge near the swap at t = {t_p2d:.6g} s")
+            (new_starts if turning_on else old_ends).append(start if turning_on else end)
+            all_starts.append(start)
+            all_ends.append(end)
+            edges.append(end - start)
+        gaps[(old, new)].append(min(new_starts) - max(old_ends))
+        p2d_margins.append(min(all_starts) - t_p2d)
+        p1_margins.append(t_p1 - max(all_ends))
+        high = measure.first_after(measure.crossings(time, table["p2d"], (1 - level) * vdd,
+                                                     "fall"), t_p2d - reach)
+        p2d_edges.append(t_p2d - high)
+    for (old, new), values in gaps.items():
+        if len(values) < args.min_swaps:
+            raise MeasureError(f"{len(values)} swaps from {old} to {new}, "
+                               f"{args.min_swaps} needed")
+
+    # ---- supply power over whole chopping cycles
+    if args.supply:
+        count = 2 * (int(np.count_nonzero(before)) // 2)
+        first = run_starts[0]
+        current = mean_over(time, table[args.supply], first, first + count * period)
+        emit("modectl_power_uw", abs(current) * vdd * 1e6)
+
+    emit("chop_p2d_margin_ns", min(p2d_margins) * 1e9)
+    emit("chop_gap_sc_ns", min(gaps[(STRAIGHT, CROSSED)]) * 1e9)
+    emit("chop_gap_cs_ns", min(gaps[(CROSSED, STRAIGHT)]) * 1e9)
+    emit("chop_p1_margin_ns", min(p1_margins) * 1e9)
+    emit("chop_edge_ns", max(edges) * 1e9)
+    emit("p2d_edge_ns", max(p2d_edges) * 1e9)
+    emit("chop_swaps", len(p2d_margins))
+    emit("chop_order_errors", order_errors)
+    emit("mode_moved_outside", moved(bits_before, bits_after))
+    emit("mode_moved_reset", moved(bits_after, bits_reset))
+    emit("chop_off_crossed", sum(state != STRAIGHT for state in last_states))
+
+
 # ---- command line --------------------------------------------------------
 
 def parser():
@@ -394,6 +578,23 @@ def parser():
     clock.add_argument("--probe", help="prefix of the current columns that feed each line's "
                                        "load; prints the rising-edge charge over vdd")
     clock.set_defaults(handler=post_clock)
+
+    modectl = kinds.add_parser("modectl", help="chopper line swaps and mode latches")
+    common(modectl)
+    modectl.add_argument("--file", default="modectl_tran.txt")
+    modectl.add_argument("--after-ns", type=float, default=2100.0,
+                         help="rst edges before this belong to the supply ramp")
+    modectl.add_argument("--fclk", type=float, default=1.024e6)
+    modectl.add_argument("--level", type=float, default=0.1,
+                         help="off and on levels, as a share of vdd from each rail")
+    modectl.add_argument("--early-ns", type=float, default=20.0,
+                         help="edges are searched from this long before p2d falls")
+    modectl.add_argument("--min-swaps", type=int, default=2,
+                         help="swaps needed in each direction")
+    modectl.add_argument("--min-cycles", type=int, default=3,
+                         help="cycles needed after the second reset")
+    modectl.add_argument("--supply", help="current column of the cell's own supply")
+    modectl.set_defaults(handler=post_modectl)
     return top
 
 

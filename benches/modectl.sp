@@ -1,0 +1,79 @@
+chopper line timing and mode latches on their real loads
+************************************************************************
+* modectl.sp  chopper line timing and mode latches on their real loads
+************************************************************************
+* Sequence, in cycles of the clock from tclk:
+*   0 to 3.875     rst high, chop = 1, ord3 = 0
+*   4 to 11.875    cycles 0 to 7 with chop = 1; the pins flip to chop = 0,
+*                  ord3 = 1 in cycle 4, outside reset
+*   11.875         rst high again for three cycles
+*   14.875 on      cycles 0 to 4 with the new values
+.include benches/quant_tb.inc
+.include spice/kv_chop1.spice
+
+.param tstop = {tclk + 20.2*tper}
+.param trel1 = {tclk + 3.875*tper}
+.param tpin  = {tclk + 8.25*tper}
+.param tast  = {tclk + 11.875*tper}
+.param trel2 = {tclk + 14.875*tper}
+.param tmove = {tclk + 0.75*tper}
+
+*---- comparator input, alternating so that both select lines switch -----------
+Vd     vd     0      pulse(100m -100m {tmove} 1n 1n {tper - 1n} {2*tper})
+Vcm    cms    0      pwl(0 0 2u 0.9)
+Byp    yps    0      v = v(cms) + v(vd)/2
+Byn    yns    0      v = v(cms) - v(vd)/2
+
+*---- switch gates of the loop filter, lumped as in the comparator bench --------
+Cgp1   p1    0     40f
+Cgp1b  p1b   0     55f
+Cgp1d  p1d   0     10f
+Cgp1db p1db  0     35f
+Cgp2   p2    0     50f
+Cgp2b  p2b   0     85f
+Cgp2d  p2d   0     5f
+Cgp2db p2db  0     5f
+Cgsp   selp  0     10f
+Cgspb  selpb 0     25f
+Cgsn   seln  0     10f
+Cgsnb  selnb 0     20f
+
+*---- reset and mode pins through their source impedance ------------------------
+Vrst   rsts   0      pwl(0 0 2u {vdd} {trel1} {vdd} {trel1 + 1n} 0 {tast} 0 {tast + 1n} {vdd}
++                        {trel2} {vdd} {trel2 + 1n} 0)
+Rrst   rsts   rst    50
+Vchop  chops  0      pwl(0 0 2u {vdd} {tpin} {vdd} {tpin + 1n} 0)
+Rchop  chops  chop   1k
+Vord3  ord3s  0      pwl(0 0 {tpin} 0 {tpin + 1n} {vdd})
+Rord3  ord3s  ord3   1k
+
+*---- mode control on its own supply meter -------------------------------------
+Vddm   vddm   0      pwl(0 0 2u {vdd})
+XMC    clk rst chop ord3 p2d p1 ch1 ch1b ch2 ch2b m3 m3b vddm 0       kv_modectl
+Cm3    m3     0      5f
+Cm3b   m3b    0      5f
+
+*---- chopper quads, signal ports held near their operating levels -------------
+XCH    sp sn ip in op on yp yn ch1 ch1b ch2 ch2b vdd 0              kv_chop1
+Vsum   vsum   0      pwl(0 0 2u 0.85)
+Rcsp    vsum   sp     2k
+Rcsn    vsum   sn     2k
+Rcip    vsum   ip     20k
+Rcin    vsum   in     20k
+Vout   vout   0      pwl(0 0 2u 0.9)
+Rcop    vout   op     20k
+Rcon    vout   on     20k
+Rcyp    vout   yp     2k
+Rcyn    vout   yn     2k
+
+.tran 0.1n {tstop} 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+save v(p1) v(p2d) v(ch1) v(ch1b) v(ch2) v(ch2b) v(m3) v(m3b) v(rst) v(chop) v(ord3) i(vddm)
+run
+wrdata modectl_tran.txt v(p1) v(p2d) v(ch1) v(ch1b) v(ch2) v(ch2b) v(m3) v(m3b) v(rst) v(chop) v(ord3) i(vddm)
+.endc
+.end
