@@ -8,15 +8,15 @@
 
 *---- mode latches, open while rst is high ---------------------------------
 XMc1  chl    rst    chop   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ low threshold passes a high
-XMc2  chlb   chl    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.42   ps=2.42   $ low threshold reads the passed high
-XMc3  chlb   chl    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
-XMc4  chl    chlb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overdriven by the pin
-XMc5  chl    chlb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, restores the passed high
+XMc2  chlb   chl    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ low threshold reads the passed high
+XMc3  chlb   chl    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, keeps the threshold under the passed high
+XMc4  chl    chlb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overdriven by the pin
+XMc5  chl    chlb   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, restores the passed high
 XMo1  m3     rst    ord3   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ low threshold passes a high
-XMo2  m3b    m3     vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.42   ps=2.42   $ low threshold reads the passed high
-XMo3  m3b    m3     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
-XMo4  m3     m3b    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overdriven by the pin
-XMo5  m3     m3b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, restores the passed high
+XMo2  m3b    m3     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ low threshold reads the passed high
+XMo3  m3b    m3     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, keeps the threshold under the passed high
+XMo4  m3     m3b    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overdriven by the pin
+XMo5  m3     m3b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, restores the passed high
 Cw1   chl    vss    2f                                                                                            $ wire load estimate
 Cw2   chlb   vss    2f                                                                                            $ wire load estimate
 
@@ -31,11 +31,11 @@ Cw3   rsp    vss    2f                                                          
 *---- next state, written while p2d is high --------------------------------
 * sw is high when the next cycle is crossed: the lines are straight now, chop
 * is latched high, and rst was low at the last p1.
-XMn1  nxt    chl    ch1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.3   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, limits the current against XMr2 in reset
+XMn1  nxt    chl    ch1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, limits the current against XMr2 in reset
 XMn2  nxt    chlb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
 XMn3  sw     p2d    nxt    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ low threshold passes a high
-XMn4  swb    sw     vss    vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ low threshold reads the passed high
-XMn5  swb    sw     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, keeps the threshold under the passed high
+XMn4  swb    sw     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ low threshold reads the passed high
+XMn5  swb    sw     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, keeps the threshold under the passed high
 XMn6  sw     swb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overdriven by XMn1 and XMn3
 XMn7  sw     swb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, restores the passed high
 Cw4   nxt    vss    1f                                                                                            $ wire load estimate
@@ -46,12 +46,12 @@ Cw6   swb    vss    2f                                                          
 * as = /((p2d + swb) ch2b). The long series pull-up delays the turn-off from
 * the fall of p2d, and the weak ch2b pull-down holds the turn-on until ch2b
 * is near its rail.
-XMs1  as     p2d    ps1    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.8   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
-XMs2  ps1    swb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.8   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
+XMs1  as     p2d    ps1    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
+XMs2  ps1    swb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
 XMs3  as     ch2b   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ strong, raises the ch2b threshold
 XMs4  as     p2d    ns1    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
 XMs5  as     swb    ns1    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
-XMs6  ns1    ch2b   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=3     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, sets the break-before-make gap
+XMs6  ns1    ch2b   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, sets the break-before-make gap
 XMs7  ch1    as     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ ch1 and the ch1b driver, 0.2 pF
 XMs8  ch1    as     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ twice NMOS
 XMs9  ch1b   ch1    vss    vss  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1 ns edge on 0.6 pF at ss_cold
@@ -61,12 +61,12 @@ Cw8   ns1    vss    1f                                                          
 
 *---- crossed lines -----------------------------------------------------
 * ac = /((p2d + sw) ch1b), the mirror of the straight gate.
-XMx1  ac     p2d    px1    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.8   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
-XMx2  px1    sw     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.8   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
+XMx1  ac     p2d    px1    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
+XMx2  px1    sw     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, sets the margin to p2d
 XMx3  ac     ch1b   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ strong, raises the ch1b threshold
 XMx4  ac     p2d    nx1    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
 XMx5  ac     sw     nx1    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
-XMx6  nx1    ch1b   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=3     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, sets the break-before-make gap
+XMx6  nx1    ch1b   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak, sets the break-before-make gap
 XMx7  ch2    ac     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ ch2 and the ch2b driver, 0.2 pF
 XMx8  ch2    ac     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ twice NMOS
 XMx9  ch2b   ch2    vss    vss  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1 ns edge on 0.6 pF at ss_cold

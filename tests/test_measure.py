@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurvane import loopgain, measure
+from kurvane import loopgain, measure, post
 from kurvane.measure import MeasureError
-from kurvane.spicedata import read_wrdata
+from kurvane.spicedata import read_wrdata, write_wrdata
 
 CASES  = Path(__file__).parent / "cases"
 VDD    = 1.8
@@ -508,3 +508,136 @@ def test_edge_charge_of_a_known_pulse():
     assert charge == pytest.approx(20e-6 * 1e-9 * math.sqrt(math.pi), rel=1e-4)
     assert measure.edge_charge(time, current, 20e-9, before=0, after=12e-9) == \
         pytest.approx(charge / 2, rel=1e-3)
+
+
+# ---- mode control --------------------------------------------------------
+
+MODE_PERIOD = 100e-9
+MODE_FCLK   = 1e7
+
+
+def ramp_points(points, instant, low, high, duration):
+    """Breakpoints of a linear edge that leaves its first rail by 10% at instant."""
+    start = instant - 0.1 * duration
+    points += [(start, low), (start + duration, high)]
+
+
+def pwl(points, first):
+    """Signal from edge breakpoints, holding each level between edges."""
+    times = [0.0] + [time for time, _ in points]
+    levels = [first] + [level for _, level in points]
+    return lambda grid: np.interp(grid, times, levels)
+
+
+def modectl_record(path, gaps=(0.6e-9, 0.8e-9), margin=1.0e-9, m3_moves_at=None):
+    """Two resets with chopping between them; cycle k starts at 300 ns + k x 100 ns.
+
+    Each swap leaves p2d's 10% point by margin, the old lines take 1.2 ns and
+    the new ones start gaps[0] (straight to crossed) or gaps[1] (crossed to
+    straight) after the last old line is home. Every edge spans 1 ns from 10%
+    to 90%, so the margin to p1 is 2.5 ns less the gap.
+    """
+    duration = 1.25e-9
+    signals = {name: [] for name in ("p1", "p2d", "ch1", "ch1b", "ch2", "ch2b",
+                                     "m3", "m3b", "rst", "chop", "ord3")}
+    for cycle in range(18):
+        start = cycle * MODE_PERIOD
+        ramp_points(signals["p1"], start - 0.4e-9, 0, VDD, 1e-9)
+        ramp_points(signals["p1"], start + 45e-9, VDD, 0, 1e-9)
+        ramp_points(signals["p2d"], start + 50e-9, 0, VDD, 1e-9)
+        ramp_points(signals["p2d"], start + 93e-9, VDD, 0, 1e-9)
+
+    straight = {"ch1": VDD, "ch1b": 0.0, "ch2": 0.0, "ch2b": VDD}
+    state = "straight"
+    for cycle in range(1, 8):
+        new = "crossed" if cycle % 2 else "straight"
+        t0 = 300e-9 + cycle * MODE_PERIOD - 6.2e-9
+        old_pair, new_pair = (("ch1", "ch1b"), ("ch2", "ch2b")) if new == "crossed" else \
+            (("ch2", "ch2b"), ("ch1", "ch1b"))
+        gap = gaps[0] if new == "crossed" else gaps[1]
+        for offset, name in zip((0.0, 0.2e-9), old_pair):
+            on = straight[name] if name in ("ch1", "ch1b") else VDD - straight[name]
+            ramp_points(signals[name], t0 + margin + offset, on, VDD - on, duration)
+        for offset, name in zip((0.0, 0.1e-9), new_pair):
+            on = straight[name] if name in ("ch1", "ch1b") else VDD - straight[name]
+            ramp_points(signals[name], t0 + margin + 1.2e-9 + gap + offset, VDD - on, on,
+                        duration)
+        state = new
+    assert state == "crossed"
+    t0 = 300e-9 + 8 * MODE_PERIOD - 6.2e-9
+    for offset, name in zip((0.0, 0.2e-9, 2.0e-9, 2.1e-9), ("ch2", "ch2b", "ch1", "ch1b")):
+        ramp_points(signals[name], t0 + margin + offset,
+                    *((VDD, 0) if name in ("ch2", "ch1b") else (0, VDD)), duration)
+
+    ramp_points(signals["rst"], 250e-9, VDD, 0, 1e-9)
+    ramp_points(signals["rst"], 1150e-9, 0, VDD, 1e-9)
+    ramp_points(signals["rst"], 1350e-9, VDD, 0, 1e-9)
+    ramp_points(signals["chop"], 720e-9, VDD, 0, 1e-9)
+    ramp_points(signals["ord3"], 720e-9, 0, VDD, 1e-9)
+    m3_time = m3_moves_at or 1160e-9
+    ramp_points(signals["m3"], m3_time, 0, VDD, 1e-9)
+    ramp_points(signals["m3b"], m3_time, VDD, 0, 1e-9)
+
+    first = {"p1": 0.0, "p2d": 0.0, "ch1": VDD, "ch1b": 0.0, "ch2": 0.0, "ch2b": VDD,
+             "m3": 0.0, "m3b": VDD, "rst": VDD, "chop": VDD, "ord3": 0.0}
+    # breakpoints on a 1 ps grid, which the file's seven digits resolve
+    grid = np.unique(np.round(np.concatenate([[0.0, 1780e-9]] + [[time for time, _ in points]
+                                                                for points in signals.values()]),
+                              12))
+    columns = {f"v({name})": pwl(points, first[name])(grid) for name, points in signals.items()}
+    columns["i(vddm)"] = np.full_like(grid, -5e-6)
+    write_wrdata(path, "time", grid, columns)
+
+
+def run_modectl(tmp_path, capsys, **options):
+    modectl_record(tmp_path / "modectl_tran.txt", **options)
+    status = post.main(["modectl", "--dir", str(tmp_path), "--vdd", str(VDD), "--after-ns", "100",
+                        "--fclk", str(MODE_FCLK), "--supply", "vddm"])
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}, err
+
+
+def test_modectl_known_swaps(tmp_path, capsys):
+    status, figures, err = run_modectl(tmp_path, capsys)
+    assert status == 0, err
+    assert figures["chop_p2d_margin_ns"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["chop_gap_sc_ns"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["chop_gap_cs_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["chop_p1_margin_ns"] == pytest.approx(1.7, abs=2e-3)
+    assert figures["chop_edge_ns"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["p2d_edge_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["chop_swaps"] == 7
+    assert figures["modectl_power_uw"] == pytest.approx(9.0, rel=1e-6)
+    assert (figures["chop_order_errors"], figures["mode_moved_outside"],
+            figures["mode_moved_reset"], figures["chop_off_crossed"]) == (0, 0, 2, 0)
+
+
+def test_modectl_overlap_reads_negative(tmp_path, capsys):
+    status, figures, err = run_modectl(tmp_path, capsys, gaps=(-0.3e-9, 0.8e-9), margin=-0.2e-9)
+    assert status == 0, err
+    assert figures["chop_gap_sc_ns"] == pytest.approx(-0.3, abs=2e-3)
+    assert figures["chop_gap_cs_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["chop_p2d_margin_ns"] == pytest.approx(-0.2, abs=2e-3)
+
+
+def test_modectl_counts_a_latch_that_follows_its_pin(tmp_path, capsys):
+    status, figures, err = run_modectl(tmp_path, capsys, m3_moves_at=730e-9)
+    assert status == 0, err
+    assert (figures["mode_moved_outside"], figures["mode_moved_reset"]) == (1, 1)
+
+
+def test_modectl_rejects_missing_and_stuck_lines(tmp_path, capsys):
+    modectl_record(tmp_path / "modectl_tran.txt")
+    table = read_wrdata(tmp_path / "modectl_tran.txt")
+    columns = {name: values for name, values in table.columns.items() if name != "v(ch2b)"}
+    write_wrdata(tmp_path / "modectl_tran.txt", "time", table.scale, columns)
+    assert post.main(["modectl", "--dir", str(tmp_path), "--vdd", str(VDD), "--after-ns", "100",
+                      "--fclk", str(MODE_FCLK)]) == 1
+    assert "no column 'ch2b'" in capsys.readouterr().err
+
+    columns["v(ch2b)"] = np.where(table.scale > 500e-9, VDD / 2, table["ch2b"])
+    write_wrdata(tmp_path / "modectl_tran.txt", "time", table.scale, columns)
+    assert post.main(["modectl", "--dir", str(tmp_path), "--vdd", str(VDD), "--after-ns", "100",
+                      "--fclk", str(MODE_FCLK)]) == 1
+    assert "between its rails" in capsys.readouterr().err
