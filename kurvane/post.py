@@ -439,13 +439,17 @@ def post_modectl(args):
     p1_leave = measure.crossings(time, table["p1"], level * vdd, "rise")
     reach = period / 4
     gaps = {(STRAIGHT, CROSSED): [], (CROSSED, STRAIGHT): []}
-    p2d_margins, p1_margins, edges, p2d_edges = [], [], [], []
+    p2d_margins, p1_margins, edges, p2d_edges, windows = [], [], [], [], []
     for index in range(1, len(run_list)):
         old, new = run_list[index - 1], run_list[index]
         if old == new:
             continue
-        t_p2d = float(p2d_off[(p2d_off > run_starts[index - 1]) & (p2d_off < run_starts[index])][-1])
+        falls = p2d_off[(p2d_off > run_starts[index - 1]) & (p2d_off < run_starts[index])]
+        if falls.size == 0:
+            raise MeasureError(f"no fall of p2d before the cycle at t = {run_starts[index]:.6g} s")
+        t_p2d = float(falls[-1])
         t_p1 = measure.first_after(p1_leave, t_p2d)
+        windows.append(t_p1 - t_p2d)
         search = t_p2d - args.early_ns * 1e-9
         old_ends, new_starts, all_starts, all_ends = [], [], [], []
         for name, pmos in CHOPPER_LINES:
@@ -476,6 +480,7 @@ def post_modectl(args):
         current = mean_over(time, table[args.supply], first, first + count * period)
         emit("modectl_power_uw", abs(current) * vdd * 1e6)
 
+    emit("chop_window_ns", min(windows) * 1e9)
     emit("chop_p2d_margin_ns", min(p2d_margins) * 1e9)
     emit("chop_gap_sc_ns", min(gaps[(STRAIGHT, CROSSED)]) * 1e9)
     emit("chop_gap_cs_ns", min(gaps[(CROSSED, STRAIGHT)]) * 1e9)

@@ -3,7 +3,8 @@
 ************************************************************************
 * The divider's next state is written in p2 from the straight line ch1 and
 * taken by the line gates when p2d falls. The gates form a set-reset latch
-* that closes only after the other pair of lines is at its off rail.
+* that closes only after the other pair of lines is at its off rail. clk is
+* not used, since p2d and p1 carry every edge that the cell needs.
 .subckt kv_modectl clk rst chop ord3 p2d p1 ch1 ch1b ch2 ch2b m3 m3b vdd vss
 
 *---- mode latches, open while rst is high ---------------------------------
@@ -31,7 +32,7 @@ Cw3   rsp    vss    2f                                                          
 *---- next state, written while p2d is high --------------------------------
 * sw is high when the next cycle is crossed: the lines are straight now, chop
 * is latched high, and rst was low at the last p1.
-XMn1  nxt    chl    ch1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, limits the current against XMr2 in reset
+XMn1  nxt    chl    ch1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, limits its fight with XMr2 in reset
 XMn2  nxt    chlb   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic
 XMn3  sw     p2d    nxt    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ low threshold passes a high
 XMn4  swb    sw     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ low threshold reads the passed high

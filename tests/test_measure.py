@@ -601,6 +601,7 @@ def run_modectl(tmp_path, capsys, **options):
 def test_modectl_known_swaps(tmp_path, capsys):
     status, figures, err = run_modectl(tmp_path, capsys)
     assert status == 0, err
+    assert figures["chop_window_ns"] == pytest.approx(5.8, abs=2e-3)
     assert figures["chop_p2d_margin_ns"] == pytest.approx(1.0, abs=2e-3)
     assert figures["chop_gap_sc_ns"] == pytest.approx(0.6, abs=2e-3)
     assert figures["chop_gap_cs_ns"] == pytest.approx(0.8, abs=2e-3)
