@@ -403,7 +403,7 @@ leaving its off rail by 10%, the least over the same swaps.
      - 0.94
      - 2.83
 
-The rows of the specification hold the margin to p2d at 1 ns or more, the gaps and the margin to p1
+The project's rows hold the margin to p2d at 1 ns or more, the gaps and the margin to p1
 at 0.5 ns or more, and the counts exactly. At every corner cycle 0 was straight and the lines swapped
 at every cycle after it, a change of the pins outside reset moved no latched bit, the reset after it
 moved both, and with chop latched low the lines stayed straight in every cycle.
