@@ -7,13 +7,12 @@
 * itself each cycle. The deck that includes this sets chop.
 .include spice/kv_int1.spice
 .include spice/kv_int2.spice
-* The trapezoidal rule damped by xmu = 0.4 at the default tolerances reads the
-* offset of one tt run within 0.2 uV of reltol = 1e-5 under Gear (0.61 against
-* 0.59 uV) in a tenth of the time, and its scatter from group to group (up to
-* 10 uV) averages out over the eight groups. The rule can lose the comparator
-* latch's state (design notes 2.5), which is harmless here because the bit is
-* driven by the testbench and the comparator only loads y2.
-.options method=trap xmu=0.4
+* Gear's method at the default tolerances reads the offset of one tt run
+* within 3 uV of reltol = 1e-5 with a 5 ns step cap, in a fifth of the time,
+* and its scatter from group to group averages out over the eight groups.
+* The damped trapezoidal rule, twice as fast again, lost the state of
+* kv_modectl's next-state latch in one mismatch seed (design notes 5.2).
+.options method=gear
 
 .param tper  = {1/fclk}
 .param tclk  = 3u
