@@ -34,6 +34,10 @@ Vinn   vinns  0      pwl(0 0 2u 0.9)
 Rinn   vinns  vinn   100
 Vrst   rsts   0      pwl(0 0 2u {vdd} {trel} {vdd} {trel + 1n} 0)
 Rrst   rsts   rst    50
+Vchop  chops  0      0
+Rchop  chops  chop   1k
+Vord3  ord3s  0      0
+Rord3  ord3s  ord3   1k
 
 *---- line current probes -----------------------------------------------------
 * Each phase and select line reaches the loop filter through a 0 V source, so
@@ -52,13 +56,15 @@ Vqselpb selpb lspb   0
 Vqseln  seln  lsn    0
 Vqselnb selnb lsnb   0
 
-*---- loop filter, running from zero input -------------------------------------
+*---- loop filter and mode control, running from zero input ----------------------
 * The bench's comparator drives the DAC, so the integrators see alternating
-* bits and stay near the common mode.
+* bits and stay near the common mode. kv_modectl's gates on p1 and p2d count
+* in the line loads; chop = 0 holds the chopper lines.
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd 0                kv_bias
+XMODE  clk rst chop ord3 lp2d lp1 ch1 ch1b ch2 ch2b m3 m3b vdd 0      kv_modectl
 XINT1  vinp vinn y1p y1n vrefp vrefn vcm vcmi
 +      lp1 lp1b lp1d lp1db lp2 lp2b lp2d lp2db lsp lspb lsn lsnb
-+      vbn vcn vcp vbp rst vdd 0                                      kv_int1
++      ch1 ch1b ch2 ch2b vbn vcn vcp vbp rst vdd 0                    kv_int1
 XINT2  y1p y1n h2p h2n vrefp vrefn vcm vcmi
 +      lp1 lp1b lp1d lp1db lp2 lp2b lp2d lp2db lsp lspb lsn lsnb
 +      vbn vcn vcp vbp rst vdd 0                                      kv_int2
@@ -72,6 +78,12 @@ Cwbn   vbn   0     20f
 Cwcn   vcn   0     20f
 Cwcp   vcp   0     20f
 Cwbp   vbp   0     20f
+Cwc1   ch1   0     30f
+Cwc1b  ch1b  0     30f
+Cwc2   ch2   0     30f
+Cwc2b  ch2b  0     30f
+Cwm3   m3    0     2f
+Cwm3b  m3b   0     2f
 
 .tran 0.1n {tstop} 0 1n
 

@@ -39,7 +39,7 @@ Vcm    cms    0      pwl(0 0 2u 0.9)
 Byp    yps    0      v = v(cms) + v(vd)/2
 Byn    yns    0      v = v(cms) - v(vd)/2
 
-*---- switch gates of the loop filter, lumped --------------------------------
+*---- switch gates of the loop filter and the mode control, lumped ------------
 * Each line carries at least 1.25 times the largest gate load that the
 * clock generator bench prints for it (gate_LINE_ff, rising-edge charge over
 * vdd) at the four corners, rounded up to 5 fF. p1, the comparator's clock, and
@@ -51,7 +51,7 @@ Cgp1d  p1d   0     10f
 Cgp1db p1db  0     35f
 Cgp2   p2    0     50f
 Cgp2b  p2b   0     85f
-Cgp2d  p2d   0     5f
+Cgp2d  p2d   0     10f
 Cgp2db p2db  0     5f
 Cgsp   selp  0     10f
 Cgspb  selpb 0     25f

@@ -14,7 +14,8 @@ about 150 uW at 1.8 V. All bias comes from one 10 uA reference current.
 
 The loop is a Boser-Wooley structure with two delaying integrators and a 1-bit quantizer, with
 b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2 as ratios of the drawn capacitors. The quantizer is a StrongARM
-comparator with an SR latch, and a non-overlapping clock generator makes every phase from clk.
+comparator with an SR latch, and a non-overlapping clock generator makes every phase from clk. A
+mode pin, chop, swaps the first OTA's inputs and outputs once a cycle (section 9).
 
 ::
 
@@ -23,16 +24,17 @@ comparator with an SR latch, and a non-overlapping clock generator makes every p
                 v
      vinp --> kv_int1 --y1--> kv_int2 --y2--> kv_comp --d/db--> buffers --> dout --> kv_sinc3 --> word, valid
      vinn --> (Cs1, Cint1,    (Cs2, Cr2,        |  (StrongARM,
-               kv_ota1)        Cint2, kv_ota2)  |   SR latch)
-                ^                 ^             v
-                |                 +------- kv_dacdrv (sel = p2d AND d)
-                +------------------------------ selp/seln
+               kv_chop1,       Cint2, kv_ota2)  |   SR latch)
+               kv_ota1)           ^             v
+                ^  ^              +------- kv_dacdrv (sel = p2d AND d)
+                |  +--------------------------- selp/seln
+                +------ chopper lines <-- kv_modectl <-- chop, ord3, rst
      clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block and to kv_sinc3
 
 2. Pins
 -------
 
-The modulator's pins are listed below. The decimator's are in section 9.
+The modulator's pins are listed below. The decimator's are in section 10.
 
 =============  =========  ==========================================================
 Pin            Direction  Function
@@ -41,7 +43,9 @@ vinp, vinn     in         differential input, common mode 0.9 V
 vrefp, vrefn   in         references, 1.35 V and 0.45 V
 iref           in         10 uA bias current, sunk by kv_bias
 clk            in         1.024 MHz clock, p1 while high
-rst            in         active high, at least 8 cycles; shorts both integrators
+rst            in         active high, at least 8 cycles; shorts both integrators, latches the mode pins
+chop           in         1 chops the first integrator (section 9), taken while rst is high
+ord3           in         kept for a third-order mode, taken while rst is high; no effect yet
 dout, doutb    out        bitstream, 1 when the loop's input is positive
 vdd, vss       supply     1.7 to 1.9 V
 =============  =========  ==========================================================
@@ -145,8 +149,25 @@ input is measured over cycles 40 to 240 in 30 mismatch seeds at tt, and section 
 The input pair is a common centroid in the drawn kv_ota1, but the mismatch run uses the extracted
 kv_ota1 with the kit's mismatch models, so the layout's gradients are not in the figure.
 
-9. Decimator
-------------
+9. Chopped mode
+---------------
+
+With chop = 1 at reset, kv_chop1's two quads swap the first OTA's inputs and outputs once every
+clock cycle, so the OTA's offset and flicker noise move to 512 kHz, where the sinc3 decimator has a
+zero. Cycle 0 after reset runs straight and the quads change only between the fall of p2d and the
+rise of p1, break before make, so no charge moves through them while they switch. The loop's
+coefficients and its input range are those of the base mode. With chop = 0 the straight switches
+stay closed, in series with the OTA, and every figure of section 4 is taken that way. The table
+below gives the chopped mode's figures, each with its source and run.
+
+@@CHOPTABLE@@
+
+The residual offset with chop = 1 comes from the charge that the input quad's switches inject
+and absorb at each change, which the kit's mismatch makes unequal between the two sides. It misses
+the project's own 0.2 mV bar, and ``signoff/pending`` lists it.
+
+10. Decimator
+-------------
 
 kv_sinc3 is a sinc3 decimator by 128 on the modulator clock: three integrators at 1.024 MHz, three
 combs at 8 kHz, and a 22-bit two's-complement word clamped from a 23-bit result, so a full-scale run
@@ -179,7 +200,7 @@ the comparator has decided at the start of p1 and the output buffers have switch
 
 .. image:: kv_sinc3_routed.png
 
-10. Layout
+11. Layout
 ----------
 
 The first OTA with its CMFB, kv_ota1, is drawn by ``layout/kv_ota1.py`` (gdstk) with a

@@ -565,3 +565,67 @@ figure is from the schematic. Unless a note names another run, it comes from
    (fault_circuit_model) draws Cs1 at 9.95 um a side, so a1 = b1 fall to 0.020. In a copy with that
    patch applied, the model bench read 65.1 dB at tt (``signoff sim ... model --corner tt``, worst
    tone 516 Hz). It was not run at the other corners, nor through signoff's fault check.
+
+5. Chopped first integrator
+---------------------------
+
+5.1 Summing-node load of the input quad
+   The input quad must hold each path under 500 ohm over 0.35 to 1.3 V at both slow corners, and
+   every path is weakest near 0.93 V at ss_cold, where both halves of its gate are nearly off. The
+   sizes that meet it (NMOS 16/0.15 um, PMOS 39/0.35 um, switch_r 443.6 ohm at ss_cold) add 137 to
+   258 fF to each summing node over that range (scratch decks at ss_cold and ff_hot, schematic), so
+   Cp1 passes the architecture's 0.7 pF, of which the OTA's gates already take about 0.56 pF. That
+   budget protects the settling of int1, and the chopper cost it at most 4.6 ns: a scratch copy of
+   int1_step with the chopper lines held settled in 141.2 / 152.9 ns (ss_cold / ss_hot, straight)
+   and 141.2 / 153.0 ns (crossed), against 140.1 / 148.4 ns without the chopper (kv_ota1
+   extracted). The quads were not narrowed, because the 500 ohm budget leaves no room for it. The
+   model keeps cp1 = 0.07, which enters only through the OTA's finite gain.
+
+5.2 Integration method of the offset bench
+   int1_offset runs three transients of 44 us a sample. One tt run of its chop = 0 part gave the
+   figures below (ngspice alone on copies of the deck, schematic cells with a stand-in that held the
+   chopper lines straight, one thread each, some runs beside others).
+
+   ====================================================  ==========  ===================
+   setting                                               time        offset from drift
+   ====================================================  ==========  ===================
+   reltol = 1e-6, Gear, step cap 5 ns                    not run to  (stopped)
+                                                         the end
+   reltol = 1e-5, Gear, step cap 5 ns                    196 s       0.59 uV
+   reltol = 1e-4, Gear, step cap 20 ns                   99 s        0.75 uV
+   reltol = 1e-4, Gear, step cap 50 ns                   90 s        0.77 uV
+   reltol = 1e-4, trapezoidal with xmu = 0.4, cap 20 ns  69 s        0.90 uV
+   reltol = 1e-4, trapezoidal with xmu = 0.4             63 s        0.67 uV
+   default tolerances, Gear                              39 s        3.19 uV
+   default tolerances, trapezoidal with xmu = 0.4        19 s        0.61 uV
+   ====================================================  ==========  ===================
+
+   The damped trapezoidal rule at the default tolerances was taken first. In its 30-seed run
+   (``signoff sim signoff/kurvane.toml int1_offset --corner tt -j 5``) seed 26 read 2.17 mV with
+   chop = 1 while the others lay within 0.34 mV. In cycle 8 of that run the chopper lines changed
+   to the crossed state 60 ns into p2 and back at the end of the cycle, so y1 lost 13.5 mV. Rerun
+   under Gear from the same deck, seed 26 read -0.012 mV with no line moving outside its window.
+   As with the comparator's SR latch (note 2.8), the rule lost the state of a latch, here the next-
+   state latch of kv_modectl. The bench now integrates with Gear's method at the default
+   tolerances, and seeds 4 and 8 read -0.317 and -0.255 mV under Gear against -0.339 and -0.267 mV
+   under the damped rule, so the spread of the other seeds stands. A sample takes about 160 s.
+
+5.3 Residual offset with chop = 1
+   The architecture expects tens of microvolts from the input quad's charge-injection mismatch.
+   Over 30 seeds at tt the chopped offset spread far wider, and the row offset_chopped (abs(mean) +
+   3 sigma within 0.2 mV) is missed. It is listed in signoff/pending.
+
+5.4 Model of the chopped mode
+   With chop = 1 the model flips the sign of OTA1's offset, flicker and white noise in odd cycles.
+   The quads change in p1, when only Cint1 and the parasitic hold the summing node, so the OTA
+   turns its output round until its own input balances again and y1 + (1 + cp1) e1 keeps its value:
+
+   ::
+
+      e1 = c[n] (A1^-1(c[n] y1) + n1),   c[n] = +1 in even cycles, -1 in odd ones
+      y1' = y1 + (1 + cp1) (e1 - e1')     at each change of the quads, in p1
+
+   The chopper's own residual, from the chop = 1 run of the int1_offset testbench at the corner
+   (benches/model_offset.sp, no mismatch), is added at the input. The model bench also passes each
+   bitstream through the reference sinc3 decimator (unbounded integers) and reads the SNDR of the
+   last 512 words at 8 kS/s, in the base and the chopped mode.

@@ -185,3 +185,70 @@ and the other cells are schematics, unless a figure is named as the schematic's.
        and the OTA recovers.
      - int1_step at every corner (row int1_settling) and at every crossing, where it settles in
        138 ns or less.
+
+4. Review of the modes plan
+---------------------------
+
+The plan for the two mode pins (a chopped first integrator and a 2-1 cascade) was reviewed once
+before any of it was built, by hand and in small behavioural models, without circuit simulation.
+The chopped first integrator and the mode control are built. The cascade, its decimation and its DC
+measure are not yet, so the rows for M1, M2 and the cascade's part of M3 say what covers them now
+and what is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Through an integer sinc3 by 128 the ideal cascade's words read 89.1 dB at -6 dBFS and 1 kHz,
+       about the base mode's 88.2 dB, although its stream reads 102 dB in band. A row on the stream
+       would pass while the words fall short.
+     - Major
+     - With ord3 = 1 the decimator gains a fourth integrator and comb (sinc4), and the SNDR of
+       every mode is read on the reference decimator's words.
+     - Now: the model bench prints the SNDR of the reference sinc3's words beside the bitstream's,
+       in the base and chopped modes at every corner, and the row sndr_chopped_words holds the
+       chopped words at 80 dB. The sinc4 path and its dec_bench cases come with the cascade.
+   * - M2
+     - Y carries eight times the third difference of q2, so the triangular window reads the ideal
+       cascade 0.15% of full scale off at +half scale.
+     - Major
+     - Y's DC figures use four cascaded 51-cycle boxcars; the locked base rows keep the triangular
+       window.
+     - Comes with the cascade (its measure, its tests and its DC and agreement benches). Nothing
+       built so far reads Y.
+   * - M3
+     - The modes add about 200 MOSFETs that every base transient carries, which would take CI to
+       about an hour.
+     - Major
+     - kv_modectl under 40 MOSFETs, a faster integration method if one keeps the latch's state,
+       the overrun listed with its times.
+     - kv_modectl has 39 MOSFETs and kv_chop1 16. The damped trapezoidal rule was tried on mod_dc,
+       the 30 mod_offset seeds, the comparator bench and agree, and lost the SR latch's state at
+       every damping tried (design notes 2.5), so Gear's method stays. mod_dc at tt took 300 s
+       with the chopper and the mode control in the netlist and five other runs beside it, and
+       233 s without them beside one other run (one thread each), so the two are not a clean
+       comparison. The CI time is in the README and signoff/pending. The cascade's
+       part is timed when it is built.
+   * - M4
+     - With the DAC alternating from reset, y1's mean of 0.09 V leaks through the OTA's finite gain
+       and reads as 15 uV of offset at 75 dB, in every seed alike.
+     - Minor
+     - The DAC pattern +, -, -, + and the drift over each group of four cycles; chop = 0 is run
+       before and after chop = 1 in each sample to show that the mismatch draw is kept.
+     - int1_offset, 30 seeds at tt (rows offset_chopped and offset_draw_kept). The two chop = 0
+       figures agree exactly in every seed. The chopped row is missed (design notes 5.3).
+   * - M5
+     - An input quad led by NMOS at vcmi is half off at 1.26 V at ss_cold, and through a PMOS half
+       of about 10 kohm OTA1's input puts a pole near 28 MHz, costing about 30 degrees.
+     - Minor
+     - Each input-quad path budgeted at 500 ohm over 0.35 to 1.3 V at ss_cold and ss_hot, led by
+       its PMOS half.
+     - switch_r, rows chop_in_path and chop_out_path at both slow corners (443.6 and 889.6 ohm
+       at ss_cold), int1_step_chop at both slow corners and int1_loop_cross at every corner, and
+       both at the crossings (README).

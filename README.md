@@ -199,8 +199,8 @@ The second passes the tests.
 runs `signoff run signoff/kv_ota1.toml` and `signoff run signoff/kurvane.toml`. The project needs
 the `signoff` command, its sign-off tool, on PATH, with ngspice, Magic, Netgen, KLayout, Icarus
 Verilog, Yosys, and OpenROAD with its flow scripts in `$FLOW_HOME`. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. While the items of `signoff/pending` stand,
-the verdict for signoff/kurvane.toml is SIGNOFF OPEN.
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`, and no release is cut while such an item stands.
 
 Other targets run what CI does not, and record it.
 
