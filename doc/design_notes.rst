@@ -612,8 +612,31 @@ figure is from the schematic. Unless a note names another run, it comes from
 
 5.3 Residual offset with chop = 1
    The architecture expects tens of microvolts from the input quad's charge-injection mismatch.
-   Over 30 seeds at tt the chopped offset spread far wider, and the row offset_chopped (abs(mean) +
-   3 sigma within 0.2 mV) is missed. It is listed in signoff/pending.
+   The row offset_chopped (abs(mean) + 3 sigma within 0.2 mV over 30 seeds at tt) is missed, and
+   signoff/pending lists it. Each attempt below ran ``signoff sim signoff/kurvane.toml int1_offset
+   --corner tt`` on the schematic (kv_ota1 extracted) with the mismatch of each seed.
+
+   =====================================================  =======  ==============================
+   attempt                                                seeds    chopped offset
+   =====================================================  =======  ==============================
+   1. damped trapezoidal rule, cells of this release      30       -0.34 to +0.26 mV in 29 seeds;
+                                                                   seed 26 lost a latch (note 5.2)
+   2. Gear's method, cells of this release                30       mean 0.012 mV, sigma 0.146 mV,
+                                                                   abs(mean) + 3 sigma 0.449 mV
+   3. input quad at half its area (NMOS 8/0.15 um,        10       mean -0.041 mV, sigma 0.154 mV
+      PMOS 19.5/0.35 um), Gear, in a copy of the project
+   =====================================================  =======  ==============================
+
+   The same runs of attempt 2 read 1.98 mV with chop = 0 (sigma 0.58 mV), so chopping takes out
+   about three quarters of the spread. With an ideal 1 mV source added at OTA1's input in a copy
+   of the deck (no mismatch), the drift read -1.025 mV with chop = 0 and -0.004 mV with chop = 1, so
+   the quads remove the OTA's own offset. Halving the input quad's area left the spread where it
+   was, so the quad's own injection is not what remains. Two sensitivity runs without mismatch
+   point at the switches of kv_sc1 instead: one PMOS of the input quad drawn 2% wider moved the
+   chopped figure by -120 uV and the unchopped one by under 1 uV, while kv_sc1's p2 bottom-plate
+   PMOS (XMxpp) drawn 2% wider moved both by about +50 uV. The charge that kv_sc1's switches leave on
+   Cs1's bottom plate and the summing node lies outside the chopper, and their sizes are set by the
+   R x Cs1 budgets of the Cs1 paths. The figure of attempt 2 is the best one.
 
 5.4 Model of the chopped mode
    With chop = 1 the model flips the sign of OTA1's offset, flicker and white noise in odd cycles.

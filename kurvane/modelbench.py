@@ -304,7 +304,7 @@ def settling_figures(time_axis, signal, t0, t1, guard=5e-9, tail=1 / 6):
     last = first + below[0] if below.size else error.size
     linear = np.zeros(error.size, dtype=bool)
     linear[first:last] = True
-    if np.count_nonzero(linear) < 4:
+    if np.count_nonzero(linear) < 3:
         raise MeasureError("too few points in the linear part of the settling")
     slope, _ = np.polyfit(times[linear], np.log(error[linear]), 1)
     if slope >= 0:

@@ -235,3 +235,23 @@ def test_truncated_offset_record_fails(setup, monkeypatch):
         "offset_chopped.txt": truncate(lambda path: write_drift(path.parent, 1e-4, path.name))}})
     with pytest.raises((SpiceDataError, MeasureError)):
         modelbench.chopped_offset(setup, 0.2)
+
+
+# ---- fast steps --------------------------------------------------------------------------
+
+def sampled_step(tau, spacing, t0=100e-9, t1=580e-9):
+    time = np.concatenate((np.arange(0, t0, 1e-9), np.arange(t0, t1, spacing)))
+    return time, 0.05 * (1 - np.exp(-np.clip(time - t0, 0, None) / tau))
+
+
+def test_fast_step_fits_on_three_points():
+    # tau 3.5 ns on a 5 ns grid leaves three points between 3% and 0.03%
+    time, signal = sampled_step(3.5e-9, 5e-9)
+    figures = modelbench.settling_figures(time, signal, 100e-9, 580e-9)
+    assert figures["tau"] == pytest.approx(3.5e-9, rel=0.05)
+
+
+def test_step_faster_than_the_grid_fails():
+    time, signal = sampled_step(1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        modelbench.settling_figures(time, signal, 100e-9, 580e-9)
