@@ -281,11 +281,15 @@ def step_response(setup):
     return results
 
 
+SMALL_STEP = 0.05    # V differential
+
+
 def settling_figures(time_axis, signal, t0, t1, guard=5e-9, tail=1 / 6):
     """Closed-loop time constant and end-of-phase residual of a step.
 
     tau is fitted to the error between 3% and 0.03% of the step, where the
-    OTA has left slewing. The residual at the end of the phase cannot be
+    OTA has left slewing. A step under SMALL_STEP does not slew the OTA, and
+    a fast one leaves too few points there, so its fit starts at 30%. The residual at the end of the phase cannot be
     told from the final value directly, so it is bounded by the drift over
     the last sixth of the phase, against the step.
     """
@@ -298,13 +302,13 @@ def settling_figures(time_axis, signal, t0, t1, guard=5e-9, tail=1 / 6):
     inside = (time_axis > t0) & (time_axis < t_end)
     error = np.abs(signal[inside] - y_end) / abs(step)
     times = time_axis[inside] - t0
-    slewing = np.nonzero(error > 3e-2)[0]
+    slewing = np.nonzero(error > (0.3 if abs(step) < SMALL_STEP else 3e-2))[0]
     first = slewing[-1] + 1 if slewing.size else 0
     below = np.nonzero(error[first:] < 3e-4)[0]
     last = first + below[0] if below.size else error.size
     linear = np.zeros(error.size, dtype=bool)
     linear[first:last] = True
-    if np.count_nonzero(linear) < 3:
+    if np.count_nonzero(linear) < 4:
         raise MeasureError("too few points in the linear part of the settling")
     slope, _ = np.polyfit(times[linear], np.log(error[linear]), 1)
     if slope >= 0:

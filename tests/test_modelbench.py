@@ -239,19 +239,19 @@ def test_truncated_offset_record_fails(setup, monkeypatch):
 
 # ---- fast steps --------------------------------------------------------------------------
 
-def sampled_step(tau, spacing, t0=100e-9, t1=580e-9):
+def sampled_step(tau, spacing, size=0.2, t0=100e-9, t1=580e-9):
     time = np.concatenate((np.arange(0, t0, 1e-9), np.arange(t0, t1, spacing)))
-    return time, 0.05 * (1 - np.exp(-np.clip(time - t0, 0, None) / tau))
+    return time, size * (1 - np.exp(-np.clip(time - t0, 0, None) / tau))
 
 
-def test_fast_step_fits_on_three_points():
-    # tau 3.5 ns on a 5 ns grid leaves three points between 3% and 0.03%
-    time, signal = sampled_step(3.5e-9, 5e-9)
+def test_small_fast_step_fits_from_thirty_percent():
+    # tau 3 ns on a 5 ns grid: two points between 3% and 0.03%, four from 30%
+    time, signal = sampled_step(3e-9, 5e-9, size=0.02)
     figures = modelbench.settling_figures(time, signal, 100e-9, 580e-9)
-    assert figures["tau"] == pytest.approx(3.5e-9, rel=0.05)
+    assert figures["tau"] == pytest.approx(3e-9, rel=0.05)
 
 
-def test_step_faster_than_the_grid_fails():
-    time, signal = sampled_step(1e-9, 5e-9)
+def test_large_fast_step_fails():
+    time, signal = sampled_step(3e-9, 5e-9, size=0.2)
     with pytest.raises(MeasureError):
         modelbench.settling_figures(time, signal, 100e-9, 580e-9)
