@@ -156,11 +156,24 @@ With chop = 1 at reset, kv_chop1's two quads swap the first OTA's inputs and out
 clock cycle, so the OTA's offset and flicker noise move to 512 kHz, where the sinc3 decimator has a
 zero. Cycle 0 after reset runs straight and the quads change only between the fall of p2d and the
 rise of p1, break before make, so no charge moves through them while they switch. The loop's
-coefficients and its input range are those of the base mode. With chop = 0 the straight switches
+coefficients are those of the base mode. With chop = 0 the straight switches
 stay closed, in series with the OTA, and every figure of section 4 is taken that way. The table
 below gives the chopped mode's figures, each with its source and run.
 
-@@CHOPTABLE@@
+==========================================  ==============================  ========================================
+Figure                                      Value                           Source and run
+==========================================  ==============================  ========================================
+SNDR on the decimator's words, -6 dBFS,     80.78 dB (ff_hot),              model, model bench at every corner
+worst of 0.5, 1, 2 and 3 kHz                82.70 dB (ss_cold)              (row sndr_chopped_words)
+SNDR on the bitstream, same tones           82.60 dB (tt) to 83.19 dB       model, model bench (sndr_chop_db)
+                                            (ss_cold)
+DC tracking at +half scale                  0.064% of full scale            schematic, kv_ota1 extracted, mod_chop_dc,
+                                                                            tt
+Analog power                                154.1 uW                        the same run
+Input range                                 not measured with chop = 1      section 6 gives the base mode's
+Offset of int1, abs(mean) + 3 sigma,        0.449 mV (mean 0.012 mV,        schematic, int1_offset, 30 seeds at tt
+30 seeds                                    sigma 0.146 mV)
+==========================================  ==============================  ========================================
 
 The residual offset with chop = 1 comes from the charge that the input quad's switches inject
 and absorb at each change, which the kit's mismatch makes unequal between the two sides. It misses

@@ -71,32 +71,31 @@ so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.
 ## 2. Results
 
 The table gives each row of the specification with the run that made it: `signoff run
-signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit e6a4578), with its values in `build/signoff/kurvane/spec/values.csv`. That run ended SIGNOFF
-PASS, with every row met and the three planted faults of this configuration caught. The first OTA,
-kv_ota1, is drawn. Every bench that instantiates it simulates its netlist extracted by Magic
-(capacitance only), and each run folder's `cells.spice` says so. signoff's table labels those
-figures "schematic", since the other cells are still schematics; `signoff/pending` lists that as a
-tool item, and `make extracted_check`, which `make test` runs, confirms the extracted netlist in
-each run of ota1_ac, int1_step, int1_loop, model and agree. Every other cell is a schematic with
-junction areas and estimated wire loads, and every figure is at the kit's models for the corner.
-The datasheet's tables (`doc/datasheet_tables.rst`) were written from the same run by
-`make datasheet`.
+signoff/kurvane.toml` on this machine (@@RUN@@), with its values in
+`build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
+instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
+`cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
+still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
+`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step, int1_loop, model
+and agree. Every other cell is a schematic with junction areas and estimated wire loads, and every
+figure is at the kit's models for the corner. kv_chop1 and kv_modectl are in the circuit of every
+row, with chop = 0, so the straight switches of both quads sit in series with OTA1. The datasheet's
+tables (`doc/datasheet_tables.rst`) were written from the same run by `make datasheet`.
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
-| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt, ss_cold, ss_hot), 0.025% (ff_hot) | mod_dc, all |
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt), 0.034% (ss_cold), 0.015% (ss_hot), 0.025% (ff_hot) | mod_dc, all |
 | DC tracking at -half scale | <= 1% FS | 0.0049% | mod_neg, tt |
-| Analog power, supply and references | <= 360 uW | 153 uW | mod_dc, tt |
-| OTA1 DC gain in the p2 network | >= 60 dB | 74.8 dB (ss_hot) to 76.2 dB (ss_cold) | ota1_ac, all |
-| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.1 ns (ss_cold), 148.4 ns (ss_hot) | int1_step |
-| int1 phase margin, differential | >= 60 deg | 72.1 deg (ss_cold) | int1_loop, all |
-| int1 phase margin, CMFB | >= 45 deg | 82.1 deg (tt) | int1_loop, all |
+| Analog power, supply and references | <= 360 uW | 152.8 uW | mod_dc, tt |
+| OTA1 DC gain in the p2 network | >= 60 dB | 75.0 dB (ss_hot) to 76.1 dB (ss_cold) | ota1_ac, all |
+| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.5 ns (ss_cold), 152.7 ns (ss_hot) | int1_step |
+| int1 phase margin, differential | >= 60 deg | 71.0 deg (ss_cold) | int1_loop, all |
+| int1 phase margin, CMFB | >= 45 deg | 84.4 deg (tt) | int1_loop, all |
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
-| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.44 mV (stretch met) | mod_offset, tt |
-| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 81.38 dB (ss_hot) to 82.84 dB (ss_cold), stretch missed | model, all |
-| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.000% (ss_hot) to 0.059% (ff_hot) | agree, all |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.95 mV (stretch met) | mod_offset, tt |
+| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 82.10 dB (ss_cold) to 82.84 dB (tt), stretch missed | model, all |
+| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.020% (tt, ss_cold, ss_hot) to 0.059% (ff_hot) | agree, all |
 | Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 106 | dec_bench |
 | Decimator output bits X or Z after reset (RTL, Icarus) | 0 | 0 | dec_reset |
 | Decimator route violations (stock OpenROAD flow, sky130hd) | 0 | 0 | dec_flow |
@@ -107,13 +106,14 @@ periodic noise analysis). The 86 dB stretch is under this loop's quantization fl
 as the architecture expects. Design notes 4 give the model's parameters and every figure.
 
 The second configuration, `signoff run signoff/kv_ota1.toml`, signs off the drawn OTA on its own
-with DRC (KLayout and Magic), LVS, extraction and the gain row at every corner. In CI it gave
-SIGNOFF PASS, with a gain of 74.8 dB (ss_hot) to 76.2 dB (ss_cold) on the extracted netlist.
+with DRC (KLayout and Magic), LVS, extraction and the gain row at every corner. In the same run it
+gave SIGNOFF PASS, with a gain of 75.0 dB (ss_hot) to 76.1 dB (ss_cold) on the extracted netlist.
 
-The table below sets the extracted kv_ota1 beside its schematic in the same benches. The schematic
-figures come from `signoff sim signoff/kurvane.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot
---schematic` on the circuits of this release. The schematic of kv_ota1 carries no wire loads, since
-the extraction replaced them.
+The table below sets the extracted kv_ota1 beside its schematic in the same benches. Both columns
+come from the release before the chopper quads joined kv_int1 (the schematic column from
+`signoff sim signoff/kurvane.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot --schematic`, the other
+from CI at commit e6a4578) and were not rerun with the quads in series. The schematic of kv_ota1
+carries no wire loads, since the extraction replaced them.
 
 | figure | schematic | extracted (CI) |
 |---|---|---|
@@ -125,29 +125,67 @@ the extraction replaced them.
 
 The project adds rows of its own from the design review, each at the corners that bear on it. They
 hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, and 14.7 ns in p1
-against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.0 dB at ss_hot against
-60 dB), the operating point of every held-phase bench (within 2.75 mV of its transient against
+against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against
+60 dB), the operating point of every held-phase bench (within 3.46 mV of its transient against
 5 mV), the comparator's decision at 1 mV (1.58 ns at ss_cold against 20 ns, with at least 487 ns of
-its window left), the clock generator's non-overlap gaps (5.36 ns and more) and the lead of p1 and
-p2 over their delayed copies (2.18 ns and more) against 1.5 ns, and the loads that the comparator
-bench lumps.
+its window left), the clock generator's non-overlap gaps and the lead of p1 and p2 over their
+delayed copies against 1.5 ns, and the loads that the comparator bench lumps. Section 3 gives the
+rows of the chopped mode and of the mode control.
 
-The offset spread is the circuit's. Over the 30 seeds the mean is -0.08 mV and the sigma 0.45 mV,
-and every seed lies between -1.15 and +0.79 mV. An earlier run read one seed at -5.9 mV. That was
+The offset spread is the circuit's. Over the 30 seeds the mean is -0.15 mV and the sigma 0.60 mV,
+and every seed lies between -1.32 and +1.50 mV. An earlier run read one seed at -5.9 mV. That was
 the trapezoidal rule, which held the comparator's SR latch at its metastable point, so the bitstream
-held a bit that the DAC never used. The modulator benches now integrate with Gear's method, and the
+held a bit that the DAC never used. The modulator benches integrate with Gear's method, and the
 bitstream measure fails on a bit that changes within its cycle inside the window (design notes 2.8).
 
-Every part of the specification is built, and every binding row is met. What is still open is
-listed with its reason in `signoff/pending`, which CI prints: the run time of CI against its
-30-minute aim (section 6) and the "schematic" label that signoff puts on figures from the extracted
-kv_ota1.
+Every binding row of the specification is met with the mode control and the chopper in the circuit.
+What is still open is listed with its reason in `signoff/pending`, which CI prints: the chopped
+offset, which misses the project's 0.2 mV, the third-order cascade and its decimation, which are
+not built yet, the run time of CI against its 30-minute aim (section 7) and the "schematic" label
+that signoff puts on figures from the extracted kv_ota1. With the chopped offset pending the
+verdict is SIGNOFF OPEN.
 
 `doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of a clean-clone CI run (schematic
 cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
 draws the same plot into `build/mod_dc_tt.png`.
 
-## 3. Corner crossings
+## 3. Chopped mode
+
+With chop = 1 at reset, kv_modectl swaps kv_chop1's quads once a cycle, so OTA1's offset and flicker
+noise move to 512 kHz, where the sinc3 has a zero. The rows below are the project's own, held at the
+specification's limits where one applies. They come from the run of section 2 (schematic cells,
+kv_ota1 extracted; the model rows from the model with parameters from block runs at each corner).
+
+| row | limit | result | bench, corners |
+|---|---|---|---|
+| Input-quad path, worst over 0.35 to 1.35 V, both states | <= 500 ohm | 443.6 ohm (ss_cold), 293.3 ohm (ss_hot) | switch_r, slow corners |
+| Output-quad path, worst over 0.35 to 1.35 V, both states | <= 1000 ohm | 889.6 ohm (ss_cold), 594.1 ohm (ss_hot) | switch_r, slow corners |
+| int1 settling with chop = 1, cycle 0 (straight) / cycle 1 (crossed) | <= 300 ns | 140.5 / 141.2 ns (ss_cold), 152.7 / 153.9 ns (ss_hot) | int1_step_chop |
+| int1 phase margin with the quads crossed, differential / CMFB | >= 60 / 45 deg | 71.0 deg (ss_cold) / 84.4 deg (tt) | int1_loop_cross, all |
+| Chopped offset of int1, abs(mean) + 3 sigma, 30 seeds | <= 0.2 mV | 0.449 mV, missed (pending) | int1_offset, tt |
+| The two chop = 0 offsets of each seed agree | <= 1 uV | 0 uV in every seed | int1_offset, tt |
+| DC tracking at +half scale with chop = 1 | <= 1% FS | 0.064% | mod_chop_dc, tt |
+| Analog power with chop = 1 | <= 360 uW | 154.1 uW | mod_chop_dc, tt |
+| Model SNDR with chop = 1, on the reference decimator's words (model) | >= 80 dB | 80.78 dB (ff_hot) to 82.70 dB (ss_cold) | model, all |
+| Chopper lines: from the fall of p2d to the first line moving | >= 1 ns | 1.30 ns (ff_hot) | modectl, all |
+| Chopper lines: break before make, both directions | >= 0.5 ns | 1.26 ns (ff_hot) | modectl, all |
+| Chopper lines: from the last line settled to the rise of p1 | >= 0.5 ns | 1.72 ns (ff_hot) | modectl, all |
+| Swaps out of order, latched bits moved outside reset, crossed cycles with chop = 0 | 0 | 0 | modectl, all |
+| Latched bits taken in reset after both pins changed | 2 | 2 | modectl, all |
+
+The model bench also prints, without rows, the bitstream SNDR with chop = 1 (82.60 dB at tt to
+83.19 dB at ss_cold, against 82.10 to 82.84 dB without chopping) and the base mode's SNDR on the
+decimator's words (79.05 dB at ff_hot to 80.57 dB at ss_cold). The words read lowest for the 3 kHz
+tone, which the sinc3 attenuates by about 6.4 dB before the noise folded from above the band is added.
+The chopper's residual at each corner without mismatch (model_offset deck) read -0.14 mV at ss_cold
+and within 0.03 mV elsewhere.
+
+The chopped offset misses its bar. Over 30 seeds it reads a mean of 0.012 mV and a sigma of
+0.146 mV, against 1.98 mV (sigma 0.58 mV) with chop = 0 in the same runs. Halving the input quad's
+area left the spread unchanged, and sensitivity runs place the residual in the charge that
+kv_sc1's switches inject outside the chopper (design notes 5.3).
+
+## 4. Corner crossings
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
 ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
@@ -175,7 +213,7 @@ before the modulator testbench moved to Gear's method (design notes 2.8). The th
 the lead of p2 (1.64 ns against 1.5 ns) and the CMFB margin of int2 (54.5 deg against 45 deg), both
 at that crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB).
 
-## 4. Layout
+## 5. Layout
 
 kv_ota1 is drawn by `layout/kv_ota1.py` (gdstk), which `make layout` runs to write
 `build/gds/kv_ota1.gds`. The input pair is a common centroid over two rows with dummies at the
@@ -185,7 +223,7 @@ cell is 5211 um^2 and Magic extracts 380 fF of wiring capacitance (signoff run o
 signoff/kv_ota1.toml). `doc/kv_ota1_layout.png` is rendered by `make layout_png`
 (scripts/render_layout.py, KLayout's Python module).
 
-## 5. Use
+## 6. Use
 
 Two commands do all the set-up on a fresh machine (a Python virtual environment in `.venv` with the
 pinned packages of `requirements.txt`). The first runs the main job: the modulator at tt with the
@@ -213,9 +251,9 @@ Other targets run what CI does not, and record it.
 | `make overload_model`, `make overload_tran` | the model's largest stable input; a transistor run that overloads and recovers after rst |
 | `make flow`, `make flow_fmax`, `make flow_png` | the decimator through the stock OpenROAD flow, its highest clock, its picture |
 | `make dec_cases` | the decimator's bitstream cases in `tests/cases/`, from the model |
-| `make crossings` | the block benches at the corner crossings (section 3) |
+| `make crossings` | the block benches at the corner crossings (section 4) |
 
-## 6. Run time
+## 7. Run time
 
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
@@ -231,7 +269,7 @@ the 39 modulator transients, and 31 min 35 s and 32 min 9 s in the two runs befo
 run, with other simulations sharing the machine, took 36 minutes 27 seconds.
 `signoff/pending` lists the overrun.
 
-## 7. Review runs
+## 8. Review runs
 
 These runs answer the design review and are not rows of the specification. The kv_ota1 in them is
 the extracted one.
@@ -251,7 +289,7 @@ The noise figures are estimates from .noise on the OTA held in the integrating p
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
 model folds (design notes 4).
 
-## 8. Layout of the tree
+## 9. Layout of the tree
 
 | path | content |
 |---|---|
