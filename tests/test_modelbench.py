@@ -217,3 +217,41 @@ def test_run_deck_swaps_leaf_includes_for_the_netlist(setup, monkeypatch, tmp_pa
     assert deck[2] == f".include {setup.netlist}"
     assert ".include spice/kv_int1.spice" in deck
     assert not any(line.startswith(".include spice/kv_ota1") for line in deck)
+
+
+# ---- chopper residual -------------------------------------------------------------------
+
+def test_chopped_offset_from_the_drift(setup, monkeypatch):
+    from test_post import write_drift
+    fake_runs(monkeypatch, files={"offset": {
+        "offset_chopped.txt": lambda path: write_drift(path.parent, -30e-6, path.name)}})
+    assert modelbench.chopped_offset(setup, 0.2) == pytest.approx(-30e-6, rel=1e-3)
+    assert modelbench.chopped_offset(setup, 0.1) == pytest.approx(-60e-6, rel=1e-3)
+
+
+def test_truncated_offset_record_fails(setup, monkeypatch):
+    from test_post import write_drift
+    fake_runs(monkeypatch, files={"offset": {
+        "offset_chopped.txt": truncate(lambda path: write_drift(path.parent, 1e-4, path.name))}})
+    with pytest.raises((SpiceDataError, MeasureError)):
+        modelbench.chopped_offset(setup, 0.2)
+
+
+# ---- fast steps --------------------------------------------------------------------------
+
+def sampled_step(tau, spacing, size=0.2, t0=100e-9, t1=580e-9):
+    time = np.concatenate((np.arange(0, t0, 1e-9), np.arange(t0, t1, spacing)))
+    return time, size * (1 - np.exp(-np.clip(time - t0, 0, None) / tau))
+
+
+def test_small_fast_step_fits_from_thirty_percent():
+    # tau 3 ns on a 5 ns grid: two points between 3% and 0.03%, four from 30%
+    time, signal = sampled_step(3e-9, 5e-9, size=0.02)
+    figures = modelbench.settling_figures(time, signal, 100e-9, 580e-9)
+    assert figures["tau"] == pytest.approx(3e-9, rel=0.05)
+
+
+def test_large_fast_step_fails():
+    time, signal = sampled_step(3e-9, 5e-9, size=0.2)
+    with pytest.raises(MeasureError):
+        modelbench.settling_figures(time, signal, 100e-9, 580e-9)
