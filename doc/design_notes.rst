@@ -652,3 +652,23 @@ figure is from the schematic. Unless a note names another run, it comes from
    (benches/model_offset.sp, no mismatch), is added at the input. The model bench also passes each
    bitstream through the reference sinc3 decimator (unbounded integers) and reads the SNDR of the
    last 512 words at 8 kS/s, in the base and the chopped mode.
+
+5.5 Load of kv_modectl on p2d
+   kv_modectl reads p2d with four small gates and p1 with one. Once the clock generator bench carried
+   it, the gate charge on p2d read 4.94 fF at tt, 5.07 fF at ss_hot and 5.25 fF at ff_hot
+   (``signoff sim signoff/kurvane.toml clkgen``), over the 5 fF that the comparator bench lumps on
+   that line. The comparator bench now lumps 10 fF on p2d (1.25 times the largest load, rounded up
+   to 5 fF, the rule of its other lines), and the row comp_bench_load_p2d follows it. The bench's
+   first run with the chopper in kv_int1 had failed outright, because its kv_int1 instance lacked the
+   four chopper lines.
+
+5.6 Step fit under the planted model fault
+   With Cs1 drawn for the wrong MIM density (the planted fault fault_circuit_model), the first
+   integrator's step in the model's step deck is only 24 mV and settles with a time constant of
+   about 3 ns. At the deck's 5 ns step cap only two or three points fell between 3% and 0.03% of
+   the step, so the model bench stopped with "too few points in the linear part of the settling",
+   and the sign-off run counted the fault as not caught, because the row gave no value. A step under
+   50 mV does not slew the OTA, so its fit now starts at 30% of the step, and the fit needs four
+   points again. With the fault applied in a copy of the project, the model bench then read
+   65.4 dB at tt and 63.7 dB at ff_hot (``signoff sim signoff/kurvane.toml model --corner
+   tt,ff_hot``). The base steps of 0.27 and 0.18 V keep the 3% bound.

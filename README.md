@@ -71,7 +71,8 @@ so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.
 ## 2. Results
 
 The table gives each row of the specification with the run that made it: `signoff run
-signoff/kurvane.toml` on this machine (@@RUN@@), with its values in
+signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
+commit efd935e), with its values in
 `build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
@@ -128,8 +129,9 @@ hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, an
 against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against
 60 dB), the operating point of every held-phase bench (within 3.46 mV of its transient against
 5 mV), the comparator's decision at 1 mV (1.58 ns at ss_cold against 20 ns, with at least 487 ns of
-its window left), the clock generator's non-overlap gaps and the lead of p1 and p2 over their
-delayed copies against 1.5 ns, and the loads that the comparator bench lumps. Section 3 gives the
+its window left), the clock generator's non-overlap gaps (5.27 ns and more) and the lead of p1 and
+p2 over their delayed copies (2.18 ns and more) against 1.5 ns, and the loads that the comparator
+bench lumps (the clock bench carries kv_modectl on p1 and p2d too). Section 3 gives the
 rows of the chopped mode and of the mode control.
 
 The offset spread is the circuit's. Over the 30 seeds the mean is -0.15 mV and the sigma 0.60 mV,
@@ -153,7 +155,7 @@ draws the same plot into `build/mod_dc_tt.png`.
 
 With chop = 1 at reset, kv_modectl swaps kv_chop1's quads once a cycle, so OTA1's offset and flicker
 noise move to 512 kHz, where the sinc3 has a zero. The rows below are the project's own, held at the
-specification's limits where one applies. They come from the run of section 2 (schematic cells,
+specification's limits where one applies. They come from the CI run of section 2 (schematic cells,
 kv_ota1 extracted; the model rows from the model with parameters from block runs at each corner).
 
 | row | limit | result | bench, corners |
@@ -189,29 +191,41 @@ kv_sc1's switches inject outside the chopper (design notes 5.3).
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
 ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
-`build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The table
-below gives the main figures of one such run on this machine, with the bias network and the drawn
-kv_ota1 of this release. The sf and fs crossings are at 1.7 V with typical passives. Every figure
-met its bar.
+`build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The sf
+and fs crossings are at 1.7 V with typical passives. The table below gives the main figures. The
+rows of ota1_ac, int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r and modectl come
+from this release, with kv_chop1 and kv_modectl in the circuit (`make crossing_BENCH` for each of
+them, run beside the CI of section 2; int1_step and int1_step_chop at sf_hot timed out there and
+were run again alone). The rows of int2_loop, clkgen and comp come from the release before, whose
+crossing run used the same cells for those benches except that the clock bench did not yet carry
+kv_modectl and the comparator bench lumped 5 fF on p2d; they were not rerun. Every figure met its
+bar.
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
-| OTA1 gain, dB | >= 60 | 73.9 | 73.5 | 74.8 | 74.6 | 73.6 | 73.2 | 77.8 | 76.2 |
-| OTA1 gain over the swing, dB | >= 60 | 71.5 | 64.7 | 63.5 | 72.7 | 71.1 | 63.9 | 73.9 | 63.5 |
-| int1 settling, ns | <= 300 | 109.4 | 118.8 | 116.9 | 137.4 | 129.5 | 134.0 | 120.0 | 129.4 |
-| int1 wrong-way swing of y1, mV | | 837 | 817 | 829 | 895 | 867 | 853 | 866 | 842 |
-| int1 phase margin, differential / CMFB, deg | >= 60 / 45 | 71.5 / 90.1 | 77.2 / 88.4 | 77.8 / 84.4 | 78.7 / 78.6 | 79.0 / 83.8 | 80.6 / 82.9 | 75.2 / 85.6 | 78.4 / 84.0 |
+| OTA1 gain, dB | >= 60 | 73.9 | 73.6 | 75.0 | 74.5 | 73.5 | 73.4 | 77.7 | 76.3 |
+| OTA1 gain over the swing, dB | >= 60 | 71.5 | 64.7 | 63.6 | 72.6 | 71.0 | 64.0 | 73.9 | 63.5 |
+| int1 settling, chop = 0, ns | <= 300 | 110.6 | 124.0 | 123.2 | 142.0 | 132.3 | 139.3 | 123.6 | 135.3 |
+| int1 settling, chop = 1, straight / crossed, ns | <= 300 | 110.6 / 110.8 | 124.0 / 124.7 | 123.2 / 124.2 | 142.1 / 144.3 | 132.3 / 133.5 | 139.3 / 140.3 | 123.6 / 124.7 | 135.1 / 136.2 |
+| int1 wrong-way swing of y1, chop = 0, mV | | 730 | 708 | 716 | 801 | 776 | 753 | 759 | 731 |
+| int1 phase margin, differential / CMFB, straight, deg | >= 60 / 45 | 71.1 / 89.8 | 77.8 / 90.6 | 78.4 / 87.3 | 79.2 / 81.5 | 78.7 / 85.1 | 80.3 / 85.1 | 76.3 / 87.3 | 79.0 / 86.3 |
+| int1 phase margin, differential / CMFB, crossed, deg | >= 60 / 45 | 71.1 / 89.8 | 77.8 / 90.6 | 78.4 / 87.2 | 79.2 / 81.5 | 78.7 / 85.1 | 80.3 / 85.1 | 76.3 / 87.3 | 79.0 / 86.3 |
 | int2 phase margin, differential / CMFB, deg | >= 60 / 45 | 72.9 / 63.0 | 74.1 / 65.2 | 74.4 / 63.8 | 74.1 / 54.5 | 73.7 / 57.4 | 75.0 / 59.0 | 73.5 / 60.2 | 74.6 / 61.0 |
 | R x Cs1, p2 from vrefp / vrefn / p1, ns | <= 5 / 5 / 40 | 2.91 / 2.63 / 10.4 | 2.05 / 2.23 / 6.05 | 1.42 / 1.53 / 3.96 | 1.69 / 1.25 / 3.71 | 2.86 / 2.26 / 6.48 | 2.14 / 2.12 / 5.21 | 1.93 / 1.91 / 7.45 | 1.81 / 2.15 / 5.65 |
+| chopper paths, input / output quad, ohm | <= 500 / 1000 | 444 / 890 | 293 / 594 | 187 / 378 | 130 / 265 | 330 / 662 | 252 / 508 | 225 / 456 | 217 / 440 |
+| chopper lines: p2d margin / gaps / p1 margin, ns | >= 1 / 0.5 / 0.5 | 2.63 / 1.59 / 2.53 | 2.27 / 2.14 / 3.05 | 1.70 / 1.44 / 2.23 | 1.38 / 0.83 / 1.41 | 2.64 / 1.18 / 2.83 | 2.21 / 1.74 / 3.27 | 1.97 / 1.38 / 2.13 | 1.83 / 1.87 / 2.35 |
 | clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 7.87 / 7.82 | 9.34 / 9.16 | 6.45 / 6.38 | 5.06 / 4.13 | 8.25 / 7.59 | 8.84 / 7.81 | 6.28 / 6.05 | 7.53 / 7.73 |
 | clock leads p1 / p2, ns | >= 1.5 | 3.38 / 3.31 | 3.75 / 3.75 | 2.26 / 2.44 | 1.82 / 1.64 | 3.01 / 2.74 | 2.96 / 2.92 | 2.26 / 2.19 | 2.41 / 2.58 |
 | comparator decision at 1 mV, ns | <= 20 | 1.58 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
 
-int1_step settles slowest at ff, 1.9 V, -40 C with high passives, and mod_dc there tracked the
-+half-scale input to 0.0147% of full scale at 162 uW. That mod_dc run used the trapezoidal rule,
-before the modulator testbench moved to Gear's method (design notes 2.8). The thinnest figures are
-the lead of p2 (1.64 ns against 1.5 ns) and the CMFB margin of int2 (54.5 deg against 45 deg), both
-at that crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB).
+int1_step settles slowest at ff, 1.9 V, -40 C with high passives (142.0 ns, 144.3 ns crossed), where
+the chopper lines are also tightest, with 0.83 ns between the two pairs against the 0.5 ns bar.
+mod_dc at that crossing, under Gear's method, tracked the +half-scale input to 0.034% of full scale
+at 162.0 uW (design notes 2.5, before kv_chop1 and kv_modectl joined the circuit; not rerun). The
+thinnest older figures are the lead of p2 (1.64 ns against 1.5 ns) and the CMFB margin of int2
+(54.5 deg against 45 deg), both at that crossing, and the gain over the swing at the hot crossings
+(63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
+latched bit moved outside reset).
 
 ## 5. Layout
 
@@ -256,23 +270,38 @@ Other targets run what CI does not, and record it.
 ## 7. Run time
 
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
-minutes on eight cores. Neither is met since the modulator benches moved to Gear's method (design
-notes 2.8). In the CI run of section 2, from the deck's writing to the end of its log, mod_dc took
-258 to 284 s, mod_neg 277 s and the 30 mod_offset seeds 264 to 391 s, with eight runs sharing this
-machine's 8 cores. The agreement bench, which runs one more modulator transient beside its block
-runs, took 317 to 360 s a corner, the model bench 90 to 113 s and the decimator's flow 196 s. Under
-the trapezoidal rule the transients took 145 to 170 s, but that rule gave decisions that the circuit
-would not. The KLU solver, which the modulator and comparator benches now use, took about 10% off a
-transient with the same steps, and looser time-step tolerances lost the latch's state (design notes
-2.5). The whole of CI took 33 minutes 1 second on a clean clone with an empty HOME, most of it in
-the 39 modulator transients, and 31 min 35 s and 32 min 9 s in the two runs before it. An earlier
-run, with other simulations sharing the machine, took 36 minutes 27 seconds.
-`signoff/pending` lists the overrun.
+minutes on eight cores. Neither is met. In the CI run of section 2, from the deck's writing to the
+end of its log, mod_dc took 326 to 357 s, mod_neg 351 s, mod_chop_dc 338 s and the 30 mod_offset
+seeds 320 to 416 s, with eight runs sharing this machine's 8 cores. The agreement bench, which runs
+one more modulator transient beside its block runs, took 321 to 377 s a corner, the model bench
+183 to 191 s, and each of the 30 int1_offset samples (three transients of the first integrator)
+157 to 182 s. The whole of CI took 56 minutes 31 seconds on a clean clone with an empty HOME. The
+corner crossings of section 4 ran beside it at the lowest priority, so the
+figure is somewhat high. The release before the chopper took 28 min 38 s to 33 min 1 s.
+
+The modulator benches keep Gear's method. The trapezoidal rule damped by xmu halved the time of a
+mod_dc run at tt, but the comparator's SR latch lost its state at every damping tried, as the table
+below shows (design notes 2.5, runs through `signoff sim` at tt, side by side on one thread each).
+
+| method | steps, accepted / rejected | time | mod_dc at tt | bits changed within their cycle |
+|---|---|---|---|---|
+| Gear, KLU (kept) | 76247 / 29353 | 233 s | 0.0049% FS, 152.8 uW | none |
+| trapezoidal, xmu = 0.4 | 37402 / 7472 | 105 s | 0.034% FS, 153.1 uW | cycles 0 and 27 |
+| trapezoidal, xmu = 0.45 | 38828 / 8141 | 114 s | failed in cycle 56 | 2 cycles |
+| trapezoidal, xmu = 0.3 | 38872 / 11811 | 130 s | failed in cycle 92 | 13 cycles |
+| trapezoidal, xmu = 0.2 | 39660 / 13933 | 137 s | failed in cycle 40 | 59 cycles |
+
+At xmu = 0.4, 26 of the 30 mod_offset seeds and the agreement bench at ss_cold, ss_hot and ff_hot
+failed on such a bit, and the comparator bench ran 9% slower for the same figures. mod_dc at the
+crossing ff, 1.9 V, -40 C with high passives, under Gear, read 0.034% FS at 162.0 uW. The offset
+bench of the chopped mode also keeps Gear's method, since the damped rule lost a latch of kv_modectl
+in one seed (design notes 5.2). `signoff/pending` lists the overrun.
 
 ## 8. Review runs
 
 These runs answer the design review and are not rows of the specification. The kv_ota1 in them is
-the extracted one.
+the extracted one. They ran on the release before the chopper quads joined kv_int1 and were not
+rerun, except switch_r, whose figures at both slow corners are unchanged in the CI run of section 2.
 
 | run | figure | result |
 |---|---|---|
