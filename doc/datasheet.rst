@@ -94,9 +94,9 @@ of the sign-off run against its 30-minute aim, and a labelling fault of the sign
 5. Typical performance
 ----------------------
 
-The model's spectrum at -6 dBFS at the worst corner and its SNDR against input amplitude are shown
-below. Both come from the model with parameters from block simulations at that corner
-(``make sndr_plot``).
+The model's spectrum at -6 dBFS at the worst corner and its SNDR against input amplitude, in the
+base mode and with chop = 1 (dashed), are shown below. Both come from the model with parameters
+from block simulations at that corner (``make sndr_plot``).
 
 .. image:: model_spectrum.png
 

@@ -627,8 +627,10 @@ figure is from the schematic. Unless a note names another run, it comes from
       PMOS 19.5/0.35 um), Gear, in a copy of the project
    =====================================================  =======  ==============================
 
-   The same runs of attempt 2 read 1.98 mV with chop = 0 (sigma 0.58 mV), so chopping takes out
-   about three quarters of the spread. With an ideal 1 mV source added at OTA1's input in a copy
+   The same runs of attempt 2 read 1.98 mV with chop = 0 (mean -0.24 mV, sigma 0.58 mV), so
+   chopping takes out about three quarters of the spread. That chop = 0 spread of the first
+   integrator alone is close to the whole modulator's in mod_offset in the same CI run (1.95 mV,
+   mean -0.15 mV, sigma 0.60 mV), as expected when the first integrator sets the offset. With an ideal 1 mV source added at OTA1's input in a copy
    of the deck (no mismatch), the drift read -1.025 mV with chop = 0 and -0.004 mV with chop = 1, so
    the quads remove the OTA's own offset. Halving the input quad's area left the spread where it
    was, so the quad's own injection is not what remains. Two sensitivity runs without mismatch

@@ -538,11 +538,13 @@ def bench_overload(setup):
 
 
 def bench_sweep(setup):
-    """SNDR against amplitude, written to sndr_sweep.csv, and the bits of
-    the -6 dBFS tone to spectrum_bits.npy, for the plots of the datasheet."""
+    """SNDR against amplitude in the base and chopped modes, written to
+    sndr_sweep.csv, and the bits of the -6 dBFS tone to spectrum_bits.npy,
+    for the plots of the datasheet."""
     modulator, parameters = corner_model(setup)
     for name, value in parameters.items():
         emit(name, value)
+    chopped = dataclasses.replace(modulator, chop=True)
     rows = []
     for level in SWEEP_LEVELS:
         amplitude = model.FULL_SCALE * 10 ** (level / 20)
@@ -551,12 +553,14 @@ def bench_sweep(setup):
             print(f"{level:.0f} dBFS: the loop overloads", file=sys.stderr)
             break
         value, _, tone = model.sndr(modulator, SWEEP_TONE, amplitude, CYCLES, seed=SEED)
-        rows.append((level, value))
-        print(f"{level:.0f} dBFS: {value:.2f} dB", file=sys.stderr)
+        value_chopped, _, _ = model.sndr(chopped, SWEEP_TONE, amplitude, CYCLES, seed=SEED)
+        rows.append((level, value, value_chopped))
+        print(f"{level:.0f} dBFS: {value:.2f} dB, chopped {value_chopped:.2f} dB", file=sys.stderr)
     with open(os.path.join(setup.folder, "sndr_sweep.csv"), "w", encoding="ascii") as stream:
-        stream.write("amplitude_dbfs,sndr_db\n")
-        stream.writelines(f"{level:.1f},{value:.3f}\n" for level, value in rows)
-    emit("peak_sndr_db", max(value for _, value in rows))
+        stream.write("amplitude_dbfs,sndr_db,sndr_chop_db\n")
+        stream.writelines(f"{level:.1f},{value:.3f},{chop:.3f}\n" for level, value, chop in rows)
+    emit("peak_sndr_db", max(value for _, value, _ in rows))
+    emit("peak_sndr_chop_db", max(chop for _, _, chop in rows))
 
     results = {}
     for frequency in TONES:

@@ -13,10 +13,11 @@ from kurvane import measure, model
 
 
 def read_sweep(path):
+    """Amplitude, base SNDR and chopped SNDR of a sweep."""
     data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[0] < 2:
-        raise SystemExit(f"{path}: fewer than two sweep points")
-    return data[:, 0], data[:, 1]
+    if data.shape[0] < 2 or data.shape[1] < 3:
+        raise SystemExit(f"{path}: fewer than two sweep points of three columns")
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def spectrum_dbfs(bits, fs=model.FCLK):
@@ -36,9 +37,11 @@ def main():
 
     # ---- SNDR against amplitude ----
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, style in zip(args.corners, ("-o", "-s")):
-        level, sndr = read_sweep(os.path.join(args.runs, corner, "sndr_sweep.csv"))
-        axes.plot(level, sndr, style, markersize=3, label=f"model, {corner}")
+    for corner, marker in zip(args.corners, ("o", "s")):
+        level, sndr, chopped = read_sweep(os.path.join(args.runs, corner, "sndr_sweep.csv"))
+        axes.plot(level, sndr, "-" + marker, markersize=3, label=f"model, {corner}")
+        axes.plot(level, chopped, "--" + marker, markersize=3, fillstyle="none",
+                  label=f"model, {corner}, chop = 1")
     axes.set_xlabel("input amplitude (dBFS, 1 kHz)")
     axes.set_ylabel("SNDR, 20 Hz to 4 kHz (dB)")
     axes.axhline(80, color="grey", linewidth=0.8, linestyle="--")

@@ -301,7 +301,8 @@ in one seed (design notes 5.2). `signoff/pending` lists the overrun.
 
 These runs answer the design review and are not rows of the specification. The kv_ota1 in them is
 the extracted one. They ran on the release before the chopper quads joined kv_int1 and were not
-rerun, except switch_r, whose figures at both slow corners are unchanged in the CI run of section 2.
+rerun, except switch_r, whose figures at both slow corners are unchanged in the CI run of section 2,
+and `make sndr_plot`.
 
 | run | figure | result |
 |---|---|---|
@@ -312,7 +313,7 @@ rerun, except switch_r, whose figures at both slow corners are unchanged in the 
 | switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
 | `make overload_model` (model, tt) | largest DC input with the states bounded / within the measured OTA swing | 0.90 / 0.79 of full scale |
 | `make overload_tran` (transistors, tt) | error over cycles 40 to 240 after 100 cycles at 0.95 FS and an 8-cycle rst | 0.0049% FS |
-| `make sndr_plot` (model, tt and ss_hot) | peak SNDR, 1 kHz tone | 82.2 dB / 82.1 dB, both at -6 dBFS |
+| `make sndr_plot` (model, tt and ss_hot, this release) | peak SNDR, 1 kHz tone, chop = 0 / chop = 1 | tt: 82.1 dB (-6 dBFS) / 83.1 dB (-4 dBFS); ss_hot: 82.8 dB (-4 dBFS) / 83.2 dB (-6 dBFS) |
 
 The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
