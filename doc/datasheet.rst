@@ -88,8 +88,10 @@ the same corner, "schematic" for SPICE cells with junction areas and estimated w
 The decimator rows come from the RTL in Icarus and from the routed block of the stock OpenROAD flow
 on sky130hd, not from a corner of the modulator. Every binding row was met in that run. Of the
 stretch rows, the 3 mV offset is met and the 86 dB SNDR is missed, since the quantization floor of
-this second-order loop is 84 to 85 dB. ``signoff/pending`` lists what is still open: the run time
-of the sign-off run against its 30-minute aim, and a labelling fault of the sign-off tool.
+this second-order loop is 84 to 85 dB. Of the project's rows, only the chopped offset is missed
+(section 9). ``signoff/pending`` lists what is still open: that row, the third-order cascade and
+its decimation, which are not built yet, the run time of the sign-off run against its 30-minute
+aim, and a labelling fault of the sign-off tool.
 
 5. Typical performance
 ----------------------
