@@ -196,10 +196,9 @@ and fs crossings are at 1.7 V with typical passives. The table below gives the m
 rows of ota1_ac, int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r and modectl come
 from this release, with kv_chop1 and kv_modectl in the circuit (`make crossing_BENCH` for each of
 them, run beside the CI of section 2; int1_step and int1_step_chop at sf_hot timed out there and
-were run again alone). The rows of int2_loop, clkgen and comp come from the release before, whose
-crossing run used the same cells for those benches except that the clock bench did not yet carry
-kv_modectl and the comparator bench lumped 5 fF on p2d; they were not rerun. Every figure met its
-bar.
+were run again alone), and so do those of clkgen (with kv_modectl on the phase lines) and comp
+(10 fF lumped on p2d), run after it. The int2_loop row comes from the release before; its bench
+and cells did not change and it was not rerun. Every figure met its bar.
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
@@ -214,16 +213,17 @@ bar.
 | R x Cs1, p2 from vrefp / vrefn / p1, ns | <= 5 / 5 / 40 | 2.91 / 2.63 / 10.4 | 2.05 / 2.23 / 6.05 | 1.42 / 1.53 / 3.96 | 1.69 / 1.25 / 3.71 | 2.86 / 2.26 / 6.48 | 2.14 / 2.12 / 5.21 | 1.93 / 1.91 / 7.45 | 1.81 / 2.15 / 5.65 |
 | chopper paths, input / output quad, ohm | <= 500 / 1000 | 444 / 890 | 293 / 594 | 187 / 378 | 130 / 265 | 330 / 662 | 252 / 508 | 225 / 456 | 217 / 440 |
 | chopper lines: p2d margin / gaps / p1 margin, ns | >= 1 / 0.5 / 0.5 | 2.63 / 1.59 / 2.53 | 2.27 / 2.14 / 3.05 | 1.70 / 1.44 / 2.23 | 1.38 / 0.83 / 1.41 | 2.64 / 1.18 / 2.83 | 2.21 / 1.74 / 3.27 | 1.97 / 1.38 / 2.13 | 1.83 / 1.87 / 2.35 |
-| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 7.87 / 7.82 | 9.34 / 9.16 | 6.45 / 6.38 | 5.06 / 4.13 | 8.25 / 7.59 | 8.84 / 7.81 | 6.28 / 6.05 | 7.53 / 7.73 |
-| clock leads p1 / p2, ns | >= 1.5 | 3.38 / 3.31 | 3.75 / 3.75 | 2.26 / 2.44 | 1.82 / 1.64 | 3.01 / 2.74 | 2.96 / 2.92 | 2.26 / 2.19 | 2.41 / 2.58 |
+| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 7.86 / 7.71 | 9.47 / 9.07 | 7.10 / 6.51 | 4.39 / 4.06 | 7.69 / 7.52 | 8.84 / 7.97 | 6.18 / 6.12 | 7.47 / 7.17 |
+| clock leads p1 / p2, ns | >= 1.5 | 3.13 / 3.31 | 3.75 / 3.76 | 2.26 / 2.44 | 1.80 / 1.65 | 2.82 / 2.75 | 2.96 / 2.93 | 2.26 / 2.19 | 2.41 / 2.59 |
+| gate load on p2d, fF | <= 10 | 4.76 | 5.08 | 5.17 | 6.30 | 4.95 | 5.03 | 4.75 | 5.03 |
 | comparator decision at 1 mV, ns | <= 20 | 1.58 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
 
 int1_step settles slowest at ff, 1.9 V, -40 C with high passives (142.0 ns, 144.3 ns crossed), where
 the chopper lines are also tightest, with 0.83 ns between the two pairs against the 0.5 ns bar.
 mod_dc at that crossing, under Gear's method, tracked the +half-scale input to 0.034% of full scale
 at 162.0 uW (design notes 2.5, before kv_chop1 and kv_modectl joined the circuit; not rerun). The
-thinnest older figures are the lead of p2 (1.64 ns against 1.5 ns) and the CMFB margin of int2
-(54.5 deg against 45 deg), both at that crossing, and the gain over the swing at the hot crossings
+thinnest other figures are the lead of p2 (1.65 ns against 1.5 ns) and the CMFB margin of int2
+(54.5 deg against 45 deg, release before), both at that crossing, and the gain over the swing at the hot crossings
 (63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
 latched bit moved outside reset).
 
