@@ -51,7 +51,7 @@ Cwc1   ch1   vss   30f   $ chopper lines to int1
 Cwc1b  ch1b  vss   30f
 Cwc2   ch2   vss   30f
 Cwc2b  ch2b  vss   30f
-Cwm3   m3    vss   2f    $ latched ord3, unused in this mode set
+Cwm3   m3    vss   2f    $ latched ord3, no load yet
 Cwm3b  m3b   vss   2f
 Cwd    d     vss   5f
 Cwdb   db    vss   5f
