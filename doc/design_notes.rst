@@ -583,8 +583,8 @@ figure is from the schematic. Unless a note names another run, it comes from
 
    In the CI run of int1_step_chop at ss_hot, the change of the quads at the end of cycle 0 (y1 at
    274.3 mV differential) moved the summing nodes by up to 152 mV differential and y1 by up to
-   163 mV, 8 ns after p2d fell, while the OTA turned its output round. y1 was back within 0.5 mV
-   40 ns later and read 274.5 mV from 100 ns on, well inside p1, where kv_sc2 samples it. This is
+   163 mV, 8 ns after p2d fell, while the OTA turned its output round. y1 was back within 4.4 mV
+   40 ns after the fall of p2d and read 274.5 mV from 100 ns on, well inside p1, where kv_sc2 samples it. This is
    a read of one waveform, not a row.
 
 5.2 Integration method of the offset bench
