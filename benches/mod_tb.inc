@@ -2,9 +2,10 @@
 * mod_tb.inc  kv_mod testbench body with DC input
 ************************************************************************
 * The deck that includes this sets vin (differential DC input, volts) and
-* chop (the mode pin, 0 or 1). ord3 is held low.
+* the mode pins chop and ord3 (0 or 1).
 .include spice/kv_int1.spice
 .include spice/kv_int2.spice
+.include spice/kv_int3.spice
 .include spice/kv_mod.spice
 
 .param tper  = {1/fclk}
@@ -15,6 +16,7 @@
 .csparam tclk  = {tclk}
 .csparam vin   = {vin}
 .csparam chop  = {chop}
+.csparam ord3  = {ord3}
 
 *---- supply and references, ramped with reset asserted -------------------
 Vdd    vdd    0      pwl(0 0 2u {vdd})
@@ -37,13 +39,15 @@ Vrst   rsts   0      pwl(0 0 2u {vdd} {trel} {vdd} {trel + 1n} 0)
 Rrst   rsts   rst    50
 Vchop  chops  0      pwl(0 0 2u {chop*vdd})
 Rchop  chops  chop   1k
-Vord3  ord3s  0      0
+Vord3  ord3s  0      pwl(0 0 2u {ord3*vdd})
 Rord3  ord3s  ord3   1k
 
 *---- modulator and its load ---------------------------------------------
-XDUT   vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb vdd 0   kv_mod
+XDUT   vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb dout2 dout2b vdd 0   kv_mod
 Cdout  dout   0      10f
 Cdoutb doutb  0      10f
+Cdout2 dout2  0      10f
+Cdout2b dout2b 0     10f
 
 * Gear integration, because the trapezoidal rule rang at the long steps of p2 and
 * flipped comparator decisions, and once held the SR latch at its metastable point.
@@ -57,7 +61,7 @@ Cdoutb doutb  0      10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
+save v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(dout2) v(xdut.y3p) v(xdut.y3n) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
 run
 
 * cycle 0 is the first p1 after reset, at tclk + 8 tper
@@ -67,5 +71,5 @@ let pw   = -v(vdd)*i(vdd) - v(vrefp)*i(vrefps) - v(vrefn)*i(vrefns)
 meas tran power_avg avg pw from=$&t40 to=$&t241
 let power_uw = power_avg*1e6
 echo "power_uw = $&power_uw"
-wrdata mod_tran.txt v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+wrdata mod_tran.txt v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(dout2) v(xdut.y3p) v(xdut.y3n)
 .endc

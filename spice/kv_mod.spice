@@ -1,7 +1,7 @@
 ************************************************************************
 * kv_mod.spice  delta-sigma modulator top
 ************************************************************************
-.subckt kv_mod vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb vdd vss
+.subckt kv_mod vinp vinn vrefp vrefn iref clk rst chop ord3 dout doutb dout2 dout2b vdd vss
 
 *---- bias and clocks ---------------------------------------------------
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd vss               kv_bias
@@ -16,9 +16,16 @@ XINT2  y1p y1n y2p y2n vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
 +      vbn vcn vcp vbp rst vdd vss                                     kv_int2
 
+*---- cascade stage -------------------------------------------------------
+XINT3  y2p y2n y3p y3n vrefp vrefn vcm vcmi
++      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
++      sel2p sel2pb sel2n sel2nb vbn vcn vcp vbp rst m3b p1c vdd vss  kv_int3
+
 *---- quantizer and feedback --------------------------------------------
 XCOMP  y2p y2n p1 d db vdd vss                                         kv_comp
 XDAC   d db p2d selp selpb seln selnb vdd vss                          kv_dacdrv
+XCOMP2 y3p y3n p1c d2 d2b vdd vss                                      kv_comp
+XDAC2  d2 d2b p2d sel2p sel2pb sel2n sel2nb vdd vss                    kv_dacdrv
 
 *---- output buffers ----------------------------------------------------
 XMo1   dn    d     vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ light load on the latch
@@ -29,12 +36,22 @@ XMo5   dbn   db    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 a
 XMo6   dbn   db    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2x for balanced edges
 XMo7   doutb dbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to XMo3
 XMo8   doutb dbn   vdd   vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMo4
+XMo9   d2n   d2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XMo1, for the second bit
+XMo10  d2n   d2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMo2
+XMo11  dout2 d2n   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMo3
+XMo12  dout2 d2n   vdd   vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMo4
+XMo13  d2bn  d2b   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ keeps the latch loads equal
+XMo14  d2bn  d2b   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2x for balanced edges
+XMo15  dout2b d2bn vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to XMo11
+XMo16  dout2b d2bn vdd   vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMo12
 
 *---- wire loads between blocks (estimates) -------------------------------
 Cwy1p  y1p   vss   15f   $ int1 to int2
 Cwy1n  y1n   vss   15f
-Cwy2p  y2p   vss   10f   $ int2 to comparator
-Cwy2n  y2n   vss   10f
+Cwy2p  y2p   vss   15f   $ int2 to comparator and int3
+Cwy2n  y2n   vss   15f
+Cwy3p  y3p   vss   10f   $ int3 to the second comparator
+Cwy3n  y3n   vss   10f
 Cwp1   p1    vss   60f   $ phase lines run to both integrators
 Cwp1b  p1b   vss   60f
 Cwp1d  p1d   vss   40f
@@ -51,8 +68,17 @@ Cwc1   ch1   vss   30f   $ chopper lines to int1
 Cwc1b  ch1b  vss   30f
 Cwc2   ch2   vss   30f
 Cwc2b  ch2b  vss   30f
-Cwm3   m3    vss   2f    $ latched ord3, no load yet
-Cwm3b  m3b   vss   2f
+Cwm3   m3    vss   2f    $ latched ord3
+Cwm3b  m3b   vss   10f   $ mode line to the cascade stage
+Cwp1c  p1c   vss   5f    $ second comparator clock
+Cws2p  sel2p  vss  20f   $ second DAC select lines
+Cws2pb sel2pb vss  20f
+Cws2n  sel2n  vss  20f
+Cws2nb sel2nb vss  20f
+Cwd2   d2    vss   5f
+Cwd2b  d2b   vss   5f
+Cwd2n  d2n   vss   2f
+Cwd2bn d2bn  vss   2f
 Cwd    d     vss   5f
 Cwdb   db    vss   5f
 Cwdn   dn    vss   2f
