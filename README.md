@@ -10,7 +10,8 @@ tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's devices. A
 128 in SystemVerilog (`rtl/kv_sinc3.sv`) turns the bitstream into 22-bit words at 8 kS/s, and a
 Python model of the modulator's errors and noise (`kurvane/model.py`) gives the SNDR from block
 simulations at each corner. A mode pin chops the first integrator, so that its OTA's offset and
-flicker noise move to half the clock frequency, and a second pin is kept for a third-order mode. The
+flicker noise move to half the clock frequency, and a second pin adds third-order noise shaping by
+a 2-1 cascade, whose words a sinc4 path of the decimator filters. The
 datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
@@ -19,23 +20,32 @@ datasheet is `doc/datasheet.rst`.
             +-------------------- kv_bias <-- iref (10 uA)
             |  vbn vcn vcp vbp vcmi vcm
             v
- vinp --> kv_int1 --y1--> kv_int2 --y2--> kv_comp --d/db--> buffers --> dout, doutb
- vinn --> (kv_sc1 +       (kv_sc2 +         |  (StrongARM,
-           kv_chop1 +      kv_ota2)         |   SR latch)
-           kv_ota1)           ^             v
-            ^  ^              +------- kv_dacdrv (sel = p2d AND d)
-            |  +--------------------------- selp/seln
+ vinp --> kv_int1 --y1--> kv_int2 --y2--+--> kv_comp -------d/db------> buffers --> dout, doutb
+ vinn --> (kv_sc1 +       (kv_sc2 +     |    (StrongARM, SR latch)  |
+           kv_chop1 +      kv_ota2)     |                           v
+           kv_ota1)           ^         |              kv_dacdrv (sel = p2d AND d)
+            ^  ^              |         |                           |
+            |  +--------------+---------|-------- selp/seln --------+
+            |                           v                           | crossed, onto Cq3
+            |                        kv_int3 <----------------------+
+            |                        (kv_sc3 + --y3--> kv_comp ---d2/d2b---> buffers --> dout2, dout2b
+            |                         kv_ota2)         (second)     |
+            |                           ^  ^                        v
+            |                           |  +---- sel2p/sel2n --- kv_dacdrv (second)
+            |                           +------- m3b: reset, p1y, p1c
             +------ ch1 ch1b ch2 ch2b <-- kv_modectl <-- chop, ord3, rst, p2d, p1
  clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block
 ```
-
 The loop is a Boser-Wooley structure with b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2. Each integrator is a
 parent cell (`kv_int1`, `kv_int2`) that joins a switched-capacitor network (`kv_sc1`, `kv_sc2`) to its
 OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop at the OTA inputs.
 In `kv_int1` the chopper quads of `kv_chop1` sit between kv_sc1's summing nodes and the OTA's
 inputs, and between the OTA's outputs and the integrator outputs, so the drawn kv_ota1 is the same
-cell in every mode. `kv_modectl` latches the mode pins and drives the chopper lines. `kv_mod` is the
-top.
+cell in every mode. `kv_int3` is the cascade's second stage, a first-order loop on the first
+stage's quantization error: `kv_sc3` samples y2 crossed on Cy3, takes q1 on Cq3 and its own bit q2
+on Cr3, and a second kv_ota2, comparator and DAC driver close it. `kv_modectl` latches the mode
+pins and drives the chopper lines and m3b, which holds kv_int3 in reset, keeps Cy3 off y2 and stops
+the second comparator's clock in the base mode. `kv_mod` is the top.
 
 | port | direction | function |
 |---|---|---|
@@ -45,8 +55,9 @@ top.
 | clk | in | 1.024 MHz clock, p1 while high |
 | rst | in | active high, at least 8 cycles; shorts both integrators and latches chop and ord3 |
 | chop | in | mode pin, 1 for the chopped first integrator, taken while rst is high |
-| ord3 | in | mode pin kept for the third-order mode, taken while rst is high; no effect yet |
+| ord3 | in | mode pin, 1 for third-order noise shaping by the 2-1 cascade, taken while rst is high |
 | dout, doutb | out | bitstream, 1 when the loop's input is positive |
+| dout2, dout2b | out | the second stage's bit q2, held at its reset value with ord3 = 0 |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 The mode pins are latched by kv_modectl while rst is high, so a change outside reset takes effect
@@ -55,7 +66,7 @@ at the next reset. The table below gives what each pin does.
 | pin | 0 | 1 |
 |---|---|---|
 | chop | straight quads, ch1 held high and ch2 low (base mode) | the quads change between straight and crossed once a cycle, between the fall of p2d and the rise of p1, break before make; cycle 0 after reset is straight |
-| ord3 | base mode | latched on m3 and m3b, which drive nothing until the third-order stage is built |
+| ord3 | base mode, kv_int3 held in reset | the second stage runs, and the decimator forms Y[n] = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]) from dout and dout2 |
 
 The decimator kv_sinc3 carries 23 bits in every register and saturates the result to a 22-bit word,
 so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
