@@ -36,6 +36,7 @@ datasheet is `doc/datasheet.rst`.
             +------ ch1 ch1b ch2 ch2b <-- kv_modectl <-- chop, ord3, rst, p2d, p1
  clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block
 ```
+
 The loop is a Boser-Wooley structure with b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2. Each integrator is a
 parent cell (`kv_int1`, `kv_int2`) that joins a switched-capacitor network (`kv_sc1`, `kv_sc2`) to its
 OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop at the OTA inputs.
