@@ -680,3 +680,28 @@ figure is from the schematic. Unless a note names another run, it comes from
    points again. With the fault applied in a copy of the project, the model bench then read
    65.4 dB at tt and 63.7 dB at ff_hot (``signoff sim signoff/kurvane.toml model --corner
    tt,ff_hot``). The base steps of 0.27 and 0.18 V keep the 3% bound.
+
+6. Third-order cascade
+----------------------
+
+6.1 Cost of the cascade in the base transients
+   Before the rest of the cascade was built, mod_dc at tt was run on the netlist with kv_int3, the
+   second comparator and DAC driver and the output buffers in kv_mod (ord3 = 0, so the stage is held
+   in reset), beside the same bench on the release before it. Both ran through ``signoff sim`` on one
+   thread each, side by side, with three other runs sharing the machine.
+
+   ==========================  ==========  =================  =============
+   netlist                     time        DC error           power
+   ==========================  ==========  =================  =============
+   release before the cascade  305 s       0.0049% of FS      152.8 uW
+   with the cascade's cells    427 s       0.0049% of FS      167.8 uW
+   ==========================  ==========  =================  =============
+
+   The stage adds 40% to every base transient, within the 1.6 to 1.9 times that the architecture's
+   budget feared, and 15 uW, which the held OTA2 draws. The bits are those of the base netlist.
+
+6.2 Cy3's sampling moved past the decision
+   comp1 decides on y2 at the rise of p1, and p1d rises with p1. A Cy3 sampled on p1d would share
+   its charge with y2 during the decision. kv_sc3 therefore makes its own sampling phase p1y, which
+   rises once a current mirrored from vbn (about 1.1 uA) has run a 50 fF node down after p1d rises,
+   and falls with p1d, so the bottom plate still opens first.
