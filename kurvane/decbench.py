@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kurvane.sinc3 import WORD_BITS, CaseError, decimate, read_case
+from kurvane.sinc3 import WORD_BITS, CaseError, decimate_stream, read_case
 
 RTL      = "rtl/kv_sinc3.sv"
 BENCH_TB = "benches/dec_tb.sv"
@@ -89,7 +89,7 @@ def compare(expected, observed):
 
 def check_case(case_path, words_path):
     cycles = read_case(case_path)
-    return compare(decimate(cycles), read_words(words_path, len(cycles)))
+    return compare(decimate_stream(cycles), read_words(words_path, len(cycles)))
 
 
 def bench(args):

@@ -73,9 +73,9 @@ def mutant(old, new):
 
 @pytest.mark.parametrize("old, new", [
     ("sample = 1 if bit else -1", "sample = -1 if bit else 1"),
-    ("comb3 = comb2 - delay3", "comb3 = comb2"),
-    ("integ3 + integ2", "integ3 + integ1"),
-    ("[(cycle, saturate(value))", "[(cycle, value)"),
+    ("comb3 = comb2 - delay3\n            delay1", "comb3 = comb2\n            delay1"),
+    ("integ2 + integ1, integ3 + integ2\n", "integ2 + integ1, integ3 + integ1\n"),
+    ("saturate(value)) for cycle, value in comb_outputs", "value) for cycle, value in comb_outputs"),
     ("delay1, delay2, delay3 = integ3, comb1, comb2", "delay1, delay2, delay3 = integ3, comb1, comb1"),
 ], ids=["swapped_sign", "missing_comb", "missing_integrator", "no_clamp", "wrong_delay"])
 def test_known_answers_catch_slips(old, new):
@@ -131,7 +131,7 @@ def test_stream_must_start_in_reset():
 
 def test_case_round_trip():
     cycles = RESET + run(70, 1) + [(True, 0)] + run(5, 0)
-    assert sinc3.parse_case(sinc3.format_case(cycles, ["title"])) == cycles
+    assert sinc3.parse_case(sinc3.format_case(cycles, ["title"])) == [sinc3.as_cycle(item) for item in cycles]
 
 
 @pytest.mark.parametrize("text", ["", "# only a title\n", "rr10a1\n"])
@@ -151,9 +151,9 @@ def test_cases_are_the_generator_output(tmp_path):
 
 
 def test_cases_reach_full_scale():
-    raw = values(sinc3.comb_outputs(sinc3.read_case(CASES / "dec_runs.txt")))
+    raw = values(sinc3.stream_outputs(sinc3.read_case(CASES / "dec_runs.txt")))
     assert raw.count(2 ** 21) >= 3 and raw.count(-2 ** 21) >= 3
-    total = sum(len(sinc3.decimate(sinc3.read_case(CASES / name)))
+    total = sum(len(sinc3.decimate_stream(sinc3.read_case(CASES / name)))
                 for name in ["dec_dc.txt", "dec_reset.txt", "dec_runs.txt", "dec_tone.txt"])
     assert total >= 64
 
