@@ -10,13 +10,16 @@ module dec_reset_tb;
     localparam int  SECOND_AT    = 1000;        // mid-stream reset, off the decimation phase
     localparam int  SECOND_RESET = 3;
 
-    logic               clk = 1'b0;
-    logic               rst = 1'bx;
-    logic               din = 1'bx;
+    logic               clk  = 1'b0;
+    logic               rst  = 1'bx;
+    logic               din  = 1'bx;
+    logic               din2 = 1'bx;
+    logic               ord3 = 1'bx;
+    logic               mode = 1'bx;
     logic signed [21:0] word;
     logic               valid;
 
-    kv_sinc3 dut (.clk(clk), .rst(rst), .din(din), .word(word), .valid(valid));
+    kv_sinc3 dut (.clk(clk), .rst(rst), .din(din), .din2(din2), .ord3(ord3), .word(word), .valid(valid));
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -24,11 +27,14 @@ module dec_reset_tb;
     integer case_file, symbol, cycle, samples, unknown;
 
     // ---- one clock edge, then count unknown output bits -----------------
-    // din is unknown whenever reset is asserted, so a reset that let the
-    // input through would show here as unknown words.
-    task automatic step(input logic reset, input logic bit_in);
-        rst = reset;
-        din = reset ? 1'bx : bit_in;
+    // The bits are unknown whenever reset is asserted and ord3 whenever it
+    // is not, so a reset that let a bit through, or a mode taken outside
+    // reset, would show here as unknown words.
+    task automatic step(input logic reset, input logic bit_in, input logic bit2_in, input logic mode_in);
+        rst  = reset;
+        din  = reset ? 1'bx : bit_in;
+        din2 = reset ? 1'bx : bit2_in;
+        ord3 = reset ? mode_in : 1'bx;
         @(negedge clk);
         samples = samples + 1;
         if (valid !== 1'b0 && valid !== 1'b1)
@@ -50,21 +56,25 @@ module dec_reset_tb;
         samples = 0;
         unknown = 0;
 
-        // Outputs are unknown until the first reset edge, so nothing before it is sampled.
+        // Outputs are unknown until the first reset edge, so nothing before
+        // it is sampled. ord3 stays unknown until the case's own reset.
         @(negedge clk);
         repeat (FIRST_RESET)
-            step(1'b1, 1'b0);
+            step(1'b1, 1'b0, 1'b0, 1'bx);
 
         symbol = $fgetc(case_file);
         while (symbol != -1) begin
             if (symbol == "#") begin
                 while (symbol != -1 && symbol != "\n")
                     symbol = $fgetc(case_file);
-            end else if (symbol == "0" || symbol == "1" || symbol == "r") begin
+            end else if (symbol == "r" || symbol == "R" || (symbol >= "0" && symbol <= "3")) begin
+                if (symbol == "r" || symbol == "R")
+                    mode = (symbol == "R");
                 if (cycle == SECOND_AT)
                     repeat (SECOND_RESET)
-                        step(1'b1, 1'b0);
-                step(symbol == "r", symbol == "1");
+                        step(1'b1, 1'b0, 1'b0, mode);
+                step(symbol == "r" || symbol == "R", symbol == "1" || symbol == "3",
+                     symbol == "2" || symbol == "3", mode);
             end else if (symbol != "\n" && symbol != " " && symbol != "\r") begin
                 $fatal(1, "dec_reset_tb: unexpected symbol %c in %s", symbol, case_path);
             end

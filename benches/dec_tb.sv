@@ -7,13 +7,16 @@ module dec_tb;
 
     localparam real HALF_PERIOD = 488.28125;    // 1.024 MHz
 
-    logic               clk = 1'b0;
-    logic               rst = 1'b1;
-    logic               din = 1'b0;
+    logic               clk  = 1'b0;
+    logic               rst  = 1'b1;
+    logic               din  = 1'b0;
+    logic               din2 = 1'b0;
+    logic               ord3 = 1'b0;
+    logic               mode = 1'b0;
     logic signed [21:0] word;
     logic               valid;
 
-    kv_sinc3 dut (.clk(clk), .rst(rst), .din(din), .word(word), .valid(valid));
+    kv_sinc3 dut (.clk(clk), .rst(rst), .din(din), .din2(din2), .ord3(ord3), .word(word), .valid(valid));
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -39,9 +42,17 @@ module dec_tb;
             if (symbol == "#") begin
                 while (symbol != -1 && symbol != "\n")
                     symbol = $fgetc(case_file);
-            end else if (symbol == "0" || symbol == "1" || symbol == "r") begin
-                rst = (symbol == "r");
-                din = (symbol == "1");
+            end else if (symbol == "r" || symbol == "R" || (symbol >= "0" && symbol <= "3")) begin
+                rst = (symbol == "r" || symbol == "R");
+                din = (symbol == "1" || symbol == "3");
+                din2 = (symbol == "2" || symbol == "3");
+
+                // ord3 must be taken only while rst is high, so between
+                // resets it is driven to the other mode.
+                if (rst)
+                    mode = (symbol == "R");
+                ord3 = rst ? mode : ~mode;
+
                 @(negedge clk);
                 if (valid !== 1'b0)
                     $fdisplay(words_file, "%0d %b %b", cycle, valid, word);

@@ -133,11 +133,18 @@ def read_reset_log(text):
 
 
 def reset(args):
-    read_case(args.case)
     image = compile_bench(RESET_TB, run_folder(args))
-    unknown, samples = read_reset_log(run_tool(["vvp", "-n", str(image), f"+case={args.case}"]))
-    print(f"samples = {samples}")
-    print(f"unknown_bits = {unknown}")
+
+    total_unknown = total_samples = 0
+    for case_path in args.cases:
+        read_case(case_path)
+        unknown, samples = read_reset_log(run_tool(["vvp", "-n", str(image), f"+case={case_path}"]))
+        print(f"{Path(case_path).name}: {samples} samples, {unknown} unknown bits")
+        total_unknown += unknown
+        total_samples += samples
+
+    print(f"samples = {total_samples}")
+    print(f"unknown_bits = {total_unknown}")
 
 
 # ---- entry point ------------------------------------------------------------
@@ -163,7 +170,7 @@ def parser():
     one.set_defaults(handler=check)
 
     test = kinds.add_parser("reset", help="unknown output bits after reset")
-    test.add_argument("case")
+    test.add_argument("cases", nargs="+")
     test.add_argument("--dir", default="build/dec")
     test.set_defaults(handler=reset)
     return top

@@ -8,10 +8,43 @@ from pathlib import Path
 import numpy as np
 
 from kurvane.model import FCLK, FULL_SCALE, IDEAL, modulate
-from kurvane.sinc3 import DECIMATION, format_case
+from kurvane.sinc3 import DECIMATION, Cycle, format_case
 
 RESET_CYCLES = 4
 
+# ---- ideal 2-1 cascade ------------------------------------------------------
+# Second stage of the architecture, section 12.2, on the base loop of modulate.
+STAGE3_GAIN  = 0.4      # b3
+STAGE3_SCALE = 1 / 8    # s
+Y2_GAIN      = 10       # 1 / (a1 c1), y2 to the first stage's error
+
+
+def ideal_cascade(u, loop=IDEAL):
+    """Bits q1 and q2 (+1 or -1) of the ideal cascade from zero states, for inputs in volts."""
+    u = np.asarray(u, dtype=float)
+    first = np.empty(u.size, dtype=np.int8)
+    second = np.empty(u.size, dtype=np.int8)
+    y1 = y2 = y3 = 0.0
+    for n, un in enumerate(u):
+        q1 = 1 if y2 >= 0 else -1
+        q2 = 1 if y3 >= 0 else -1
+        first[n], second[n] = q1, q2
+
+        y1, y2, y3 = (y1 + loop.b1 * un - loop.a1 * q1 * FULL_SCALE,
+                      y2 + loop.c1 * y1 - loop.a2 * q1 * FULL_SCALE,
+                      y3 + STAGE3_GAIN * (STAGE3_SCALE * (q1 * FULL_SCALE - Y2_GAIN * y2)
+                                          - q2 * FULL_SCALE))
+    return first, second
+
+
+# The cascade cases take their bits from this one function.
+def cascade_bits(u):
+    return ideal_cascade(u)
+
+
+CASCADE_SOURCE = "ideal cascade of the architecture, section 12.2"
+
+# ---- base mode ----------------------------------------------------------------
 
 def reset(cycles=RESET_CYCLES):
     return [(True, 0)] * cycles
@@ -21,9 +54,13 @@ def bits(values):
     return [(False, int(value > 0)) for value in values]
 
 
-def tone(cycles, amplitude=0.5, frequency=1e3):
+def sine(cycles, amplitude=0.5, frequency=1e3):
     time = np.arange(cycles) / FCLK
-    return bits(modulate(amplitude * FULL_SCALE * np.sin(2 * np.pi * frequency * time), IDEAL))
+    return amplitude * FULL_SCALE * np.sin(2 * np.pi * frequency * time)
+
+
+def tone(cycles, amplitude=0.5, frequency=1e3):
+    return bits(modulate(sine(cycles, amplitude, frequency), IDEAL))
 
 
 def level(cycles, value):
@@ -32,6 +69,36 @@ def level(cycles, value):
 
 def run(cycles, bit):
     return [(False, bit)] * cycles
+
+
+# ---- cascade mode ---------------------------------------------------------------
+
+def cascade_reset(cycles=RESET_CYCLES, ord3=True):
+    return [Cycle(True, 0, 0, ord3)] * cycles
+
+
+def pairs(first, second):
+    return [Cycle(False, int(q1 > 0), int(q2 > 0), False) for q1, q2 in zip(first, second, strict=True)]
+
+
+def cascade_tone(cycles, amplitude=0.5, frequency=1e3):
+    return pairs(*cascade_bits(sine(cycles, amplitude, frequency)))
+
+
+def cascade_level(cycles, value):
+    return pairs(*cascade_bits(np.full(cycles, value * FULL_SCALE)))
+
+
+def alternate(cycles):
+    return [1 - index % 2 for index in range(cycles)]
+
+
+def constant(cycles, bit):
+    return [bit] * cycles
+
+
+def streams(first, second):
+    return [Cycle(False, q1, q2, False) for q1, q2 in zip(first, second, strict=True)]
 
 
 # ---- cases ---------------------------------------------------------------
@@ -55,6 +122,39 @@ def cases():
         reset() + tone(1000) + reset(3) + level(1500, -0.5) + reset(1) \
         + tone(1200, frequency=2e3) + reset(5) + tone(700)
 
+    yield "dec_cascade_tone", [f"-6 dBFS tone at 1 kHz, ord3 = 1, {CASCADE_SOURCE}"], \
+        cascade_reset() + cascade_tone(32 * DECIMATION)
+
+    yield "dec_cascade_dc", [f"+half-scale DC input (+0.45 V), ord3 = 1, {CASCADE_SOURCE}"], \
+        cascade_reset() + cascade_level(20 * DECIMATION, 0.5)
+
+    # Constant q1 with q2 alternating gives Y = +-33, the largest samples,
+    # while the words still reach full scale. Constant q2 leaves Y = q1
+    # delayed. Runs of five words or more reach +-2^21 and the clamp.
+    window = 5 * DECIMATION
+    noise = np.random.default_rng(3)
+    yield "dec_cascade_runs", ["runs of constant bits in q1, in q2 and in both, ord3 = 1"], \
+        cascade_reset() \
+        + streams(constant(window, 1), constant(window, 1)) \
+        + streams(constant(window, 0), constant(window, 0)) \
+        + streams(constant(window + 60, 1), alternate(window + 60)) \
+        + streams(constant(window, 0), alternate(window)) \
+        + streams(alternate(window), constant(window + 30, 1)[30:]) \
+        + streams(noise.integers(0, 2, window).tolist(), constant(window, 0)) \
+        + streams(constant(window + 90, 1), noise.integers(0, 2, window + 90).tolist()) \
+        + streams(constant(3 * DECIMATION, 0), constant(3 * DECIMATION, 1))
+
+    # Each reset restarts both stages from zero and falls at a different
+    # phase of the decimation count. The last reset cycle sets the mode, and
+    # the base-mode segments keep q2 on din2, which must be ignored there.
+    yield "dec_cascade_reset", ["cascade and base segments of tones and DC, each after a reset of 1 to 5 "
+                                f"cycles, {CASCADE_SOURCE}"], \
+        cascade_reset() + cascade_tone(1000) + cascade_reset(3) + cascade_level(1500, -0.5) \
+        + cascade_reset(1, ord3=False) + cascade_tone(1200, frequency=2e3) \
+        + cascade_reset(2, ord3=False) + cascade_reset(1) + cascade_level(900, 0.25) \
+        + cascade_reset(4) + cascade_reset(1, ord3=False) + cascade_level(700, 0.5) \
+        + cascade_reset(5) + cascade_tone(800, amplitude=0.8, frequency=3e3)
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -63,8 +163,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     for name, title, cycles in cases():
+        if name.startswith("dec_cascade"):
+            symbols = "r or R reset with ord3 = 0 or 1, 0 to 3 dout + 2 dout2"
+        else:
+            symbols = "r reset, 1 or 0 the modulator's bit"
         title = [f"{name}.txt  written by scripts/dec_cases.py"] + title \
-            + [f"{len(cycles)} cycles; one symbol a clock edge: r reset, 1 or 0 the modulator's bit"]
+            + [f"{len(cycles)} cycles; one symbol a clock edge: {symbols}"]
         (folder / f"{name}.txt").write_text(format_case(cycles, title))
 
 

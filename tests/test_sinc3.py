@@ -145,7 +145,8 @@ def test_cases_are_the_generator_output(tmp_path):
     subprocess.run([sys.executable, "scripts/dec_cases.py", str(tmp_path)], cwd=ROOT,
                    env=environment, check=True, timeout=120)
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["dec_dc.txt", "dec_reset.txt", "dec_runs.txt", "dec_tone.txt"]
+    assert written == ["dec_cascade_dc.txt", "dec_cascade_reset.txt", "dec_cascade_runs.txt",
+                       "dec_cascade_tone.txt", "dec_dc.txt", "dec_reset.txt", "dec_runs.txt", "dec_tone.txt"]
     for name in written:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
