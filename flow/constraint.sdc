@@ -13,7 +13,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---- port drivers and loads ---------------------------------------------
-set data_inputs   [get_ports {rst din}]
+set data_inputs   [get_ports {rst din din2 ord3}]
 set data_outputs  [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $clock_port
