@@ -57,14 +57,18 @@ at the next reset. The table below gives what each pin does.
 | chop | straight quads, ch1 held high and ch2 low (base mode) | the quads change between straight and crossed once a cycle, between the fall of p2d and the rise of p1, break before make; cycle 0 after reset is straight |
 | ord3 | base mode | latched on m3 and m3b, which drive nothing until the third-order stage is built |
 
-The decimator kv_sinc3 carries 23 bits in every register and saturates the result to a 22-bit word,
-so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
+The decimator kv_sinc3 carries both orders. With ord3 = 0 it is the base mode's sinc3 by 128, and
+with ord3 = 1 it forms the cascade's sample Y from the two bits and filters it with a sinc4 by 128
+scaled to the same full scale. Its registers carry 35 bits and the result is saturated to a 22-bit
+word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
 
 | port | direction | function |
 |---|---|---|
 | clk | in | the modulator clock, 1.024 MHz, rising edge |
 | rst | in | synchronous, active high, the same line as the modulator's rst |
-| din | in | the bit (dout), 1 for +1 and 0 for -1 |
+| din | in | the bit (dout, q1), 1 for +1 and 0 for -1 |
+| din2 | in | the second stage's bit (dout2, q2), 1 for +1; used only with ord3 = 1 |
+| ord3 | in | mode, sampled only while rst is high; with 0 the words are exactly the sinc3's, with 1 they are the cascade's sinc4 words |
 | word[21:0] | out | two's complement, saturated to -2^21 ... 2^21 - 1, held between strobes |
 | valid | out | high for one cycle in 128 (8 kHz) when a new word is loaded |
 
