@@ -184,34 +184,43 @@ the project's own 0.2 mV bar, and ``signoff/pending`` lists it.
 10. Decimator
 -------------
 
-kv_sinc3 is a sinc3 decimator by 128 on the modulator clock: three integrators at 1.024 MHz, three
-combs at 8 kHz, and a 22-bit two's-complement word clamped from a 23-bit result, so a full-scale run
-of ones reads 2^21 - 1. One code is 0.43 uV differential at the input, and a half-scale DC input
-reads 2^20 once settled. Its ports are listed below.
+kv_sinc3 is a decimator by 128 on the modulator clock with 22-bit two's-complement words at
+8 kS/s. In the base mode it is a sinc3: three integrators at 1.024 MHz, three combs at 8 kHz, and a
+word clamped from the result, so a full-scale run of ones reads 2^21 - 1. One code is 0.43 uV
+differential at the input, and a half-scale DC input reads 2^20 once settled. With ord3 = 1 at reset
+it takes the cascade's second bit on din2, forms Y = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]), and
+filters it with a sinc4 by 128 whose result is shifted down to the same full scale (rounding toward
+minus infinity) before the same clamp. Its registers carry 35 bits. With ord3 = 0 its words are
+exactly those of the sinc3. Its ports are listed below.
 
 =====  =========  =====  =========================================================================
 Port   Direction  Width  Function
 =====  =========  =====  =========================================================================
 clk    in         1      modulator clock, 1.024 MHz, rising edge
 rst    in         1      synchronous reset, active high, the same sense as the modulator's rst
-din    in         1      modulator bit (dout), 1 for +1 and 0 for -1
+din    in         1      modulator bit (dout, q1), 1 for +1 and 0 for -1
+din2   in         1      second stage's bit (dout2, q2), 1 for +1, used only with ord3 = 1
+ord3   in         1      mode, sampled only while rst is high: 0 sinc3 (base), 1 cascade sinc4
 word   out        22     two's-complement result, clamped to -2^21 to 2^21 - 1, held between strobes
 valid  out        1      high for one clock cycle when a new word is loaded, every 128 cycles
 =====  =========  =====  =========================================================================
 
 Counting the first rising edge with rst low as edge 0, words load at edges 127, 255, 383 and on.
-The word loaded at edge n covers the bits taken at edges n - 384 to n - 3. The first three words
-after reset are partial, and the fourth is the first settled word. Kurvane sinc3 decimator gives its
-equations and testbenches, and Kurvane decimator layout flow the routed block.
+In the base mode the word loaded at edge n covers the bits taken at edges n - 384 to n - 3, the
+first three words after reset are partial, and the fourth is the first settled word. In the cascade
+mode it covers Y at edges n - 512 to n - 4, and the fifth word is the first settled one. The
+delayed bits of Y start from zero at reset. Kurvane sinc3 decimator gives its equations and
+testbenches, and Kurvane decimator layout flow the routed block.
 
 The decimator goes through the stock OpenROAD flow on sky130hd at the 1.024 MHz clock
 (``scripts/dec_flow.sh``), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-Liberty corners with a 5% derate. Its route violations and slacks are rows of section 4. The routed
-block is 168.6 um a side, with 1343 cells and 11809 um^2 of cell area, and ``make flow_fmax``
-timed it at up to 56.2 MHz at the slow corner, limited by setup between registers (Kurvane
-decimator layout flow, section 5). Its inputs din and rst have no synchroniser. The flow times them as changing between 0
-and 20% of the period after the rising edge of clk, and dout changes a few ns after that edge, once
-the comparator has decided at the start of p1 and the output buffers have switched.
+Liberty corners with a 5% derate. Its route violations and slacks are rows of section 4. In the run
+of ``make flow`` at commit 83e8b24 the routed block is 244.1 um a side, with 2913 cells and
+24629 um^2 of cell area, and ``make flow_fmax`` timed it at up to 36.8 MHz at the slow corner,
+limited by setup between registers (Kurvane decimator layout flow, sections 4 and 5). Its inputs
+din, din2, ord3 and rst have no synchroniser. The flow times them as changing between 0 and 20% of
+the period after the rising edge of clk, and dout changes a few ns after that edge, once the
+comparator has decided at the start of p1 and the output buffers have switched.
 
 .. image:: kv_sinc3_routed.png
 

@@ -235,15 +235,15 @@ the dec_runs and dec_cascade_runs cases hold such runs.
 5. Results
 ----------
 
-The figures below come from ``signoff sim signoff/kurvane.toml dec_bench`` and ``signoff sim
-signoff/kurvane.toml dec_reset`` (Icarus Verilog 13.0 on the RTL), and from a ``signoff run`` of
-the spec check limited to the decimator's rows, which passed decimator_bench,
-decimator_bench_words and decimator_reset. The planted fault was run by hand on a patched copy
-through ``signoff sim``, not through signoff's faults check.
+The figures below come from ``signoff sim signoff/kurvane.toml dec_bench --corner tt`` and
+``signoff sim signoff/kurvane.toml dec_reset --corner tt`` (Icarus Verilog 13.0 on the RTL), which
+printed the rows decimator_bench, decimator_bench_words and decimator_reset as met. The planted
+fault's change, with its patch taken onto this RTL, was run by hand on a patched copy through
+``python3 -m kurvane.decbench bench`` on the eight cases, not through signoff's faults check.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 25 35
 
    * - Figure
      - Result
@@ -252,15 +252,16 @@ through ``signoff sim``, not through signoff's faults check.
      - 0
      - 0 words
    * - dec_bench.words
-     - 106
+     - 242 (106 base, 136 cascade)
      - at least 64 words
    * - dec_reset.unknown_bits
-     - 0 (4107 samples)
+     - 0 (8214 samples, both modes)
      - 0 bits
    * - dec_bench.errors with fault_logic
-     - 5 (all in dec_runs)
+     - 11 (5 in dec_runs, 6 in dec_cascade_runs)
      - must fail
 
+The base mode's four cases gave the same 106 words as the sinc3 before the cascade mode was added.
 Yosys (``synth -top kv_sinc3``, generic gates, no Liberty) reads the RTL with no warning and maps
-it to 932 cells, 168 of them flip-flops. The placed and routed figures come from the stock OpenROAD
-flow, not from this note.
+it to 1998 cells, 316 of them flip-flops, and Verilator's lint (``--lint-only -Wall``) passes it
+clean. The placed and routed figures come from the stock OpenROAD flow, not from this note.

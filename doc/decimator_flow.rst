@@ -4,7 +4,7 @@ Kurvane decimator layout flow
 1. Design
 ---------
 
-The sinc3 decimator kv_sinc3 (rtl/kv_sinc3.sv) is placed and routed on sky130hd by the stock
+The decimator kv_sinc3 (rtl/kv_sinc3.sv), with its sinc3 and cascade sinc4 paths, is placed and routed on sky130hd by the stock
 OpenROAD-flow-scripts (ORFS) flow, with no macros and no edits to the flow itself.
 scripts/dec_flow.sh runs the flow with its work, logs and results in one run folder (build/flow from
 ``make flow``, the bench's own folder under signoff). It then times the routed block once for each
@@ -80,7 +80,7 @@ step of scripts/dec_flow.sh.
      - 976.5625 ns (1.024 MHz)
    * - Derate
      - 0.95 early, 1.05 late, on cells and nets
-   * - Input delay, din and rst
+   * - Input delay, din, din2, ord3 and rst
      - 0 to 195.3 ns (20% of the period) after the registers' mean clock arrival
    * - Output delay, word and valid
      - 0 to 195.3 ns, from the same reference
@@ -89,16 +89,16 @@ step of scripts/dec_flow.sh.
    * - Output load
      - 10 fF
 
-The port budgets are assumptions of this flow. The block that drives din and rst, and the one that
+The port budgets are assumptions of this flow. The blocks that drive din, din2, ord3 and rst, and the one that
 takes word and valid, must hold them.
 
 4. Results
 ----------
 
-The figures below come from the routed layout of the RTL at commit d621dc2, with the flow's own
+The figures below come from the routed layout of the RTL at commit 83e8b24, with the flow's own
 OpenRCX parasitics. The run of ``make flow`` (build/flow, flow on two threads) and
-``signoff sim signoff/kurvane.toml dec_flow`` gave the same figures. The flow took 214 s in the first
-of those runs, and the whole signoff bench took 3 min 52 s.
+``signoff sim signoff/kurvane.toml dec_flow --corner tt`` gave the same figures. The flow took 230 s
+in the first of those runs, and the whole signoff bench took 4 min 2 s.
 
 .. list-table::
    :header-rows: 1
@@ -111,29 +111,31 @@ of those runs, and the whole signoff bench took 3 min 52 s.
      - 0
      - 0
    * - Worst slack at the slow corner
-     - 0.625 ns (hold)
+     - 0.471 ns (hold)
      - at least 0 ns
    * - Worst slack at the fast corner
-     - 0.223 ns (hold)
+     - 0.130 ns (hold)
      - at least 0 ns
    * - Worst setup slack, slow corner
-     - 771.6 ns
+     - 761.6 ns
      - none
    * - Cells, without fill, tap and decap cells
-     - 1343
+     - 2913
      - none
    * - Cell area
-     - 11809 um2
+     - 24629 um2
      - none
    * - Die
-     - 168.6 um x 168.6 um
+     - 244.1 um x 244.1 um
      - none
 
-Synthesis gives 1316 cells, of which 168 are flip-flops (sky130_fd_sc_hd__dfxtp_1). The worst hold path
-at both corners runs from the rst port to a register, since the input's earliest arrival is set at the
-registers' mean clock arrival. The worst hold path between registers has 0.80 ns of slack at the slow
-corner and 0.26 ns at the fast corner. The worst setup path at the product's clock starts at din and
-takes 206 ns of its 977 ns, most of it the 195.3 ns input budget.
+Synthesis gives 2888 cells, of which 316 are flip-flops (315 sky130_fd_sc_hd__dfxtp_1 and one
+sky130_fd_sc_hd__edfxtp_1). The 35-bit registers of the sinc4 path make the block about twice the
+size of the sinc3 alone (1343 cells, 11809 um2). The worst hold path at both corners runs from the
+ord3 port to the mode register, since the input's earliest arrival is set at the registers' mean
+clock arrival. The worst hold path between registers has 0.80 ns of slack at the slow corner and
+0.26 ns at the fast corner. The worst setup path at the product's clock starts at din2 and takes
+216 ns of its 977 ns, most of it the 195.3 ns input budget.
 
 doc/kv_sinc3_routed.png shows li1 and the five metal layers of that routed block. It is drawn by
 scripts/render_layout.py from the flow's GDS through ``make flow_png``.
@@ -152,14 +154,15 @@ routed again. A bisection between 1 ns and the product's period gave the result 
    * - Figure
      - Value
    * - Shortest period met at both corners
-     - 17.79 ns
+     - 27.14 ns
    * - Highest clock
-     - 56.2 MHz
+     - 36.8 MHz
    * - Limiting check
-     - setup between registers at the slow corner
+     - setup between registers at the slow corner, from the mode register through the four combs to
+       the word
 
-At 17.76 ns the slow corner's setup slack is -0.016 ns. Hold slack does not change with the period and
-stays at 0.223 ns at the fast corner. The highest clock is 55 times the product's 1.024 MHz.
+At 27.11 ns the slow corner's setup slack is -0.017 ns. Hold slack does not change with the period and
+stays at 0.130 ns at the fast corner. The highest clock is 36 times the product's 1.024 MHz.
 
 6. What was not run
 -------------------
