@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kurvane.sinc3 import WORD_BITS, CaseError, decimate, read_case
+from kurvane.sinc3 import WORD_BITS, CaseError, decimate_stream, read_case
 
 RTL      = "rtl/kv_sinc3.sv"
 BENCH_TB = "benches/dec_tb.sv"
@@ -89,7 +89,7 @@ def compare(expected, observed):
 
 def check_case(case_path, words_path):
     cycles = read_case(case_path)
-    return compare(decimate(cycles), read_words(words_path, len(cycles)))
+    return compare(decimate_stream(cycles), read_words(words_path, len(cycles)))
 
 
 def bench(args):
@@ -133,11 +133,18 @@ def read_reset_log(text):
 
 
 def reset(args):
-    read_case(args.case)
     image = compile_bench(RESET_TB, run_folder(args))
-    unknown, samples = read_reset_log(run_tool(["vvp", "-n", str(image), f"+case={args.case}"]))
-    print(f"samples = {samples}")
-    print(f"unknown_bits = {unknown}")
+
+    total_unknown = total_samples = 0
+    for case_path in args.cases:
+        read_case(case_path)
+        unknown, samples = read_reset_log(run_tool(["vvp", "-n", str(image), f"+case={case_path}"]))
+        print(f"{Path(case_path).name}: {samples} samples, {unknown} unknown bits")
+        total_unknown += unknown
+        total_samples += samples
+
+    print(f"samples = {total_samples}")
+    print(f"unknown_bits = {total_unknown}")
 
 
 # ---- entry point ------------------------------------------------------------
@@ -163,7 +170,7 @@ def parser():
     one.set_defaults(handler=check)
 
     test = kinds.add_parser("reset", help="unknown output bits after reset")
-    test.add_argument("case")
+    test.add_argument("cases", nargs="+")
     test.add_argument("--dir", default="build/dec")
     test.set_defaults(handler=reset)
     return top
