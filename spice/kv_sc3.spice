@@ -30,11 +30,13 @@ XMk4   p1c   m3b   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.
 * comp1 decides on y2 at the rise of p1, and p1d rises with p1. Cy3 would
 * then share its charge with y2 during the decision, so p1y waits until a
 * bias-mirrored current has run yd down, longer than the comparator's 20 ns
-* budget at every corner, and falls with p1d.
-XMy0   ys    vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=1.5  l=2     ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 1.1 uA from the bias, steady over corners
+* budget at every corner, and falls with p1d. The OTAs' CMFB refresh
+* capacitors lift vbn by up to 35 mV at the rise of p1 while the CMFB
+* settles after reset, so the ramp is fastest in the first cycle.
+XMy0   ys    vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=1.5  l=2     ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 1.1 uA, the reference's density
 XMy1   yd    p1d   ys    vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ starts the ramp at the rise of p1d
 XMy2   yd    p1d   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast, so p1y falls with p1d
-XCd    yd    vss   sky130_fd_pr__cap_mim_m3_1  w=4.85 l=4.85                                              $ one unit sets the ramp, about 40 ns
+XCd    yd    vss   sky130_fd_pr__cap_mim_m3_1  w=5.94 l=5.94                                              $ 75 fF, 35 ns at ff_hot in the first cycle after reset
 XMy3   p1y   yd    y1    vdd   sky130_fd_pr__pfet_01v8      w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, twice minimum
 XMy4   y1    m3b   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.68 l=0.15  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ series pair, twice minimum
 XMy5   p1y   yd    vss   vss   sky130_fd_pr__nfet_01v8      w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fast fall, the sample ends with p1d
