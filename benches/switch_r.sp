@@ -17,6 +17,11 @@ on-resistance of the Cs1 paths against their budgets
 * Both quads are swept from 0.35 V to 1.35 V in both chopper states. That
 * covers the summing nodes' jump at the start of p2 and the wrong-way
 * excursion of the OTA outputs, which int1_step takes to 0.38 V at ss_hot.
+*
+* The Cy3 path of kv_sc3 runs from y2 through the p1y gate and the
+* bottom-plate gate to vcmi, with p1y high as p1d holds it (ord3 = 1), and
+* y2 is swept from vrefn to vrefp. Cq3 and Cr3 share the bottom plate, so
+* the figure also carries their load through the p1 gate.
 .include benches/held_sources.inc
 
 *---- network under test -----------------------------------------------
@@ -29,6 +34,19 @@ XSC    vinp vinn xp xn outp outn vrefp vrefn vcmi
 Rxp    xp     vcmi   1g
 Rop    outp   0      1g
 Ron    outn   0      1g
+
+*---- Cy3 path under test ----------------------------------------------
+Vy3    vy3    0      dc 0.9 ac 0
+Ry3    vy3    y3in   100
+Vy3n   y3inp  0      0.9
+Vm3b   m3b    0      0
+XSC3   y3inp y3in x3p x3n o3p o3n vrefp vrefn vcm vcmi
++      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
++      selp selpb seln selnb vbn rst m3b p1c vdd 0                      kv_sc3
+Rx3p   x3p    vcmi   1g
+Rx3n   x3n    vcmi   1g
+Ro3p   o3p    0      1g
+Ro3n   o3n    0      1g
 
 *---- chopper quads under test -----------------------------------------
 Vch1   ch1s   0      dc 0
@@ -126,6 +144,27 @@ foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
 end
 echo "rc_p1_ns = $worst"
 alter vin acmag = 0
+
+*---- Cy3 in p1 -------------------------------------------------------------
+op
+let p1y_level = v(xsc3.p1y)
+echo "p1y held at $&p1y_level V"
+alter vy3 acmag = 1
+set worst = 0
+foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
+  alter vy3 dc = $level
+  ac lin 1 10meg 10meg
+  let z = -1/i(vy3)
+  let tau = -real(z)/(2*pi*10e6*imag(z))
+  let tau_ns = tau*1e9
+  let r_ohm = real(z)
+  echo "Cy3 at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
+  if tau_ns > $worst
+    set worst = "$&tau_ns"
+  end
+end
+echo "rc_cy3_ns = $worst"
+alter vy3 acmag = 0
 
 *---- chopper quads, straight (ch1) and crossed (ch2) ---------------------
 set worst_in = 0
