@@ -132,7 +132,8 @@ wrdata clk_tran.txt v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(se
 * timed from) until p1y or p1yb leaves its off rail by 10%. Lead from p1 and
 * p1b within 10% of their off rails until p1y or p1yb leaves its on rail by
 * 10%. Gap from p1y and p1yb within 10% of their off rails until the first p2
-* line leaves its off rail by 10%.
+* line leaves its off rail by 10%. Each measure writes to a file, so that
+* only the figures below reach the log.
 let lo = 0.1*vddv
 let hi = 0.9*vddv
 let mid = 0.5*vddv
@@ -143,27 +144,46 @@ let delay_min = 1
 let lead_min = 1
 let gap_min = 1
 let lag_max = 0
+* A failed measure keeps its old value, so each cycle starts from values
+* that fail every row: edges that open an interval late, and edges that
+* close it early.
 foreach n 1 2 3 4
   let tfrom = tclk + ($n - 0.25)*tper
   set tfrom = "$&tfrom"
-  meas tran p1_up when v(p1)=$mid rise=1 td=$tfrom
-  meas tran p1c_up when v(p1c)=$mid rise=1 td=$tfrom
-  meas tran y_on when v(xint3.xsc.p1y)=$lo rise=1 td=$tfrom
-  meas tran yb_on when v(xint3.xsc.p1yb)=$hi fall=1 td=$tfrom
-  meas tran p1_down when v(p1)=$mid fall=1 td=$tfrom
-  meas tran p1c_down when v(p1c)=$mid fall=1 td=$tfrom
-  meas tran p1_off when v(p1)=$lo fall=1 td=$tfrom
-  meas tran p1b_off when v(p1b)=$hi rise=1 td=$tfrom
-  meas tran y_leave when v(xint3.xsc.p1y)=$hi fall=1 td=$tfrom
-  meas tran yb_leave when v(xint3.xsc.p1yb)=$lo rise=1 td=$tfrom
-  meas tran y_off when v(xint3.xsc.p1y)=$lo fall=1 td=$tfrom
-  meas tran yb_off when v(xint3.xsc.p1yb)=$hi rise=1 td=$tfrom
+  let p1_up = 1
+  let p1_down = 1
+  let p1_off = 1
+  let p1b_off = 1
+  let y_off = 1
+  let yb_off = 1
+  let p1c_up = -1
+  let p1c_down = -1
+  let y_on = -1
+  let yb_on = -1
+  let y_leave = -1
+  let yb_leave = -1
+  let p2_on = -1
+  let p2b_on = -1
+  let p2d_on = -1
+  let p2db_on = -1
+  meas tran p1_up when v(p1)=$mid rise=1 td=$tfrom >> cy3_meas.txt
+  meas tran p1c_up when v(p1c)=$mid rise=1 td=$tfrom >> cy3_meas.txt
+  meas tran y_on when v(xint3.xsc.p1y)=$lo rise=1 td=$tfrom >> cy3_meas.txt
+  meas tran yb_on when v(xint3.xsc.p1yb)=$hi fall=1 td=$tfrom >> cy3_meas.txt
+  meas tran p1_down when v(p1)=$mid fall=1 td=$tfrom >> cy3_meas.txt
+  meas tran p1c_down when v(p1c)=$mid fall=1 td=$tfrom >> cy3_meas.txt
+  meas tran p1_off when v(p1)=$lo fall=1 td=$tfrom >> cy3_meas.txt
+  meas tran p1b_off when v(p1b)=$hi rise=1 td=$tfrom >> cy3_meas.txt
+  meas tran y_leave when v(xint3.xsc.p1y)=$hi fall=1 td=$tfrom >> cy3_meas.txt
+  meas tran yb_leave when v(xint3.xsc.p1yb)=$lo rise=1 td=$tfrom >> cy3_meas.txt
+  meas tran y_off when v(xint3.xsc.p1y)=$lo fall=1 td=$tfrom >> cy3_meas.txt
+  meas tran yb_off when v(xint3.xsc.p1yb)=$hi rise=1 td=$tfrom >> cy3_meas.txt
   let tlate = max(p1_off, p1b_off)
   set tlate = "$&tlate"
-  meas tran p2_on when v(p2)=$lo rise=1 td=$tlate
-  meas tran p2b_on when v(p2b)=$hi fall=1 td=$tlate
-  meas tran p2d_on when v(p2d)=$lo rise=1 td=$tlate
-  meas tran p2db_on when v(p2db)=$hi fall=1 td=$tlate
+  meas tran p2_on when v(p2)=$lo rise=1 td=$tlate >> cy3_meas.txt
+  meas tran p2b_on when v(p2b)=$hi fall=1 td=$tlate >> cy3_meas.txt
+  meas tran p2d_on when v(p2d)=$lo rise=1 td=$tlate >> cy3_meas.txt
+  meas tran p2db_on when v(p2db)=$hi fall=1 td=$tlate >> cy3_meas.txt
   let delay = min(y_on, yb_on) - p1_up
   let lead = min(y_leave, yb_leave) - max(p1_off, p1b_off)
   let gap = min(min(p2_on, p2b_on), min(p2d_on, p2db_on)) - max(y_off, yb_off)
@@ -179,7 +199,8 @@ foreach n 1 2 3 4
   let lag_max = max(lag_max, lag)
 end
 let tfrom = tclk + tper
-meas tran rst3_run max v(xint3.xsc.rst3) from=$&tfrom to=$&tbase
+let rst3_run = vddv
+meas tran rst3_run max v(xint3.xsc.rst3) from=$&tfrom to=$&tbase >> cy3_meas.txt
 let run_errors = rst3_run gt lo
 let delay_ns = 1e9*delay_min
 let lead_ns = 1e9*lead_min
@@ -193,10 +214,14 @@ echo "cy3_run_errors = $&run_errors"
 
 *---- the same gates held in the base mode, ord3 = 0 ------------------------------
 let tfrom = trel2 + 0.125*tper
-meas tran p1y_base max v(xint3.xsc.p1y) from=$&tfrom to=$&tstop
-meas tran p1yb_base min v(xint3.xsc.p1yb) from=$&tfrom to=$&tstop
-meas tran p1c_base max v(p1c) from=$&tfrom to=$&tstop
-meas tran rst3_base min v(xint3.xsc.rst3) from=$&tfrom to=$&tstop
+let p1y_base = vddv
+let p1yb_base = 0
+let p1c_base = vddv
+let rst3_base = 0
+meas tran p1y_base max v(xint3.xsc.p1y) from=$&tfrom to=$&tstop >> cy3_meas.txt
+meas tran p1yb_base min v(xint3.xsc.p1yb) from=$&tfrom to=$&tstop >> cy3_meas.txt
+meas tran p1c_base max v(p1c) from=$&tfrom to=$&tstop >> cy3_meas.txt
+meas tran rst3_base min v(xint3.xsc.rst3) from=$&tfrom to=$&tstop >> cy3_meas.txt
 let base_errors = (p1y_base gt lo) + (p1yb_base lt hi) + (p1c_base gt lo) + (rst3_base lt hi)
 echo "cy3_base_errors = $&base_errors"
 .endc
