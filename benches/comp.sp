@@ -39,24 +39,24 @@ Vcm    cms    0      pwl(0 0 2u 0.9)
 Byp    yps    0      v = v(cms) + v(vd)/2
 Byn    yns    0      v = v(cms) - v(vd)/2
 
-*---- switch gates of the loop filter and the mode control, lumped ------------
+*---- switch gates of the loop filter, the cascade stage and the mode control --
 * Each line carries at least 1.25 times the largest gate load that the
 * clock generator bench prints for it (gate_LINE_ff, rising-edge charge over
 * vdd) at the four corners, rounded up to 5 fF. p1, the comparator's clock, and
 * p2d, the edge that takes the bit, bear most on the figures, so rows hold
 * the real loads of those two below their lumped values.
-Cgp1   p1    0     40f
-Cgp1b  p1b   0     55f
-Cgp1d  p1d   0     10f
-Cgp1db p1db  0     35f
-Cgp2   p2    0     50f
-Cgp2b  p2b   0     85f
-Cgp2d  p2d   0     10f
-Cgp2db p2db  0     5f
+Cgp1   p1    0     50f
+Cgp1b  p1b   0     70f
+Cgp1d  p1d   0     20f
+Cgp1db p1db  0     55f
+Cgp2   p2    0     60f
+Cgp2b  p2b   0     105f
+Cgp2d  p2d   0     15f
+Cgp2db p2db  0     15f
 Cgsp   selp  0     10f
 Cgspb  selpb 0     25f
 Cgsn   seln  0     10f
-Cgsnb  selnb 0     20f
+Cgsnb  selnb 0     25f
 
 .tran 0.1n {tstop} 0 2n
 
