@@ -150,6 +150,46 @@ def weighted_mean(bits, first=WINDOW_FIRST, last=WINDOW_LAST):
     return float(np.sum(weights * window) / np.sum(weights))
 
 
+BOXCAR_LENGTH = 51    # cycles
+BOXCAR_COUNT  = 4
+
+
+def boxcar_weights(length=BOXCAR_LENGTH, count=BOXCAR_COUNT):
+    """count cascaded boxcars of length taps, normalised to sum 1."""
+    weights = np.ones(length)
+    for _ in range(count - 1):
+        weights = np.convolve(weights, np.ones(length))
+    return weights / np.sum(weights)
+
+
+def boxcar_mean(values, first=WINDOW_FIRST, last=WINDOW_LAST):
+    """Mean of values[first .. last] through four cascaded 51-cycle boxcars.
+
+    The cascade's Y carries eight times the third difference of q2, which a
+    triangular window does not remove. Through the boxcars a third
+    difference of r reads as the third difference of four successive
+    51-cycle sums of r over 51^4, so it vanishes where those sums agree and
+    is at most 8 x 51 / 51^4 of the swing of r otherwise. The window must
+    hold exactly the 201 weights.
+    """
+    weights = boxcar_weights()
+    if first < 0 or last - first + 1 != weights.size:
+        raise MeasureError(f"the window {first} to {last} does not hold the "
+                           f"{weights.size} boxcar weights")
+    if values is None:
+        raise MeasureError("no values to average")
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("values are not numbers") from None
+    if values.ndim != 1 or values.size < last + 1:
+        raise MeasureError(f"{values.size} values, the window needs {last + 1}")
+    window = values[first:last + 1]
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("values in the window are not finite")
+    return float(np.dot(weights, window))
+
+
 def tracking_error_pct(mean, vin, full_scale=FULL_SCALE):
     """|mean x full scale - vin| as a percentage of full scale."""
     return abs(mean * full_scale - vin) / full_scale * 100

@@ -163,6 +163,66 @@ def test_weighted_mean_needs_whole_window():
         measure.weighted_mean(np.ones(240))
 
 
+def third_difference(sequence):
+    return sequence[3:] - 3 * sequence[2:-1] + 3 * sequence[1:-2] - sequence[:-3]
+
+
+def test_boxcar_weights():
+    weights = measure.boxcar_weights()
+    assert weights.size == 201
+    assert weights.sum() == pytest.approx(1.0, abs=1e-15)
+    assert weights == pytest.approx(weights[::-1], abs=0)
+    assert np.argmax(weights) == 100
+    assert weights[0] == pytest.approx(1 / 51 ** 4)
+
+
+def test_boxcar_mean_reads_dc_under_a_block_periodic_third_difference():
+    # the 51-cycle sums of a 51-periodic sequence agree, so its third
+    # difference cancels exactly
+    rng = np.random.default_rng(5)
+    sequence = np.tile(rng.standard_normal(51), 5)[:244]
+    values = 0.37 + 8 * third_difference(sequence)
+    assert measure.boxcar_mean(values) == pytest.approx(0.37, abs=1e-14)
+    assert measure.boxcar_mean(-values) == pytest.approx(-0.37, abs=1e-14)
+
+
+def test_boxcar_mean_bounds_a_random_third_difference():
+    # eight times the third difference of a random +-1 sequence is left at
+    # most at 8 x 8 x 51 / 51^4 (the third difference of four block sums)
+    rng = np.random.default_rng(6)
+    bound = 8 * 8 * 51 / 51 ** 4
+    for _ in range(20):
+        values = 0.5 + 8 * third_difference(rng.choice([-1.0, 1.0], 244))
+        error = measure.boxcar_mean(values) - 0.5
+        assert abs(error) < bound
+        assert measure.boxcar_mean(-values) == pytest.approx(-0.5 - error, abs=1e-15)
+
+    # the triangular window leaves far more of the same sequences
+    values = 0.5 + 8 * third_difference(rng.choice([-1.0, 1.0], 244))
+    triangular = np.sum(measure.triangular_weights(201) * values[40:241]) / 101 ** 2
+    assert abs(triangular - 0.5) > 10 * abs(measure.boxcar_mean(values) - 0.5)
+
+
+def test_boxcar_mean_ignores_values_outside_the_window():
+    values = np.full(300, 0.25)
+    values[:40] = 99.0
+    values[241:] = np.nan
+    assert measure.boxcar_mean(values) == pytest.approx(0.25, abs=1e-15)
+
+
+@pytest.mark.parametrize("values", [None, np.ones(240), np.ones(100), [],
+                                    np.where(np.arange(241) == 150, np.nan, 1.0),
+                                    [1.0] * 150 + [None] * 91, np.ones((241, 2))])
+def test_boxcar_mean_rejects_missing_or_short_input(values):
+    with pytest.raises(MeasureError):
+        measure.boxcar_mean(values)
+
+
+def test_boxcar_mean_needs_its_own_window():
+    with pytest.raises(MeasureError, match="201 boxcar weights"):
+        measure.boxcar_mean(np.ones(400), 40, 239)
+
+
 def test_error_and_offset_figures():
     assert measure.tracking_error_pct(0.5, 0.45) == pytest.approx(0.0)
     assert measure.tracking_error_pct(0.51, 0.45) == pytest.approx(1.0)
