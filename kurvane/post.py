@@ -9,6 +9,7 @@ import numpy as np
 
 from kurvane import loopgain, measure
 from kurvane.measure import MeasureError
+from kurvane.model import cascade_output
 from kurvane.spicedata import SpiceDataError, read_wrdata
 
 
@@ -85,12 +86,22 @@ def case_pairs(entries, option):
 def post_mod(args):
     if args.vin is None and not args.offset:
         raise UsageError("--vin is needed unless --offset is given")
-    table = read_wrdata(data_path(args, args.file), require=(args.p1, args.rst, args.dout))
+    columns = (args.p1, args.rst, args.dout) + ((args.dout2,) if args.dout2 else ())
+    table = read_wrdata(data_path(args, args.file), require=columns)
     vdd = supply(args)
-    bits = measure.sample_bits(table.scale, table[args.p1], table[args.rst],
-                               table[args.dout], vdd, args.last + 1, held_from=args.first,
-                               after=args.after_ns * 1e-9)
-    mean = measure.weighted_mean(bits, args.first, args.last)
+
+    def bits(column):
+        return measure.sample_bits(table.scale, table[args.p1], table[args.rst], table[column],
+                                   vdd, args.last + 1, held_from=args.first,
+                                   after=args.after_ns * 1e-9)
+
+    # the cascade's Y carries the third difference of q2, which only the
+    # four boxcars remove from its mean
+    if args.dout2:
+        mean = measure.boxcar_mean(cascade_output(bits(args.dout), bits(args.dout2)),
+                                   args.first, args.last)
+    else:
+        mean = measure.weighted_mean(bits(args.dout), args.first, args.last)
 
     if args.offset:
         emit("offset_mv", measure.offset_mv(mean, args.full_scale))
@@ -534,6 +545,8 @@ def parser():
     mod.add_argument("--p1", default="p1")
     mod.add_argument("--rst", default="rst")
     mod.add_argument("--dout", default="dout")
+    mod.add_argument("--dout2", help="second-stage bit column: read the cascade's Y through "
+                                     "four 51-cycle boxcars")
     mod.add_argument("--first", type=int, default=measure.WINDOW_FIRST)
     mod.add_argument("--last", type=int, default=measure.WINDOW_LAST)
     mod.add_argument("--full-scale", type=float, default=measure.FULL_SCALE)

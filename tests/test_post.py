@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurvane import measure
-from kurvane.spicedata import write_wrdata
-from test_measure import (VDD, ideal_bits, modulator_waveforms, step_response, two_pole,
-                          two_pole_margin)
+from kurvane import measure, model
+from kurvane.spicedata import read_wrdata, write_wrdata
+from test_measure import (PERIOD, VDD, ideal_bits, modulator_waveforms, step_response,
+                          two_pole, two_pole_margin)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -88,6 +88,90 @@ def test_mod_reads_dir_option(tmp_path):
     assert figures["err_pct_fs"] < 0.1
 
 
+def write_cascade(folder, vin, cycles=241, name="mod_tran.txt"):
+    q1, q2 = model.modulate3(np.full(cycles, vin))
+    time, p1, rst, dout = modulator_waveforms(q1)
+    _, _, _, dout2 = modulator_waveforms(q2)
+    path = folder / name
+    write_wrdata(path, "time", time, {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout,
+                                      "v(dout2)": dout2})
+    return path, q1, q2
+
+
+def test_mod_cascade_half_scale(tmp_path):
+    _, q1, q2 = write_cascade(tmp_path, 0.45)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"err_pct_fs", "mean", "bits"}
+    assert figures["mean"] == pytest.approx(
+        measure.boxcar_mean(model.cascade_output(q1, q2)), abs=1e-7)
+    assert figures["err_pct_fs"] < 0.01
+    assert figures["bits"] == 201
+
+
+def test_mod_cascade_negative_input_reads_negative(tmp_path):
+    write_cascade(tmp_path, -0.45)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "-0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["mean"] == pytest.approx(-0.5, abs=1e-4)
+    assert figures["err_pct_fs"] < 0.01
+
+
+def test_mod_cascade_offset(tmp_path):
+    write_cascade(tmp_path, 0.0)
+    result, figures = post("mod", "--p1", "xdut.p1", "--offset", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"offset_mv", "mean", "bits"}
+    assert abs(figures["offset_mv"]) < 0.1
+
+
+def test_mod_cascade_first_stage_alone_keeps_the_triangular_window(tmp_path):
+    _, q1, _ = write_cascade(tmp_path, 0.45)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["mean"] == pytest.approx(measure.weighted_mean(q1), abs=1e-7)
+
+
+def test_mod_cascade_missing_second_stage_fails(tmp_path):
+    write_cascade(tmp_path, 0.45)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout3",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+    assert "no column 'dout3'" in result.stderr
+
+
+def test_mod_cascade_short_record_fails(tmp_path):
+    write_cascade(tmp_path, 0.45, cycles=200)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+    assert "needed" in result.stderr
+
+
+def test_mod_cascade_undecided_second_bit_fails(tmp_path):
+    path, _, _ = write_cascade(tmp_path, 0.45)
+    table = read_wrdata(path)
+    dout2 = table["dout2"].copy()
+    dout2[(table.scale > 150 * PERIOD) & (table.scale < 160 * PERIOD)] = VDD / 2
+    write_wrdata(path, "time", table.scale, {"v(xdut.p1)": table["xdut.p1"],
+                                             "v(rst)": table["rst"], "v(dout)": table["dout"],
+                                             "v(dout2)": dout2})
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+    assert "undecided bit" in result.stderr
+
+
+def test_mod_cascade_needs_the_boxcar_window(tmp_path):
+    write_cascade(tmp_path, 0.45)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           "--last", "200", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+
+
 def damage(path, how):
     text = path.read_text()
     if how == "empty":
@@ -118,6 +202,15 @@ def damage(path, how):
 def test_mod_damaged_output_fails(tmp_path, how):
     damage(write_modulator(tmp_path, 0.45), how)
     result, figures = post("mod", "--vin", "0.45", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "nan"])
+def test_mod_cascade_damaged_output_fails(tmp_path, how):
+    path, _, _ = write_cascade(tmp_path, 0.45)
+    damage(path, how)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
     assert_fails(result, figures, "mod")
 
 
