@@ -418,7 +418,7 @@ def decimated_cascade(q1, q2):
     cycles = [(True, 0, 0)] + [(False, int(first > 0), int(second > 0))
                                for first, second in zip(q1, q2)]
     return np.array([value for _, value in sinc3.cascade_outputs(cycles)],
-                    dtype=float) / sinc3.FULL_SCALE
+                    dtype=float) / sinc3.CASCADE_FULL_SCALE
 
 
 def sndr_words(modulator, frequency, amplitude, cycles=2 ** 16, settle=1024, seed=1):

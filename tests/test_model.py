@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------
 # test_model.py  modulator model equations and SNDR on known cases
 # ------------------------------------------------------------------------
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
-from kurvane import measure, model
+from kurvane import measure, model, sinc3
 from kurvane.model import Amplifier, Comparator, Integrator, Modulator, Noise
 
 
@@ -220,3 +221,153 @@ def test_words_of_the_ideal_loop_beat_its_bitstream():
     assert tone == pytest.approx(1015.625)
     assert 83.0 < bits_db < 87.0
     assert 86.0 < words_db < 92.0
+
+
+# ---- 2-1 cascade -------------------------------------------------------------------
+
+def sinc4_words(stream):
+    """Private sinc4 by 128 of a stream, over 128^4.
+
+    As in the reference, the combs run on the edge of every 128th sample
+    before the integrators take it, and each of the four integrators adds
+    a register, so word k ends at sample 128 k + 123.
+    """
+    weights = np.ones(128)
+    for _ in range(3):
+        weights = np.convolve(weights, np.ones(128))
+    filtered = np.convolve(np.asarray(stream, dtype=float), weights)[:len(stream)]
+    return filtered[123::128] / 128 ** 4
+
+
+def cascade_tone(frequency=1000.0, amplitude=0.45, cycles=2 ** 16, settle=1024):
+    tone = model.coherent_tone(frequency, cycles)
+    n = np.arange(cycles + settle)
+    return amplitude * np.sin(2 * np.pi * tone / model.FCLK * n), tone
+
+
+def test_ideal_cascade_model_matches_ideal_cascade():
+    u = np.random.default_rng(8).uniform(-0.45, 0.45, 3000)
+    q1, q2 = model.modulate3(u)
+    run = Modulator(ord3=True).run(u)
+    assert run.q1.dtype == run.q2.dtype == np.int8
+    assert np.array_equal(run.q1, q1)
+    assert np.array_equal(run.q2, q2)
+    assert run.states.shape == (3000, 3)
+    # the first stage is the base loop, untouched by the second
+    assert np.array_equal(q1, model.modulate(u))
+
+
+def test_cascade_states_by_hand():
+    # y3[1] = 0.4 (1/8 (0.9 - 0) - 0.9), q2[0] = +1 from y3 = 0
+    run = Modulator(ord3=True).run([0.45, 0.45, 0.45])
+    assert list(run.q2[:2]) == [1, -1]
+    assert run.states[1][2] == pytest.approx(0.4 * (0.9 / 8 - 0.9))
+    y2, y3 = -0.18, 0.4 * (0.9 / 8 - 0.9)
+    assert run.states[2][2] == pytest.approx(y3 + 0.4 * ((-0.9 - 10 * y2) / 8 + 0.9))
+
+
+def test_base_run_is_unchanged_by_the_cascade_flag():
+    # finite gain, offsets and every noise source: q1 of the cascade is the
+    # base bitstream, because the second stage's noise is drawn after the first's
+    amplifier = Amplifier([-0.8, 0, 0.8], [1600, 5900, 1600], 2e-4)
+    noise = Noise(ktc_s1=1e-9, ktc_s2=1e-8, ktc_r2=1e-8, white1=1e-10, white2=1e-8,
+                  flicker1_1hz=5e-12, flicker1_exponent=0.84, ktc_y3=1e-6, white3=1e-6)
+    base = Modulator(int1=Integrator(0.2, amplifier, 0.07), int2=Integrator(0.7, amplifier, 0.1),
+                     comparator=Comparator(1e-4, 4e-6), noise=noise, chop=True)
+    u = np.full(4000, 0.3)
+    bits, states = base.run(u, seed=3)
+    run = dataclasses.replace(base, ord3=True, int3=Integrator(0.95, amplifier, 0.1)).run(u, seed=3)
+    assert np.array_equal(run.q1, bits)
+    assert np.array_equal(run.states[:, :2], states)
+
+
+def test_cascade_output_by_hand():
+    q1 = np.array([1, -1, 1, 1, -1], dtype=np.int8)
+    q2 = np.array([1, 1, -1, 1, -1], dtype=np.int8)
+    # q1[-1] = q2[-1] = q2[-2] = 0 before cycle 0
+    expected = [0 - 8 * 1,
+                1 - 8 * (1 - 2),
+                -1 - 8 * (-1 - 2 + 1),
+                1 - 8 * (1 + 2 + 1),
+                1 - 8 * (-1 - 2 - 1)]
+    assert list(model.cascade_output(q1, q2)) == expected
+
+
+def test_cascade_output_matches_the_reference_decimator():
+    q1, q2 = model.modulate3(cascade_tone(cycles=2 ** 12, settle=0)[0])
+    bits, bits2 = (q1 > 0).astype(int), (q2 > 0).astype(int)
+    assert list(model.cascade_output(q1, q2)) == sinc3.cascade_samples(bits, bits2)
+    stream = model.cascade_output(q1, q2)
+    assert set(np.unique(stream[2:])) <= set(range(-33, 34, 2))
+
+
+def test_cascade_words_match_a_private_sinc4():
+    # the reference shifts by 7 bits, rounding down, so the words agree to 2^-21
+    u, _ = cascade_tone(cycles=2 ** 12, settle=0)
+    q1, q2 = model.modulate3(u)
+    words = model.decimated_cascade(q1, q2)
+    expected = sinc4_words(model.cascade_output(q1, q2))
+    assert words.size == expected.size == 32
+    assert words == pytest.approx(expected, abs=2 ** -21)
+
+
+def test_ideal_cascade_sqnr():
+    # the architecture's run: about 102 dB on Y and 109 dB through a sinc4
+    modulator = Modulator(ord3=True)
+    bits_db, words_db, tone = model.sndr_words(modulator, 1000.0, 0.45, seed=None)
+    assert tone == pytest.approx(1015.625)
+    assert 99.0 < bits_db < 105.0
+    assert words_db > 105.0
+    base_db, _, _ = model.sndr_words(Modulator(), 1000.0, 0.45, seed=None)
+    assert bits_db > base_db + 12
+
+
+def test_cascade_keeps_its_sqnr_with_leaky_integrators_and_comparator_errors():
+    # 6e-4 of leakage on every integrator (architecture, section 12.2) and
+    # a comparator offset in the second stage
+    amplifier = Amplifier([-1, 1], [2000.0, 2000.0])
+    modulator = Modulator(int1=Integrator(0.2, amplifier, 0.07),
+                          int2=Integrator(0.7, amplifier, 0.1),
+                          int3=Integrator(0.95, amplifier, 0.1),
+                          comparator2=Comparator(5e-3, 1e-3), ord3=True)
+    value, stream, _ = model.sndr(modulator, 1000.0, 0.45, seed=None)
+    assert value > 95.0
+    assert stream.size == 2 ** 16
+
+
+def test_second_comparator_and_int3_noise_act_on_q2_only():
+    u = np.full(2000, 0.2)
+    plain = Modulator(ord3=True).run(u, seed=4)
+    offset = Modulator(ord3=True, comparator2=Comparator(0.05)).run(u, seed=4)
+    noisy = Modulator(ord3=True, noise=Noise(white3=1e-4)).run(u, seed=4)
+    for run in (offset, noisy):
+        assert np.array_equal(run.q1, plain.q1)
+        assert not np.array_equal(run.q2, plain.q2)
+
+
+def test_cascade_noise_sequences_follow_the_first_stage():
+    noise = Noise(ktc_s1=1e-9, ktc_y3=2e-9, ktc_q3=3e-9, ktc_r3=4e-9, white3=5e-9,
+                  flicker3_1hz=1e-12)
+    base = Modulator(noise=noise).sequences(4096, 9)
+    cascade = Modulator(noise=noise, ord3=True).sequences(4096, 9)
+    assert set(base) == {"s1", "s2", "r2", "ota1", "ota2"}
+    for name in base:
+        assert np.array_equal(base[name], cascade[name])
+    for name, variance in (("y3", 2e-9), ("q3", 3e-9), ("r3", 4e-9)):
+        assert np.var(cascade[name]) == pytest.approx(variance, rel=0.1)
+
+
+def test_cascade_half_scale_dc_through_the_boxcars():
+    # architecture, section 12.4: 0.002% of full scale from a zero start
+    q1, q2 = model.modulate3(np.full(241, 0.45))
+    mean = measure.boxcar_mean(model.cascade_output(q1, q2))
+    assert measure.tracking_error_pct(mean, 0.45) < 0.005
+
+
+def test_largest_stable_input_of_ideal_cascade():
+    # the second stage runs away from about 0.86 of full scale
+    levels = np.arange(0.70, 0.96, 0.02) * model.FULL_SCALE
+    cascade = model.largest_stable_input(Modulator(ord3=True), levels, cycles=2 ** 13)
+    base = model.largest_stable_input(Modulator(), levels, cycles=2 ** 13)
+    assert 0.78 * model.FULL_SCALE <= cascade < 0.92 * model.FULL_SCALE
+    assert cascade <= base
