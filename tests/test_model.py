@@ -229,8 +229,8 @@ def sinc4_words(stream):
     """Private sinc4 by 128 of a stream, over 128^4.
 
     As in the reference, the combs run on the edge of every 128th sample
-    before the integrators take it, and each of the four integrators adds
-    a register, so word k ends at sample 128 k + 123.
+    before the integrators take it, and the chain of integrator registers
+    delays it by three more samples, so word k ends at sample 128 k + 123.
     """
     weights = np.ones(128)
     for _ in range(3):
