@@ -21,13 +21,14 @@ from kurvane.spicedata import SpiceDataError, read_wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LEAF_CELLS = ("kv_bias", "kv_ota1", "kv_ota2", "kv_sc1", "kv_sc2", "kv_chop1", "kv_comp",
-              "kv_clkgen", "kv_dacdrv", "kv_modectl")
+              "kv_clkgen", "kv_dacdrv", "kv_modectl", "kv_sc3")
 TONES      = (500.0, 1000.0, 2000.0, 3000.0)      # Hz
 AMPLITUDE  = model.FULL_SCALE / 2                 # -6 dBFS, V peak differential
 CYCLES     = 2 ** 16
 SEED       = 1
 PARASITIC1 = 0.07    # Cp1 / Cint1, the architecture's summing-node budget
 PARASITIC2 = 0.10    # Cp2 / Cint2, switch junctions, OTA2 gates and wiring
+PARASITIC3 = 0.10    # Cp3 / Cint3, the same OTA and switches on an equal Cint
 PROBES     = 4       # capacitor sizes that model_caps.sp can measure
 
 NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
@@ -183,7 +184,7 @@ def capacitors(netlist_text, cell):
     return found
 
 
-# Capacitor roles of the p side, by instance name in kv_sc1 and kv_sc2
+# Capacitor roles of the p side, by instance name in kv_sc1, kv_sc2 and kv_sc3
 ROLES = {
     "cs1":   ("kv_sc1", r"xcsp\d*$"),
     "cint1": ("kv_sc1", r"xcip\d*$"),
@@ -191,15 +192,22 @@ ROLES = {
     "cr2":   ("kv_sc2", r"xcrp\d*$"),
     "cint2": ("kv_sc2", r"xcip\d*$"),
 }
+CASCADE_ROLES = {
+    "cy3":   ("kv_sc3", r"xcyp\d*$"),
+    "cq3":   ("kv_sc3", r"xcqp\d*$"),
+    "cr3":   ("kv_sc3", r"xcrp\d*$"),
+    "cint3": ("kv_sc3", r"xcip\d*$"),
+}
 
 
-def loop_capacitors(setup):
+def loop_capacitors(setup, cascade=False):
     """Capacitance of each role at the corner, from the netlist's sizes and
     one probe run of the kit's capacitor."""
     with open(setup.netlist, encoding="ascii", errors="replace") as stream:
         netlist_text = stream.read()
+    roles = dict(ROLES, **CASCADE_ROLES) if cascade else ROLES
     members = {}
-    for role, (cell, pattern) in ROLES.items():
+    for role, (cell, pattern) in roles.items():
         members[role] = [size for name, size in capacitors(netlist_text, cell).items()
                          if re.match(pattern, name)]
         if not members[role]:
@@ -366,14 +374,17 @@ def chopped_offset(setup, coefficient):
 
 # ---- the model at a corner -------------------------------------------------------------
 
-def corner_model(setup, chopped=True):
+def corner_model(setup, chopped=True, cascade=False):
     """The modulator model and its parameters, from this corner's block runs.
 
-    chopped False leaves out the run that the chopped mode alone needs.
+    chopped False leaves out the run that the chopped mode alone needs, and
+    cascade True adds kv_sc3's capacitors and int3's held run. The model
+    returned runs the base mode, and dataclasses.replace sets chop and ord3.
     """
-    caps = loop_capacitors(setup)
+    caps = loop_capacitors(setup, cascade)
     int1 = held_integrator(setup, "int1", "benches/model_int1.sp")
     int2 = held_integrator(setup, "int2", "benches/model_int2.sp")
+    int3 = held_integrator(setup, "int3", "benches/model_int3.sp") if cascade else None
     steps = step_response(setup)
     trips = comparator_trips(setup)
 
@@ -403,7 +414,8 @@ def corner_model(setup, chopped=True):
         parameters[f"{role}_pf"] = value * 1e12
     parameters.update(a1=loop.a1, b1=loop.b1, c1=loop.c1, a2=loop.a2,
                       cp1=PARASITIC1, cp2=PARASITIC2)
-    for index, block in ((1, int1), (2, int2)):
+    blocks = ((1, int1), (2, int2)) + (((3, int3),) if cascade else ())
+    for index, block in blocks:
         gains_db = 20 * np.log10(block["gains"])
         parameters[f"ota{index}_gain_centre_db"] = float(np.interp(0.0, block["outputs"], gains_db))
         for point, (y, gain) in enumerate(zip(block["outputs"], gains_db), start=1):
@@ -418,9 +430,10 @@ def corner_model(setup, chopped=True):
         parameters[f"ota{index}_band_fit_v2"] = band_power(block["flicker_1hz"],
                                                            block["flicker_exponent"],
                                                            block["white_density"])
-        parameters[f"int{index}_tau_ns"] = steps[index]["tau"] * 1e9
-        parameters[f"int{index}_residual"] = steps[index]["residual"]
-        parameters[f"int{index}_step_v"] = steps[index]["step"]
+        if index in steps:
+            parameters[f"int{index}_tau_ns"] = steps[index]["tau"] * 1e9
+            parameters[f"int{index}_residual"] = steps[index]["residual"]
+            parameters[f"int{index}_step_v"] = steps[index]["step"]
     parameters["comp_offset_mv"] = trips["offset"] * 1e3
     parameters["comp_hyst_mv"] = trips["hysteresis"] * 1e3
     parameters["ktc_s1_v2"] = noise.ktc_s1
@@ -430,6 +443,11 @@ def corner_model(setup, chopped=True):
     parameters["ota2_sampled_white_v2"] = noise.white2
     parameters["temperature_c"] = setup.temperature
 
+    if cascade:
+        modulator, cascade_parameters = with_cascade(setup, modulator, caps, int3, steps[2],
+                                                     trips)
+        parameters.update(cascade_parameters)
+
     if chopped:
         # the drift deck reads the offset through the drawn Cs1/Cint1
         residual = chopped_offset(setup, loop.b1)
@@ -438,10 +456,44 @@ def corner_model(setup, chopped=True):
     return modulator, parameters
 
 
+def with_cascade(setup, modulator, caps, int3, step, trips):
+    """The model with the second stage's coefficients, integrator, comparator
+    and noise, and their parameters.
+
+    int3 takes OTA2's step figures from int2, and comp2 the comparator trips
+    of model_comp.sp. Both are the same cells on loads within a few tens of
+    femtofarads of their own, and int3's settling error and noise reach Y
+    shaped by a third-order difference.
+    """
+    loop = dataclasses.replace(modulator.loop, c2=caps["cy3"] / caps["cint3"],
+                               d3=caps["cq3"] / caps["cint3"], a3=caps["cr3"] / caps["cint3"])
+    noise = dataclasses.replace(
+        modulator.noise,
+        ktc_y3=model.ktc_variance(caps["cy3"], setup.temperature),
+        ktc_q3=model.ktc_variance(caps["cq3"], setup.temperature),
+        ktc_r3=model.ktc_variance(caps["cr3"], setup.temperature),
+        white3=model.sampled_white_variance(int3["white_density"], step["tau"]),
+        flicker3_1hz=int3["flicker_1hz"], flicker3_exponent=int3["flicker_exponent"])
+    amplifier = model.Amplifier(int3["outputs"], int3["gains"], int3["offset"])
+    modulator = dataclasses.replace(
+        modulator, loop=loop, noise=noise,
+        int3=model.Integrator(loop.c2 + loop.d3 + loop.a3, amplifier, PARASITIC3,
+                              step["residual"]),
+        comparator2=model.Comparator(trips["offset"], trips["hysteresis"]))
+
+    parameters = dict(c2=loop.c2, d3=loop.d3, a3=loop.a3, cp3=PARASITIC3,
+                      int3_tau_ns=step["tau"] * 1e9, int3_residual=step["residual"],
+                      comp2_offset_mv=trips["offset"] * 1e3,
+                      comp2_hyst_mv=trips["hysteresis"] * 1e3,
+                      ktc_y3_v2=noise.ktc_y3, ktc_q3_v2=noise.ktc_q3, ktc_r3_v2=noise.ktc_r3,
+                      ota3_sampled_white_v2=noise.white3)
+    return modulator, parameters
+
+
 # ---- benches -----------------------------------------------------------------------------
 
 def bench_model(setup):
-    modulator, parameters = corner_model(setup)
+    modulator, parameters = corner_model(setup, cascade=True)
     for name, value in parameters.items():
         emit(name, value)
 
@@ -449,9 +501,8 @@ def bench_model(setup):
     emit("cycles", CYCLES)
     emit("seed", SEED)
 
-    modes = (("", modulator), ("chop_", dataclasses.replace(modulator, chop=True)))
     results = {}
-    for prefix, mode in modes:
+    for prefix, mode in modes(modulator):
         bit_results, word_results = {}, {}
         for tone in TONES:
             start = time.monotonic()
@@ -473,6 +524,15 @@ def bench_model(setup):
             results[figure] = worst
     for name, value in results.items():
         emit(name, value)
+
+
+def modes(modulator):
+    """(figure prefix, model) of the four modes; the stream of the cascade
+    modes is Y."""
+    return (("", modulator),
+            ("chop_", dataclasses.replace(modulator, chop=True)),
+            ("casc_", dataclasses.replace(modulator, ord3=True)),
+            ("chop_casc_", dataclasses.replace(modulator, chop=True, ord3=True)))
 
 
 def bench_agree(setup, vin=0.45):
@@ -510,6 +570,45 @@ def bench_agree(setup, vin=0.45):
     emit("diff_pct_fs", abs(transistors - modelled) * 100)
 
 
+def bench_agree3(setup, vin=0.45):
+    # as bench_agree: the transient runs beside the block runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transient = pool.submit(run_deck, setup, "mod3", "benches/mod3_dc.sp")
+        modulator, parameters = corner_model(setup, cascade=True)
+        log = transient.result()
+    for name, value in parameters.items():
+        emit(name, value)
+
+    emit("power_uw", figures(log, ["power_uw"], "mod3")["power_uw"])
+    table = read_wrdata(os.path.join(setup.folder, "mod3", "mod_tran.txt"),
+                        require=("xdut.p1", "rst", "dout", "dout2", "xdut.y1p", "xdut.y1n",
+                                 "xdut.y2p", "xdut.y2n", "xdut.y3p", "xdut.y3n"))
+    first, last = measure.WINDOW_FIRST, measure.WINDOW_LAST
+    q1, q2 = (measure.sample_bits(table.scale, table["xdut.p1"], table["rst"], table[column],
+                                  setup.vdd, last + 1, held_from=first)
+              for column in ("dout", "dout2"))
+    transistors = measure.boxcar_mean(model.cascade_output(q1, q2), first, last)
+
+    # the model starts where the transistors stand at the first p1 after reset
+    start = measure.cycle_starts(table.scale, table["xdut.p1"], table["rst"], setup.vdd)[0]
+    states = [float(np.interp(start, table.scale, table.difference(f"xdut.y{index}p",
+                                                                  f"xdut.y{index}n")))
+              for index in (1, 2, 3)]
+    cascade = dataclasses.replace(modulator, chop=True, ord3=True)
+    run = cascade.run(np.full(last + 1, vin), seed=None, y1=states[0], y2=states[1],
+                      y3=states[2])
+    modelled = measure.boxcar_mean(model.cascade_output(run.q1, run.q2), first, last)
+
+    for index, value in enumerate(states, start=1):
+        emit(f"start_y{index}_mv", value * 1e3)
+    emit("mean_transistors", transistors)
+    emit("mean_model", modelled)
+    emit("bits_differing", int(np.count_nonzero(q1 != run.q1)))
+    emit("bits2_differing", int(np.count_nonzero(q2 != run.q2)))
+    emit("err_pct_fs", measure.tracking_error_pct(transistors, vin))
+    emit("diff_pct_fs", abs(transistors - modelled) * 100)
+
+
 # ---- runs outside CI ------------------------------------------------------------------------
 
 OVERLOAD_LEVELS = np.round(np.arange(0.50, 1.001, 0.01), 2)    # of full scale
@@ -518,23 +617,30 @@ SWEEP_TONE      = 1000.0                                       # Hz
 
 
 def bench_overload(setup):
-    modulator, parameters = corner_model(setup)
+    modulator, parameters = corner_model(setup, cascade=True)
     for name, value in parameters.items():
         emit(name, value)
     levels = OVERLOAD_LEVELS * modulator.full_scale
 
-    # bounded: both states inside the supply; usable: inside the walked swing
-    walked = min(max(abs(value) for name, value in parameters.items()
-                     if re.fullmatch(rf"ota{index}_walk\d+_y_v", name)) for index in (1, 2))
-    cases = (("ideal_stable", model.Modulator(), None), ("stable", modulator, None),
-             ("usable", modulator, walked))
-    for name, candidate, limit in cases:
-        level = model.largest_stable_input(candidate, levels, cycles=CYCLES, limit=limit)
-        if level is None:
-            raise BenchError(f"{name}: the loop leaves its bound at the lowest level tried")
-        emit(f"{name}_input_v", level)
-        emit(f"{name}_input_fs", level / modulator.full_scale)
-    emit("usable_swing_v", walked)
+    # bounded: every state inside the supply; usable: inside the walked swing
+    def walked(indices):
+        return min(max(abs(value) for name, value in parameters.items()
+                       if re.fullmatch(rf"ota{index}_walk\d+_y_v", name)) for index in indices)
+
+    for prefix, mode in modes(modulator):
+        ideal = model.Modulator(ord3=mode.ord3)
+        swing = walked((1, 2, 3) if mode.ord3 else (1, 2))
+        cases = ((f"{prefix}ideal_stable", ideal, None), (f"{prefix}stable", mode, None),
+                 (f"{prefix}usable", mode, swing))
+        for name, candidate, limit in cases:
+            if prefix.startswith("chop_") and candidate is ideal:
+                continue
+            level = model.largest_stable_input(candidate, levels, cycles=CYCLES, limit=limit)
+            if level is None:
+                raise BenchError(f"{name}: the loop leaves its bound at the lowest level tried")
+            emit(f"{name}_input_v", level)
+            emit(f"{name}_input_fs", level / modulator.full_scale)
+        emit(f"{prefix}usable_swing_v", swing)
 
 
 def bench_sweep(setup):
@@ -576,13 +682,13 @@ def bench_sweep(setup):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kurvane.modelbench",
                                      description="Modulator model benches from block runs.")
-    parser.add_argument("bench", choices=("model", "agree", "overload", "sweep"))
+    parser.add_argument("bench", choices=("model", "agree", "agree3", "overload", "sweep"))
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args(argv)
     try:
         setup = Setup.from_environment(args.dir)
-        {"model": bench_model, "agree": bench_agree, "overload": bench_overload,
-         "sweep": bench_sweep}[args.bench](setup)
+        {"model": bench_model, "agree": bench_agree, "agree3": bench_agree3,
+         "overload": bench_overload, "sweep": bench_sweep}[args.bench](setup)
     except (BenchError, MeasureError, SpiceDataError, model.ModelError) as error:
         print(f"modelbench {args.bench}: {error}", file=sys.stderr)
         return 1
