@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurvane import modelbench
+from kurvane import model, modelbench
 from kurvane.measure import MeasureError
 from kurvane.modelbench import BenchError
 from kurvane.spicedata import SpiceDataError, write_wrdata
@@ -24,7 +24,8 @@ VDD   = 1.8
 def setup(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "spice/kv_sc1.spice").read_text()
-                       + (ROOT / "spice/kv_sc2.spice").read_text())
+                       + (ROOT / "spice/kv_sc2.spice").read_text()
+                       + (ROOT / "spice/kv_sc3.spice").read_text())
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     folder = tmp_path / "run"
@@ -75,7 +76,7 @@ def fake_runs(monkeypatch, files=None, logs=None):
 
 def good_files():
     return {"int1": {"noise.txt": noise_table}, "int2": {"noise.txt": noise_table},
-            "step": {"step.txt": step_table}}
+            "int3": {"noise.txt": noise_table}, "step": {"step.txt": step_table}}
 
 
 def truncate(writer):
@@ -255,3 +256,141 @@ def test_large_fast_step_fails():
     time, signal = sampled_step(3e-9, 5e-9, size=0.2)
     with pytest.raises(MeasureError):
         modelbench.settling_figures(time, signal, 100e-9, 580e-9)
+
+
+# ---- cascade -------------------------------------------------------------------------------
+
+TRIPS = dict(offset=0.2e-3, hysteresis=4e-6)
+
+
+def test_cascade_capacitors_from_the_netlist(setup, monkeypatch):
+    fake_runs(monkeypatch)
+    caps = modelbench.loop_capacitors(setup, cascade=True)
+    unit3 = 2e-15 * 4.85 ** 2
+    assert caps["cq3"] == pytest.approx(unit3)
+    assert caps["cy3"] == pytest.approx(10 * unit3)
+    assert caps["cr3"] == pytest.approx(8 * unit3)
+    assert caps["cint3"] == pytest.approx(20 * unit3)
+    assert "cy3" not in modelbench.loop_capacitors(setup)
+
+
+def test_corner_model_with_the_cascade(setup, monkeypatch):
+    fake_runs(monkeypatch, good_files())
+    monkeypatch.setattr(modelbench, "comparator_trips", lambda setup: TRIPS)
+    modulator, parameters = modelbench.corner_model(setup, chopped=False, cascade=True)
+    loop = modulator.loop
+    assert (loop.c2, loop.d3, loop.a3) == pytest.approx((0.5, 0.05, 0.4))
+    assert modulator.int3.switched == pytest.approx(0.95)
+    assert modulator.int3.parasitic == modelbench.PARASITIC3
+    assert modulator.int3.settling == modulator.int2.settling
+    assert modulator.comparator2 == modulator.comparator
+    assert modulator.comparator2.offset == pytest.approx(0.2e-3)
+    assert not modulator.ord3 and not modulator.chop
+    unit3 = 2e-15 * 4.85 ** 2
+    assert modulator.noise.ktc_y3 == pytest.approx(model.ktc_variance(10 * unit3, 27.0))
+    assert modulator.noise.ktc_r3 == pytest.approx(model.ktc_variance(8 * unit3, 27.0))
+    assert modulator.noise.flicker3_1hz == pytest.approx(5.5e-12, rel=0.05)
+    for name in ("cy3_pf", "cint3_pf", "c2", "d3", "a3", "ota3_gain_centre_db",
+                 "ota3_walk9_gain_db", "int3_offset_mv", "int3_op_error_mv", "ota3_white_nv",
+                 "int3_tau_ns", "int3_residual", "comp2_offset_mv", "comp2_hyst_mv",
+                 "ktc_y3_v2", "ktc_q3_v2", "ktc_r3_v2", "ota3_sampled_white_v2"):
+        assert math.isfinite(parameters[name]), name
+
+    # the base model reads the same without the cascade's runs
+    base, base_parameters = modelbench.corner_model(setup, chopped=False)
+    assert not any(name.startswith(("ota3", "int3", "cy3", "comp2")) for name in base_parameters)
+    assert base.loop == model.Loop(**{name: getattr(loop, name) for name in ("a1", "b1", "c1", "a2")})
+    assert {name: value for name, value in parameters.items() if name in base_parameters} \
+        == base_parameters
+
+
+def test_missing_int3_spectrum_fails(setup, monkeypatch):
+    files = good_files()
+    del files["int3"]
+    fake_runs(monkeypatch, files)
+    monkeypatch.setattr(modelbench, "comparator_trips", lambda setup: TRIPS)
+    with pytest.raises(SpiceDataError, match="no such file"):
+        modelbench.corner_model(setup, chopped=False, cascade=True)
+
+
+def ideal_corner(setup, chopped=True, cascade=False):
+    return model.Modulator(), {"a1": 0.2}
+
+
+def figure_lines(text):
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"stray output line {line!r}"
+        values[name] = float(value)
+    return values
+
+
+def test_model_bench_prints_the_four_modes(setup, monkeypatch, capsys):
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    monkeypatch.setattr(modelbench, "CYCLES", 2 ** 15)
+    monkeypatch.setattr(modelbench, "TONES", (1000.0, 3000.0))
+    modelbench.bench_model(setup)
+    values = figure_lines(capsys.readouterr().out)
+    for prefix in ("", "chop_", "casc_", "chop_casc_"):
+        for kind in ("", "words_"):
+            tones = [values[f"sndr_{prefix}{kind}{tone}hz_db"] for tone in (1000, 3000)]
+            assert values[f"sndr_{prefix}{kind}db"] == min(tones)
+    assert values["sndr_casc_db"] > values["sndr_db"] + 10
+    assert values["sndr_chop_casc_words_db"] > values["sndr_chop_words_db"] + 10
+    assert "sndr_casc_1000hz_db" in values and "tone_1000hz_hz" in values
+
+
+def write_cascade_run(path, vin=0.45, cycles=256, y3=0.0):
+    from test_measure import modulator_waveforms
+    run = model.Modulator(ord3=True, chop=True).run(np.full(cycles, vin), y3=y3)
+    time_axis, p1, rst, dout = modulator_waveforms(run.q1)
+    _, _, _, dout2 = modulator_waveforms(run.q2)
+    columns = {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout, "v(dout2)": dout2}
+    for index in (1, 2, 3):
+        columns[f"v(xdut.y{index}p)"] = np.full(time_axis.size, 0.9)
+        columns[f"v(xdut.y{index}n)"] = np.full(time_axis.size, 0.9)
+    write_wrdata(path, "time", time_axis, columns)
+
+
+def test_agree3_from_an_ideal_cascade(setup, monkeypatch, capsys):
+    fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt": write_cascade_run}},
+              logs={"mod3": "power_uw = 190.5\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    modelbench.bench_agree3(setup)
+    values = figure_lines(capsys.readouterr().out)
+    assert values["diff_pct_fs"] == 0.0
+    assert values["bits_differing"] == values["bits2_differing"] == 0
+    assert values["err_pct_fs"] < 0.01
+    assert values["power_uw"] == 190.5
+    assert values["start_y3_mv"] == 0.0
+
+
+def test_agree3_sees_a_different_second_stage(setup, monkeypatch, capsys):
+    # transistors that start from another y3 part in q2 only
+    fake_runs(monkeypatch,
+              files={"mod3": {"mod_tran.txt": lambda path: write_cascade_run(path, y3=0.3)}},
+              logs={"mod3": "power_uw = 190.5\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    modelbench.bench_agree3(setup)
+    values = figure_lines(capsys.readouterr().out)
+    assert values["bits_differing"] == 0
+    assert values["bits2_differing"] > 0
+    assert values["diff_pct_fs"] < 0.5
+
+
+def test_agree3_truncated_record_fails(setup, monkeypatch):
+    fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt": truncate(write_cascade_run)}},
+              logs={"mod3": "power_uw = 190.5\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    with pytest.raises((SpiceDataError, MeasureError)):
+        modelbench.bench_agree3(setup)
+
+
+def test_agree3_short_record_fails(setup, monkeypatch):
+    fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt":
+                                           lambda path: write_cascade_run(path, cycles=200)}},
+              logs={"mod3": "power_uw = 190.5\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    with pytest.raises(MeasureError, match="needed"):
+        modelbench.bench_agree3(setup)
