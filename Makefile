@@ -107,8 +107,12 @@ ota1_ff_low: setup
 
 # ---- model sweeps and overload, outside CI ---------------------------------
 # MODEL_WORST is the corner where the model bench read the lowest SNDR.
+# The largest stable input of each mode is printed from the bench's log.
+OVERLOAD_RUN := build/signoff/model.sim.overload_model/spec/overload_model/tt
+
 overload_model: setup layout
 	signoff sim $(MODEL_CONFIG) overload_model --corner tt
+	@sed -n '/^largest stable DC input/,/^chop_casc /p' $(OVERLOAD_RUN)/command.log
 
 overload_tran: setup layout
 	signoff sim $(MODEL_CONFIG) overload_tran --corner tt

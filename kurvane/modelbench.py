@@ -627,20 +627,31 @@ def bench_overload(setup):
         return min(max(abs(value) for name, value in parameters.items()
                        if re.fullmatch(rf"ota{index}_walk\d+_y_v", name)) for index in indices)
 
+    table = []
     for prefix, mode in modes(modulator):
         ideal = model.Modulator(ord3=mode.ord3)
         swing = walked((1, 2, 3) if mode.ord3 else (1, 2))
         cases = ((f"{prefix}ideal_stable", ideal, None), (f"{prefix}stable", mode, None),
                  (f"{prefix}usable", mode, swing))
+        row = [prefix.rstrip("_") or "base"]
         for name, candidate, limit in cases:
+            # the chopper leaves an ideal loop as it is
             if prefix.startswith("chop_") and candidate is ideal:
+                row.append("")
                 continue
             level = model.largest_stable_input(candidate, levels, cycles=CYCLES, limit=limit)
             if level is None:
                 raise BenchError(f"{name}: the loop leaves its bound at the lowest level tried")
             emit(f"{name}_input_v", level)
             emit(f"{name}_input_fs", level / modulator.full_scale)
+            row.append(f"{level / modulator.full_scale:.2f}")
         emit(f"{prefix}usable_swing_v", swing)
+        table.append(row)
+
+    print("largest stable DC input, of full scale", file=sys.stderr)
+    print(f"{'mode':<12}{'ideal':>8}{'bounded':>10}{'usable':>9}", file=sys.stderr)
+    for mode, ideal, bounded, usable in table:
+        print(f"{mode:<12}{ideal:>8}{bounded:>10}{usable:>9}", file=sys.stderr)
 
 
 def bench_sweep(setup):

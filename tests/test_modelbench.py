@@ -394,3 +394,22 @@ def test_agree3_short_record_fails(setup, monkeypatch):
     monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
     with pytest.raises(MeasureError, match="needed"):
         modelbench.bench_agree3(setup)
+
+
+def test_overload_prints_the_four_modes(setup, monkeypatch, capsys):
+    walks = {f"ota{index}_walk{point}_y_v": y for index in (1, 2, 3)
+             for point, y in ((1, -0.8), (2, 0.0), (3, 0.8))}
+    monkeypatch.setattr(modelbench, "corner_model",
+                        lambda setup, chopped=True, cascade=False: (model.Modulator(), walks))
+    monkeypatch.setattr(modelbench, "CYCLES", 2 ** 12)
+    monkeypatch.setattr(modelbench, "OVERLOAD_LEVELS", np.round(np.arange(0.5, 1.001, 0.05), 2))
+    modelbench.bench_overload(setup)
+    output = capsys.readouterr()
+    values = figure_lines(output.out)
+    for prefix in ("", "chop_", "casc_", "chop_casc_"):
+        assert values[f"{prefix}stable_input_fs"] >= values[f"{prefix}usable_input_fs"]
+        assert values[f"{prefix}usable_swing_v"] == 0.8
+    assert "chop_ideal_stable_input_fs" not in values
+    assert values["casc_ideal_stable_input_fs"] <= values["ideal_stable_input_fs"]
+    assert "largest stable DC input" in output.err
+    assert output.err.splitlines()[-1].startswith("chop_casc ")
