@@ -24,7 +24,8 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Loop:
-    """Capacitor ratios of the drawn loop (Boser-Wooley, two delaying integrators)."""
+    """Capacitor ratios of the drawn loop (Boser-Wooley, two delaying integrators)
+    and of the cascade's first-order second stage."""
     a1: float = 0.2     # Cs1 / Cint1, DAC into int1
     b1: float = 0.2     # Cs1 / Cint1, input into int1
     c1: float = 0.5     # Cs2 / Cint2
@@ -279,7 +280,7 @@ class Modulator:
         """Noise of every source for count cycles, from one seed.
 
         The second stage's sources are drawn after the first stage's, so the
-        first stage sees the same noise in both orders.
+        first stage sees the same noise whether ord3 is set or not.
         """
         rng = np.random.default_rng(seed)
         n = self.noise
