@@ -10,7 +10,8 @@ tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's devices. A
 128 in SystemVerilog (`rtl/kv_sinc3.sv`) turns the bitstream into 22-bit words at 8 kS/s, and a
 Python model of the modulator's errors and noise (`kurvane/model.py`) gives the SNDR from block
 simulations at each corner. A mode pin chops the first integrator, so that its OTA's offset and
-flicker noise move to half the clock frequency, and a second pin is kept for a third-order mode. The
+flicker noise move to half the clock frequency, and a second pin adds third-order noise shaping by
+a 2-1 cascade, whose words a sinc4 path of the decimator filters. The
 datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
@@ -19,12 +20,19 @@ datasheet is `doc/datasheet.rst`.
             +-------------------- kv_bias <-- iref (10 uA)
             |  vbn vcn vcp vbp vcmi vcm
             v
- vinp --> kv_int1 --y1--> kv_int2 --y2--> kv_comp --d/db--> buffers --> dout, doutb
- vinn --> (kv_sc1 +       (kv_sc2 +         |  (StrongARM,
-           kv_chop1 +      kv_ota2)         |   SR latch)
-           kv_ota1)           ^             v
-            ^  ^              +------- kv_dacdrv (sel = p2d AND d)
-            |  +--------------------------- selp/seln
+ vinp --> kv_int1 --y1--> kv_int2 --y2--+--> kv_comp -------d/db------> buffers --> dout, doutb
+ vinn --> (kv_sc1 +       (kv_sc2 +     |    (StrongARM, SR latch)  |
+           kv_chop1 +      kv_ota2)     |                           v
+           kv_ota1)           ^         |              kv_dacdrv (sel = p2d AND d)
+            ^  ^              |         |                           |
+            |  +--------------+---------|-------- selp/seln --------+
+            |                           v                           | crossed, onto Cq3
+            |                        kv_int3 <----------------------+
+            |                        (kv_sc3 + --y3--> kv_comp ---d2/d2b---> buffers --> dout2, dout2b
+            |                         kv_ota2)         (second)     |
+            |                           ^  ^                        v
+            |                           |  +---- sel2p/sel2n --- kv_dacdrv (second)
+            |                           +------- m3b: reset, p1y, p1c
             +------ ch1 ch1b ch2 ch2b <-- kv_modectl <-- chop, ord3, rst, p2d, p1
  clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block
 ```
@@ -34,8 +42,11 @@ parent cell (`kv_int1`, `kv_int2`) that joins a switched-capacitor network (`kv_
 OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop at the OTA inputs.
 In `kv_int1` the chopper quads of `kv_chop1` sit between kv_sc1's summing nodes and the OTA's
 inputs, and between the OTA's outputs and the integrator outputs, so the drawn kv_ota1 is the same
-cell in every mode. `kv_modectl` latches the mode pins and drives the chopper lines. `kv_mod` is the
-top.
+cell in every mode. `kv_int3` is the cascade's second stage, a first-order loop on the first
+stage's quantization error: `kv_sc3` samples y2 crossed on Cy3, takes q1 on Cq3 and its own bit q2
+on Cr3, and a second kv_ota2, comparator and DAC driver close it. `kv_modectl` latches the mode
+pins and drives the chopper lines and m3b, which holds kv_int3 in reset, keeps Cy3 off y2 and stops
+the second comparator's clock in the base mode. `kv_mod` is the top.
 
 | port | direction | function |
 |---|---|---|
@@ -45,8 +56,9 @@ top.
 | clk | in | 1.024 MHz clock, p1 while high |
 | rst | in | active high, at least 8 cycles; shorts both integrators and latches chop and ord3 |
 | chop | in | mode pin, 1 for the chopped first integrator, taken while rst is high |
-| ord3 | in | mode pin kept for the third-order mode, taken while rst is high; no effect yet |
+| ord3 | in | mode pin, 1 for third-order noise shaping by the 2-1 cascade, taken while rst is high |
 | dout, doutb | out | bitstream, 1 when the loop's input is positive |
+| dout2, dout2b | out | the second stage's bit q2, held at its reset value with ord3 = 0 |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 The mode pins are latched by kv_modectl while rst is high, so a change outside reset takes effect
@@ -55,16 +67,20 @@ at the next reset. The table below gives what each pin does.
 | pin | 0 | 1 |
 |---|---|---|
 | chop | straight quads, ch1 held high and ch2 low (base mode) | the quads change between straight and crossed once a cycle, between the fall of p2d and the rise of p1, break before make; cycle 0 after reset is straight |
-| ord3 | base mode | latched on m3 and m3b, which drive nothing until the third-order stage is built |
+| ord3 | base mode, kv_int3 held in reset | the second stage runs, and the decimator forms Y[n] = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]) from dout and dout2 |
 
-The decimator kv_sinc3 carries 23 bits in every register and saturates the result to a 22-bit word,
-so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
+The decimator kv_sinc3 carries both orders. With ord3 = 0 it is the base mode's sinc3 by 128, and
+with ord3 = 1 it forms the cascade's sample Y from the two bits and filters it with a sinc4 by 128
+scaled to the same full scale. Its registers carry 35 bits and the result is saturated to a 22-bit
+word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
 
 | port | direction | function |
 |---|---|---|
 | clk | in | the modulator clock, 1.024 MHz, rising edge |
 | rst | in | synchronous, active high, the same line as the modulator's rst |
-| din | in | the bit (dout), 1 for +1 and 0 for -1 |
+| din | in | the bit (dout, q1), 1 for +1 and 0 for -1 |
+| din2 | in | the second stage's bit (dout2, q2), 1 for +1; used only with ord3 = 1 |
+| ord3 | in | mode, sampled only while rst is high; with 0 the words are exactly the sinc3's, with 1 they are the cascade's sinc4 words |
 | word[21:0] | out | two's complement, saturated to -2^21 ... 2^21 - 1, held between strobes |
 | valid | out | high for one cycle in 128 (8 kHz) when a new word is loaded |
 
@@ -210,11 +226,15 @@ and cells did not change and it was not rerun. Every figure met its bar.
 | int1 phase margin, differential / CMFB, straight, deg | >= 60 / 45 | 71.1 / 89.8 | 77.8 / 90.6 | 78.4 / 87.3 | 79.2 / 81.5 | 78.7 / 85.1 | 80.3 / 85.1 | 76.3 / 87.3 | 79.0 / 86.3 |
 | int1 phase margin, differential / CMFB, crossed, deg | >= 60 / 45 | 71.1 / 89.8 | 77.8 / 90.6 | 78.4 / 87.2 | 79.2 / 81.5 | 78.7 / 85.1 | 80.3 / 85.1 | 76.3 / 87.3 | 79.0 / 86.3 |
 | int2 phase margin, differential / CMFB, deg | >= 60 / 45 | 72.9 / 63.0 | 74.1 / 65.2 | 74.4 / 63.8 | 74.1 / 54.5 | 73.7 / 57.4 | 75.0 / 59.0 | 73.5 / 60.2 | 74.6 / 61.0 |
+| int2 phase margin, ord3 = 1 (Cy3 on y2), differential / CMFB, deg | >= 60 / 45 | 102.5 / 76.8 | 94.3 / 77.3 | 90.1 / 75.9 | 90.2 / 72.0 | 94.9 / 73.5 | 92.3 / 74.0 | 96.5 / 74.8 | 93.2 / 74.9 |
+| int3 phase margin, differential / CMFB, deg | >= 60 / 45 | 72.8 / 62.5 | 74.1 / 65.4 | 74.4 / 63.7 | 73.9 / 54.1 | 73.7 / 57.2 | 75.1 / 59.2 | 73.4 / 59.6 | 74.5 / 60.8 |
 | R x Cs1, p2 from vrefp / vrefn / p1, ns | <= 5 / 5 / 40 | 2.91 / 2.63 / 10.4 | 2.05 / 2.23 / 6.05 | 1.42 / 1.53 / 3.96 | 1.69 / 1.25 / 3.71 | 2.86 / 2.26 / 6.48 | 2.14 / 2.12 / 5.21 | 1.93 / 1.91 / 7.45 | 1.81 / 2.15 / 5.65 |
 | chopper paths, input / output quad, ohm | <= 500 / 1000 | 444 / 890 | 293 / 594 | 187 / 378 | 130 / 265 | 330 / 662 | 252 / 508 | 225 / 456 | 217 / 440 |
 | chopper lines: p2d margin / gaps / p1 margin, ns | >= 1 / 0.5 / 0.5 | 2.63 / 1.59 / 2.53 | 2.27 / 2.14 / 3.05 | 1.70 / 1.44 / 2.23 | 1.38 / 0.83 / 1.41 | 2.64 / 1.18 / 2.83 | 2.21 / 1.74 / 3.27 | 1.97 / 1.38 / 2.13 | 1.83 / 1.87 / 2.35 |
 | clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 7.86 / 7.71 | 9.47 / 9.07 | 7.10 / 6.51 | 4.39 / 4.06 | 7.69 / 7.52 | 8.84 / 7.97 | 6.18 / 6.12 | 7.47 / 7.17 |
 | clock leads p1 / p2, ns | >= 1.5 | 3.13 / 3.31 | 3.75 / 3.76 | 2.26 / 2.44 | 1.80 / 1.65 | 2.82 / 2.75 | 2.96 / 2.93 | 2.26 / 2.19 | 2.41 / 2.59 |
+| Cy3 sampling phase p1y: delay after p1 / lead / gap, ns | >= 20 / 1.5 / 1.5 | 54.2 / 4.40 / 7.50 | 36.8 / 4.44 / 9.34 | 30.8 / 2.91 / 6.05 | 45.9 / 2.42 / 3.95 | 44.0 / 3.79 / 7.77 | 38.3 / 3.90 / 8.21 | 39.9 / 2.82 / 5.60 | 36.9 / 3.26 / 7.00 |
+| second comparator's clock p1c behind p1, ns | <= 5 | 0.63 | 0.84 | 0.52 | 0.17 | 0.79 | 0.33 | 0.56 | 0.61 |
 | gate load on p2d, fF | <= 10 | 4.76 | 5.08 | 5.17 | 6.30 | 4.95 | 5.03 | 4.75 | 5.03 |
 | comparator decision at 1 mV, ns | <= 20 | 1.58 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
 
