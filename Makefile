@@ -118,8 +118,9 @@ overload_model: setup layout
 overload_tran: setup layout
 	signoff sim $(MODEL_CONFIG) overload_tran --corner tt
 
-# Writes doc/sndr_amplitude.png and doc/model_spectrum.png. Runs of one
-# bench share a run folder, so each corner's results are copied out first.
+# Writes doc/sndr_amplitude.png, doc/model_spectrum.png, doc/sndr_modes.png and
+# doc/cascade_word_spectrum.png. Runs of one bench share a run folder, so each
+# corner's results are copied out first.
 SWEEP_RUN := build/signoff/model.sim.sndr_sweep/spec/sndr_sweep
 
 sndr_plot: setup layout
@@ -127,7 +128,7 @@ sndr_plot: setup layout
 	@for corner in tt $(MODEL_WORST); do \
 	    signoff sim $(MODEL_CONFIG) sndr_sweep --corner $$corner || exit 1; \
 	    mkdir -p build/sndr/$$corner; \
-	    cp $(SWEEP_RUN)/$$corner/sndr_sweep.csv $(SWEEP_RUN)/$$corner/spectrum_bits.npy \
+	    cp $(SWEEP_RUN)/$$corner/sndr_sweep.csv $(SWEEP_RUN)/$$corner/spectrum_bits.npy $(SWEEP_RUN)/$$corner/spectrum_words.npy \
 	        build/sndr/$$corner/ || exit 1; \
 	done
 	$(VPY) scripts/plot_sndr.py build/sndr --corners tt $(MODEL_WORST) --out doc

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kurvane import measure, model
+from kurvane import measure, model, sinc3
 from kurvane.measure import MeasureError
 from kurvane.spicedata import SpiceDataError, read_wrdata
 
@@ -655,39 +655,72 @@ def bench_overload(setup):
 
 
 def bench_sweep(setup):
-    """SNDR against amplitude in the base and chopped modes, written to
-    sndr_sweep.csv, and the bits of the -6 dBFS tone to spectrum_bits.npy,
-    for the plots of the datasheet."""
-    modulator, parameters = corner_model(setup)
+    """SNDR against amplitude in the four modes, written to sndr_sweep.csv,
+    the bits of the -6 dBFS tone to spectrum_bits.npy and the chopped
+    cascade's words of that tone to spectrum_words.npy, for the plots of the
+    datasheet. The bitstream columns are the base and chopped modes'; the
+    word columns are every mode's, on the reference decimator."""
+    modulator, parameters = corner_model(setup, cascade=True)
     for name, value in parameters.items():
         emit(name, value)
-    chopped = dataclasses.replace(modulator, chop=True)
+    modes = {
+        "base": dataclasses.replace(modulator, ord3=False),
+        "chop": dataclasses.replace(modulator, ord3=False, chop=True),
+        "casc": dataclasses.replace(modulator, ord3=True),
+        "chop_casc": dataclasses.replace(modulator, ord3=True, chop=True),
+    }
     rows = []
     for level in SWEEP_LEVELS:
         amplitude = model.FULL_SCALE * 10 ** (level / 20)
-        _, states = modulator.run(np.full(CYCLES // 4, amplitude))
+        _, states = modes["base"].run(np.full(CYCLES // 4, amplitude))
         if np.max(np.abs(states)) > 2 * modulator.full_scale:
             print(f"{level:.0f} dBFS: the loop overloads", file=sys.stderr)
             break
-        value, _, tone = model.sndr(modulator, SWEEP_TONE, amplitude, CYCLES, seed=SEED)
-        value_chopped, _, _ = model.sndr(chopped, SWEEP_TONE, amplitude, CYCLES, seed=SEED)
-        rows.append((level, value, value_chopped))
-        print(f"{level:.0f} dBFS: {value:.2f} dB, chopped {value_chopped:.2f} dB", file=sys.stderr)
+        row = [level]
+        words = {}
+        for name, mode in modes.items():
+            if mode.ord3:
+                states = mode.run(np.full(CYCLES // 4, amplitude)).states
+                if np.max(np.abs(states)) > 2 * modulator.full_scale:
+                    words[name] = float("nan")
+                    continue
+            bits_db, words[name], _ = model.sndr_words(mode, SWEEP_TONE, amplitude, CYCLES,
+                                                       seed=SEED)
+            if not mode.ord3:
+                row.append(bits_db)
+        row += [words[name] for name in modes]
+        rows.append(row)
+        print(f"{level:.0f} dBFS: bits {row[1]:.2f} / {row[2]:.2f} dB, words "
+              + " / ".join(f"{value:.2f}" for value in row[3:]) + " dB", file=sys.stderr)
     with open(os.path.join(setup.folder, "sndr_sweep.csv"), "w", encoding="ascii") as stream:
-        stream.write("amplitude_dbfs,sndr_db,sndr_chop_db\n")
-        stream.writelines(f"{level:.1f},{value:.3f},{chop:.3f}\n" for level, value, chop in rows)
-    emit("peak_sndr_db", max(value for _, value, _ in rows))
-    emit("peak_sndr_chop_db", max(chop for _, _, chop in rows))
+        stream.write("amplitude_dbfs,sndr_db,sndr_chop_db,words_db,words_chop_db,"
+                     "words_casc_db,words_chop_casc_db\n")
+        stream.writelines(",".join(f"{value:.3f}" for value in row) + "\n" for row in rows)
+    emit("peak_sndr_db", max(row[1] for row in rows))
+    emit("peak_sndr_chop_db", max(row[2] for row in rows))
+    emit("peak_words_chop_casc_db", np.nanmax([row[6] for row in rows]))
 
     results = {}
     for frequency in TONES:
-        value, bits, tone = model.sndr(modulator, frequency, AMPLITUDE, CYCLES, seed=SEED)
+        value, bits, tone = model.sndr(modes["base"], frequency, AMPLITUDE, CYCLES, seed=SEED)
         results[frequency] = (value, bits, tone)
     frequency = min(results, key=lambda key: results[key][0])
     value, bits, tone = results[frequency]
     np.save(os.path.join(setup.folder, "spectrum_bits.npy"), bits)
     emit("spectrum_tone_hz", tone)
     emit("sndr_db", value)
+
+    worst, worst_words = None, None
+    for frequency in TONES:
+        u, tone = model.tone_input(modes["chop_casc"], frequency, AMPLITUDE, CYCLES, 1024)
+        q1, q2, _ = modes["chop_casc"].run(u, seed=SEED)
+        words = model.decimated_cascade(q1, q2)[-(CYCLES // sinc3.DECIMATION):]
+        value = measure.sndr_db(words, modulator.fs / sinc3.DECIMATION, tone, band=model.BAND)
+        if worst is None or value < worst[0]:
+            worst, worst_words = (value, tone), words
+    np.save(os.path.join(setup.folder, "spectrum_words.npy"), worst_words)
+    emit("spectrum_words_tone_hz", worst[1])
+    emit("sndr_chop_casc_words_db", worst[0])
 
 
 def main(argv=None):

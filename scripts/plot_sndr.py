@@ -12,20 +12,29 @@ import numpy as np
 from kurvane import measure, model
 
 
+MODES = (("words_db", "base"), ("words_chop_db", "chop = 1"), ("words_casc_db", "ord3 = 1"),
+         ("words_chop_casc_db", "chop = 1, ord3 = 1"))
+
+
 def read_sweep(path):
-    """Amplitude, base SNDR and chopped SNDR of a sweep."""
+    """Columns of a sweep by name: amplitude, the bitstream's SNDR in the base
+    and chopped modes, and the words' SNDR in each mode."""
+    with open(path, encoding="ascii") as stream:
+        names = stream.readline().strip().split(",")
     data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] < 3:
-        raise SystemExit(f"{path}: fewer than two sweep points of three columns")
-    return data[:, 0], data[:, 1], data[:, 2]
+    wanted = ["amplitude_dbfs", "sndr_db", "sndr_chop_db"] + [name for name, _ in MODES]
+    missing = [name for name in wanted if name not in names]
+    if data.shape[0] < 2 or missing or data.shape[1] != len(names):
+        raise SystemExit(f"{path}: fewer than two sweep points, or columns missing: {missing}")
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def spectrum_dbfs(bits, fs=model.FCLK):
-    """Power spectrum of a bitstream in dB against a full-scale sine."""
-    window = measure.blackman_harris(bits.size)
-    power = np.abs(np.fft.rfft(bits * window)) ** 2
+def spectrum_dbfs(samples, fs=model.FCLK):
+    """Power spectrum of a bitstream or of words in dB against a full-scale sine."""
+    window = measure.blackman_harris(samples.size)
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
     power /= (np.sum(window) / 2) ** 2
-    return np.fft.rfftfreq(bits.size, 1 / fs), 10 * np.log10(np.maximum(power, 1e-30))
+    return np.fft.rfftfreq(samples.size, 1 / fs), 10 * np.log10(np.maximum(power, 1e-30))
 
 
 def main():
@@ -38,9 +47,10 @@ def main():
     # ---- SNDR against amplitude ----
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, marker in zip(args.corners, ("o", "s")):
-        level, sndr, chopped = read_sweep(os.path.join(args.runs, corner, "sndr_sweep.csv"))
-        axes.plot(level, sndr, "-" + marker, markersize=3, label=f"model, {corner}")
-        axes.plot(level, chopped, "--" + marker, markersize=3, fillstyle="none",
+        sweep = read_sweep(os.path.join(args.runs, corner, "sndr_sweep.csv"))
+        level = sweep["amplitude_dbfs"]
+        axes.plot(level, sweep["sndr_db"], "-" + marker, markersize=3, label=f"model, {corner}")
+        axes.plot(level, sweep["sndr_chop_db"], "--" + marker, markersize=3, fillstyle="none",
                   label=f"model, {corner}, chop = 1")
     axes.set_xlabel("input amplitude (dBFS, 1 kHz)")
     axes.set_ylabel("SNDR, 20 Hz to 4 kHz (dB)")
@@ -64,6 +74,33 @@ def main():
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(args.out, "model_spectrum.png"))
+
+    # ---- word SNDR of every mode against amplitude, worst corner ----
+    sweep = read_sweep(os.path.join(args.runs, worst, "sndr_sweep.csv"))
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for (name, label), style in zip(MODES, ("-o", "--s", "-^", "--v")):
+        axes.plot(sweep["amplitude_dbfs"], sweep[name], style, markersize=3, label=label)
+    axes.set_xlabel("input amplitude (dBFS, 1 kHz)")
+    axes.set_ylabel("SNDR of the words, 20 Hz to 4 kHz (dB)")
+    axes.set_title(f"model, {worst}, reference decimator", fontsize=9)
+    axes.axhline(86, color="grey", linewidth=0.8, linestyle="--")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "sndr_modes.png"))
+
+    # ---- chopped cascade's words at -6 dBFS, worst corner ----
+    words = np.load(os.path.join(args.runs, worst, "spectrum_words.npy")).astype(float)
+    frequency, level = spectrum_dbfs(words, model.FCLK / 128)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(frequency[1:], level[1:], linewidth=0.6)
+    axes.set_xlim(0, model.FCLK / 256)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS, Blackman-Harris)")
+    axes.set_title(f"model, {worst}, chop = 1, ord3 = 1, -6 dBFS, {words.size} words", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(args.out, "cascade_word_spectrum.png"))
 
 
 if __name__ == "__main__":
