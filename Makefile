@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 SIM_DC  := build/signoff/kurvane.sim.mod_dc/spec/mod_dc/tt
 
 MODEL_CONFIG  := review/model.toml
-MODEL_WORST   ?= ss_hot
+MODEL_WORST   ?= ff_hot
 
 CROSS_CONFIG  := review/crossings.toml
 CROSS_DIR     := build/crossings
@@ -21,7 +21,7 @@ CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 .PHONY: all setup gmid layout layout_png dec_cases demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
 .PHONY: ota1_bode power_blocks datasheet
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
-.PHONY: overload_model overload_tran sndr_plot
+.PHONY: overload_model overload_tran overload_tran3 sndr_plot
 
 all: gmid
 
@@ -107,7 +107,8 @@ ota1_ff_low: setup
 	signoff sim signoff/kurvane.toml ota1_ac --corner ff_hot --at vdd=1.7
 
 # ---- model sweeps and overload, outside CI ---------------------------------
-# MODEL_WORST is the corner where the model bench read the lowest SNDR.
+# MODEL_WORST is the corner where the model bench read the lowest word SNDR of
+# the chopped cascade.
 # The largest stable input of each mode is printed from the bench's log.
 OVERLOAD_RUN := build/signoff/model.sim.overload_model/spec/overload_model/tt
 
@@ -117,6 +118,9 @@ overload_model: setup layout
 
 overload_tran: setup layout
 	signoff sim $(MODEL_CONFIG) overload_tran --corner tt
+
+overload_tran3: setup layout
+	signoff sim $(MODEL_CONFIG) overload_tran3 --corner tt
 
 # Writes doc/sndr_amplitude.png, doc/model_spectrum.png, doc/sndr_modes.png and
 # doc/cascade_word_spectrum.png. Runs of one bench share a run folder, so each

@@ -4,7 +4,7 @@
 * The loop runs for 100 cycles at a DC input of 0.95 of full scale, past
 * the model's largest stable input. rst is then asserted for 8 cycles while
 * the input moves to +half scale, and the bitstream mean is taken over
-* cycles 40 to 240 after the second release.
+* cycles 40 to 240 after the second release (Y through four boxcars with ord3 = 1).
 * The deck that includes this sets the mode pin ord3 (0 or 1).
 .include spice/kv_int1.spice
 .include spice/kv_int2.spice
