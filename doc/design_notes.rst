@@ -697,11 +697,78 @@ figure is from the schematic. Unless a note names another run, it comes from
    with the cascade's cells    427 s       0.0049% of FS      167.8 uW
    ==========================  ==========  =================  =============
 
-   The stage adds 40% to every base transient, within the 1.6 to 1.9 times that the architecture's
-   budget feared, and 15 uW, which the held OTA2 draws. The bits are those of the base netlist.
+   The stage adds 40% to every base transient, less than the 1.6 to 1.9 times that the
+   architecture's budget feared, and 15 uW, which the held OTA2 draws. The bits are those of the
+   base netlist.
 
 6.2 Cy3's sampling moved past the decision
    comp1 decides on y2 at the rise of p1, and p1d rises with p1. A Cy3 sampled on p1d would share
    its charge with y2 during the decision. kv_sc3 therefore makes its own sampling phase p1y, which
-   rises once a current mirrored from vbn (about 1.1 uA) has run a 50 fF node down after p1d rises,
-   and falls with p1d, so the bottom plate still opens first.
+   rises once a current mirrored from vbn (about 1.1 uA) has run a node down after p1d rises, and
+   falls with p1d, so the bottom plate still opens first. With one 50 fF unit on that node p1y rose
+   only 23.6 ns after p1 at ff_hot and 28.2 ns at tt in the first cycle after reset, against the
+   intended 40 ns. The OTAs' CMFB refresh capacitors meet vbn in p1 and lift it by up to 33 mV at
+   the rise of p1 while the CMFB settles after reset (13 mV by cycle 5 at tt), which raises the ramp
+   current, so the first cycles are the shortest. The node now carries 75 fF, and the clock bench
+   reads 34.7 ns (ff_hot) to 65.9 ns (ss_cold), against the comparator's 20 ns budget (rows cy3_delay,
+   cy3_lead, cy3_gap). Every OTA tail on vbn sees the same kick after reset.
+
+   A scratch deck with kv_int2 and kv_int3 as in kv_mod and y2 stepping down 90 mV a cycle to
+   -0.63 V (not kept, it prints no figures) read the charge sharing at the four corners. When p1y
+   rises, y2 moves by 310 mV (ss_cold) to 365 mV (ff_hot) and is back within 0.1% after 82 to 131 ns,
+   at the latest 222 ns after p1 rises, of about 479 ns of p1. comp1 has long decided by then.
+
+6.3 Word SNDR of the chopped cascade
+   The model bench reads the chopped cascade's words at 82.63 dB (ff_hot) to 85.45 dB (ss_cold), each
+   time at the 3 kHz tone, against the project's 86 dB row. Its stream Y reads 89.33 dB at tt, and
+   the words at 0.5, 1 and 2 kHz read 92.19, 91.68 and 88.74 dB. Without noise the same model reads
+   103.8 dB at 3 kHz, so the cancellation is not the limit. The sinc4 droops a 3 kHz tone by 8.5 dB,
+   while the white kT/C and OTA1 noise of the first stage, flat over the band, lose only about 3 dB
+   through it. The base mode's sinc3 loses about 3.8 dB in the same way.
+
+   Three attempts were run in the model at tt, from the tt block runs of the model bench (scratch
+   script, not kept), on the row's tones and measure:
+
+   ===============================================  ==============================================
+   attempt                                          words at 0.5 / 1 / 2 / 3 kHz, dB
+   ===============================================  ==============================================
+   as built                                         92.19 / 91.68 / 88.74 / 83.80
+   first stage's kT/C halved (Cs1 and Cint1 twice)  93.45 / 92.96 / 90.05 / 85.16
+   OTA1's white noise halved (twice its current)    93.38 / 92.83 / 89.86 / 85.09
+   both halved                                      95.10 / 94.51 / 91.68 / 86.67
+   3-tap droop compensator after the sinc4          89.75 / 90.55 / 90.67 / 87.96
+   (-0.35, 1.7, -0.35 at 8 kS/s)
+   ===============================================  ==============================================
+
+   Halving both noise sources doubles the first stage's capacitors and the first OTA's power, and
+   still leaves ff_hot, 1.2 dB below tt, short of 86 dB. A compensation filter after the sinc4
+   meets the row at tt, but the decimator of the architecture, section 12.3, has none, and its
+   words would no longer be the specified sinc4's. The row stays unmet and is listed in
+   signoff/pending with its figures. The unchopped cascade's words miss their 80 dB row at ff_hot
+   (79.29 dB) and ss_hot (79.81 dB) for the same reason, with OTA1's flicker noise on top.
+
+6.4 Held network of the third integrator
+   The model's held run of int3 would not settle while the charge of a cycle did not balance. It
+   now takes int3_loop's network with both DAC bits at 1 and y2 at -0.63 V, where the charge of Cy3,
+   Cq3 and Cr3 cancels, and its operating point is within 1.6 mV of the transient at tt.
+
+6.5 Four boxcars and a third difference
+   Four cascaded 51-cycle boxcars remove a third difference exactly only when the sums of r over
+   successive 51-cycle blocks agree, for example for a 51-periodic r. For eight times the third
+   difference of a random +-1 sequence the error is bounded by 64 / 51^3 (4.8e-4 of full scale),
+   and 200 draws stayed under 1.1e-4. The measure's tests hold the exact case to 1e-14 and the random
+   case to that bound.
+
+6.6 Agreement in the chopped cascade
+   agree3 at tt read 0.103% of full scale between the model (0.49995) and the transistors
+   (0.50098). Most of it is the first stage's: the transistors' q1 alone reads 0.50083 through the
+   triangular window, against 0.49985 for the ideal loop. The chopped first stage reads about 0.08%
+   high on transistors at +half scale, which the model does not reproduce. This was not followed
+   further, since the row allows 0.5%.
+
+6.7 Comparator bench loads with the cascade
+   kv_int3, the second DAC driver and the mode gates add gate load on the phase lines. The clock
+   bench read p2d at 10.98 fF at ff_hot against the 10 fF that the comparator bench lumped. p1d,
+   p1db and p2db also passed their lumps, and most other lines kept less than the 1.25 margin.
+   Every lump is again at least 1.25 times the largest load of the four corners, rounded up to
+   5 fF (p1 50 fF, p2d 15 fF), and the comparator bench decides in 1.59 ns at ss_cold, as before.
