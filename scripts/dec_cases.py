@@ -7,42 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
-from kurvane.model import FCLK, FULL_SCALE, IDEAL, modulate
+from kurvane.model import FCLK, FULL_SCALE, IDEAL, modulate, modulate3
 from kurvane.sinc3 import DECIMATION, Cycle, format_case
 
 RESET_CYCLES = 4
 
-# ---- ideal 2-1 cascade ------------------------------------------------------
-# Second stage of the architecture, section 12.2, on the base loop of modulate.
-STAGE3_GAIN  = 0.4      # b3
-STAGE3_SCALE = 1 / 8    # s
-Y2_GAIN      = 10       # 1 / (a1 c1), y2 to the first stage's error
-
-
-def ideal_cascade(u, loop=IDEAL):
-    """Bits q1 and q2 (+1 or -1) of the ideal cascade from zero states, for inputs in volts."""
-    u = np.asarray(u, dtype=float)
-    first = np.empty(u.size, dtype=np.int8)
-    second = np.empty(u.size, dtype=np.int8)
-    y1 = y2 = y3 = 0.0
-    for n, un in enumerate(u):
-        q1 = 1 if y2 >= 0 else -1
-        q2 = 1 if y3 >= 0 else -1
-        first[n], second[n] = q1, q2
-
-        y1, y2, y3 = (y1 + loop.b1 * un - loop.a1 * q1 * FULL_SCALE,
-                      y2 + loop.c1 * y1 - loop.a2 * q1 * FULL_SCALE,
-                      y3 + STAGE3_GAIN * (STAGE3_SCALE * (q1 * FULL_SCALE - Y2_GAIN * y2)
-                                          - q2 * FULL_SCALE))
-    return first, second
-
-
 # The cascade cases take their bits from this one function.
 def cascade_bits(u):
-    return ideal_cascade(u)
+    return modulate3(u, IDEAL)
 
 
-CASCADE_SOURCE = "ideal cascade of the architecture, section 12.2"
+CASCADE_SOURCE = "ideal cascade of kurvane.model"
 
 # ---- base mode ----------------------------------------------------------------
 
