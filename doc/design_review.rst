@@ -191,9 +191,8 @@ and the other cells are schematics, unless a figure is named as the schematic's.
 
 The plan for the two mode pins (a chopped first integrator and a 2-1 cascade) was reviewed once
 before any of it was built, by hand and in small behavioural models, without circuit simulation.
-The chopped first integrator and the mode control are built. The cascade, its decimation and its DC
-measure are not yet, so the rows for M1, M2 and the cascade's part of M3 say what covers them now
-and what is still to come.
+Both modes, the cascade's decimation and its DC measure are built, and each finding below names the
+runs that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -211,17 +210,26 @@ and what is still to come.
      - Major
      - With ord3 = 1 the decimator gains a fourth integrator and comb (sinc4), and the SNDR of
        every mode is read on the reference decimator's words.
-     - Now: the model bench prints the SNDR of the reference sinc3's words beside the bitstream's,
-       in the base and chopped modes at every corner, and the row sndr_chopped_words holds the
-       chopped words at 80 dB. The sinc4 path and its dec_bench cases come with the cascade.
+     - kv_sinc3 with ord3 = 1 forms Y and filters it with a sinc4 by 128 (35-bit registers, the
+       base mode's full scale, 22-bit saturation). dec_bench compares 242 words, 136 of them from
+       four cascade cases (a -6 dBFS tone, a DC input, runs in each stream, resets mid-stream),
+       against the Python reference with unbounded integers, with no difference, and dec_reset
+       runs in both modes. fault_cancel (one delay of q2 dropped) is caught by dec_bench. The
+       model bench prints the words' SNDR of all four modes at every corner: the chopped
+       cascade's words read 82.63 dB (ff_hot) to 85.45 dB (ss_cold) against the project's 86 dB,
+       limited at 3 kHz by the sinc4's droop against the first stage's white noise (design notes
+       6.3, signoff/pending).
    * - M2
      - Y carries eight times the third difference of q2, so the triangular window reads the ideal
        cascade 0.15% of full scale off at +half scale.
      - Major
      - Y's DC figures use four cascaded 51-cycle boxcars; the locked base rows keep the triangular
        window.
-     - Comes with the cascade (its measure, its tests and its DC and agreement benches). Nothing
-       built so far reads Y.
+     - ``measure.boxcar_mean`` with its tests (a known DC plus a third difference of a random
+       sequence, a sign swap, a missing or short input that must fail; design notes 6.5).
+       mod3_dc reads Y through it at every corner and mod_ord3_dc at tt (rows
+       dc_tracking_cascade_chopped and dc_tracking_cascade), and agree3 compares the model and
+       the transistors on it at tt (row agree_cascade, 0.103% of full scale in its first run).
    * - M3
      - The modes add about 200 MOSFETs that every base transient carries, which would take CI to
        about an hour.
@@ -230,11 +238,10 @@ and what is still to come.
        the overrun listed with its times.
      - kv_modectl has 39 MOSFETs and kv_chop1 16. The damped trapezoidal rule was tried on mod_dc,
        the 30 mod_offset seeds, the comparator bench and agree, and lost the SR latch's state at
-       every damping tried (design notes 2.5), so Gear's method stays. mod_dc at tt took 300 s
-       with the chopper and the mode control in the netlist and five other runs beside it, and
-       233 s without them beside one other run (one thread each), so the two are not a clean
-       comparison. The CI time is in the README and signoff/pending. The cascade's
-       part is timed when it is built.
+       every damping tried (design notes 2.5), so Gear's method stays. Before the rest of the
+       cascade was built, mod_dc at tt took 427 s with its cells in the netlist against 305 s
+       without them, side by side on one thread each, with the same bits (design notes 6.1). The
+       CI time is in the README and signoff/pending.
    * - M4
      - With the DAC alternating from reset, y1's mean of 0.09 V leaks through the OTA's finite gain
        and reads as 15 uV of offset at 75 dB, in every seed alike.
