@@ -67,7 +67,7 @@ signoff: setup layout
 
 # signoff labels a bench "schematic" when any cell in it is one, so this
 # confirms that the first OTA's rows ran on its extracted netlist.
-EXTRACTED_RUNS := $(foreach bench,ota1_ac int1_step int1_loop model agree,build/signoff/kurvane/spec/$(bench)/*/)
+EXTRACTED_RUNS := $(foreach bench,ota1_ac int1_step int1_loop model agree agree3,build/signoff/kurvane/spec/$(bench)/*/)
 
 extracted_check:
 	@for run in $(EXTRACTED_RUNS); do \
