@@ -14,22 +14,32 @@ about 150 uW at 1.8 V. All bias comes from one 10 uA reference current.
 
 The loop is a Boser-Wooley structure with two delaying integrators and a 1-bit quantizer, with
 b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2 as ratios of the drawn capacitors. The quantizer is a StrongARM
-comparator with an SR latch, and a non-overlapping clock generator makes every phase from clk. A
-mode pin, chop, swaps the first OTA's inputs and outputs once a cycle (section 9).
+comparator with an SR latch, and a non-overlapping clock generator makes every phase from clk. Two
+mode pins add a chopped first integrator (chop) and third-order noise shaping by a 2-1 cascade
+(ord3), whose second stage converts the first stage's quantization error (section 9).
 
 ::
 
                 +-------------------- kv_bias <-- iref (10 uA)
                 |  vbn vcn vcp vbp vcmi vcm
                 v
-     vinp --> kv_int1 --y1--> kv_int2 --y2--> kv_comp --d/db--> buffers --> dout --> kv_sinc3 --> word, valid
-     vinn --> (Cs1, Cint1,    (Cs2, Cr2,        |  (StrongARM,
-               kv_chop1,       Cint2, kv_ota2)  |   SR latch)
-               kv_ota1)           ^             v
-                ^  ^              +------- kv_dacdrv (sel = p2d AND d)
-                |  +--------------------------- selp/seln
+     vinp --> kv_int1 --y1--> kv_int2 --y2--+--> kv_comp -------d/db------> buffers --> dout
+     vinn --> (Cs1, Cint1,    (Cs2, Cr2,    |    (StrongARM, SR latch)  |
+               kv_chop1,       Cint2,       |                           v
+               kv_ota1)        kv_ota2)     |              kv_dacdrv (sel = p2d AND d)
+                ^  ^              ^         |                           |
+                |  +--------------+---------|-------- selp/seln --------+
+                |                           v                           | crossed, onto Cq3
+                |                        kv_int3 <----------------------+
+                |                        (Cy3, Cq3, --y3--> kv_comp ---d2/d2b---> buffers --> dout2
+                |                         Cr3, Cint3,       (second)     |
+                |                         kv_ota2)                       v
+                |                           ^  ^    sel2p/sel2n <-- kv_dacdrv (second)
+                |                           |  +--------+
+                |                           +------- m3b: reset, p1y, p1c
                 +------ chopper lines <-- kv_modectl <-- chop, ord3, rst
      clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block and to kv_sinc3
+     dout, dout2 --> kv_sinc3 (sinc3, or Y and sinc4 with ord3 = 1) --> word, valid
 
 2. Pins
 -------
@@ -43,10 +53,11 @@ vinp, vinn     in         differential input, common mode 0.9 V
 vrefp, vrefn   in         references, 1.35 V and 0.45 V
 iref           in         10 uA bias current, sunk by kv_bias
 clk            in         1.024 MHz clock, p1 while high
-rst            in         active high, at least 8 cycles; shorts both integrators, latches the mode pins
+rst            in         active high, at least 8 cycles; shorts every integrator, latches the mode pins
 chop           in         1 chops the first integrator (section 9), taken while rst is high
-ord3           in         kept for a third-order mode, taken while rst is high; no effect yet
+ord3           in         1 adds the 2-1 cascade's second stage (section 9), taken while rst is high
 dout, doutb    out        bitstream, 1 when the loop's input is positive
+dout2, dout2b  out        the second stage's bit q2, held with ord3 = 0
 vdd, vss       supply     1.7 to 1.9 V
 =============  =========  ==========================================================
 
@@ -151,8 +162,49 @@ input is measured over cycles 40 to 240 in 30 mismatch seeds at tt, and section 
 The input pair is a common centroid in the drawn kv_ota1, but the mismatch run uses the extracted
 kv_ota1 with the kit's mismatch models, so the layout's gradients are not in the figure.
 
-9. Chopped mode
----------------
+9. Modes
+--------
+
+The mode pins chop and ord3 are latched by kv_modectl while rst is high, so a change outside reset
+takes effect at the next reset, and the decimator takes ord3 in the same way. The four modes are
+listed below with their main figures. The SNDR is that of the reference decimator's words for a
+-6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner (model with parameters from block
+simulations at each corner, model bench). The power and the DC tracking come from the transistor
+runs at tt (schematic, kv_ota1 extracted), and the usable range from ``make overload_model`` at tt
+(model), the DC input below which every state stays within the swing over which the OTA gains were
+measured.
+
+======================  ============  ============  ============  ==================================
+Figure                  base          chop = 1      ord3 = 1      chop = 1, ord3 = 1
+======================  ============  ============  ============  ==================================
+Word SNDR, worst        79.05 dB      80.78 dB      79.29 dB      82.63 dB (ff_hot)
+corner                  (ff_hot)      (ff_hot)      (ff_hot)
+Stream SNDR, worst      82.10 dB      82.60 dB      85.30 dB      88.11 dB (ff_hot), on Y
+corner                  (ss_cold)     (tt)          (ff_hot), Y
+Analog power, tt        167.8 uW      154.1 uW      168.9 uW      170.6 uW
+DC tracking at +half    0.0049% FS    0.064% FS     0.011% FS     0.088 to 0.098% FS at the four
+scale, tt               (mod_dc)      (mod_chop_dc) (mod_ord3_dc) corners (mod3_dc)
+Usable DC input         0.79 FS       0.78 FS       0.79 FS       0.78 FS
+Loop bounded up to      0.90 FS       0.90 FS       0.85 FS       0.85 FS
+Offset, abs(mean) + 3   1.95 mV       0.449 mV      the first     the first stage's, as with chop
+sigma, 30 seeds, tt     (mod_offset)  (int1, int1_  stage's, as   = 1 alone
+                                      offset)       in the base
+======================  ============  ============  ============  ==================================
+
+The cascade's stream Y carries the first stage's bit delayed by one cycle, plus the third difference
+of the second stage's bit, whose mean over the four boxcars is zero, so its offset is that of the
+first stage, which is the same circuit in both orders. It was not run on its own. The SNDR of every
+mode against amplitude and the chopped cascade's word spectrum at ff_hot, its worst corner, are
+shown below (model, ``make sndr_plot``). The 3 kHz tone reads 8.5 dB low in the words, where the
+sinc4 droops, while the first stage's white noise falls by only about 3 dB over the band, so the
+3 kHz tone sets every mode's worst figure.
+
+.. image:: sndr_modes.png
+
+.. image:: cascade_word_spectrum.png
+
+9.1 Chopped first integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With chop = 1 at reset, kv_chop1's two quads swap the first OTA's inputs and outputs once every
 clock cycle, so the OTA's offset and flicker noise move to 512 kHz, where the sinc3 decimator has a
@@ -160,7 +212,7 @@ zero. Cycle 0 after reset runs straight and the quads change only between the fa
 rise of p1, break before make, so no charge moves through them while they switch. The loop's
 coefficients are those of the base mode. With chop = 0 the straight switches
 stay closed, in series with the OTA, and every figure of section 4 is taken that way. The table
-below gives the chopped mode's figures, each with its source and run.
+below gives the chopped mode's own figures, each with its source and run.
 
 ==========================================  ==============================  ========================================
 Figure                                      Value                           Source and run
@@ -180,6 +232,50 @@ Offset of int1, abs(mean) + 3 sigma,        0.449 mV (mean 0.012 mV,        sche
 The residual offset with chop = 1 comes from the charge that the input quad's switches inject
 and absorb at each change, which the kit's mismatch makes unequal between the two sides. It misses
 the project's own 0.2 mV bar, and ``signoff/pending`` lists it.
+
+9.2 Third-order cascade
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With ord3 = 1 at reset, a first-order second stage converts the first stage's quantization error.
+kv_int3 samples y2 crossed on Cy3 (0.5 pF), takes q1 on Cq3 (50 fF) and its own bit q2 on Cr3
+(0.4 pF), all into Cint3 (1 pF), so that
+
+    y3[n+1] = y3[n] + 0.4 (q1[n] 0.9 V / 8 - 1.25 y2[n] - q2[n] 0.9 V)
+
+A second comparator decides q2 on y3 at the rise of p1, and a second DAC driver feeds Cr3. The
+decimator forms Y[n] = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]), which is the input delayed by three
+cycles plus third-order shaped noise, and filters it with a sinc4 (section 10). Cy3 samples on its
+own phase p1y, which rises 34.7 ns (ff_hot) to 65.9 ns (ss_cold) after p1, once comp1 has decided
+on y2, and falls with p1d. With ord3 = 0, m3b holds kv_int3 in reset, keeps Cy3's switches open and
+stops the second comparator's clock, so y2 sees only their junctions and the stage adds 15 uW.
+
+The table below gives the cascade's own rows, each with its source and run.
+
+==========================================  ==============================  ========================================
+Figure                                      Value                           Source and run
+==========================================  ==============================  ========================================
+y3's step per volt of y2 / per q1 / per q2  -0.4996 / 44.97 mV / -359.9 mV  schematic, int3_gain, tt (-0.5, 45 mV and
+                                            at tt, within 0.2% at every     -360 mV in the architecture)
+                                            corner
+int3 phase margin, differential / CMFB      74.1 / 56.3 deg (worst,         schematic, int3_loop at every corner
+                                            ss_cold)
+int2 phase margin with Cy3 on y2            88.8 / 73.8 deg (worst)         schematic, int2_loop_ord3, every corner
+p1y after p1 / p1 before p1y falls /        34.7 / 2.70 / 4.69 ns (ff_hot)  schematic, clkgen, every corner
+p1y before p2 rises
+Word SNDR, chop = 1                         82.63 dB (ff_hot) to 85.45 dB   model, model bench, every corner;
+                                            (ss_cold), row 86 dB missed     signoff/pending
+Word SNDR, chop = 0                         79.29 dB (ff_hot) to 81.11 dB   model, model bench, every corner;
+                                            (ss_cold), row 80 dB missed     signoff/pending
+                                            at ff_hot and ss_hot
+Model against transistors, chop = 1, Y      0.103% of full scale            agree3, tt
+through the four boxcars
+Overload and recovery                       see below                       ``make overload_tran3``, tt
+==========================================  ==============================  ========================================
+
+The words of the cascade meet the 86 dB row at 0.5, 1 and 2 kHz (92.19, 91.68 and 88.74 dB at tt)
+and miss it at 3 kHz. Halving both the first stage's kT/C and OTA1's white noise gives 86.67 dB
+at tt in the model, and a droop compensator after the sinc4 gives 87.96 dB, but neither is built
+(Kurvane design notes, section 6.3). ``signoff/pending`` lists both word rows.
 
 10. Decimator
 -------------
