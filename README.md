@@ -281,10 +281,10 @@ Other targets run what CI does not, and record it.
 | `make datasheet` | writes `doc/datasheet_tables.rst` from the values of the last `signoff run` in `build/` |
 | `make ota1_bode` | OTA1 gain and phase at tt, schematic and extracted, to `doc/ota1_bode.png` |
 | `make power_blocks` | mod_dc at tt with a supply meter on every block (`review/power.toml`) |
-| `make sndr_plot` | the model's SNDR against amplitude and its spectrum, to `doc/` |
-| `make overload_model`, `make overload_tran` | the model's largest stable input; a transistor run that overloads and recovers after rst |
+| `make sndr_plot` | the model's SNDR against amplitude in the four modes and its spectra, to `doc/` |
+| `make overload_model`, `make overload_tran`, `make overload_tran3` | the model's largest stable input in each mode; transistor runs that overload and recover after rst, in the base mode and the cascade |
 | `make flow`, `make flow_fmax`, `make flow_png` | the decimator through the stock OpenROAD flow, its highest clock, its picture |
-| `make dec_cases` | the decimator's bitstream cases in `tests/cases/`, from the model |
+| `make dec_cases` | the decimator's bitstream cases in `tests/cases/`, from the model's ideal loop and ideal cascade |
 | `make crossings` | the block benches at the corner crossings (section 4) |
 
 ## 7. Run time
@@ -343,12 +343,12 @@ model folds (design notes 4).
 
 | path | content |
 |---|---|
-| spice/ | cells, one a file; kv_int1, kv_int2 and kv_mod are parents included by the benches |
+| spice/ | cells, one a file; kv_int1, kv_int2, kv_int3 and kv_mod are parents included by the benches |
 | layout/ | the gdstk script that draws kv_ota1 |
 | benches/ | ngspice testbenches and their shared pieces |
 | kurvane/ | measurement code (bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader), the modulator model and its benches |
 | scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table, the decimator's cases and flow, the datasheet tables |
-| rtl/ | the sinc3 decimator, kv_sinc3.sv |
+| rtl/ | the decimator, kv_sinc3.sv (sinc3, and sinc4 of the cascade's Y) |
 | flow/ | the decimator's configuration and constraints for the stock OpenROAD flow |
 | review/ | configurations outside CI: corner crossings, power by block, model sweeps |
 | tests/ | pytest tests; project-written inputs in tests/cases/, planted faults in tests/faults/ |
