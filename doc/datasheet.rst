@@ -130,21 +130,25 @@ feed-forward path through the integrating capacitors.
 ---------------------------
 
 A second-order loop with a 1-bit quantizer overloads for DC inputs near full scale. The table below
-gives the model's limits at tt (``make overload_model``, model with parameters from the tt block
-runs, schematic cells and kv_ota1 extracted). The usable range keeps both integrator outputs within
-the swing over which the OTA gains were measured.
+gives the model's limits at tt in each mode (``make overload_model``, model with parameters from the
+tt block runs, schematic cells and kv_ota1 extracted). The usable range keeps every integrator
+output within the swing over which the OTA gains were measured. The cascade's second stage runs
+away a little below the first stage's limit, so the cascade modes have their own range.
 
-===========================================  ============================
-Figure                                       DC input
-===========================================  ============================
-loop bounded (states within the supply)      0.90 of full scale (0.81 V)
-usable range                                 0.79 of full scale (0.711 V)
-===========================================  ============================
+===========================================  ==========  ==========  ==========  ==================
+Figure, of full scale                        base        chop = 1    ord3 = 1    chop = 1, ord3 = 1
+===========================================  ==========  ==========  ==========  ==================
+loop bounded (states within the supply)      0.90        0.90        0.85        0.85
+usable range                                 0.79        0.78        0.79        0.78
+===========================================  ==========  ==========  ==========  ==================
 
 An overloaded loop is restored by rst. In ``make overload_tran`` the transistor modulator at tt ran
 100 cycles at 0.95 of full scale, rst was asserted for 8 cycles while the input moved to +0.45 V,
 and after its release the loop tracked the input to 0.0049% of full scale over cycles 40 to 240,
-the same as mod_dc. Kurvane design notes, section 4.6, give the run in full. The SNDR against amplitude
+the same as mod_dc. Kurvane design notes, section 4.6, give the run in full. ``make overload_tran3``
+runs the same sequence with ord3 = 1 (schematic, kv_ota1 extracted, tt): while overloaded y3 ran to
+-1.55 V and y2 to 1.40 V, and after the reset Y tracked +0.45 V to 0.0061% of full scale over
+cycles 40 to 240, through the four boxcars. The SNDR against amplitude
 in section 5 falls at -2 dBFS, where the loop nears overload.
 
 7. Power

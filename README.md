@@ -167,7 +167,25 @@ verdict is SIGNOFF OPEN.
 cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
 draws the same plot into `build/mod_dc_tt.png`.
 
-## 3. Chopped mode
+## 3. Modes
+
+The four modes of the two pins are listed below with their main figures: the model's SNDR on the
+reference decimator's words for a -6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner
+(model bench at every corner), the power and DC tracking from the transistor runs at tt, and the
+model's usable DC input (`make overload_model`, tt). The datasheet's section 9 gives them in full.
+
+| mode | word SNDR, worst corner | stream SNDR, worst corner | power, tt | DC tracking at +half scale | usable DC input |
+|---|---|---|---|---|---|
+| base | 79.05 dB (ff_hot) | 82.10 dB (ss_cold) | see section 2 | see section 2 | 0.79 FS |
+| chop = 1 | 80.78 dB (ff_hot) | 82.60 dB (tt) | mod_chop_dc | mod_chop_dc | 0.78 FS |
+| ord3 = 1 | 79.29 dB (ff_hot), 80 dB row missed | 85.30 dB on Y (ff_hot) | 168.9 uW (mod_ord3_dc) | 0.011% FS (mod_ord3_dc) | 0.79 FS |
+| chop = 1, ord3 = 1 | 82.63 dB (ff_hot), 86 dB row missed | 88.11 dB on Y (ff_hot) | 170.6 uW (mod3_dc) | 0.088% (ss_cold) to 0.098% (tt) FS (mod3_dc) | 0.78 FS |
+
+Every mode's words read lowest for the 3 kHz tone, which the decimator's droop lowers by 6.4 dB
+(sinc3) or 8.5 dB (sinc4) while the first stage's white noise falls by only 3 to 4 dB over the band.
+The chopped cascade's words read 91.68 dB at 1 kHz and 83.80 dB at 3 kHz at tt (design notes 6.3).
+
+### 3.1 Chopped first integrator
 
 With chop = 1 at reset, kv_modectl swaps kv_chop1's quads once a cycle, so OTA1's offset and flicker
 noise move to 512 kHz, where the sinc3 has a zero. The rows below are the project's own, held at the
