@@ -142,8 +142,8 @@ loop bounded (states within the supply)      0.90        0.90        0.85       
 usable range                                 0.79        0.78        0.79        0.78
 ===========================================  ==========  ==========  ==========  ==================
 
-An overloaded loop is restored by rst. In ``make overload_tran`` the transistor modulator at tt ran
-100 cycles at 0.95 of full scale, rst was asserted for 8 cycles while the input moved to +0.45 V,
+An overloaded loop is restored by rst. In ``make overload_tran`` (run on the release before the
+chopper and not rerun) the transistor modulator at tt ran 100 cycles at 0.95 of full scale, rst was asserted for 8 cycles while the input moved to +0.45 V,
 and after its release the loop tracked the input to 0.0049% of full scale over cycles 40 to 240,
 the same as mod_dc. Kurvane design notes, section 4.6, give the run in full. ``make overload_tran3``
 runs the same sequence with ord3 = 1 (schematic, kv_ota1 extracted, tt): while overloaded y3 ran to
