@@ -227,12 +227,14 @@ kv_sc1's switches inject outside the chopper (design notes 5.3).
 ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
 `build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The sf
 and fs crossings are at 1.7 V with typical passives. The table below gives the main figures. The
-rows of ota1_ac, int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r and modectl come
-from this release, with kv_chop1 and kv_modectl in the circuit (`make crossing_BENCH` for each of
-them, run beside the CI of section 2; int1_step and int1_step_chop at sf_hot timed out there and
-were run again alone), and so do those of clkgen (with kv_modectl on the phase lines) and comp
-(10 fF lumped on p2d), run after it. The int2_loop row comes from the release before; its bench
-and cells did not change and it was not rerun. Every figure met its bar.
+rows of clkgen (with kv_modectl and the cascade stage on the phase lines), int3_loop and
+int2_loop_ord3 come from this release (`make crossing_BENCH`, schematic). Those of ota1_ac,
+int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r, modectl and comp come from the
+release before the cascade, with kv_chop1 and kv_modectl in the circuit (comp with 10 fF lumped on
+p2d, now 15 fF), and int2_loop's from the release before that. Their benches and cells did not
+change with the cascade except comp's lumped loads, and they were not rerun. One figure misses its
+bar: the lead of p2 over p2d at ff, 1.9 V, -40 C with high passives, where the cascade stage's
+switches load p2 and p2b (`signoff/pending`).
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
@@ -249,19 +251,19 @@ and cells did not change and it was not rerun. Every figure met its bar.
 | R x Cs1, p2 from vrefp / vrefn / p1, ns | <= 5 / 5 / 40 | 2.91 / 2.63 / 10.4 | 2.05 / 2.23 / 6.05 | 1.42 / 1.53 / 3.96 | 1.69 / 1.25 / 3.71 | 2.86 / 2.26 / 6.48 | 2.14 / 2.12 / 5.21 | 1.93 / 1.91 / 7.45 | 1.81 / 2.15 / 5.65 |
 | chopper paths, input / output quad, ohm | <= 500 / 1000 | 444 / 890 | 293 / 594 | 187 / 378 | 130 / 265 | 330 / 662 | 252 / 508 | 225 / 456 | 217 / 440 |
 | chopper lines: p2d margin / gaps / p1 margin, ns | >= 1 / 0.5 / 0.5 | 2.63 / 1.59 / 2.53 | 2.27 / 2.14 / 3.05 | 1.70 / 1.44 / 2.23 | 1.38 / 0.83 / 1.41 | 2.64 / 1.18 / 2.83 | 2.21 / 1.74 / 3.27 | 1.97 / 1.38 / 2.13 | 1.83 / 1.87 / 2.35 |
-| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 7.86 / 7.71 | 9.47 / 9.07 | 7.10 / 6.51 | 4.39 / 4.06 | 7.69 / 7.52 | 8.84 / 7.97 | 6.18 / 6.12 | 7.47 / 7.17 |
-| clock leads p1 / p2, ns | >= 1.5 | 3.13 / 3.31 | 3.75 / 3.76 | 2.26 / 2.44 | 1.80 / 1.65 | 2.82 / 2.75 | 2.96 / 2.93 | 2.26 / 2.19 | 2.41 / 2.59 |
+| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 8.16 / 8.02 | 9.87 / 9.45 | 6.52 / 6.48 | 4.53 / 4.74 | 8.45 / 7.51 | 8.77 / 8.60 | 6.26 / 6.08 | 7.50 / 7.55 |
+| clock leads p1 / p2, ns | >= 1.5 | 3.63 / 3.44 | 3.67 / 3.79 | 2.31 / 2.55 | 1.78 / **1.41, missed** | 2.85 / 2.72 | 2.88 / 3.07 | 2.24 / 2.11 | 2.33 / 2.54 |
 | Cy3 sampling phase p1y: delay after p1 / lead / gap, ns | >= 20 / 1.5 / 1.5 | 54.2 / 4.40 / 7.50 | 36.8 / 4.44 / 9.34 | 30.8 / 2.91 / 6.05 | 45.9 / 2.42 / 3.95 | 44.0 / 3.79 / 7.77 | 38.3 / 3.90 / 8.21 | 39.9 / 2.82 / 5.60 | 36.9 / 3.26 / 7.00 |
 | second comparator's clock p1c behind p1, ns | <= 5 | 0.63 | 0.84 | 0.52 | 0.17 | 0.79 | 0.33 | 0.56 | 0.61 |
-| gate load on p2d, fF | <= 10 | 4.76 | 5.08 | 5.17 | 6.30 | 4.95 | 5.03 | 4.75 | 5.03 |
+| gate load on p2d, fF | <= 15 | 9.31 | 9.52 | 10.5 | 13.1 | 9.68 | 10.3 | 9.73 | 10.0 |
 | comparator decision at 1 mV, ns | <= 20 | 1.58 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
 
 int1_step settles slowest at ff, 1.9 V, -40 C with high passives (142.0 ns, 144.3 ns crossed), where
 the chopper lines are also tightest, with 0.83 ns between the two pairs against the 0.5 ns bar.
 mod_dc at that crossing, under Gear's method, tracked the +half-scale input to 0.034% of full scale
 at 162.0 uW (design notes 2.5, before kv_chop1 and kv_modectl joined the circuit; not rerun). The
-thinnest other figures are the lead of p2 (1.65 ns against 1.5 ns) and the CMFB margin of int2
-(54.5 deg against 45 deg, release before), both at that crossing, and the gain over the swing at the hot crossings
+thinnest other figures are the lead of p2 (1.41 ns, which misses the 1.5 ns bar) and the CMFB
+margins of int2 (54.5 deg, release before) and int3 (54.1 deg) against 45 deg, all at that crossing, and the gain over the swing at the hot crossings
 (63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
 latched bit moved outside reset).
 
