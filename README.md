@@ -263,8 +263,8 @@ the chopper lines are also tightest, with 0.83 ns between the two pairs against 
 mod_dc at that crossing, under Gear's method, tracked the +half-scale input to 0.034% of full scale
 at 162.0 uW (design notes 2.5, before kv_chop1 and kv_modectl joined the circuit; not rerun). The
 thinnest other figures are the lead of p2 (1.41 ns, which misses the 1.5 ns bar) and the CMFB
-margins of int2 (54.5 deg, release before) and int3 (54.1 deg) against 45 deg, all at that crossing, and the gain over the swing at the hot crossings
-(63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
+margins of int2 (54.5 deg, release before) and int3 (54.1 deg) against 45 deg, all at that
+crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
 latched bit moved outside reset).
 
 ## 5. Layout
