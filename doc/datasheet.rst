@@ -10,7 +10,7 @@ decimator. It samples at 1.024 MHz with an oversampling ratio of 128, so the sig
 and the decimator delivers 22-bit words at 8 kS/s. Full scale is +-0.9 V differential, set by the
 references vrefn = 0.45 V and vrefp = 1.35 V. Both integrators are built around NMOS-input
 telescopic cascode OTAs with switched-capacitor common-mode feedback, so the analog part draws
-about 150 uW at 1.8 V. All bias comes from one 10 uA reference current.
+about 170 uW at 1.8 V. All bias comes from one 10 uA reference current.
 
 The loop is a Boser-Wooley structure with two delaying integrators and a 1-bit quantizer, with
 b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2 as ratios of the drawn capacitors. The quantizer is a StrongARM
@@ -99,17 +99,20 @@ the same corner, "schematic" for SPICE cells with junction areas and estimated w
 The decimator rows come from the RTL in Icarus and from the routed block of the stock OpenROAD flow
 on sky130hd, not from a corner of the modulator. Every binding row was met in that run. Of the
 stretch rows, the 3 mV offset is met and the 86 dB SNDR is missed, since the quantization floor of
-this second-order loop is 84 to 85 dB. Of the project's rows, only the chopped offset is missed
-(section 9). ``signoff/pending`` lists what is still open: that row, the third-order cascade and
-its decimation, which are not built yet, the run time of the sign-off run against its 30-minute
-aim, and a labelling fault of the sign-off tool.
+this second-order loop is 84 to 85 dB. Of the project's rows, three are missed: the chopped
+offset, the chopped cascade's word SNDR against 86 dB and the unchopped cascade's against 80 dB
+at ff_hot and ss_hot (section 9). ``signoff/pending`` lists what is still open: those rows, the
+lead of p2 at one corner crossing, the run time of the sign-off run against its 30-minute aim, and
+a labelling fault of the sign-off tool.
 
 5. Typical performance
 ----------------------
 
-The model's spectrum at -6 dBFS at the worst corner and its SNDR against input amplitude, in the
-base mode and with chop = 1 (dashed), are shown below. Both come from the model with parameters
-from block simulations at that corner (``make sndr_plot``).
+The model's bitstream spectrum at -6 dBFS at ff_hot, the corner where the chopped cascade's words
+read lowest, for the tone that reads lowest there, and its bitstream SNDR against input amplitude at
+tt and ff_hot, in the base mode and with chop = 1 (dashed), are shown below. Both come from the
+model with parameters from block simulations at those corners (``make sndr_plot``). Section 9 gives
+the words of every mode.
 
 .. image:: model_spectrum.png
 
@@ -174,7 +177,7 @@ takes effect at the next reset, and the decimator takes ord3 in the same way. Th
 listed below with their main figures. The SNDR is that of the reference decimator's words for a
 -6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner (model with parameters from block
 simulations at each corner, model bench). The power and the DC tracking come from the transistor
-runs at tt (schematic, kv_ota1 extracted), and the usable range from ``make overload_model`` at tt
+runs at tt (schematic, kv_ota1 extracted), all from the sign-off run of section 4, and the usable range from ``make overload_model`` at tt
 (model), the DC input below which every state stays within the swing over which the OTA gains were
 measured.
 
@@ -185,12 +188,12 @@ Word SNDR, worst        79.05 dB      80.78 dB      79.29 dB      82.63 dB (ff_h
 corner                  (ff_hot)      (ff_hot)      (ff_hot)
 Stream SNDR, worst      82.10 dB      82.60 dB      85.30 dB      88.11 dB (ff_hot), on Y
 corner                  (ss_cold)     (tt)          (ff_hot), Y
-Analog power, tt        167.8 uW      154.1 uW      168.9 uW      170.6 uW
-DC tracking at +half    0.0049% FS    0.064% FS     0.011% FS     0.088 to 0.098% FS at the four
+Analog power, tt        167.9 uW      169.2 uW      169.3 uW      170.6 uW
+DC tracking at +half    0.0049% FS    0.064% FS     0.0064% FS    0.088 to 0.098% FS at the four
 scale, tt               (mod_dc)      (mod_chop_dc) (mod_ord3_dc) corners (mod3_dc)
 Usable DC input         0.79 FS       0.78 FS       0.79 FS       0.78 FS
 Loop bounded up to      0.90 FS       0.90 FS       0.85 FS       0.85 FS
-Offset, abs(mean) + 3   1.95 mV       0.449 mV      the first     the first stage's, as with chop
+Offset, abs(mean) + 3   1.88 mV       0.449 mV      the first     the first stage's, as with chop
 sigma, 30 seeds, tt     (mod_offset)  (int1, int1_  stage's, as   = 1 alone
                                       offset)       in the base
 ======================  ============  ============  ============  ==================================
@@ -227,7 +230,7 @@ SNDR on the bitstream, same tones           82.60 dB (tt) to 83.19 dB       mode
                                             (ss_cold)
 DC tracking at +half scale                  0.064% of full scale            schematic, kv_ota1 extracted, mod_chop_dc,
                                                                             tt
-Analog power                                154.1 uW                        the same run
+Analog power                                169.2 uW                        the same run
 Input range                                 not measured with chop = 1      section 6 gives the base mode's
 Offset of int1, abs(mean) + 3 sigma,        0.449 mV (mean 0.012 mV,        schematic, int1_offset, 30 seeds at tt
 30 seeds                                    sigma 0.146 mV)

@@ -88,35 +88,36 @@ word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/deci
 
 The table gives each row of the specification with the run that made it: `signoff run
 signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit efd935e), with its values in
+commit 78f0f70), with its values in
 `build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
 still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
-`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step, int1_loop, model
-and agree. Every other cell is a schematic with junction areas and estimated wire loads, and every
-figure is at the kit's models for the corner. kv_chop1 and kv_modectl are in the circuit of every
-row, with chop = 0, so the straight switches of both quads sit in series with OTA1. The datasheet's
+`make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step, int1_loop, model,
+agree and agree3. Every other cell is a schematic with junction areas and estimated wire loads, and every
+figure is at the kit's models for the corner. kv_chop1, kv_modectl and the cascade's second stage
+are in the circuit of every row, with chop = 0 and ord3 = 0, so the straight switches of both quads
+sit in series with OTA1 and kv_int3 is held in reset. The datasheet's
 tables (`doc/datasheet_tables.rst`) were written from the same run by `make datasheet`.
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
-| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt), 0.034% (ss_cold), 0.015% (ss_hot), 0.025% (ff_hot) | mod_dc, all |
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt, ss_cold, ss_hot), 0.025% (ff_hot) | mod_dc, all |
 | DC tracking at -half scale | <= 1% FS | 0.0049% | mod_neg, tt |
-| Analog power, supply and references | <= 360 uW | 152.8 uW | mod_dc, tt |
+| Analog power, supply and references | <= 360 uW | 167.9 uW | mod_dc, tt |
 | OTA1 DC gain in the p2 network | >= 60 dB | 75.0 dB (ss_hot) to 76.1 dB (ss_cold) | ota1_ac, all |
 | int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.5 ns (ss_cold), 152.7 ns (ss_hot) | int1_step |
 | int1 phase margin, differential | >= 60 deg | 71.0 deg (ss_cold) | int1_loop, all |
 | int1 phase margin, CMFB | >= 45 deg | 84.4 deg (tt) | int1_loop, all |
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
-| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.95 mV (stretch met) | mod_offset, tt |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.88 mV (stretch met) | mod_offset, tt |
 | Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 82.10 dB (ss_cold) to 82.84 dB (tt), stretch missed | model, all |
-| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0.020% (tt, ss_cold, ss_hot) to 0.059% (ff_hot) | agree, all |
-| Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 106 | dec_bench |
+| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0 (ss_hot), 0.020% (tt, ss_cold), 0.059% (ff_hot) | agree, all |
+| Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 242 (136 in the cascade mode) | dec_bench |
 | Decimator output bits X or Z after reset (RTL, Icarus) | 0 | 0 | dec_reset |
 | Decimator route violations (stock OpenROAD flow, sky130hd) | 0 | 0 | dec_flow |
-| Decimator worst slack, slow / fast Liberty corner, 5% derate | >= 0 ns | 0.625 / 0.223 ns (hold) | dec_flow |
+| Decimator worst slack, slow / fast Liberty corner, 5% derate | >= 0 ns | 0.471 / 0.130 ns (hold) | dec_flow |
 
 The model's SNDR is an estimate, since its noise parameters come from .noise (ngspice has no
 periodic noise analysis). The 86 dB stretch is under this loop's quantization floor of 84 to 85 dB,
@@ -141,27 +142,27 @@ carries no wire loads, since the extraction replaced them.
 | int1 phase margin, CMFB, worst corner | 84.6 deg (tt) | 82.1 deg (tt) |
 
 The project adds rows of its own from the design review, each at the corners that bear on it. They
-hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, and 14.7 ns in p1
+hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, and 15.0 ns in p1
 against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against
 60 dB), the operating point of every held-phase bench (within 3.46 mV of its transient against
-5 mV), the comparator's decision at 1 mV (1.58 ns at ss_cold against 20 ns, with at least 487 ns of
-its window left), the clock generator's non-overlap gaps (5.27 ns and more) and the lead of p1 and
-p2 over their delayed copies (2.18 ns and more) against 1.5 ns, and the loads that the comparator
-bench lumps (the clock bench carries kv_modectl on p1 and p2d too). Section 3 gives the
-rows of the chopped mode and of the mode control.
+5 mV), the comparator's decision at 1 mV (1.59 ns at ss_cold against 20 ns, with at least 487 ns of
+its window left), the clock generator's non-overlap gaps (5.04 ns and more) and the lead of p1 and
+p2 over their delayed copies (2.26 ns and more) against 1.5 ns, and the loads that the comparator
+bench lumps (the clock bench carries kv_modectl and the cascade stage on the phase lines too).
+Section 3 gives the rows of the modes and of the mode control.
 
-The offset spread is the circuit's. Over the 30 seeds the mean is -0.15 mV and the sigma 0.60 mV,
-and every seed lies between -1.32 and +1.50 mV. An earlier run read one seed at -5.9 mV. That was
+The offset spread is the circuit's. Over the 30 seeds the mean is -0.15 mV and the sigma 0.58 mV,
+and every seed lies between -1.15 and +1.50 mV. An earlier run read one seed at -5.9 mV. That was
 the trapezoidal rule, which held the comparator's SR latch at its metastable point, so the bitstream
 held a bit that the DAC never used. The modulator benches integrate with Gear's method, and the
 bitstream measure fails on a bit that changes within its cycle inside the window (design notes 2.8).
 
-Every binding row of the specification is met with the mode control and the chopper in the circuit.
-What is still open is listed with its reason in `signoff/pending`, which CI prints: the chopped
-offset, which misses the project's 0.2 mV, the third-order cascade and its decimation, which are
-not built yet, the run time of CI against its 30-minute aim (section 7) and the "schematic" label
-that signoff puts on figures from the extracted kv_ota1. With the chopped offset pending the
-verdict is SIGNOFF OPEN.
+Every binding row of the specification is met with the mode control, the chopper and the cascade
+stage in the circuit. What is still open is listed with its reason in `signoff/pending`, which CI
+prints: the chopped offset, which misses the project's 0.2 mV, the cascade's word SNDR rows (86 dB
+chopped, 80 dB unchopped at ff_hot and ss_hot), the lead of p2 at one corner crossing, the run time
+of CI against its 30-minute aim (section 7) and the "schematic" label that signoff puts on figures
+from the extracted kv_ota1. With those rows pending the verdict is SIGNOFF OPEN.
 
 `doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of a clean-clone CI run (schematic
 cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
@@ -171,14 +172,14 @@ draws the same plot into `build/mod_dc_tt.png`.
 
 The four modes of the two pins are listed below with their main figures: the model's SNDR on the
 reference decimator's words for a -6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner
-(model bench at every corner), the power and DC tracking from the transistor runs at tt, and the
-model's usable DC input (`make overload_model`, tt). The datasheet's section 9 gives them in full.
+(model bench at every corner), the power and DC tracking from the transistor runs at tt, all from
+the CI run of section 2, and the model's usable DC input (`make overload_model`, tt). The datasheet's section 9 gives them in full.
 
 | mode | word SNDR, worst corner | stream SNDR, worst corner | power, tt | DC tracking at +half scale | usable DC input |
 |---|---|---|---|---|---|
-| base | 79.05 dB (ff_hot) | 82.10 dB (ss_cold) | see section 2 | see section 2 | 0.79 FS |
-| chop = 1 | 80.78 dB (ff_hot) | 82.60 dB (tt) | mod_chop_dc | mod_chop_dc | 0.78 FS |
-| ord3 = 1 | 79.29 dB (ff_hot), 80 dB row missed | 85.30 dB on Y (ff_hot) | 168.9 uW (mod_ord3_dc) | 0.011% FS (mod_ord3_dc) | 0.79 FS |
+| base | 79.05 dB (ff_hot) | 82.10 dB (ss_cold) | 167.9 uW (mod_dc) | 0.0049% FS (mod_dc) | 0.79 FS |
+| chop = 1 | 80.78 dB (ff_hot) | 82.60 dB (tt) | 169.2 uW (mod_chop_dc) | 0.064% FS (mod_chop_dc) | 0.78 FS |
+| ord3 = 1 | 79.29 dB (ff_hot), 80 dB row missed | 85.30 dB on Y (ff_hot) | 169.3 uW (mod_ord3_dc) | 0.0064% FS (mod_ord3_dc) | 0.79 FS |
 | chop = 1, ord3 = 1 | 82.63 dB (ff_hot), 86 dB row missed | 88.11 dB on Y (ff_hot) | 170.6 uW (mod3_dc) | 0.088% (ss_cold) to 0.098% (tt) FS (mod3_dc) | 0.78 FS |
 
 Every mode's words read lowest for the 3 kHz tone, which the decimator's droop lowers by 6.4 dB
@@ -201,7 +202,7 @@ kv_ota1 extracted; the model rows from the model with parameters from block runs
 | Chopped offset of int1, abs(mean) + 3 sigma, 30 seeds | <= 0.2 mV | 0.449 mV, missed (pending) | int1_offset, tt |
 | The two chop = 0 offsets of each seed agree | <= 1 uV | 0 uV in every seed | int1_offset, tt |
 | DC tracking at +half scale with chop = 1 | <= 1% FS | 0.064% | mod_chop_dc, tt |
-| Analog power with chop = 1 | <= 360 uW | 154.1 uW | mod_chop_dc, tt |
+| Analog power with chop = 1 | <= 360 uW | 169.2 uW | mod_chop_dc, tt |
 | Model SNDR with chop = 1, on the reference decimator's words (model) | >= 80 dB | 80.78 dB (ff_hot) to 82.70 dB (ss_cold) | model, all |
 | Chopper lines: from the fall of p2d to the first line moving | >= 1 ns | 1.30 ns (ff_hot) | modectl, all |
 | Chopper lines: break before make, both directions | >= 0.5 ns | 1.26 ns (ff_hot) | modectl, all |
@@ -221,18 +222,56 @@ The chopped offset misses its bar. Over 30 seeds it reads a mean of 0.012 mV and
 area left the spread unchanged, and sensitivity runs place the residual in the charge that
 kv_sc1's switches inject outside the chopper (design notes 5.3).
 
+### 3.2 Third-order cascade
+
+With ord3 = 1 at reset, kv_int3 converts the first stage's quantization error and the decimator forms
+Y[n] = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]) and filters it with a sinc4. The cascade's rows are
+the project's own, held at the specification's limits where one applies. They come from the CI run
+of section 2 (schematic cells, kv_ota1 extracted where it is in the bench; the model rows from the
+model with parameters from block runs at each corner, int3 from its own held network). Y's DC
+figures are read through four cascaded 51-cycle boxcars over cycles 40 to 240.
+
+| row | limit | result | bench, corners |
+|---|---|---|---|
+| y3's step per volt of y2 (-b3 s 10 = -0.5) | -0.51 to -0.49 | -0.4996 (tt), -0.4995 to -0.4999 | int3_gain, all |
+| y3's step per sign of q1 (45 mV) / of q2 (-360 mV) | within 5% / 2% | 44.97 / -359.9 mV (tt), 44.94 to 45.02 / -359.7 to -360.3 mV | int3_gain, all |
+| int3 phase margin, differential / CMFB | >= 60 / 45 deg | 74.1 deg (tt) / 56.3 deg (ss_cold) | int3_loop, all |
+| int2 phase margin with Cy3 on y2, differential / CMFB | >= 60 / 45 deg | 88.8 deg (ff_hot) / 73.8 deg (tt) | int2_loop_ord3, all |
+| Cy3's sampling phase p1y after p1 | >= 20 ns | 34.7 ns (ff_hot) to 65.9 ns (ss_cold) | clkgen, all |
+| p1 before p1y falls / p1y before p2 rises | >= 1.5 ns | 2.70 / 4.69 ns (ff_hot) | clkgen, all |
+| Second comparator's clock p1c behind p1 | <= 5 ns | 0.85 ns (ss_hot) | clkgen, all |
+| Lines wrong in the cascade mode / in the base mode | 0 | 0 | clkgen, all |
+| Cy3's path in p1, R x C | <= 40 ns | 8.88 ns (ss_cold) | switch_r, slow corners |
+| DC tracking of Y at +half scale, chop = 1 | <= 1% FS | 0.098% (tt), 0.088 to 0.094% elsewhere | mod3_dc, all |
+| Analog power, chop = 1 | <= 360 uW | 170.6 uW | mod3_dc, tt |
+| DC tracking of Y at +half scale, chop = 0 | <= 1% FS | 0.0064% | mod_ord3_dc, tt |
+| Analog power, chop = 0 | <= 360 uW | 169.3 uW | mod_ord3_dc, tt |
+| Model SNDR on the words, chop = 1 (model) | >= 86 dB | 82.63 dB (ff_hot) to 85.45 dB (ss_cold), missed (pending) | model, all |
+| Model SNDR on the words, chop = 0 (model) | >= 80 dB | 79.29 dB (ff_hot) to 81.11 dB (ss_cold), missed at ff_hot and ss_hot (pending) | model, all |
+| Model against transistors, chop = 1, Y through the boxcars | <= 0.5% FS | 0.103% | agree3, tt |
+| Planted faults: Cy3 uncrossed / one delay of q2 dropped | caught | caught by int3_coefficient_y2 / dec_bench | faults |
+
+Both word rows are missed at the 3 kHz tone, where the sinc4 lowers the tone by 8.5 dB and the
+first stage's white noise by only about 3 dB. At 0.5, 1 and 2 kHz the chopped cascade's words read
+92.19, 91.68 and 88.74 dB at tt. Design notes 6.3 give three attempts in the model: halving the first
+stage's kT/C or OTA1's white noise gains about 1.3 dB each, both together reach 86.67 dB at tt but
+not at ff_hot, and a 3-tap droop compensator after the sinc4, which the specified decimator does not
+have, reaches 87.96 dB. In `make overload_tran3` (transistors, tt) the cascade ran 100 cycles at 0.95
+of full scale, with y3 at its rail, and after 8 cycles of rst Y tracked +0.45 V to 0.0061% of full
+scale.
+
 ## 4. Corner crossings
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's
 ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
 `build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The sf
 and fs crossings are at 1.7 V with typical passives. The table below gives the main figures. The
-rows of clkgen (with kv_modectl and the cascade stage on the phase lines), int3_loop and
-int2_loop_ord3 come from this release (`make crossing_BENCH`, schematic). Those of ota1_ac,
-int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r, modectl and comp come from the
-release before the cascade, with kv_chop1 and kv_modectl in the circuit (comp with 10 fF lumped on
-p2d, now 15 fF), and int2_loop's from the release before that. Their benches and cells did not
-change with the cascade except comp's lumped loads, and they were not rerun. One figure misses its
+rows of clkgen (with kv_modectl and the cascade stage on the phase lines), int3_loop,
+int2_loop_ord3 and comp (with its new lumped loads) come from this release (`make crossing_BENCH`,
+or `signoff sim review/crossings.toml comp` at the eight crossings, schematic). Those of ota1_ac,
+int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r and modectl come from the release
+before the cascade, with kv_chop1 and kv_modectl in the circuit, and int2_loop's from the release
+before that. Their benches and cells did not change with the cascade, and they were not rerun. One figure misses its
 bar: the lead of p2 over p2d at ff, 1.9 V, -40 C with high passives, where the cascade stage's
 switches load p2 and p2b (`signoff/pending`).
 
@@ -256,7 +295,7 @@ switches load p2 and p2b (`signoff/pending`).
 | Cy3 sampling phase p1y: delay after p1 / lead / gap, ns | >= 20 / 1.5 / 1.5 | 54.2 / 4.40 / 7.50 | 36.8 / 4.44 / 9.34 | 30.8 / 2.91 / 6.05 | 45.9 / 2.42 / 3.95 | 44.0 / 3.79 / 7.77 | 38.3 / 3.90 / 8.21 | 39.9 / 2.82 / 5.60 | 36.9 / 3.26 / 7.00 |
 | second comparator's clock p1c behind p1, ns | <= 5 | 0.63 | 0.84 | 0.52 | 0.17 | 0.79 | 0.33 | 0.56 | 0.61 |
 | gate load on p2d, fF | <= 15 | 9.31 | 9.52 | 10.5 | 13.1 | 9.68 | 10.3 | 9.73 | 10.0 |
-| comparator decision at 1 mV, ns | <= 20 | 1.58 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
+| comparator decision at 1 mV, ns | <= 20 | 1.59 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
 
 int1_step settles slowest at ff, 1.9 V, -40 C with high passives (142.0 ns, 144.3 ns crossed), where
 the chopper lines are also tightest, with 0.83 ns between the two pairs against the 0.5 ns bar.
@@ -311,13 +350,15 @@ Other targets run what CI does not, and record it.
 
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met. In the CI run of section 2, from the deck's writing to the
-end of its log, mod_dc took 326 to 357 s, mod_neg 351 s, mod_chop_dc 338 s and the 30 mod_offset
-seeds 320 to 416 s, with eight runs sharing this machine's 8 cores. The agreement bench, which runs
-one more modulator transient beside its block runs, took 321 to 377 s a corner, the model bench
-183 to 191 s, and each of the 30 int1_offset samples (three transients of the first integrator)
-157 to 182 s. The whole of CI took 56 minutes 31 seconds on a clean clone with an empty HOME. The
-corner crossings of section 4 ran beside it at the lowest priority, so the
-figure is somewhat high. The release before the chopper took 28 min 38 s to 33 min 1 s.
+end of its log, mod_dc took 439 to 505 s, mod_neg 474 s, mod_chop_dc 527 s, mod_ord3_dc 532 s,
+mod3_dc 531 to 577 s and the 30 mod_offset seeds 435 to 539 s, with eight runs sharing this
+machine's 8 cores. The agreement benches, which run one more modulator transient beside their
+block runs, took 499 to 586 s a corner (agree) and 568 s (agree3), the model bench 173 to 210 s,
+and each of the 30 int1_offset samples (three transients of the first integrator) 164 to 178 s.
+The specification's checks took 65.8 minutes and the six planted faults 11.3 minutes, and the
+whole of CI took 78 minutes 33 seconds on a clean clone with an empty HOME. The release before the
+cascade took 56 min 31 s, and the one before the chopper 28 min 38 s to 33 min 1 s. The cascade's
+cells, held in reset, add about 40% to every base transient (design notes 6.1).
 
 The modulator benches keep Gear's method. The trapezoidal rule damped by xmu halved the time of a
 mod_dc run at tt, but the comparator's SR latch lost its state at every damping tried, as the table
@@ -341,8 +382,8 @@ in one seed (design notes 5.2). `signoff/pending` lists the overrun.
 
 These runs answer the design review and are not rows of the specification. The kv_ota1 in them is
 the extracted one. They ran on the release before the chopper quads joined kv_int1 and were not
-rerun, except switch_r, whose figures at both slow corners are unchanged in the CI run of section 2,
-and `make sndr_plot`.
+rerun, except those marked as this release and switch_r, whose figures at both slow corners are
+unchanged in the CI run of section 2 but for the p1 path of Cs1 (15.0 and 8.01 ns).
 
 | run | figure | result |
 |---|---|---|
@@ -351,9 +392,10 @@ and `make sndr_plot`.
 | ota1_noise at ff_hot | the same | 9.1e-11 / 1.1e-12 V^2 |
 | switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.66 / 3.29 / 14.7 ns |
 | switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
-| `make overload_model` (model, tt) | largest DC input with the states bounded / within the measured OTA swing | 0.90 / 0.79 of full scale |
+| `make overload_model` (model, tt, this release) | largest DC input with the states bounded / within the measured OTA swing, base / chop = 1 / ord3 = 1 / both | 0.90 / 0.79, 0.90 / 0.78, 0.85 / 0.79, 0.85 / 0.78 of full scale |
 | `make overload_tran` (transistors, tt) | error over cycles 40 to 240 after 100 cycles at 0.95 FS and an 8-cycle rst | 0.0049% FS |
-| `make sndr_plot` (model, tt and ss_hot, this release) | peak SNDR, 1 kHz tone, chop = 0 / chop = 1 | tt: 82.1 dB (-6 dBFS) / 83.1 dB (-4 dBFS); ss_hot: 82.8 dB (-4 dBFS) / 83.2 dB (-6 dBFS) |
+| `make overload_tran3` (transistors, tt, ord3 = 1, this release) | the same on Y through the four boxcars; y3 during the overload | 0.0061% FS; y3 down to -1.55 V |
+| `make sndr_plot` (model, tt and ff_hot, this release) | peak SNDR of the bitstream, 1 kHz tone, chop = 0 / chop = 1; peak word SNDR of the chopped cascade | tt: 82.1 / 83.1 dB, 95.7 dB; ff_hot: 82.6 / 83.1 dB, 94.5 dB |
 
 The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
