@@ -1,9 +1,7 @@
 # ------------------------------------------------------------------------
 # test_dec_cascade.py  cascade mode of the decimator reference and bench
 # ------------------------------------------------------------------------
-import os
 import random
-import subprocess
 import sys
 from math import comb
 from pathlib import Path
@@ -241,17 +239,7 @@ def test_ideal_cascade_words_beat_the_base_words():
 
 # ---- through Icarus -------------------------------------------------------------
 
-def command(*arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment["PYTHONPATH"] = str(ROOT)
-    result = subprocess.run([sys.executable, "-m", "kurvane.decbench", *arguments], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = int(value)
-    return result, figures
+from test_sinc3 import command  # noqa: E402
 
 
 def test_cascade_bench_on_the_rtl(tmp_path):
