@@ -46,7 +46,12 @@ layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/render_layout.py build/gds/kv_ota1.gds doc/kv_ota1_layout.png
 
 # ---- decimator bitstream cases (committed with their generator) ----------
-dec_cases: setup
+# The cascade cases take the model's parameters at tt from its block runs.
+EXPORT_RUN := build/signoff/model.sim.model_export/spec/model_export/tt
+
+dec_cases: setup layout
+	signoff sim $(MODEL_CONFIG) model_export --corner tt
+	cp $(EXPORT_RUN)/model.json tests/cases/model_tt.json
 	$(VPY) scripts/dec_cases.py tests/cases
 
 # ---- main job: the modulator at tt, half-scale input ----------------------

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------
 # model.py  behavioural model of the Kurvane modulator
 # ------------------------------------------------------------------------
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from typing import NamedTuple
@@ -105,6 +106,9 @@ class Amplifier:
 
     def __init__(self, outputs=None, gains=None, offset=0.0, points=2001):
         self.offset = float(offset)
+        self.outputs = None if gains is None else [float(y) for y in outputs]
+        self.gains = None if gains is None else [float(gain) for gain in gains]
+        self.points = points
         if gains is None:
             self._table = None
             return
@@ -370,6 +374,44 @@ class Modulator:
         if self.ord3:
             return CascadeRun(bits, bits2, states)
         return bits, states
+
+
+# ---- parameters as plain data -----------------------------------------------
+
+def _amplifier_data(amplifier):
+    return {"outputs": amplifier.outputs, "gains": amplifier.gains, "offset": amplifier.offset,
+            "points": amplifier.points}
+
+
+def modulator_data(modulator):
+    """The modulator's parameters as plain numbers and lists, for JSON."""
+    data = {}
+    for item in dataclasses.fields(modulator):
+        value = getattr(modulator, item.name)
+        if isinstance(value, Integrator):
+            value = {"switched": value.switched, "amplifier": _amplifier_data(value.amplifier),
+                     "parasitic": value.parasitic, "settling": value.settling}
+        elif dataclasses.is_dataclass(value):
+            value = dataclasses.asdict(value)
+        data[item.name] = value
+    return data
+
+
+def modulator_from_data(data):
+    """The modulator that modulator_data() described."""
+    kinds = {"loop": Loop, "comparator": Comparator, "comparator2": Comparator, "noise": Noise}
+    values = {}
+    for item in dataclasses.fields(Modulator):
+        if item.name not in data:
+            raise ModelError(f"modulator data without {item.name}")
+        value = data[item.name]
+        if item.name in kinds:
+            value = kinds[item.name](**value)
+        elif item.name in ("int1", "int2", "int3"):
+            value = Integrator(value["switched"], Amplifier(**value["amplifier"]),
+                               value["parasitic"], value["settling"])
+        values[item.name] = value
+    return Modulator(**values)
 
 
 # ---- figures ---------------------------------------------------------------

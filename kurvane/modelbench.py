@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 import argparse
 import dataclasses
+import json
 import math
 import os
 import re
@@ -723,16 +724,32 @@ def bench_sweep(setup):
     emit("sndr_chop_casc_words_db", worst[0])
 
 
+def bench_export(setup):
+    """The corner's model, chopped and cascade parameters included, written to
+    model.json in the run folder for the decimator's case generator."""
+    modulator, parameters = corner_model(setup, cascade=True)
+    for name, value in parameters.items():
+        emit(name, value)
+    path = os.path.join(setup.folder, "model.json")
+    data = {"generated_by": "python3 -m kurvane.modelbench export (make dec_cases), "
+                            f"from the block runs at {setup.temperature:g} C, {setup.vdd:g} V"}
+    data.update(model.modulator_data(modulator))
+    with open(path, "w", encoding="ascii") as stream:
+        json.dump(data, stream, indent=1)
+        stream.write("\n")
+    emit("export_fields", len(model.modulator_data(modulator)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kurvane.modelbench",
                                      description="Modulator model benches from block runs.")
-    parser.add_argument("bench", choices=("model", "agree", "agree3", "overload", "sweep"))
+    parser.add_argument("bench", choices=("model", "agree", "agree3", "overload", "sweep", "export"))
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args(argv)
     try:
         setup = Setup.from_environment(args.dir)
         {"model": bench_model, "agree": bench_agree, "agree3": bench_agree3,
-         "overload": bench_overload, "sweep": bench_sweep}[args.bench](setup)
+         "overload": bench_overload, "sweep": bench_sweep, "export": bench_export}[args.bench](setup)
     except (BenchError, MeasureError, SpiceDataError, model.ModelError) as error:
         print(f"modelbench {args.bench}: {error}", file=sys.stderr)
         return 1

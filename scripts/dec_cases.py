@@ -3,21 +3,37 @@
 # dec_cases.py  bitstream cases for the decimator benches
 # ------------------------------------------------------------------------
 import argparse
+import dataclasses
+import json
 from pathlib import Path
 
 import numpy as np
 
-from kurvane.model import FCLK, FULL_SCALE, IDEAL, modulate, modulate3
+from kurvane.model import FCLK, FULL_SCALE, IDEAL, modulate, modulator_from_data
 from kurvane.sinc3 import DECIMATION, Cycle, format_case
 
 RESET_CYCLES = 4
 
+# ---- cascade of the model at tt ---------------------------------------------------
+# The model's parameters at tt come from the block runs of the model bench,
+# written to tests/cases/model_tt.json by make dec_cases.
+MODEL_FILE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "model_tt.json"
+CASCADE_SOURCE = "model at tt (model_tt.json), chop = 0, without noise"
+_cascade = []
+
+
+def corner_cascade(path=MODEL_FILE):
+    data = json.loads(Path(path).read_text(encoding="ascii"))
+    return dataclasses.replace(modulator_from_data(data), ord3=True, chop=False)
+
+
 # The cascade cases take their bits from this one function.
 def cascade_bits(u):
-    return modulate3(u, IDEAL)
+    if not _cascade:
+        _cascade.append(corner_cascade())
+    run = _cascade[0].run(np.asarray(u, dtype=float))
+    return run.q1, run.q2
 
-
-CASCADE_SOURCE = "ideal cascade of kurvane.model"
 
 # ---- base mode ----------------------------------------------------------------
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------
 # test_dec_cascade.py  cascade mode of the decimator reference and bench
 # ------------------------------------------------------------------------
+import dataclasses
 import random
 import sys
 from math import comb
@@ -10,7 +11,7 @@ import numpy as np
 import pytest
 
 from kurvane import measure, sinc3
-from kurvane.model import FCLK, FULL_SCALE, coherent_tone, modulate
+from kurvane.model import FCLK, FULL_SCALE, coherent_tone, modulate, modulate3
 from kurvane.sinc3 import DECIMATION, WORD_MAX, WORD_MIN, Cycle
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -221,14 +222,15 @@ def test_cascade_cases_hold_both_modes():
 def test_first_stage_is_the_base_loop():
     u = dec_cases.sine(3000, 0.7, 2e3)
     first, _ = dec_cases.cascade_bits(u)
-    assert np.array_equal(first, modulate(u))
+    base = dataclasses.replace(dec_cases.corner_cascade(), ord3=False)
+    assert np.array_equal(first, base.run(u)[0])
 
 
 def test_ideal_cascade_words_beat_the_base_words():
     """sinc4 words of the ideal cascade at -6 dBFS, 1 kHz, 2^15 cycles."""
     count, settle = 2 ** 15, 1024
     tone = coherent_tone(1e3, count)
-    first, second = dec_cases.cascade_bits(0.5 * FULL_SCALE * np.sin(2 * np.pi * tone / FCLK * np.arange(count + settle)))
+    first, second = modulate3(0.5 * FULL_SCALE * np.sin(2 * np.pi * tone / FCLK * np.arange(count + settle)))
     cycles = [(True, 0, 0)] + [(False, int(q1 > 0), int(q2 > 0)) for q1, q2 in zip(first, second)]
     cascade = np.array(values(sinc3.cascade_outputs(cycles)), float)[-(count // DECIMATION):]
     base = np.array(values(sinc3.comb_outputs([item[:2] for item in cycles])), float)[-(count // DECIMATION):]

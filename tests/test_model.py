@@ -2,6 +2,7 @@
 # test_model.py  modulator model equations and SNDR on known cases
 # ------------------------------------------------------------------------
 import dataclasses
+import json
 import math
 
 import numpy as np
@@ -371,3 +372,22 @@ def test_largest_stable_input_of_ideal_cascade():
     base = model.largest_stable_input(Modulator(), levels, cycles=2 ** 13)
     assert 0.78 * model.FULL_SCALE <= cascade < 0.92 * model.FULL_SCALE
     assert cascade <= base
+
+
+def test_modulator_data_round_trip():
+    amplifier = model.Amplifier([-0.6, 0.0, 0.6], [2500.0, 6000.0, 2000.0], offset=1e-3)
+    modulator = Modulator(int2=model.Integrator(0.7, amplifier, 0.1, 2e-4),
+                          comparator=model.Comparator(1e-4, 2e-4), chop_offset=3e-5)
+    copy = model.modulator_from_data(json.loads(json.dumps(model.modulator_data(modulator))))
+    u = np.random.default_rng(2).uniform(-0.4, 0.4, 2000)
+    assert np.array_equal(copy.run(u, seed=4)[0], modulator.run(u, seed=4)[0])
+    cascade = dataclasses.replace(copy, ord3=True).run(u)
+    reference = dataclasses.replace(modulator, ord3=True).run(u)
+    assert np.array_equal(cascade.q2, reference.q2)
+
+
+def test_modulator_data_needs_every_field():
+    data = model.modulator_data(Modulator())
+    del data["noise"]
+    with pytest.raises(model.ModelError):
+        model.modulator_from_data(data)
