@@ -163,10 +163,10 @@ other value between resets, so a mode taken outside reset shows as wrong words.
 The cases are in ``tests/cases/`` and are written by ``scripts/dec_cases.py`` (``make dec_cases``).
 The base mode's tone and DC bitstreams come from the ideal loop of the model
 (``kurvane.model.modulate`` with the loop ``IDEAL``). The cascade cases take both bits from the
-model's ideal 2-1 cascade (``kurvane.model.modulate3``), which runs the equations of the
-architecture, section 12.2, on the same loop, so its q1 equals the bits of ``modulate``. One
-function of the script, ``cascade_bits``, supplies them. None of these bitstreams belongs to a
-corner. Each case opens with four reset
+model of the cascade at tt without noise, with the parameters of the model bench's block runs at
+tt, which ``make dec_cases`` exports to ``tests/cases/model_tt.json`` (``python3 -m
+kurvane.modelbench export``) before it writes the cases. One function of the script,
+``cascade_bits``, supplies them. Each case opens with four reset
 cycles, as the table below lists.
 
 .. list-table::

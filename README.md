@@ -343,7 +343,7 @@ Other targets run what CI does not, and record it.
 | `make sndr_plot` | the model's SNDR against amplitude in the four modes and its spectra, to `doc/` |
 | `make overload_model`, `make overload_tran`, `make overload_tran3` | the model's largest stable input in each mode; transistor runs that overload and recover after rst, in the base mode and the cascade |
 | `make flow`, `make flow_fmax`, `make flow_png` | the decimator through the stock OpenROAD flow, its highest clock, its picture |
-| `make dec_cases` | the decimator's bitstream cases in `tests/cases/`, from the model's ideal loop and ideal cascade |
+| `make dec_cases` | the decimator's bitstream cases in `tests/cases/`: the base mode's from the model's ideal loop, the cascade's from the model at tt with its block parameters (`tests/cases/model_tt.json`) |
 | `make crossings` | the block benches at the corner crossings (section 4) |
 
 ## 7. Run time
