@@ -772,3 +772,18 @@ figure is from the schematic. Unless a note names another run, it comes from
    p1db and p2db also passed their lumps, and most other lines kept less than the 1.25 margin.
    Every lump is again at least 1.25 times the largest load of the four corners, rounded up to
    5 fF (p1 50 fF, p2d 15 fF), and the comparator bench decides in 1.59 ns at ss_cold, as before.
+
+6.8 Decimator changes met on the way
+   The planted logic fault, a patch of kv_sinc3, no longer applied once the clamp acted on the
+   new result register, so it was written again against the new RTL (dec_bench reads 11 wrong
+   words under it). Verilator's lint flagged the 2-bit levels widened inside the 7-bit expression
+   of Y, and explicit size casts now give each term its width. The cascade's DC case catches a
+   dropped delay of q2 in only 4 of its 20 words, because the sum of a first difference cancels
+   over the window, while the tone case catches every word.
+
+6.9 Lead of p2 at one crossing
+   With the cascade stage on the phase lines, the lead of p2 over p2d at ff, 1.9 V, -40 C with high
+   passives fell from 1.65 ns to 1.41 ns, against the 1.5 ns that the clock generator's row holds
+   at the sign-off corners (2.26 ns and more there). kv_sc3's bottom-plate and summing switches load
+   p2 and p2b, so p2 falls later against p2d. kv_clkgen's p2 drivers were not resized, and the
+   crossing is listed in signoff/pending.
