@@ -777,9 +777,11 @@ figure is from the schematic. Unless a note names another run, it comes from
    The planted logic fault, a patch of kv_sinc3, no longer applied once the clamp acted on the
    new result register, so it was written again against the new RTL (dec_bench reads 11 wrong
    words under it). Verilator's lint flagged the 2-bit levels widened inside the 7-bit expression
-   of Y, and explicit size casts now give each term its width. The cascade's DC case catches a
-   dropped delay of q2 in only 4 of its 20 words, because the sum of a first difference cancels
-   over the window, while the tone case catches every word.
+   of Y, and explicit size casts now give each term its width. In a hand run on the first cascade
+   cases (from the ideal cascade), the DC case caught a dropped delay of q2 in only 4 of its 20
+   words, because the sum of a first difference cancels over the window, while the tone case
+   caught every word. With the cases from the model at tt, dec_bench reads 108 wrong words under
+   that slip (fault_cancel).
 
 6.9 Lead of p2 at one crossing
    With the cascade stage on the phase lines, the lead of p2 over p2d at ff, 1.9 V, -40 C with high
