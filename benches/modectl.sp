@@ -50,8 +50,9 @@ Rord3  ord3s  ord3   1k
 *---- mode control on its own supply meter -------------------------------------
 Vddm   vddm   0      pwl(0 0 2u {vdd})
 XMC    clk rst chop ord3 p2d p1 ch1 ch1b ch2 ch2b m3 m3b vddm 0       kv_modectl
-Cm3    m3     0      5f
-Cm3b   m3b    0      5f
+* m3b drives the cascade stage's mode gates (about 8 fF of gates) over 10 fF of wire.
+Cm3    m3     0      2f
+Cm3b   m3b    0      20f
 
 *---- chopper quads, signal ports held near their operating levels -------------
 XCH    sp sn ip in op on yp yn ch1 ch1b ch2 ch2b vdd 0              kv_chop1

@@ -341,7 +341,7 @@ The ports of kv_modectl are listed below in netlist order.
      - crossed lines of kv_chop1, on when ch2 is high and ch2b low
    * - m3, m3b
      - out
-     - latched ord3 and its complement, not yet loaded
+     - latched ord3 and its complement; m3b holds kv_int3 in reset and gates its phases
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V
@@ -574,4 +574,5 @@ from the middle of cycle 7's p2, before five more cycles run with the new values
 50 ohm and the mode pins through 1 kohm, each with 1 ns edges. kv_modectl has a supply source of its
 own, whose current gives its power over the first four chopping cycles. The signal ports of kv_chop1
 are held at 0.85 V (sp, sn through 2 kohm, ip, in through 20 kohm) and 0.9 V (yp, yn through 2 kohm,
-op, on through 20 kohm), and m3 and m3b carry 5 fF each.
+op, on through 20 kohm), and m3 carries 2 fF and m3b 20 fF, the cascade stage's mode gates and their
+wire.
