@@ -177,9 +177,9 @@ takes effect at the next reset, and the decimator takes ord3 in the same way. Th
 listed below with their main figures. The SNDR is that of the reference decimator's words for a
 -6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner (model with parameters from block
 simulations at each corner, model bench). The power and the DC tracking come from the transistor
-runs at tt (schematic, kv_ota1 extracted), all from the sign-off run of section 4, and the usable range from ``make overload_model`` at tt
-(model), the DC input below which every state stays within the swing over which the OTA gains were
-measured.
+runs at tt (schematic, kv_ota1 extracted), all from the sign-off run of section 4. The usable range
+comes from ``make overload_model`` at tt (model) and is the DC input below which every state stays
+within the swing over which the OTA gains were measured.
 
 ======================  ============  ============  ============  ==================================
 Figure                  base          chop = 1      ord3 = 1      chop = 1, ord3 = 1
@@ -194,8 +194,8 @@ scale, tt               (mod_dc)      (mod_chop_dc) (mod_ord3_dc) corners (mod3_
 Usable DC input         0.79 FS       0.78 FS       0.79 FS       0.78 FS
 Loop bounded up to      0.90 FS       0.90 FS       0.85 FS       0.85 FS
 Offset, abs(mean) + 3   1.88 mV       0.449 mV      the first     the first stage's, as with chop
-sigma, 30 seeds, tt     (mod_offset)  (int1, int1_  stage's, as   = 1 alone
-                                      offset)       in the base
+sigma, 30 seeds, tt     (mod_offset)  (int1 alone,  stage's, as   = 1 alone
+                                      int1_offset)  in the base
 ======================  ============  ============  ============  ==================================
 
 The cascade's stream Y carries the first stage's bit delayed by one cycle, plus the third difference
@@ -231,7 +231,7 @@ SNDR on the bitstream, same tones           82.60 dB (tt) to 83.19 dB       mode
 DC tracking at +half scale                  0.064% of full scale            schematic, kv_ota1 extracted, mod_chop_dc,
                                                                             tt
 Analog power                                169.2 uW                        the same run
-Input range                                 not measured with chop = 1      section 6 gives the base mode's
+Usable DC input                             0.78 of full scale              model, ``make overload_model``, tt
 Offset of int1, abs(mean) + 3 sigma,        0.449 mV (mean 0.012 mV,        schematic, int1_offset, 30 seeds at tt
 30 seeds                                    sigma 0.146 mV)
 ==========================================  ==============================  ========================================
@@ -276,7 +276,7 @@ Word SNDR, chop = 0                         79.29 dB (ff_hot) to 81.11 dB   mode
                                             at ff_hot and ss_hot
 Model against transistors, chop = 1, Y      0.103% of full scale            agree3, tt
 through the four boxcars
-Overload and recovery                       see below                       ``make overload_tran3``, tt
+Overload and recovery                       section 6                       ``make overload_tran3``, tt
 ==========================================  ==============================  ========================================
 
 The words of the cascade meet the 86 dB row at 0.5, 1 and 2 kHz (92.19, 91.68 and 88.74 dB at tt)
