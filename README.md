@@ -173,7 +173,8 @@ draws the same plot into `build/mod_dc_tt.png`.
 The four modes of the two pins are listed below with their main figures: the model's SNDR on the
 reference decimator's words for a -6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner
 (model bench at every corner), the power and DC tracking from the transistor runs at tt, all from
-the CI run of section 2, and the model's usable DC input (`make overload_model`, tt). The datasheet's section 9 gives them in full.
+the CI run of section 2, and the model's usable DC input (`make overload_model`, tt). The
+datasheet's section 9 gives them in full.
 
 | mode | word SNDR, worst corner | stream SNDR, worst corner | power, tt | DC tracking at +half scale | usable DC input |
 |---|---|---|---|---|---|
