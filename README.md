@@ -88,7 +88,7 @@ word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/deci
 
 The table gives each row of the specification with the run that made it: `signoff run
 signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit 78f0f70), with its values in
+commit 8e19353), with its values in
 `build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
@@ -351,15 +351,17 @@ Other targets run what CI does not, and record it.
 
 The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
 minutes on eight cores. Neither is met. In the CI run of section 2, from the deck's writing to the
-end of its log, mod_dc took 439 to 505 s, mod_neg 474 s, mod_chop_dc 527 s, mod_ord3_dc 532 s,
-mod3_dc 531 to 577 s and the 30 mod_offset seeds 435 to 539 s, with eight runs sharing this
+end of its log, mod_dc took 386 to 434 s, mod_neg 421 s, mod_chop_dc 503 s, mod_ord3_dc 522 s,
+mod3_dc 521 to 565 s and the 30 mod_offset seeds 406 to 559 s, with eight runs sharing this
 machine's 8 cores. The agreement benches, which run one more modulator transient beside their
-block runs, took 499 to 586 s a corner (agree) and 568 s (agree3), the model bench 173 to 210 s,
-and each of the 30 int1_offset samples (three transients of the first integrator) 164 to 178 s.
-The specification's checks took 65.8 minutes and the six planted faults 11.3 minutes, and the
-whole of CI took 78 minutes 33 seconds on a clean clone with an empty HOME. The release before the
-cascade took 56 min 31 s, and the one before the chopper 28 min 38 s to 33 min 1 s. The cascade's
-cells, held in reset, add about 40% to every base transient (design notes 6.1).
+block runs, took 461 to 545 s a corner (agree) and 554 s (agree3), the model bench 175 to 246 s,
+and each of the 30 int1_offset samples (three transients of the first integrator) 156 to 171 s.
+The specification's checks took 63.1 minutes and the six planted faults 10.9 minutes, and the
+whole of CI took 75 minutes 19 seconds on a clean clone with an empty HOME (78 min 33 s in a first
+run at commit 78f0f70, which differed in the decimator's cascade cases and the mode control
+bench's load). The release before the cascade took 56 min 31 s, and the one before the chopper
+28 min 38 s to 33 min 1 s. The cascade's cells, held in reset, add about 40% to every base
+transient (design notes 6.1).
 
 The modulator benches keep Gear's method. The trapezoidal rule damped by xmu halved the time of a
 mod_dc run at tt, but the comparator's SR latch lost its state at every damping tried, as the table
