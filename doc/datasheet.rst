@@ -102,7 +102,7 @@ stretch rows, the 3 mV offset is met and the 86 dB SNDR is missed, since the qua
 this second-order loop is 84 to 85 dB. Of the project's rows, three are missed: the chopped
 offset, the chopped cascade's word SNDR against 86 dB and the unchopped cascade's against 80 dB
 at ff_hot and ss_hot (section 9). ``signoff/pending`` lists what is still open: those rows, the
-lead of p2 at one corner crossing, the run time of the sign-off run against its 30-minute aim, and
+head start of p2 over p2d at one corner crossing, the run time of the sign-off run against its 30-minute aim, and
 a labelling fault of the sign-off tool.
 
 5. Typical performance

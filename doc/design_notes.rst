@@ -710,7 +710,7 @@ figure is from the schematic. Unless a note names another run, it comes from
    intended 40 ns. The OTAs' CMFB refresh capacitors meet vbn in p1 and lift it by up to 33 mV at
    the rise of p1 while the CMFB settles after reset (13 mV by cycle 5 at tt), which raises the ramp
    current, so the first cycles are the shortest. The node now carries 75 fF, and the clock bench
-   reads 34.7 ns (ff_hot) to 65.9 ns (ss_cold), against the comparator's 20 ns budget (rows cy3_delay,
+   reads 34.7 ns (ff_hot) to 65.9 ns (ss_cold) in the CI run at 8e19353 (schematic), against the comparator's 20 ns budget (rows cy3_delay,
    cy3_lead, cy3_gap). Every OTA tail on vbn sees the same kick after reset.
 
    A scratch deck with kv_int2 and kv_int3 as in kv_mod and y2 stepping down 90 mV a cycle to
@@ -760,7 +760,8 @@ figure is from the schematic. Unless a note names another run, it comes from
    case to that bound.
 
 6.6 Agreement in the chopped cascade
-   agree3 at tt read 0.103% of full scale between the model (0.49995) and the transistors
+   agree3 at tt (model against transistors, schematic with kv_ota1 extracted, CI run at 8e19353)
+   read 0.103% of full scale between the model (0.49995) and the transistors
    (0.50098). Most of it is the first stage's: the transistors' q1 alone reads 0.50083 through the
    triangular window, against 0.49985 for the ideal loop. The chopped first stage reads about 0.08%
    high on transistors at +half scale, which the model does not reproduce. This was not followed
@@ -768,7 +769,7 @@ figure is from the schematic. Unless a note names another run, it comes from
 
 6.7 Comparator bench loads with the cascade
    kv_int3, the second DAC driver and the mode gates add gate load on the phase lines. The clock
-   bench read p2d at 10.98 fF at ff_hot against the 10 fF that the comparator bench lumped. p1d,
+   bench (``signoff sim`` at the four corners, schematic) read p2d at 10.98 fF at ff_hot against the 10 fF that the comparator bench lumped. p1d,
    p1db and p2db also passed their lumps, and most other lines kept less than the 1.25 margin.
    Every lump is again at least 1.25 times the largest load of the four corners, rounded up to
    5 fF (p1 50 fF, p2d 15 fF), and the comparator bench decides in 1.59 ns at ss_cold, as before.
@@ -783,9 +784,34 @@ figure is from the schematic. Unless a note names another run, it comes from
    caught every word. With the cases from the model at tt, dec_bench reads 108 wrong words under
    that slip (fault_cancel).
 
-6.9 Lead of p2 at one crossing
-   With the cascade stage on the phase lines, the lead of p2 over p2d at ff, 1.9 V, -40 C with high
-   passives fell from 1.65 ns to 1.41 ns, against the 1.5 ns that the clock generator's row holds
-   at the sign-off corners (2.26 ns and more there). kv_sc3's bottom-plate and summing switches load
-   p2 and p2b, so p2 falls later against p2d. kv_clkgen's p2 drivers were not resized, and the
-   crossing is listed in signoff/pending.
+6.9 p2 ahead of p2d at one crossing
+   With the cascade stage on the phase lines, the time by which p2 falls ahead of p2d at ff, 1.9 V,
+   -40 C with high passives fell from 1.65 ns to 1.41 ns (``make crossing_clkgen``, schematic),
+   against the 1.5 ns that the clock generator's row holds at the sign-off corners (2.26 ns and
+   more there in the CI run at 8e19353). kv_sc3's bottom-plate and summing switches load p2 and
+   p2b, so p2 falls later against p2d. kv_clkgen's p2 drivers were not resized, and the crossing is
+   listed in signoff/pending.
+
+6.10 Faults in the new benches
+   The first int3_gain deck measured ``v(y3p,y3n)``, a vector the run had not saved, so every
+   measure failed and the figures were missing; the deck now forms y3 from the saved nodes first.
+   The mode control bench loaded m3b with 5 fF, while in kv_mod it drives kv_sc3's mode gates
+   (about 8 fF) over 10 fF of wire. The bench now carries 20 fF on m3b and 2 fF on m3, and its rows
+   read the same at the four corners (``signoff sim`` modectl, schematic).
+
+6.11 One run read on its waveforms
+   The mod3_dc run at tt of the CI run at 8e19353 (chop = 1, ord3 = 1, +0.45 V, schematic with
+   kv_ota1 extracted) was read on y1, y2 and y3. Over the run y3 stays within -0.59 and +0.59 V
+   differential, y2 within -0.26 and +0.36 V and y1 within -0.82 and +0.69 V. In cycles 100 to 105
+   y2 holds its value for the first 30 ns of p1, where comp1 decides, then dips by about a third
+   when p1y connects Cy3 (0.187 to 0.123 V in cycle 100), and is back within 0.1 mV of its held
+   value by 250 ns. The common mode of y3 sits at 0.895 to 0.896 V at the end of each phase, and
+   moves down by up to 73 mV within a cycle of the window (0.16 V in cycle 0, just after reset)
+   before the CMFB restores it. The comparator's input, p1y and the summing nodes were not saved in
+   that run, so the decision itself was not read there.
+
+6.12 Loads of the open-loop integrator benches
+   The open-loop integrator benches (``benches/int_tb.inc``) keep the base netlist's loads on y2:
+   10 fF of wire and no kv_int3. In kv_mod y2 now carries 15 fF of wire and the junctions of Cy3's
+   open switches in the base mode. The first integrator's rows do not read y2, and the model's step
+   of the second integrator is taken in p2, when Cy3 is off y2, so the benches were not changed.

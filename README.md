@@ -146,8 +146,8 @@ hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, an
 against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against
 60 dB), the operating point of every held-phase bench (within 3.46 mV of its transient against
 5 mV), the comparator's decision at 1 mV (1.59 ns at ss_cold against 20 ns, with at least 487 ns of
-its window left), the clock generator's non-overlap gaps (5.04 ns and more) and the lead of p1 and
-p2 over their delayed copies (2.26 ns and more) against 1.5 ns, and the loads that the comparator
+its window left), the clock generator's non-overlap gaps (5.04 ns and more) and the time by which p1 and
+p2 fall ahead of their delayed copies (2.26 ns and more) against 1.5 ns, and the loads that the comparator
 bench lumps (the clock bench carries kv_modectl and the cascade stage on the phase lines too).
 Section 3 gives the rows of the modes and of the mode control.
 
@@ -160,7 +160,7 @@ bitstream measure fails on a bit that changes within its cycle inside the window
 Every binding row of the specification is met with the mode control, the chopper and the cascade
 stage in the circuit. What is still open is listed with its reason in `signoff/pending`, which CI
 prints: the chopped offset, which misses the project's 0.2 mV, the cascade's word SNDR rows (86 dB
-chopped, 80 dB unchopped at ff_hot and ss_hot), the lead of p2 at one corner crossing, the run time
+chopped, 80 dB unchopped at ff_hot and ss_hot), p2's head start over p2d at one corner crossing, the run time
 of CI against its 30-minute aim (section 7) and the "schematic" label that signoff puts on figures
 from the extracted kv_ota1. With those rows pending the verdict is SIGNOFF OPEN.
 
@@ -273,7 +273,7 @@ or `signoff sim review/crossings.toml comp` at the eight crossings, schematic). 
 int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r and modectl come from the release
 before the cascade, with kv_chop1 and kv_modectl in the circuit, and int2_loop's from the release
 before that. Their benches and cells did not change with the cascade, and they were not rerun. One figure misses its
-bar: the lead of p2 over p2d at ff, 1.9 V, -40 C with high passives, where the cascade stage's
+bar: p2's head start over p2d at ff, 1.9 V, -40 C with high passives, where the cascade stage's
 switches load p2 and p2b (`signoff/pending`).
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
@@ -292,8 +292,8 @@ switches load p2 and p2b (`signoff/pending`).
 | chopper paths, input / output quad, ohm | <= 500 / 1000 | 444 / 890 | 293 / 594 | 187 / 378 | 130 / 265 | 330 / 662 | 252 / 508 | 225 / 456 | 217 / 440 |
 | chopper lines: p2d margin / gaps / p1 margin, ns | >= 1 / 0.5 / 0.5 | 2.63 / 1.59 / 2.53 | 2.27 / 2.14 / 3.05 | 1.70 / 1.44 / 2.23 | 1.38 / 0.83 / 1.41 | 2.64 / 1.18 / 2.83 | 2.21 / 1.74 / 3.27 | 1.97 / 1.38 / 2.13 | 1.83 / 1.87 / 2.35 |
 | clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 8.16 / 8.02 | 9.87 / 9.45 | 6.52 / 6.48 | 4.53 / 4.74 | 8.45 / 7.51 | 8.77 / 8.60 | 6.26 / 6.08 | 7.50 / 7.55 |
-| clock leads p1 / p2, ns | >= 1.5 | 3.63 / 3.44 | 3.67 / 3.79 | 2.31 / 2.55 | 1.78 / **1.41, missed** | 2.85 / 2.72 | 2.88 / 3.07 | 2.24 / 2.11 | 2.33 / 2.54 |
-| Cy3 sampling phase p1y: delay after p1 / lead / gap, ns | >= 20 / 1.5 / 1.5 | 54.2 / 4.40 / 7.50 | 36.8 / 4.44 / 9.34 | 30.8 / 2.91 / 6.05 | 45.9 / 2.42 / 3.95 | 44.0 / 3.79 / 7.77 | 38.3 / 3.90 / 8.21 | 39.9 / 2.82 / 5.60 | 36.9 / 3.26 / 7.00 |
+| p1 / p2 falling ahead of p1d / p2d, ns | >= 1.5 | 3.63 / 3.44 | 3.67 / 3.79 | 2.31 / 2.55 | 1.78 / **1.41, missed** | 2.85 / 2.72 | 2.88 / 3.07 | 2.24 / 2.11 | 2.33 / 2.54 |
+| Cy3 sampling phase p1y: delay after p1 / p1 falling first / gap, ns | >= 20 / 1.5 / 1.5 | 54.2 / 4.40 / 7.50 | 36.8 / 4.44 / 9.34 | 30.8 / 2.91 / 6.05 | 45.9 / 2.42 / 3.95 | 44.0 / 3.79 / 7.77 | 38.3 / 3.90 / 8.21 | 39.9 / 2.82 / 5.60 | 36.9 / 3.26 / 7.00 |
 | second comparator's clock p1c behind p1, ns | <= 5 | 0.63 | 0.84 | 0.52 | 0.17 | 0.79 | 0.33 | 0.56 | 0.61 |
 | gate load on p2d, fF | <= 15 | 9.31 | 9.52 | 10.5 | 13.1 | 9.68 | 10.3 | 9.73 | 10.0 |
 | comparator decision at 1 mV, ns | <= 20 | 1.59 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
@@ -302,7 +302,7 @@ int1_step settles slowest at ff, 1.9 V, -40 C with high passives (142.0 ns, 144.
 the chopper lines are also tightest, with 0.83 ns between the two pairs against the 0.5 ns bar.
 mod_dc at that crossing, under Gear's method, tracked the +half-scale input to 0.034% of full scale
 at 162.0 uW (design notes 2.5, before kv_chop1 and kv_modectl joined the circuit; not rerun). The
-thinnest other figures are the lead of p2 (1.41 ns, which misses the 1.5 ns bar) and the CMFB
+thinnest other figures are p2's head start over p2d (1.41 ns, which misses the 1.5 ns bar) and the CMFB
 margins of int2 (54.5 deg, release before) and int3 (54.1 deg) against 45 deg, all at that
 crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
 latched bit moved outside reset).
