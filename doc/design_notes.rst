@@ -688,7 +688,8 @@ figure is from the schematic. Unless a note names another run, it comes from
    Before the rest of the cascade was built, mod_dc at tt was run on the netlist with kv_int3, the
    second comparator and DAC driver and the output buffers in kv_mod (ord3 = 0, so the stage is held
    in reset), beside the same bench on the release before it. Both ran through ``signoff sim`` on one
-   thread each, side by side, with three other runs sharing the machine.
+   thread each, side by side, with three other runs sharing the machine (schematic cells with
+   kv_ota1 extracted).
 
    ==========================  ==========  =================  =============
    netlist                     time        DC error           power
@@ -750,7 +751,8 @@ figure is from the schematic. Unless a note names another run, it comes from
 6.4 Held network of the third integrator
    The model's held run of int3 would not settle while the charge of a cycle did not balance. It
    now takes int3_loop's network with both DAC bits at 1 and y2 at -0.63 V, where the charge of Cy3,
-   Cq3 and Cr3 cancels, and its operating point is within 1.6 mV of the transient at tt.
+   Cq3 and Cr3 cancels, and its operating point is within 1.6 mV of the transient at tt (model
+   bench, schematic).
 
 6.5 Four boxcars and a third difference
    Four cascaded 51-cycle boxcars remove a third difference exactly only when the sums of r over

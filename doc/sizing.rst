@@ -452,12 +452,14 @@ kv_int3 joins kv_sc3 and a second instance of kv_ota2. kv_sc3 follows kv_sc2 wit
 (cap_mim_m3_1, 4.85 um a side), so that its ratios are counts: Cq3 one unit, Cy3 ten, Cr3 eight and
 Cint3 twenty a side. Cy3's switches take kv_sc2's Cs2 sizes, since both sample 0.5 pF in p1, and the
 Cr3 DAC switches take Cr2's, which settle 0.4 pF within nanoseconds. Cq3 uses minimum devices.
-switch_r holds the Cy3 path in p1 at 8.88 ns (R x C at ss_cold) against 40 ns (row cy3_path_p1).
+switch_r holds the Cy3 path in p1 at 8.88 ns (R x C at ss_cold) against 40 ns (row cy3_path_p1,
+CI run at 8e19353, schematic).
 
 The stage also holds its mode gates. A NOR of rst and m3b makes the stage's own reset, a NOR of p1b
 and m3b clocks the second comparator, and a NOR of yd and m3b makes p1y, Cy3's sampling phase. yd
 is precharged while p1d is low and run down by about 1.1 uA mirrored from vbn (w/l = 1.5/2) into
-75 fF once p1d rises, so p1y rises 34.7 ns (ff_hot) to 65.9 ns (ss_cold) after p1, past the first
+75 fF once p1d rises, so p1y rises 34.7 ns (ff_hot) to 65.9 ns (ss_cold) after p1 (clock bench in
+the same run, schematic), past the first
 comparator's decision, and falls with p1d. The current comes from the 10 uA reference, so the delay
 follows the MIM capacitor and the NOR's threshold rather than the process corner of a long
 channel. The ports of kv_sc3 are given below, in this order.
@@ -486,7 +488,8 @@ channel. The ports of kv_sc3 are given below, in this order.
 | vdd, vss                   | supply                                                            |
 +----------------------------+-------------------------------------------------------------------+
 
-int3_gain steps the stage once from reset with y2, q1 and q2 held and changed in turn. At tt y3
+int3_gain steps the stage once from reset with y2, q1 and q2 held and changed in turn. In the same
+run (schematic), at tt y3
 moves by -0.4996 V per volt of y2, 44.97 mV per sign of q1 and -359.9 mV per sign of q2, against
 -0.5, 45 mV and -360 mV of the architecture, section 12.2, and every corner is within 0.2% of them.
 
