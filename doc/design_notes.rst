@@ -778,8 +778,8 @@ figure is from the schematic. Unless a note names another run, it comes from
 
 6.8 Decimator changes met on the way
    The planted logic fault, a patch of kv_sinc3, no longer applied once the clamp acted on the
-   new result register, so it was written again against the new RTL (dec_bench reads 11 wrong
-   words under it). Verilator's lint flagged the 2-bit levels widened inside the 7-bit expression
+   new result register, so it was written again against the new RTL (dec_bench, RTL in Icarus on a scratch
+   copy, reads 11 wrong words under it). Verilator's lint flagged the 2-bit levels widened inside the 7-bit expression
    of Y, and explicit size casts now give each term its width. In a hand run on the first cascade
    cases (from the ideal cascade), the DC case caught a dropped delay of q2 in only 4 of its 20
    words, because the sum of a first difference cancels over the window, while the tone case
