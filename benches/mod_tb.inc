@@ -1,8 +1,9 @@
 ************************************************************************
 * mod_tb.inc  kv_mod testbench body with DC input
 ************************************************************************
-* The deck that includes this sets vin (differential DC input, volts) and
-* the mode pins chop and ord3 (0 or 1).
+* The deck that includes this sets vin (differential DC input, volts), the
+* mode pins chop and ord3 (0 or 1), and cycles, the run's length in clock
+* periods after the 8 reset cycles.
 .include spice/kv_int1.spice
 .include spice/kv_int2.spice
 .include spice/kv_int3.spice
@@ -11,7 +12,7 @@
 .param tper  = {1/fclk}
 .param tclk  = 3u
 .param trel  = {tclk + 7.875*tper}
-.param tstop = {tclk + 256.2*tper}
+.param tstop = {tclk + (8 + cycles)*tper}
 .csparam tper  = {tper}
 .csparam tclk  = {tclk}
 .csparam vin   = {vin}
@@ -56,20 +57,3 @@ Cdout2b dout2b 0     10f
 * KLU takes the same steps as the default solver and about 10% less time.
 .options method=gear klu
 .tran 20n {tstop}
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=15
-save v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(dout2) v(xdut.y3p) v(xdut.y3n) v(vdd) i(vdd) v(vrefp) i(vrefps) v(vrefn) i(vrefns)
-run
-
-* cycle 0 is the first p1 after reset, at tclk + 8 tper
-let t40  = tclk + 48*tper
-let t241 = tclk + 249*tper
-let pw   = -v(vdd)*i(vdd) - v(vrefp)*i(vrefps) - v(vrefn)*i(vrefns)
-meas tran power_avg avg pw from=$&t40 to=$&t241
-let power_uw = power_avg*1e6
-echo "power_uw = $&power_uw"
-wrdata mod_tran.txt v(xdut.p1) v(rst) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(dout2) v(xdut.y3p) v(xdut.y3n)
-.endc
