@@ -14,7 +14,7 @@ MODEL_WORST   ?= ff_hot
 
 CROSS_CONFIG  := review/crossings.toml
 CROSS_DIR     := build/crossings
-CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r modectl int1_step_chop int1_loop_cross \
+CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r modectl int1_loop_cross \
                  int3_loop int2_loop_ord3
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 

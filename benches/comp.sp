@@ -1,15 +1,13 @@
-comparator offset, hysteresis and decision time
+comparator decision time
 ************************************************************************
-* comp.sp  comparator offset, hysteresis and decision time
+* comp.sp  comparator decision time
 ************************************************************************
 * The inputs sit at 0.9 V, where the second integrator's CMFB holds y2
 * (vcm, the mid-point of the references). Cycle n starts at the p1 edge near
 * tclk + n x tper. Cycles 0 to 5 alternate +1 and -1 mV, the input moving in
 * p2 a quarter period before the next decision, so that every decision
-* flips d. Cycles 6 to 35 ramp from -1.45 to +1.45 mV and cycles 36 to 65
-* back, 0.1 mV a cycle. The levels lie half a step off zero, so a comparator
-* without hysteresis reads none to within the ramp's move during the clock
-* generator's delay (about 0.002 mV).
+* flips d. The trip points and hysteresis come from the model bench's
+* shorter ramp deck at every corner, so this deck stops after cycle 5.
 *
 * The window runs from the rising edge of p1, which starts the decision,
 * to the rising edge of p2d, where kv_dacdrv passes d to the select lines.
@@ -20,7 +18,7 @@ comparator offset, hysteresis and decision time
 .option reltol=1e-6
 .option klu
 
-.param tstop = {tclk + 65.8*tper}
+.param tstop = {tclk + 5.8*tper}
 .param tmove = {tclk + 0.75*tper}
 
 *---- differential input, split about the common mode ------------------------
@@ -29,12 +27,7 @@ Vd     vd     0      pwl(0 1m
 + {tmove + 1*tper}    -1m   {tmove + 1*tper + 1n}  1m
 + {tmove + 2*tper}    1m    {tmove + 2*tper + 1n}  -1m
 + {tmove + 3*tper}    -1m   {tmove + 3*tper + 1n}  1m
-+ {tmove + 4*tper}    1m    {tmove + 4*tper + 1n}  -1m
-+ {tmove + 5*tper}    -1m   {tmove + 5*tper + 1n}  -1.45m
-+ {tclk + 6*tper}     -1.45m
-+ {tclk + 35*tper}    1.45m
-+ {tclk + 36*tper}    1.45m
-+ {tclk + 65*tper}    -1.45m)
++ {tmove + 4*tper}    1m    {tmove + 4*tper + 1n}  -1m)
 Vcm    cms    0      pwl(0 0 2u 0.9)
 Byp    yps    0      v = v(cms) + v(vd)/2
 Byn    yns    0      v = v(cms) - v(vd)/2

@@ -229,24 +229,28 @@ def post_comp(args):
         delays.append(result.delay)
         windows.append(result.window)
 
-    trips, steps = [], []
-    for text, upward in ((args.up, True), (args.down, False)):
-        levels, bits = [], []
-        for cycle in cycle_list(text):
-            t0, level = start(cycle)
-            bit, _ = measure.strobed_bit(time, table[args.strobe], table[args.d], table[args.db],
-                                         vdd, t0)
-            levels.append(level)
-            bits.append(bit)
-        trips.append(measure.trip_point(levels, bits, upward))
-        steps.append(float(np.max(np.abs(np.diff(levels)))))
-    trip_up, trip_down = trips
+    # trip points only where the record holds the two ramps
+    if (args.up is None) != (args.down is None):
+        raise UsageError("give both --up and --down, or neither")
+    if args.up is not None:
+        trips, steps = [], []
+        for text, upward in ((args.up, True), (args.down, False)):
+            levels, bits = [], []
+            for cycle in cycle_list(text):
+                t0, level = start(cycle)
+                bit, _ = measure.strobed_bit(time, table[args.strobe], table[args.d],
+                                             table[args.db], vdd, t0)
+                levels.append(level)
+                bits.append(bit)
+            trips.append(measure.trip_point(levels, bits, upward))
+            steps.append(float(np.max(np.abs(np.diff(levels)))))
+        trip_up, trip_down = trips
 
-    emit("comp_trip_up_mv", trip_up * 1e3)
-    emit("comp_trip_down_mv", trip_down * 1e3)
-    emit("comp_offset_mv", 0.5 * (trip_up + trip_down) * 1e3)
-    emit("comp_hyst_mv", (trip_up - trip_down) * 1e3)
-    emit("comp_ramp_step_mv", max(steps) * 1e3)
+        emit("comp_trip_up_mv", trip_up * 1e3)
+        emit("comp_trip_down_mv", trip_down * 1e3)
+        emit("comp_offset_mv", 0.5 * (trip_up + trip_down) * 1e3)
+        emit("comp_hyst_mv", (trip_up - trip_down) * 1e3)
+        emit("comp_ramp_step_mv", max(steps) * 1e3)
     emit("comp_decision_ns", max(delays) * 1e9)
     emit("comp_window_ns", min(windows) * 1e9)
     emit("comp_decision_margin_ns", min(w - d for w, d in zip(windows, delays)) * 1e9)
@@ -603,7 +607,7 @@ def parser():
     gain.add_argument("--input", help="input column or pair (default: unit AC source)")
     gain.set_defaults(handler=post_gain)
 
-    comp = kinds.add_parser("comp", help="comparator trip points and decision time")
+    comp = kinds.add_parser("comp", help="comparator decision time and trip points")
     common(comp)
     comp.add_argument("--file", default="comp_tran.txt")
     comp.add_argument("--clock", default="p1")
@@ -614,8 +618,8 @@ def parser():
     comp.add_argument("--after-ns", type=float, default=0.0,
                       help="clock edges before this are not counted")
     comp.add_argument("--decide", required=True, help="cycles timed, FIRST-LAST")
-    comp.add_argument("--up", required=True, help="cycles of the rising ramp, FIRST-LAST")
-    comp.add_argument("--down", required=True, help="cycles of the falling ramp, FIRST-LAST")
+    comp.add_argument("--up", help="cycles of the rising ramp, FIRST-LAST")
+    comp.add_argument("--down", help="cycles of the falling ramp, FIRST-LAST")
     comp.set_defaults(handler=post_comp)
 
     clock = kinds.add_parser("clock", help="non-overlap gaps and bottom-plate leads")

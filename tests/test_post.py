@@ -509,6 +509,21 @@ def test_comp_negative_offset_and_no_hysteresis(tmp_path):
     assert figures["comp_decision_ns"] == pytest.approx(5.45, abs=1e-3)
 
 
+def test_comp_decisions_alone(tmp_path):
+    write_comparator(tmp_path)
+    result, figures = post("comp", "--after-ns", "2900", "--decide", "2-5", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["comp_decision_ns"] == pytest.approx(3.45, abs=1e-3)
+    assert "comp_hyst_mv" not in figures
+
+
+def test_comp_one_ramp_fails(tmp_path):
+    write_comparator(tmp_path)
+    result, figures = post("comp", "--after-ns", "2900", "--decide", "2-5", "--up", "6-35",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "comp")
+
+
 def test_comp_wrong_decision_fails(tmp_path):
     write_comparator(tmp_path, wrong_cycle=3)
     result, figures = post("comp", *COMP_CYCLES, folder=tmp_path, vdd=VDD)
