@@ -195,9 +195,98 @@ def tracking_error_pct(mean, vin, full_scale=FULL_SCALE):
     return abs(mean * full_scale - vin) / full_scale * 100
 
 
-def offset_mv(mean, full_scale=FULL_SCALE):
-    """Input-referred offset (signed) from the mean at zero input."""
-    return mean * full_scale * 1e3
+# ---- charge balance ----------------------------------------------------------
+
+P1_END_LEAD = 5e-9    # s, ahead of the fall of p1
+
+
+def end_of_p1(time, p1, rst, vdd, cycles, lead=P1_END_LEAD, after=0.0):
+    """Instants `lead` before p1 falls through vdd/2 in cycles 0 .. cycles-1."""
+    time = np.asarray(time, dtype=float)
+    starts = cycle_starts(time, p1, rst, vdd, after)
+    falls = crossings(time, p1, vdd / 2, "fall")
+    instants = []
+    for n in range(cycles):
+        if n >= starts.size:
+            raise MeasureError(f"cycle {n} does not start in the record")
+        fall = falls[falls > starts[n]]
+        if fall.size == 0 or (n + 1 < starts.size and fall[0] > starts[n + 1]):
+            raise MeasureError(f"p1 of cycle {n} does not end in the record")
+        instant = float(fall[0]) - lead
+        if instant <= starts[n]:
+            raise MeasureError(f"p1 of cycle {n} is shorter than the {lead * 1e9:g} ns lead")
+        instants.append(instant)
+    return np.array(instants)
+
+
+def balance_offset(bits, d, vref, ratio, first, count, chopped=False):
+    """Input-referred offset from the first integrator's charge balance.
+
+    Over the count cycles from first, the charge that Cs1 brings in equals
+    what Cint1 keeps plus what the DAC takes:
+
+        u = vref mean(bits[first .. first+count-1])
+            + ratio (d[first+count] - d[first]) / count
+
+    d[n] is y1 - x1 at the end of p1 of cycle n, x1 the summing nodes taken
+    on the plates across Cint1 from y1p and y1n, and ratio is Cint1 / Cs1.
+    With the chopper running, the quads swap every cycle, so the window must
+    hold an even count of cycles.
+    """
+    if first < 0 or count < 1:
+        raise MeasureError(f"bad window: {count} cycles from cycle {first}")
+    if chopped and count % 2:
+        raise MeasureError(f"{count} cycles: a chopped window needs an even count")
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise MeasureError(f"Cint1/Cs1 = {ratio!r} is not a positive ratio")
+    bits = np.asarray(bits, dtype=float)
+    d = np.asarray(d, dtype=float)
+    if bits.ndim != 1 or bits.size < first + count:
+        raise MeasureError(f"{bits.size} bits, the window needs {first + count}")
+    if d.ndim != 1 or d.size < first + count + 1:
+        raise MeasureError(f"{d.size} values of d, the window needs {first + count + 1}")
+    window = bits[first:first + count]
+    if not np.all(np.abs(window) == 1):
+        raise MeasureError("bits in the window are not +1 or -1")
+    ends = d[first], d[first + count]
+    if not (np.all(np.isfinite(ends)) and math.isfinite(vref)):
+        raise MeasureError("d or vref is not finite")
+    return float(vref * np.mean(window) + ratio * (ends[1] - ends[0]) / count)
+
+
+class Balance(NamedTuple):
+    offset: float       # V at the input
+    mean: float         # of the bits in the window
+    vref: float         # V, mean over the window
+    d_first: float      # V, at the end of p1 of the first cycle
+    d_last: float       # V, at the end of p1 of the cycle after the window
+
+
+def balance_record(time, p1, rst, dout, d, vref, vdd, ratio, first, count, chopped=False,
+                   after=0.0):
+    """balance_offset() on a transient record.
+
+    Bits come from sample_bits() and d from the end of p1 of cycles first
+    and first + count. vref is the mean reference difference over the same
+    span, which holds exactly the count cycles of the window.
+    """
+    if chopped and count % 2:
+        raise MeasureError(f"{count} cycles: a chopped window needs an even count")
+    time = np.asarray(time, dtype=float)
+    for name, signal in (("d", d), ("vref", vref)):
+        if np.shape(signal) != time.shape:
+            raise MeasureError(f"{name} and time differ in length")
+    bits = sample_bits(time, p1, rst, dout, vdd, first + count, held_from=first, after=after)
+    instants = end_of_p1(time, p1, rst, vdd, first + count + 1, after=after)
+    d_cycles = np.interp(instants, time, np.asarray(d, dtype=float))
+    start, stop = instants[first], instants[first + count]
+    t, level = _window(time, np.asarray(vref, dtype=float), start, stop)
+    vref_mean = float(np.trapezoid(level, t)) / (stop - start)
+
+    offset = balance_offset(bits, d_cycles, vref_mean, ratio, first, count, chopped)
+    return Balance(offset=offset, mean=float(np.mean(bits[first:first + count])),
+                   vref=vref_mean, d_first=float(d_cycles[first]),
+                   d_last=float(d_cycles[first + count]))
 
 
 # ---- settling ------------------------------------------------------------

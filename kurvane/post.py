@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -10,6 +11,7 @@ import numpy as np
 from kurvane import loopgain, measure
 from kurvane.measure import MeasureError
 from kurvane.model import cascade_output
+from kurvane.modelbench import BenchError, capacitors
 from kurvane.spicedata import SpiceDataError, read_wrdata
 
 
@@ -84,8 +86,6 @@ def case_pairs(entries, option):
 # ---- kinds ---------------------------------------------------------------
 
 def post_mod(args):
-    if args.vin is None and not args.offset:
-        raise UsageError("--vin is needed unless --offset is given")
     columns = (args.p1, args.rst, args.dout) + ((args.dout2,) if args.dout2 else ())
     table = read_wrdata(data_path(args, args.file), require=columns)
     vdd = supply(args)
@@ -103,10 +103,7 @@ def post_mod(args):
     else:
         mean = measure.weighted_mean(bits(args.dout), args.first, args.last)
 
-    if args.offset:
-        emit("offset_mv", measure.offset_mv(mean, args.full_scale))
-    else:
-        emit("err_pct_fs", measure.tracking_error_pct(mean, args.vin, args.full_scale))
+    emit("err_pct_fs", measure.tracking_error_pct(mean, args.vin, args.full_scale))
     emit("mean", mean)
     emit("bits", args.last - args.first + 1)
 
@@ -126,26 +123,6 @@ def post_settle(args):
     emit(f"settle{suffix}_ns", result.settle_time * 1e9)
     emit(f"wrong_way{suffix}_mv", result.wrong_way * 1e3)
     emit(f"sum_peak{suffix}_mv", summing_peak * 1e3)
-
-
-def post_drift(args):
-    """Input-referred offset of an open-loop integrator from its drift, for
-    each run, and the change between the first and last run of one draw."""
-    files = names(args.files)
-    if len(files) < 2:
-        raise UsageError("--files needs at least two runs")
-    labels = names(args.labels, (len(files),))
-    vdd = supply(args)
-    offsets = []
-    for label, name in zip(labels, files):
-        table = read_wrdata(data_path(args, name),
-                            require=[args.p1, args.rst] + names(args.out))
-        drift = measure.group_drift(table.scale, table[args.p1], table[args.rst],
-                                    trace(table, args.out), vdd, args.cycles, args.group)
-        offsets.append(drift / (args.group * args.coefficient))
-    for label, offset in zip(labels, offsets):
-        emit(f"{label}_mv", offset * 1e3)
-    emit("draw_change_uv", abs(offsets[-1] - offsets[0]) * 1e6)
 
 
 def _same_frequencies(first, second):
@@ -526,6 +503,78 @@ def post_modectl(args):
     emit("chop_off_crossed", sum(state != STRAIGHT for state in last_states))
 
 
+# ---- charge-balance offset ------------------------------------------------
+
+# Cint1 and Cs1 of the p and n sides, by instance name in kv_sc1
+BALANCE_CELL  = "kv_sc1"
+BALANCE_UNITS = {"cint1": (r"xcip\d*$", r"xcin\d*$"), "cs1": (r"xcsp\d*$", r"xcsn\d*$")}
+
+
+def integrator_ratio(netlist_text):
+    """Cint1 / Cs1 of kv_sc1 as a ratio of unit counts.
+
+    Every unit must be the same MIM size, or a count ratio would not be the
+    capacitance ratio, and both sides must hold the same counts.
+    """
+    try:
+        units = capacitors(netlist_text, BALANCE_CELL)
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
+    counts, sizes = {}, set()
+    for role, patterns in BALANCE_UNITS.items():
+        sides = []
+        for pattern in patterns:
+            found = [size for name, size in units.items() if re.match(pattern, name)]
+            sizes.update(found)
+            sides.append(len(found))
+        if sides[0] == 0 or sides[0] != sides[1]:
+            raise MeasureError(f"{BALANCE_CELL}: {sides[0]} and {sides[1]} {role} units "
+                               f"on the p and n sides")
+        counts[role] = sides[0]
+    if len(sizes) != 1:
+        raise MeasureError(f"{BALANCE_CELL}: Cs1 and Cint1 units differ in size: "
+                           + ", ".join(f"{w:g} x {l:g}" for w, l in sorted(sizes)))
+    return counts["cint1"] / counts["cs1"]
+
+
+def post_balance(args):
+    runs = [(name, path, chopped)
+            for name, path, chopped in (("offset", args.file, False),
+                                        ("offset_chopped", args.chopped, True)) if path]
+    if not runs:
+        raise UsageError("give --file, --chopped or both")
+    netlist = data_path(args, args.netlist)
+    try:
+        with open(netlist, encoding="ascii", errors="replace") as stream:
+            ratio = integrator_ratio(stream.read())
+    except FileNotFoundError:
+        raise MeasureError(f"{netlist}: no such file") from None
+    vdd = supply(args)
+    y1p, y1n = names(args.y1, (2,))
+    xp, xn = names(args.x1, (2,))
+    refp, refn = names(args.vref, (2,))
+
+    results = []
+    for name, path, chopped in runs:
+        table = read_wrdata(data_path(args, path),
+                            require=(args.p1, args.rst, args.dout, y1p, y1n, xp, xn, refp, refn))
+
+        # y1p faces xn across Cint1, so x1 is taken as xn - xp
+        d = table.difference(y1p, y1n) - table.difference(xn, xp)
+        results.append((name, measure.balance_record(
+            table.scale, table[args.p1], table[args.rst], table[args.dout], d,
+            table.difference(refp, refn), vdd, ratio, args.first, args.cycles, chopped)))
+
+    emit("cint1_over_cs1", ratio)
+    for name, result in results:
+        suffix = name[len("offset"):]
+        emit(f"{name}_mv", result.offset * 1e3)
+        emit(f"mean{suffix}", result.mean)
+        emit(f"vref{suffix}_v", result.vref)
+        emit(f"d_first{suffix}_mv", result.d_first * 1e3)
+        emit(f"d_last{suffix}_mv", result.d_last * 1e3)
+
+
 # ---- command line --------------------------------------------------------
 
 def parser():
@@ -540,8 +589,7 @@ def parser():
     mod = kinds.add_parser("mod", help="bitstream mean of a modulator transient")
     common(mod)
     mod.add_argument("--file", default="mod_tran.txt")
-    mod.add_argument("--vin", type=float, help="differential DC input in V")
-    mod.add_argument("--offset", action="store_true", help="print offset_mv instead")
+    mod.add_argument("--vin", type=float, required=True, help="differential DC input in V")
     mod.add_argument("--p1", default="p1")
     mod.add_argument("--rst", default="rst")
     mod.add_argument("--dout", default="dout")
@@ -568,19 +616,6 @@ def parser():
     settle.add_argument("--tolerance", type=float, default=1e-3)
     settle.add_argument("--label", help="word added to each figure's name (settle_LABEL_ns)")
     settle.set_defaults(handler=post_settle)
-
-    drift = kinds.add_parser("drift", help="offset of an open-loop integrator from its drift")
-    common(drift)
-    drift.add_argument("--files", required=True, help="runs of one draw, FILE,FILE,...")
-    drift.add_argument("--labels", required=True, help="a figure name for each run")
-    drift.add_argument("--out", default="y1p,y1n")
-    drift.add_argument("--p1", default="p1")
-    drift.add_argument("--rst", default="rst")
-    drift.add_argument("--cycles", type=int, default=32)
-    drift.add_argument("--group", type=int, default=4)
-    drift.add_argument("--coefficient", type=float, default=0.2,
-                       help="input to output gain a cycle, Cs1/Cint1")
-    drift.set_defaults(handler=post_drift)
 
     loop = kinds.add_parser("loop", help="phase margins from AC runs")
     loop.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
@@ -648,6 +683,23 @@ def parser():
                          help="cycles needed after the second reset")
     modectl.add_argument("--supply", help="current column of the cell's own supply")
     modectl.set_defaults(handler=post_modectl)
+
+    balance = kinds.add_parser("balance", help="offset from the first integrator's charge balance")
+    common(balance)
+    balance.add_argument("--file", help="run with chop = 0")
+    balance.add_argument("--chopped", help="run with chop = 1")
+    balance.add_argument("--netlist", default="cells.spice",
+                         help="netlist that ran, for kv_sc1's Cint1/Cs1")
+    balance.add_argument("--p1", default="xdut.p1")
+    balance.add_argument("--rst", default="rst")
+    balance.add_argument("--dout", default="dout")
+    balance.add_argument("--y1", default="xdut.y1p,xdut.y1n")
+    balance.add_argument("--x1", default="xdut.xint1.xp,xdut.xint1.xn",
+                         help="summing nodes across Cint1 from y1n and y1p")
+    balance.add_argument("--vref", default="vrefp,vrefn")
+    balance.add_argument("--first", type=int, default=8)
+    balance.add_argument("--cycles", type=int, default=16)
+    balance.set_defaults(handler=post_balance)
     return top
 
 

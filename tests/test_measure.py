@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurvane import loopgain, measure, post
+from kurvane import loopgain, measure, model, post
 from kurvane.measure import MeasureError
 from kurvane.spicedata import read_wrdata, write_wrdata
 
@@ -228,7 +228,155 @@ def test_error_and_offset_figures():
     assert measure.tracking_error_pct(0.51, 0.45) == pytest.approx(1.0)
     assert measure.tracking_error_pct(-0.51, -0.45) == pytest.approx(1.0)
     assert measure.tracking_error_pct(0.5, -0.45) == pytest.approx(100.0)
-    assert measure.offset_mv(-0.002) == pytest.approx(-1.8)
+
+
+# ---- charge balance ----------------------------------------------------------
+
+FIRST, COUNT = 8, 16
+RATIO        = 5.0      # Cint1 / Cs1 of the ideal loop, 1 / a1
+
+
+def model_loop(offset, cycles=FIRST + COUNT + 1):
+    """Bits and y1 at each p1 of the model's ideal loop, with the input
+    offset as its input."""
+    bits, states = model.Modulator().run(np.full(cycles, offset))
+    return bits, states[:, 0]
+
+
+def summing_node(cycles):
+    """x1 at the end of p1 of each cycle: a few millivolts that differ from
+    cycle to cycle, so d = y1 - x1 is not y1."""
+    n = np.arange(cycles)
+    return 1e-3 + 2e-3 * np.cos(1.3 * n)
+
+
+def balance_waveforms(bits, d, x1, vref=0.9, ripple=0.0, reset_cycles=8, step=5e-9):
+    """p1, rst, dout, y1, x1 and vref of a modulator whose Cint1 holds d[n]
+    through p1 of cycle n.
+
+    y1 and x1 leave their held values early in p1 (the chopper swap) and in
+    p2 (the charge transfer), and reach those of the next cycle before p1.
+    vref carries a ripple at the clock, which averages out over whole cycles.
+    """
+    time, p1, rst, dout = modulator_waveforms(bits, reset_cycles, step=step)
+    held_y1 = np.asarray(d) + np.asarray(x1)
+    held_x1 = np.asarray(x1)
+    knots_t, y1_v, x1_v = [0.0], [0.0], [0.0]
+    for n in range(len(d)):
+        start = (reset_cycles + n) * PERIOD
+        after = min(n + 1, len(d) - 1)
+        knots_t += [start, start + 30e-9, start + 150e-9, start + PERIOD / 2 + 10e-9,
+                    start + PERIOD / 2 + 60e-9, start + PERIOD / 2 + 300e-9]
+        y1_v += [held_y1[n], held_y1[n] + 0.4, held_y1[n], held_y1[n], held_y1[n] - 0.3,
+                 held_y1[after]]
+        x1_v += [held_x1[n], held_x1[n] - 0.1, held_x1[n], held_x1[n], held_x1[n] + 0.4,
+                 held_x1[after]]
+    y1_wave = np.interp(time, knots_t, y1_v)
+    x1_wave = np.interp(time, knots_t, x1_v)
+    vref_wave = vref + ripple * np.sin(2 * np.pi * time / PERIOD)
+    return time, p1, rst, dout, y1_wave, x1_wave, vref_wave
+
+
+
+def balance_record(offset, chopped=False, ripple=0.0, cycles=FIRST + COUNT + 1, **window):
+    bits, y1 = model_loop(offset, cycles)
+    x1 = summing_node(cycles)
+    time, p1, rst, dout, y1_wave, x1_wave, vref = balance_waveforms(bits, y1, x1,
+                                                                    ripple=ripple)
+    window = dict(dict(first=FIRST, count=COUNT), **window)
+    return measure.balance_record(time, p1, rst, dout, y1_wave - x1_wave, vref, VDD, RATIO,
+                                  chopped=chopped, **window)
+
+
+@pytest.mark.parametrize("offset", [1.234e-3, -0.37e-3, 4.2e-3, 0.0, 0.05, -0.08])
+def test_balance_reads_the_model_offset(offset):
+    bits, y1 = model_loop(offset)
+    assert measure.balance_offset(bits, y1, 0.9, RATIO, FIRST, COUNT) == pytest.approx(
+        offset, abs=1e-9)
+    assert measure.balance_offset(bits, y1, 0.9, RATIO, FIRST, COUNT, chopped=True) == \
+        pytest.approx(offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("chopped", [False, True])
+@pytest.mark.parametrize("offset", [1.234e-3, -0.37e-3])
+def test_balance_reads_the_model_offset_from_a_record(offset, chopped):
+    bits, y1 = model_loop(offset)
+    result = balance_record(offset, chopped)
+    assert result.offset == pytest.approx(offset, abs=1e-9)
+    assert result.mean == pytest.approx(np.mean(bits[FIRST:FIRST + COUNT]), abs=1e-12)
+    assert result.vref == pytest.approx(0.9, abs=1e-12)
+    assert result.d_first == pytest.approx(y1[FIRST], abs=1e-12)
+    assert result.d_last == pytest.approx(y1[FIRST + COUNT], abs=1e-12)
+
+
+def test_balance_averages_the_reference_over_whole_cycles():
+    result = balance_record(1e-3, ripple=0.05)
+    assert result.vref == pytest.approx(0.9, abs=1e-6)
+    assert result.offset == pytest.approx(1e-3, abs=1e-8)
+
+
+def test_balance_window_from_a_later_cycle():
+    result = balance_record(-2e-3, cycles=40, first=20, count=18)
+    assert result.offset == pytest.approx(-2e-3, abs=1e-9)
+
+
+def test_balance_catches_a_ratio_off_by_two_and_swapped_ends():
+    offset = 1.234e-3
+    bits, y1 = model_loop(offset)
+    for ratio in (RATIO / 2, RATIO * 2):
+        wrong = measure.balance_offset(bits, y1, 0.9, ratio, FIRST, COUNT)
+        assert abs(wrong - offset) > 1e-4
+    swapped = y1.copy()
+    swapped[FIRST], swapped[FIRST + COUNT] = y1[FIRST + COUNT], y1[FIRST]
+    wrong = measure.balance_offset(bits, swapped, 0.9, RATIO, FIRST, COUNT)
+    assert abs(wrong - offset) > 1e-4
+
+
+def test_balance_catches_the_summing_node_taken_with_the_wrong_sign():
+    offset = 1.234e-3
+    bits, y1 = model_loop(offset)
+    x1 = summing_node(y1.size)
+    time, p1, rst, dout, y1_wave, x1_wave, vref = balance_waveforms(bits, y1, x1)
+    wrong = measure.balance_record(time, p1, rst, dout, y1_wave + x1_wave, vref, VDD, RATIO,
+                                   FIRST, COUNT)
+    assert abs(wrong.offset - offset) > 0.5e-3
+
+
+@pytest.mark.parametrize("count", [15, 17])
+def test_balance_refuses_an_odd_chopped_window(count):
+    bits, y1 = model_loop(0.0, FIRST + count + 1)
+    with pytest.raises(MeasureError, match="even"):
+        measure.balance_offset(bits, y1, 0.9, RATIO, FIRST, count, chopped=True)
+    with pytest.raises(MeasureError, match="even"):
+        balance_record(0.0, chopped=True, cycles=FIRST + count + 1, count=count)
+    assert measure.balance_offset(bits, y1, 0.9, RATIO, FIRST, count) == pytest.approx(
+        0.0, abs=1e-9)
+
+
+def test_balance_needs_the_whole_window():
+    bits, y1 = model_loop(1e-3)
+    with pytest.raises(MeasureError, match="d"):
+        measure.balance_offset(bits, y1[:FIRST + COUNT], 0.9, RATIO, FIRST, COUNT)
+    with pytest.raises(MeasureError, match="bits"):
+        measure.balance_offset(bits[:FIRST + COUNT - 1], y1, 0.9, RATIO, FIRST, COUNT)
+    with pytest.raises(MeasureError):
+        measure.balance_offset(bits, y1, 0.9, 0.0, FIRST, COUNT)
+
+
+def test_balance_record_too_short_fails():
+    with pytest.raises(MeasureError, match="needed"):
+        balance_record(1e-3, cycles=FIRST + COUNT - 3)
+
+
+def test_balance_record_ending_inside_the_last_p1_fails():
+    bits, y1 = model_loop(1e-3)
+    time, p1, rst, dout, y1_wave, x1_wave, vref = balance_waveforms(bits, y1,
+                                                                    summing_node(y1.size))
+    # stop in p1 of cycle 24, before it falls
+    keep = time < (8 + FIRST + COUNT + 0.4) * PERIOD
+    with pytest.raises(MeasureError, match="does not end"):
+        measure.balance_record(time[keep], p1[keep], rst[keep], dout[keep],
+                               (y1_wave - x1_wave)[keep], vref[keep], VDD, RATIO, FIRST, COUNT)
 
 
 # ---- settling ------------------------------------------------------------

@@ -11,8 +11,9 @@ import pytest
 
 from kurvane import measure, model
 from kurvane.spicedata import read_wrdata, write_wrdata
-from test_measure import (PERIOD, VDD, ideal_bits, modulator_waveforms, step_response,
-                          two_pole, two_pole_margin)
+from test_measure import (COUNT, FIRST, PERIOD, VDD, balance_waveforms, ideal_bits, model_loop,
+                          modulator_waveforms, step_response, summing_node, two_pole,
+                          two_pole_margin)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -73,14 +74,6 @@ def test_mod_negative_input_reads_negative(tmp_path):
     assert figures["err_pct_fs"] == pytest.approx(100, abs=0.1)
 
 
-def test_mod_offset_from_signoff_vdd(tmp_path):
-    write_modulator(tmp_path, 0.0, name="zero.txt")
-    result, figures = post("mod", "--offset", "--file", "zero.txt", folder=tmp_path, vdd=VDD)
-    assert result.returncode == 0, result.stderr
-    assert set(figures) == {"offset_mv", "mean", "bits"}
-    assert abs(figures["offset_mv"]) < 0.5
-
-
 def test_mod_reads_dir_option(tmp_path):
     write_modulator(tmp_path, 0.45)
     result, figures = post("mod", "--vin", "0.45", "--vdd", "1.8", "--dir", str(tmp_path))
@@ -117,15 +110,6 @@ def test_mod_cascade_negative_input_reads_negative(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["mean"] == pytest.approx(-0.5, abs=1e-4)
     assert figures["err_pct_fs"] < 0.01
-
-
-def test_mod_cascade_offset(tmp_path):
-    write_cascade(tmp_path, 0.0)
-    result, figures = post("mod", "--p1", "xdut.p1", "--offset", "--dout2", "dout2",
-                           folder=tmp_path, vdd=VDD)
-    assert result.returncode == 0, result.stderr
-    assert set(figures) == {"offset_mv", "mean", "bits"}
-    assert abs(figures["offset_mv"]) < 0.1
 
 
 def test_mod_cascade_first_stage_alone_keeps_the_triangular_window(tmp_path):
@@ -284,7 +268,7 @@ def test_settle_label_names_the_figures(tmp_path):
     assert figures["settle_crossed_ns"] == pytest.approx(expected * 1e9, rel=0.02)
 
 
-# ---- open-loop drift -------------------------------------------------------
+# ---- open-loop drift, for the model bench's chopped offset -------------------
 
 PATTERN = (1, -1, -1, 1)
 
@@ -304,53 +288,116 @@ def write_drift(folder, offset, name, cycles=34, coefficient=0.2):
                  {"v(p1)": p1, "v(rst)": rst, "v(y1p)": 0.9 + y / 2, "v(y1n)": 0.9 - y / 2})
 
 
-DRIFT_FILES = ("--files", "a.txt,b.txt,c.txt", "--labels", "offset,offset_chop,offset_again")
+# ---- charge-balance offset ----------------------------------------------------
+
+SC1 = (ROOT / "spice" / "kv_sc1.spice").read_text()
+BALANCE_FILES = ("--file", "offset_chop0.txt", "--chopped", "offset_chop1.txt")
+
+
+def write_balance(folder, offset, name, cycles=FIRST + COUNT + 1):
+    """A run of mod_offset.sp: the model's ideal loop with the offset as its input."""
+    bits, y1 = model_loop(offset, cycles)
+    time, p1, rst, dout, y1_wave, x1_wave, vref = balance_waveforms(bits, y1,
+                                                                    summing_node(cycles))
+    path = folder / name
+    write_wrdata(path, "time", time,
+                 {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout,
+                  "v(xdut.y1p)": 0.9 + y1_wave / 2, "v(xdut.y1n)": 0.9 - y1_wave / 2,
+                  "v(xdut.xint1.xp)": 0.7 - x1_wave / 2, "v(xdut.xint1.xn)": 0.7 + x1_wave / 2,
+                  "v(vrefp)": 0.9 + vref / 2, "v(vrefn)": 0.9 - vref / 2})
+    return path
+
+
+def write_balance_run(folder, straight=0.8e-3, chopped=-30e-6, netlist=SC1):
+    (folder / "cells.spice").write_text(netlist)
+    write_balance(folder, straight, "offset_chop0.txt")
+    write_balance(folder, chopped, "offset_chop1.txt")
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_drift_offsets_and_draw_change(tmp_path, sign):
-    write_drift(tmp_path, sign * 0.8e-3, "a.txt")
-    write_drift(tmp_path, sign * 20e-6, "b.txt")
-    write_drift(tmp_path, sign * 0.8005e-3, "c.txt")
-    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
+def test_balance_offsets(tmp_path, sign):
+    write_balance_run(tmp_path, sign * 0.8e-3, sign * 30e-6)
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"offset_mv", "offset_chop_mv", "offset_again_mv", "draw_change_uv"}
-    assert figures["offset_mv"] == pytest.approx(sign * 0.8, rel=1e-3)
-    assert figures["offset_chop_mv"] == pytest.approx(sign * 0.02, rel=1e-3)
-    assert figures["draw_change_uv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["cint1_over_cs1"] == 5
+    assert figures["offset_mv"] == pytest.approx(sign * 0.8, abs=1e-3)
+    assert figures["offset_chopped_mv"] == pytest.approx(sign * 0.03, abs=1e-3)
+    assert figures["vref_v"] == pytest.approx(0.9, abs=1e-6)
+    _, y1 = model_loop(sign * 0.8e-3)
+    assert figures["d_first_mv"] == pytest.approx(y1[FIRST] * 1e3, abs=1e-3)
+    assert figures["d_last_chopped_mv"] != pytest.approx(figures["d_last_mv"], abs=1e-3)
 
 
-def test_drift_uses_the_coefficient(tmp_path):
-    for name in ("a.txt", "b.txt", "c.txt"):
-        write_drift(tmp_path, 1e-3, name, coefficient=0.1)
-    result, figures = post("drift", *DRIFT_FILES, "--coefficient", "0.1", folder=tmp_path,
-                           vdd=VDD)
-    assert figures["offset_mv"] == pytest.approx(1.0, rel=1e-3)
-    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
-    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-3)
+def test_balance_reads_the_ratio_from_the_netlist(tmp_path):
+    # ten Cint1 units a side: the same record reads a wrong offset
+    doubled = SC1.replace("XCip5  xn    outp", "XCip5  xn    outp").replace(
+        ".ends kv_sc1", "".join(f"XCip{k} xn outp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
+                                f"XCin{k} xp outn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
+                                for k in range(6, 11)) + ".ends kv_sc1")
+    write_balance_run(tmp_path, netlist=doubled)
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["cint1_over_cs1"] == 10
+    assert abs(figures["offset_mv"] - 0.8) > 0.1
 
 
-@pytest.mark.parametrize("how", ["missing", "truncated", "garbled"])
-def test_drift_damaged_run_fails(tmp_path, how):
-    for name in ("a.txt", "b.txt", "c.txt"):
-        write_drift(tmp_path, 1e-3, name)
-    damage(tmp_path / "b.txt", how)
-    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
-    assert_fails(result, figures, "drift")
+@pytest.mark.parametrize("netlist", [
+    "* no kv_sc1 here\n",
+    SC1.replace("XCin5  xp    outn  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47", ""),
+    SC1.replace("XCip5  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31.47 l=31.47",
+                "XCip5  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=31 l=31.47"),
+    SC1.replace("XCsp", "XCxp")])
+def test_balance_rejects_a_netlist_without_the_units(tmp_path, netlist):
+    write_balance_run(tmp_path, netlist=netlist)
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "balance")
 
 
-def test_drift_short_record_fails(tmp_path):
-    for name in ("a.txt", "b.txt", "c.txt"):
-        write_drift(tmp_path, 1e-3, name, cycles=20)
-    result, figures = post("drift", *DRIFT_FILES, folder=tmp_path, vdd=VDD)
-    assert_fails(result, figures, "drift")
+def test_balance_without_the_netlist_fails(tmp_path):
+    write_balance_run(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "balance")
+    assert "cells.spice: no such file" in result.stderr
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "short row", "nan", "headless"])
+def test_balance_damaged_run_fails(tmp_path, how):
+    write_balance_run(tmp_path)
+    damage(tmp_path / "offset_chop1.txt", how)
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "balance")
+
+
+def test_balance_missing_column_fails(tmp_path):
+    write_balance_run(tmp_path)
+    path = tmp_path / "offset_chop0.txt"
+    table = read_wrdata(path)
+    columns = {name: values for name, values in table.columns.items()
+               if name != "v(xdut.xint1.xn)"}
+    write_wrdata(path, "time", table.scale, columns)
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "balance")
+    assert "no column 'xdut.xint1.xn'" in result.stderr
+
+
+def test_balance_short_run_fails(tmp_path):
+    write_balance_run(tmp_path)
+    write_balance(tmp_path, 0.0, "offset_chop1.txt", cycles=FIRST + COUNT - 2)
+    result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "balance")
     assert "needed" in result.stderr
 
 
-def test_drift_labels_must_match_files(tmp_path):
-    result, figures = post("drift", "--files", "a.txt,b.txt", "--labels", "offset",
+def test_balance_odd_chopped_window_fails(tmp_path):
+    write_balance_run(tmp_path)
+    result, figures = post("balance", *BALANCE_FILES, "--cycles", "15", folder=tmp_path,
+                           vdd=VDD)
+    assert_fails(result, figures, "balance")
+    assert "even" in result.stderr
+    result, figures = post("balance", "--file", "offset_chop0.txt", "--cycles", "15",
                            folder=tmp_path, vdd=VDD)
-    assert_fails(result, figures, "drift")
+    assert result.returncode == 0, result.stderr
 
 
 # ---- loop gain -----------------------------------------------------------
