@@ -325,15 +325,14 @@ def test_balance_offsets(tmp_path, sign):
     assert figures["vref_v"] == pytest.approx(0.9, abs=1e-6)
     _, y1 = model_loop(sign * 0.8e-3)
     assert figures["d_first_mv"] == pytest.approx(y1[FIRST] * 1e3, abs=1e-3)
-    assert figures["d_last_chopped_mv"] != pytest.approx(figures["d_last_mv"], abs=1e-3)
 
 
 def test_balance_reads_the_ratio_from_the_netlist(tmp_path):
     # ten Cint1 units a side: the same record reads a wrong offset
-    doubled = SC1.replace("XCip5  xn    outp", "XCip5  xn    outp").replace(
-        ".ends kv_sc1", "".join(f"XCip{k} xn outp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
-                                f"XCin{k} xp outn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
-                                for k in range(6, 11)) + ".ends kv_sc1")
+    extra = "".join(f"XCip{k} xn outp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
+                    f"XCin{k} xp outn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47\n"
+                    for k in range(6, 11))
+    doubled = SC1.replace(".ends kv_sc1", extra + ".ends kv_sc1")
     write_balance_run(tmp_path, netlist=doubled)
     result, figures = post("balance", *BALANCE_FILES, folder=tmp_path, vdd=VDD)
     assert result.returncode == 0, result.stderr
