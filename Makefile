@@ -57,7 +57,7 @@ dec_cases: setup layout
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup
 	signoff sim signoff/kurvane.toml mod_dc --corner tt
-	$(VPY) scripts/plot_mod.py $(SIM_DC)/mod_tran.txt build/mod_dc_tt.png
+	$(VPY) scripts/plot_mod.py $(SIM_DC)/mod/mod_tran.txt build/mod_dc_tt.png
 
 # ---- tests --------------------------------------------------------------
 test: gmid pytest signoff
@@ -71,8 +71,9 @@ signoff: setup layout
 	$(MAKE) --no-print-directory extracted_check
 
 # signoff labels a bench "schematic" when any cell in it is one, so this
-# confirms that the first OTA's rows ran on its extracted netlist.
-EXTRACTED_RUNS := $(foreach bench,ota1_ac int1_step int1_loop model agree agree3,build/signoff/kurvane/spec/$(bench)/*/)
+# confirms that the first OTA's rows ran on its extracted netlist. The
+# command benches' decks include the run folder's cells.spice.
+EXTRACTED_RUNS := $(foreach bench,ota1_ac int1_step int1_loop model mod_dc mod3_dc,build/signoff/kurvane/spec/$(bench)/*/)
 
 extracted_check:
 	@for run in $(EXTRACTED_RUNS); do \

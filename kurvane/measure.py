@@ -446,3 +446,68 @@ def sndr_db(samples, fs, f0, band=(20.0, 4000.0), signal_halfwidth=5):
     if noise_power <= 0 or signal_power <= 0:
         raise MeasureError("zero signal or noise power")
     return 10 * math.log10(signal_power / noise_power)
+
+
+# ---- charge balance of the cascade stage ------------------------------------
+
+P1_END_LEAD = 5e-9    # s, ahead of the fall of p1
+
+
+def end_of_p1(time, p1, rst, signal, vdd, cycles, lead=P1_END_LEAD, after=0.0):
+    """signal in cycles 0 .. cycles-1, read lead ahead of each fall of p1.
+
+    That is where Cy3 ends its sample of y2 and where int3 holds y3, so
+    both states of a cycle are read at one instant.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    starts = cycle_starts(time, p1, rst, vdd, after)
+    if starts.size < cycles:
+        raise MeasureError(f"{starts.size} cycles after reset, {cycles} needed")
+    period = float(np.median(np.diff(starts))) if starts.size > 1 else math.inf
+    falls = crossings(time, p1, vdd / 2, "fall")
+    values = np.empty(cycles)
+    for n, start in enumerate(starts[:cycles]):
+        fall = first_after(falls, start)
+        if fall - lead <= start or fall >= start + period:
+            raise MeasureError(f"p1 of cycle {n} ends at t = {fall:.6g} s, outside its cycle "
+                               f"from t = {start:.6g} s")
+        values[n] = _value_at(time, signal, fall - lead)
+    return values
+
+
+def charge_balance(y2, y3, q1, q2, b3, s, y2_ratio=10, first=WINDOW_FIRST, last=WINDOW_LAST,
+                   full_scale=FULL_SCALE):
+    """int3's charge balance over cycles first .. last, in units of full scale:
+
+        r = (y3[last + 1] - y3[first]) / FS - b3 sum (s q1 - y2_ratio s y2 / FS - q2)
+
+    b3 = Cr3/Cint3, s = Cq3/Cr3 and y2_ratio = Cy3/Cq3. y2 and y3 are the
+    differential states of each cycle where Cy3 samples y2, q1 and q2 the
+    bits of sample_bits. r is the charge left on Cint3 that the sampled
+    charges do not explain, so it is zero for a working stage up to ratio
+    errors and leakage, whatever the stage's bits do.
+    """
+    if first < 0 or last < first:
+        raise MeasureError(f"bad window {first} to {last}")
+    arrays = {}
+    for name, values, count in (("y2", y2, last + 1), ("y3", y3, last + 2),
+                                ("q1", q1, last + 1), ("q2", q2, last + 1)):
+        try:
+            values = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} values are not numbers") from None
+        if values.ndim != 1 or values.size < count:
+            raise MeasureError(f"{values.size} values of {name}, the window needs {count}")
+        if not np.all(np.isfinite(values[:count])):
+            raise MeasureError(f"{name} values in the window are not finite")
+        arrays[name] = values
+    for name in ("q1", "q2"):
+        if not np.all(np.abs(arrays[name][first:last + 1]) == 1):
+            raise MeasureError(f"{name} holds values other than +1 and -1")
+
+    window = slice(first, last + 1)
+    charge = (s * arrays["q1"][window] - y2_ratio * s * arrays["y2"][window] / full_scale
+              - arrays["q2"][window])
+    return float((arrays["y3"][last + 1] - arrays["y3"][first]) / full_scale
+                 - b3 * np.sum(charge))

@@ -362,32 +362,64 @@ OFFSET_CYCLES = 32
 OFFSET_GROUP  = 4
 
 
-def chopped_offset(setup, coefficient):
-    """Input-referred offset that the first integrator keeps with chop = 1."""
+def chopped_drift(setup):
+    """Mean drift of y1 over a group of cycles with chop = 1 at zero input."""
     run_deck(setup, "offset", "benches/model_offset.sp")
     table = read_wrdata(os.path.join(setup.folder, "offset", "offset_chopped.txt"),
                         require=("p1", "rst", "y1p", "y1n"), min_points=50)
-    drift = measure.group_drift(table.scale, table["p1"], table["rst"],
-                                table.difference("y1p", "y1n"), setup.vdd, OFFSET_CYCLES,
-                                OFFSET_GROUP)
-    return drift / (OFFSET_GROUP * coefficient)
+    return measure.group_drift(table.scale, table["p1"], table["rst"],
+                               table.difference("y1p", "y1n"), setup.vdd, OFFSET_CYCLES,
+                               OFFSET_GROUP)
+
+
+def chopped_offset(setup, coefficient):
+    """Input-referred offset that the first integrator keeps with chop = 1."""
+    return chopped_drift(setup) / (OFFSET_GROUP * coefficient)
 
 
 # ---- the model at a corner -------------------------------------------------------------
 
-def corner_model(setup, chopped=True, cascade=False):
+BLOCK_WORKERS = 3    # block decks at once, one ngspice thread each
+
+
+def side_by_side(jobs, workers):
+    """{name: result} of independent jobs run in a pool of workers.
+
+    The first job that fails raises its error once the running ones end,
+    and the jobs not yet started are dropped.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        try:
+            return {name: future.result() for name, future in futures.items()}
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            raise
+
+
+def corner_model(setup, chopped=True, cascade=False, workers=BLOCK_WORKERS):
     """The modulator model and its parameters, from this corner's block runs.
 
     chopped False leaves out the run that the chopped mode alone needs, and
-    cascade True adds kv_sc3's capacitors and int3's held run. The model
-    returned runs the base mode, and dataclasses.replace sets chop and ord3.
+    cascade True adds kv_sc3's capacitors and int3's held run. The block
+    decks run side by side, at most workers at once. The model returned runs
+    the base mode, and dataclasses.replace sets chop and ord3.
     """
-    caps = loop_capacitors(setup, cascade)
-    int1 = held_integrator(setup, "int1", "benches/model_int1.sp")
-    int2 = held_integrator(setup, "int2", "benches/model_int2.sp")
-    int3 = held_integrator(setup, "int3", "benches/model_int3.sp") if cascade else None
-    steps = step_response(setup)
-    trips = comparator_trips(setup)
+    # longest runs first (75, 30, 29, 18, 14, 11 and 0.2 s at tt)
+    jobs = {}
+    if chopped:
+        jobs["offset"] = lambda: chopped_drift(setup)
+    jobs["comp"] = lambda: comparator_trips(setup)
+    jobs["step"] = lambda: step_response(setup)
+    jobs["int1"] = lambda: held_integrator(setup, "int1", "benches/model_int1.sp")
+    if cascade:
+        jobs["int3"] = lambda: held_integrator(setup, "int3", "benches/model_int3.sp")
+    jobs["int2"] = lambda: held_integrator(setup, "int2", "benches/model_int2.sp")
+    jobs["caps"] = lambda: loop_capacitors(setup, cascade)
+    runs = side_by_side(jobs, workers)
+    caps, int1, int2, int3 = runs["caps"], runs["int1"], runs["int2"], runs.get("int3")
+    steps, trips = runs["step"], runs["comp"]
 
     loop = model.Loop(a1=caps["cs1"] / caps["cint1"], b1=caps["cs1"] / caps["cint1"],
                       c1=caps["cs2"] / caps["cint2"], a2=caps["cr2"] / caps["cint2"])
@@ -451,7 +483,7 @@ def corner_model(setup, chopped=True, cascade=False):
 
     if chopped:
         # the drift deck reads the offset through the drawn Cs1/Cint1
-        residual = chopped_offset(setup, loop.b1)
+        residual = runs["offset"] / (OFFSET_GROUP * loop.b1)
         parameters["chop_offset_mv"] = residual * 1e3
         modulator = dataclasses.replace(modulator, chop_offset=residual)
     return modulator, parameters
@@ -536,29 +568,44 @@ def modes(modulator):
             ("chop_casc_", dataclasses.replace(modulator, chop=True, ord3=True)))
 
 
-def bench_agree(setup, vin=0.45):
-    # The modulator transient runs beside the block runs, each ngspice on one
-    # thread, because this bench starts late in the sign-off run.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transient = pool.submit(run_deck, setup, "mod", "benches/mod_dc.sp")
-        modulator, parameters = corner_model(setup, chopped=False)
-        log = transient.result()
-    for name, value in parameters.items():
-        emit(name, value)
+MOD_COLUMNS     = ("xdut.p1", "rst", "dout", "xdut.y1p", "xdut.y1n", "xdut.y2p", "xdut.y2n")
+CASCADE_COLUMNS = MOD_COLUMNS + ("dout2", "xdut.y3p", "xdut.y3n")
 
-    emit("power_uw", figures(log, ["power_uw"], "mod")["power_uw"])
-    table = read_wrdata(os.path.join(setup.folder, "mod", "mod_tran.txt"),
-                        require=("xdut.p1", "rst", "dout", "xdut.y1p", "xdut.y1n", "xdut.y2p",
-                                 "xdut.y2n"))
+
+def transient_beside_model(setup, name, deck, **options):
+    """(the modulator transient's record, the corner's model).
+
+    The block decks run one after another beside the transient, so the
+    bench holds two ngspice threads and lasts as long as its transient.
+    """
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transient = pool.submit(run_deck, setup, name, deck)
+        modulator, parameters = corner_model(setup, workers=1, **options)
+        log = transient.result()
+    for key, value in parameters.items():
+        emit(key, value)
+    emit("power_uw", figures(log, ["power_uw"], name)["power_uw"])
+    return os.path.join(setup.folder, name, "mod_tran.txt"), modulator
+
+
+def start_states(table, vdd, count):
+    """Differential y1 .. y<count> at the first p1 after reset."""
+    start = measure.cycle_starts(table.scale, table["xdut.p1"], table["rst"], vdd)[0]
+    return [float(np.interp(start, table.scale, table.difference(f"xdut.y{index}p",
+                                                                 f"xdut.y{index}n")))
+            for index in range(1, count + 1)]
+
+
+def bench_mod_dc(setup, vin=0.45):
+    record, modulator = transient_beside_model(setup, "mod", "benches/mod_dc.sp", chopped=False)
+    table = read_wrdata(record, require=MOD_COLUMNS)
     last = measure.WINDOW_LAST
     bits = measure.sample_bits(table.scale, table["xdut.p1"], table["rst"], table["dout"],
                                setup.vdd, last + 1, held_from=measure.WINDOW_FIRST)
     transistors = measure.weighted_mean(bits)
 
     # the model starts where the transistors stand at the first p1 after reset
-    start = measure.cycle_starts(table.scale, table["xdut.p1"], table["rst"], setup.vdd)[0]
-    y1 = float(np.interp(start, table.scale, table.difference("xdut.y1p", "xdut.y1n")))
-    y2 = float(np.interp(start, table.scale, table.difference("xdut.y2p", "xdut.y2n")))
+    y1, y2 = start_states(table, setup.vdd, 2)
     model_bits, _ = modulator.run(np.full(last + 1, vin), seed=None, y1=y1, y2=y2)
     modelled = measure.weighted_mean(model_bits)
 
@@ -571,30 +618,20 @@ def bench_agree(setup, vin=0.45):
     emit("diff_pct_fs", abs(transistors - modelled) * 100)
 
 
-def bench_agree3(setup, vin=0.45):
-    # as bench_agree: the transient runs beside the block runs
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transient = pool.submit(run_deck, setup, "mod3", "benches/mod3_dc.sp")
-        modulator, parameters = corner_model(setup, cascade=True)
-        log = transient.result()
-    for name, value in parameters.items():
-        emit(name, value)
-
-    emit("power_uw", figures(log, ["power_uw"], "mod3")["power_uw"])
-    table = read_wrdata(os.path.join(setup.folder, "mod3", "mod_tran.txt"),
-                        require=("xdut.p1", "rst", "dout", "dout2", "xdut.y1p", "xdut.y1n",
-                                 "xdut.y2p", "xdut.y2n", "xdut.y3p", "xdut.y3n"))
+def bench_mod3_dc(setup, vin=0.45):
+    record, modulator = transient_beside_model(setup, "mod3", "benches/mod3_dc.sp", cascade=True)
+    table = read_wrdata(record, require=CASCADE_COLUMNS)
     first, last = measure.WINDOW_FIRST, measure.WINDOW_LAST
     q1, q2 = (measure.sample_bits(table.scale, table["xdut.p1"], table["rst"], table[column],
                                   setup.vdd, last + 1, held_from=first)
               for column in ("dout", "dout2"))
     transistors = measure.boxcar_mean(model.cascade_output(q1, q2), first, last)
+    with open(setup.netlist, encoding="ascii", errors="replace") as stream:
+        coefficients = cascade_coefficients(stream.read())
+    balance = recorded_balance(table, setup.vdd, coefficients, q1, q2)
 
     # the model starts where the transistors stand at the first p1 after reset
-    start = measure.cycle_starts(table.scale, table["xdut.p1"], table["rst"], setup.vdd)[0]
-    states = [float(np.interp(start, table.scale, table.difference(f"xdut.y{index}p",
-                                                                  f"xdut.y{index}n")))
-              for index in (1, 2, 3)]
+    states = start_states(table, setup.vdd, 3)
     cascade = dataclasses.replace(modulator, chop=True, ord3=True)
     run = cascade.run(np.full(last + 1, vin), seed=None, y1=states[0], y2=states[1],
                       y3=states[2])
@@ -608,6 +645,38 @@ def bench_agree3(setup, vin=0.45):
     emit("bits2_differing", int(np.count_nonzero(q2 != run.q2)))
     emit("err_pct_fs", measure.tracking_error_pct(transistors, vin))
     emit("diff_pct_fs", abs(transistors - modelled) * 100)
+    for key, value in coefficients.items():
+        emit(f"balance_{key}", value)
+    emit("balance_r", balance)
+
+
+def cascade_coefficients(netlist_text):
+    """b3 = Cr3/Cint3, s = Cq3/Cr3 and y2_ratio = Cy3/Cq3 from kv_sc3's unit counts."""
+    found = capacitors(netlist_text, "kv_sc3")
+    counts, sizes = {}, set()
+    for role, (cell, pattern) in CASCADE_ROLES.items():
+        members = [size for name, size in found.items() if re.match(pattern, name)]
+        if not members:
+            raise BenchError(f"{cell}: no capacitor for {role}")
+        counts[role] = len(members)
+        sizes.update(members)
+    if len(sizes) != 1:
+        raise BenchError(f"kv_sc3 uses {len(sizes)} capacitor sizes, so its ratios are not "
+                         f"counts of one unit")
+    return dict(b3=counts["cr3"] / counts["cint3"], s=counts["cq3"] / counts["cr3"],
+                y2_ratio=counts["cy3"] / counts["cq3"])
+
+
+def recorded_balance(table, vdd, coefficients, q1, q2, first=measure.WINDOW_FIRST,
+                     last=measure.WINDOW_LAST, after=0.0, full_scale=measure.FULL_SCALE,
+                     p1="xdut.p1", rst="rst", y2=("xdut.y2p", "xdut.y2n"),
+                     y3=("xdut.y3p", "xdut.y3n")):
+    """int3's charge balance r from a cascade transient and its bits."""
+    states = [measure.end_of_p1(table.scale, table[p1], table[rst], table.difference(*pair),
+                                vdd, last + 2, after=after)
+              for pair in (y2, y3)]
+    return measure.charge_balance(*states, q1, q2, first=first, last=last,
+                                  full_scale=full_scale, **coefficients)
 
 
 # ---- runs outside CI ------------------------------------------------------------------------
@@ -743,12 +812,13 @@ def bench_export(setup):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kurvane.modelbench",
                                      description="Modulator model benches from block runs.")
-    parser.add_argument("bench", choices=("model", "agree", "agree3", "overload", "sweep", "export"))
+    parser.add_argument("bench", choices=("model", "mod_dc", "mod3_dc", "overload", "sweep",
+                                          "export"))
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args(argv)
     try:
         setup = Setup.from_environment(args.dir)
-        {"model": bench_model, "agree": bench_agree, "agree3": bench_agree3,
+        {"model": bench_model, "mod_dc": bench_mod_dc, "mod3_dc": bench_mod3_dc,
          "overload": bench_overload, "sweep": bench_sweep, "export": bench_export}[args.bench](setup)
     except (BenchError, MeasureError, SpiceDataError, model.ModelError) as error:
         print(f"modelbench {args.bench}: {error}", file=sys.stderr)

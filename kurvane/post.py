@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from kurvane import loopgain, measure
+from kurvane import loopgain, measure, modelbench
 from kurvane.measure import MeasureError
 from kurvane.model import cascade_output
 from kurvane.spicedata import SpiceDataError, read_wrdata
@@ -86,7 +86,9 @@ def case_pairs(entries, option):
 def post_mod(args):
     if args.vin is None and not args.offset:
         raise UsageError("--vin is needed unless --offset is given")
-    columns = (args.p1, args.rst, args.dout) + ((args.dout2,) if args.dout2 else ())
+    columns = (args.p1, args.rst, args.dout)
+    if args.dout2:
+        columns += (args.dout2,) + tuple(names(args.y2, (2,))) + tuple(names(args.y3, (2,)))
     table = read_wrdata(data_path(args, args.file), require=columns)
     vdd = supply(args)
 
@@ -97,9 +99,11 @@ def post_mod(args):
 
     # the cascade's Y carries the third difference of q2, which only the
     # four boxcars remove from its mean
+    balance = None
     if args.dout2:
-        mean = measure.boxcar_mean(cascade_output(bits(args.dout), bits(args.dout2)),
-                                   args.first, args.last)
+        q1, q2 = bits(args.dout), bits(args.dout2)
+        mean = measure.boxcar_mean(cascade_output(q1, q2), args.first, args.last)
+        balance = stage_balance(args, table, vdd, q1, q2)
     else:
         mean = measure.weighted_mean(bits(args.dout), args.first, args.last)
 
@@ -109,6 +113,25 @@ def post_mod(args):
         emit("err_pct_fs", measure.tracking_error_pct(mean, args.vin, args.full_scale))
     emit("mean", mean)
     emit("bits", args.last - args.first + 1)
+    if balance is not None:
+        emit("balance_r", balance)
+
+
+def stage_balance(args, table, vdd, q1, q2):
+    """int3's charge balance r, with kv_sc3's ratios from the netlist that ran."""
+    path = data_path(args, args.cells)
+    try:
+        with open(path, encoding="ascii", errors="replace") as stream:
+            netlist_text = stream.read()
+    except OSError as error:
+        raise UsageError(f"{path}: {error.strerror}") from None
+    try:
+        coefficients = modelbench.cascade_coefficients(netlist_text)
+    except modelbench.BenchError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return modelbench.recorded_balance(table, vdd, coefficients, q1, q2, args.first, args.last,
+                                       args.after_ns * 1e-9, args.full_scale, args.p1,
+                                       args.rst, names(args.y2, (2,)), names(args.y3, (2,)))
 
 
 def post_settle(args):
@@ -546,7 +569,11 @@ def parser():
     mod.add_argument("--rst", default="rst")
     mod.add_argument("--dout", default="dout")
     mod.add_argument("--dout2", help="second-stage bit column: read the cascade's Y through "
-                                     "four 51-cycle boxcars")
+                                     "four 51-cycle boxcars, and int3's charge balance")
+    mod.add_argument("--y2", default="xdut.y2p,xdut.y2n", help="y2 pair, with --dout2")
+    mod.add_argument("--y3", default="xdut.y3p,xdut.y3n", help="y3 pair, with --dout2")
+    mod.add_argument("--cells", default="cells.spice",
+                     help="netlist that ran, for kv_sc3's ratios, with --dout2")
     mod.add_argument("--first", type=int, default=measure.WINDOW_FIRST)
     mod.add_argument("--last", type=int, default=measure.WINDOW_LAST)
     mod.add_argument("--full-scale", type=float, default=measure.FULL_SCALE)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurvane import loopgain, measure, post
+from kurvane import loopgain, measure, model, post
 from kurvane.measure import MeasureError
 from kurvane.spicedata import read_wrdata, write_wrdata
 
@@ -702,3 +702,105 @@ def test_modectl_rejects_missing_and_stuck_lines(tmp_path, capsys):
     assert post.main(["modectl", "--dir", str(tmp_path), "--vdd", str(VDD), "--after-ns", "100",
                       "--fclk", str(MODE_FCLK)]) == 1
     assert "between its rails" in capsys.readouterr().err
+
+
+# ---- charge balance of the cascade stage ------------------------------------
+
+def state_waveform(time, states, reset_cycles=8, kick=0.05, settle=20e-9):
+    """A differential state that holds states[n] through p1 of cycle n and
+    ramps to states[n + 1] in p2, with a decaying kick at each rise of p1."""
+    points_t, points_v = [0.0], [states[0]]
+    for n in range(len(states) - 1):
+        start = (reset_cycles + n) * PERIOD
+        points_t += [start + 0.6 * PERIOD, start + 0.9 * PERIOD]
+        points_v += [states[n], states[n + 1]]
+    signal = np.interp(time, points_t, points_v)
+    since = np.mod(time - reset_cycles * PERIOD, PERIOD)
+    return signal + kick * np.exp(-since / settle) * (time >= reset_cycles * PERIOD)
+
+
+def cascade_states(vin=0.45, cycles=243, y3=0.0):
+    run = model.Modulator(ord3=True).run(np.full(cycles, vin), y3=y3)
+    return run.q1, run.q2, run.states[:, 1], run.states[:, 2]
+
+
+def test_charge_balance_of_the_ideal_cascade_is_zero():
+    q1, q2, y2, y3 = cascade_states()
+    # y3 moves by over half of full scale in the window, so swapped or
+    # shifted ends of the window would show
+    assert abs(y3[241] - y3[40]) / 0.9 > 0.5
+    assert measure.charge_balance(y2, y3, q1, q2, 0.4, 1 / 8) == pytest.approx(0, abs=1e-12)
+    assert measure.charge_balance(y2, y3, q1, q2, 0.4, 1 / 8, 10, 41, 241) \
+        == pytest.approx(0, abs=1e-12)
+
+
+def test_charge_balance_of_a_held_stage():
+    # y3 frozen at zero, so q2 stays +1
+    q1, _, y2, _ = cascade_states()
+    held = measure.charge_balance(y2, np.zeros(y2.size), q1, np.ones(q1.size), 0.4, 1 / 8)
+    assert held == pytest.approx(82.95, abs=0.01)
+    q1, _, y2, _ = cascade_states(vin=-0.45)
+    held = measure.charge_balance(y2, np.zeros(y2.size), q1, -np.ones(q1.size), 0.4, 1 / 8)
+    assert held == pytest.approx(-82.95, abs=0.01)
+
+
+def test_charge_balance_sees_wrong_ratios():
+    q1, q2, y2, y3 = cascade_states()
+    assert measure.charge_balance(y2, y3, q1, q2, 0.8, 1 / 8) > 0.5
+    assert measure.charge_balance(y2, y3, q1, q2, 0.2, 1 / 8) < -0.25
+    assert abs(measure.charge_balance(y2, y3, q1, q2, 0.4, 1 / 4)) > 1
+    assert abs(measure.charge_balance(y2, y3, q1, q2, 0.4, 1 / 8, 5)) > 1
+
+
+def test_charge_balance_of_a_chopped_first_bit():
+    # q1 with the chopper's sign in odd cycles leaves about 5 (architecture)
+    q1, q2, y2, y3 = cascade_states()
+    chopped = q1 * np.where(np.arange(q1.size) % 2, -1, 1)
+    states = [0.0]
+    for n in range(y3.size - 1):
+        states.append(states[-1] + 0.4 * (chopped[n] * 0.9 / 8 - 10 / 8 * y2[n] - q2[n] * 0.9))
+    r = measure.charge_balance(y2, np.array(states), q1, q2, 0.4, 1 / 8)
+    assert r == pytest.approx(-0.1 * np.sum(q1[41:241:2]), abs=1e-9)
+    assert -6 < r < -4
+
+
+def test_charge_balance_window_and_input_checks():
+    q1, q2, y2, y3 = cascade_states()
+    with pytest.raises(MeasureError, match="bad window"):
+        measure.charge_balance(y2, y3, q1, q2, 0.4, 1 / 8, first=240, last=40)
+    with pytest.raises(MeasureError, match="y3, the window needs 242"):
+        measure.charge_balance(y2, y3[:241], q1, q2, 0.4, 1 / 8)
+    with pytest.raises(MeasureError, match="q2, the window needs 241"):
+        measure.charge_balance(y2, y3, q1, q2[:200], 0.4, 1 / 8)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.charge_balance(np.where(np.arange(y2.size) == 99, np.nan, y2), y3, q1, q2,
+                               0.4, 1 / 8)
+    with pytest.raises(MeasureError, match="other than"):
+        measure.charge_balance(y2, y3, q1, np.zeros(q2.size), 0.4, 1 / 8)
+    with pytest.raises(MeasureError):
+        measure.charge_balance(None, y3, q1, q2, 0.4, 1 / 8)
+
+
+def test_end_of_p1_reads_the_held_state():
+    q1, _, _, y3 = cascade_states()
+    time, p1, rst, _ = modulator_waveforms(q1[:241])
+    signal = state_waveform(time, y3)
+    values = measure.end_of_p1(time, p1, rst, signal, VDD, 242)
+    assert values == pytest.approx(y3[:242], abs=1e-9)
+
+    # the kick at the rise of p1 is what a read at the wrong edge would see
+    early = np.interp(time[np.searchsorted(time, 8 * PERIOD + 10e-9)], time, signal)
+    assert abs(early - y3[0]) > 0.01
+
+
+def test_end_of_p1_of_a_short_record_fails():
+    q1, _, _, y3 = cascade_states()
+    time, p1, rst, _ = modulator_waveforms(q1[:241])
+    signal = state_waveform(time, y3)
+    with pytest.raises(MeasureError, match="needed"):
+        measure.end_of_p1(time, p1, rst, signal, VDD, 260)
+
+    # cut inside p1 of the last cycle read
+    cut = time < (8 + 241 + 0.3) * PERIOD
+    with pytest.raises(MeasureError):
+        measure.end_of_p1(time[cut], p1[cut], rst[cut], signal[cut], VDD, 242)

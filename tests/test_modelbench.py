@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------
 # test_modelbench.py  model bench on known and damaged block results
 # ------------------------------------------------------------------------
+import dataclasses
 import math
 import os
 from pathlib import Path
@@ -11,7 +12,7 @@ import pytest
 from kurvane import model, modelbench
 from kurvane.measure import MeasureError
 from kurvane.modelbench import BenchError
-from kurvane.spicedata import SpiceDataError, write_wrdata
+from kurvane.spicedata import SpiceDataError, read_wrdata, write_wrdata
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -169,9 +170,12 @@ def test_missing_comparator_record_fails(setup, monkeypatch):
 
 
 def test_bench_exits_non_zero_on_a_truncated_record(setup, monkeypatch, capsys):
+    from test_post import write_drift
     files = good_files()
     files["step"] = {"step.txt": truncate(step_table)}
+    files["offset"] = {"offset_chopped.txt": lambda path: write_drift(path.parent, 1e-5, path.name)}
     fake_runs(monkeypatch, files)
+    monkeypatch.setattr(modelbench, "comparator_trips", lambda setup: TRIPS)
     monkeypatch.setenv("SIGNOFF_HEADER", setup.header)
     monkeypatch.setenv("SIGNOFF_NETLIST", setup.netlist)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
@@ -313,7 +317,7 @@ def test_missing_int3_spectrum_fails(setup, monkeypatch):
         modelbench.corner_model(setup, chopped=False, cascade=True)
 
 
-def ideal_corner(setup, chopped=True, cascade=False):
+def ideal_corner(setup, chopped=True, cascade=False, workers=modelbench.BLOCK_WORKERS):
     return model.Modulator(), {"a1": 0.2}
 
 
@@ -341,59 +345,154 @@ def test_model_bench_prints_the_four_modes(setup, monkeypatch, capsys):
     assert "sndr_casc_1000hz_db" in values and "tone_1000hz_hz" in values
 
 
-def write_cascade_run(path, vin=0.45, cycles=256, y3=0.0):
-    from test_measure import modulator_waveforms
-    run = model.Modulator(ord3=True, chop=True).run(np.full(cycles, vin), y3=y3)
-    time_axis, p1, rst, dout = modulator_waveforms(run.q1)
-    _, _, _, dout2 = modulator_waveforms(run.q2)
+def write_cascade_run(path, vin=0.45, cycles=256, loop=model.IDEAL, held=False):
+    """A chopped cascade's transient from the ideal model; held freezes y3
+    at zero and q2 at +1, as a stage held in reset."""
+    from test_measure import modulator_waveforms, state_waveform
+    run = model.Modulator(loop=loop, ord3=True, chop=True).run(np.full(cycles + 1, vin))
+    q1, q2, states = run.q1[:cycles], run.q2[:cycles], run.states.copy()
+    if held:
+        q2, states[:, 2] = np.ones(cycles, dtype=int), 0.0
+    time_axis, p1, rst, dout = modulator_waveforms(q1)
+    _, _, _, dout2 = modulator_waveforms(q2)
     columns = {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout, "v(dout2)": dout2}
     for index in (1, 2, 3):
-        columns[f"v(xdut.y{index}p)"] = np.full(time_axis.size, 0.9)
-        columns[f"v(xdut.y{index}n)"] = np.full(time_axis.size, 0.9)
+        # the model's first state is y3's start, which it keeps until cycle 0
+        signal = state_waveform(time_axis, states[:, index - 1], kick=0.0)
+        columns[f"v(xdut.y{index}p)"] = 0.9 + signal / 2
+        columns[f"v(xdut.y{index}n)"] = 0.9 - signal / 2
     write_wrdata(path, "time", time_axis, columns)
 
 
-def test_agree3_from_an_ideal_cascade(setup, monkeypatch, capsys):
+def write_base_run(path, vin=0.45, cycles=256):
+    from test_measure import modulator_waveforms, state_waveform
+    bits, states = model.Modulator().run(np.full(cycles + 1, vin))
+    time_axis, p1, rst, dout = modulator_waveforms(bits[:cycles])
+    columns = {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout}
+    for index in (1, 2):
+        signal = state_waveform(time_axis, states[:, index - 1], kick=0.0)
+        columns[f"v(xdut.y{index}p)"] = 0.9 + signal / 2
+        columns[f"v(xdut.y{index}n)"] = 0.9 - signal / 2
+    write_wrdata(path, "time", time_axis, columns)
+
+
+def test_mod_dc_from_an_ideal_loop(setup, monkeypatch, capsys):
+    fake_runs(monkeypatch, files={"mod": {"mod_tran.txt": write_base_run}},
+              logs={"mod": "power_uw = 152.8\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    modelbench.bench_mod_dc(setup)
+    values = figure_lines(capsys.readouterr().out)
+    assert values["diff_pct_fs"] == 0.0
+    assert values["bits_differing"] == 0
+    assert values["err_pct_fs"] < 0.1
+    assert values["power_uw"] == 152.8
+    assert values["a1"] == 0.2
+
+
+def test_mod_dc_sees_a_different_loop(setup, monkeypatch, capsys):
+    fake_runs(monkeypatch, files={"mod": {"mod_tran.txt": lambda path: write_base_run(path, 0.40)}},
+              logs={"mod": "power_uw = 152.8\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    modelbench.bench_mod_dc(setup)
+    values = figure_lines(capsys.readouterr().out)
+    assert values["bits_differing"] > 0
+    assert values["diff_pct_fs"] == pytest.approx(0.05 / 0.9 * 100, abs=0.2)
+    assert values["err_pct_fs"] == pytest.approx(values["diff_pct_fs"], abs=0.2)
+
+
+def test_mod_dc_without_power_fails(setup, monkeypatch):
+    fake_runs(monkeypatch, files={"mod": {"mod_tran.txt": write_base_run}},
+              logs={"mod": "power_uw = \n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    with pytest.raises(BenchError, match="power_uw"):
+        modelbench.bench_mod_dc(setup)
+
+
+def test_mod3_dc_from_an_ideal_cascade(setup, monkeypatch, capsys):
     fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt": write_cascade_run}},
               logs={"mod3": "power_uw = 190.5\n"})
     monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
-    modelbench.bench_agree3(setup)
+    modelbench.bench_mod3_dc(setup)
     values = figure_lines(capsys.readouterr().out)
     assert values["diff_pct_fs"] == 0.0
     assert values["bits_differing"] == values["bits2_differing"] == 0
     assert values["err_pct_fs"] < 0.01
     assert values["power_uw"] == 190.5
     assert values["start_y3_mv"] == 0.0
+    assert (values["balance_b3"], values["balance_s"], values["balance_y2_ratio"]) \
+        == pytest.approx((0.4, 1 / 8, 10))
+    assert values["balance_r"] == pytest.approx(0, abs=1e-4)
 
 
-def test_agree3_sees_a_different_second_stage(setup, monkeypatch, capsys):
-    # transistors that start from another y3 part in q2 only
+def test_mod3_dc_sees_a_different_second_stage(setup, monkeypatch, capsys):
+    # transistors whose Cq3 is twice the netlist's part in q2 only, and Y's
+    # boxcars hide it where the charge balance does not
+    double = dataclasses.replace(model.IDEAL, d3=2 * model.IDEAL.d3)
     fake_runs(monkeypatch,
-              files={"mod3": {"mod_tran.txt": lambda path: write_cascade_run(path, y3=0.3)}},
+              files={"mod3": {"mod_tran.txt": lambda path: write_cascade_run(path, loop=double)}},
               logs={"mod3": "power_uw = 190.5\n"})
     monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
-    modelbench.bench_agree3(setup)
+    modelbench.bench_mod3_dc(setup)
     values = figure_lines(capsys.readouterr().out)
     assert values["bits_differing"] == 0
     assert values["bits2_differing"] > 0
     assert values["diff_pct_fs"] < 0.5
+    assert values["balance_r"] > 4
 
 
-def test_agree3_truncated_record_fails(setup, monkeypatch):
+def test_mod3_dc_sees_a_held_second_stage(setup, monkeypatch, capsys):
+    fake_runs(monkeypatch,
+              files={"mod3": {"mod_tran.txt": lambda path: write_cascade_run(path, held=True)}},
+              logs={"mod3": "power_uw = 190.5\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    modelbench.bench_mod3_dc(setup)
+    values = figure_lines(capsys.readouterr().out)
+    assert values["err_pct_fs"] < 0.5
+    assert values["balance_r"] > 50
+
+
+def test_mod3_dc_truncated_record_fails(setup, monkeypatch):
     fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt": truncate(write_cascade_run)}},
               logs={"mod3": "power_uw = 190.5\n"})
     monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
     with pytest.raises((SpiceDataError, MeasureError)):
-        modelbench.bench_agree3(setup)
+        modelbench.bench_mod3_dc(setup)
 
 
-def test_agree3_short_record_fails(setup, monkeypatch):
+def test_mod3_dc_short_record_fails(setup, monkeypatch):
     fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt":
                                            lambda path: write_cascade_run(path, cycles=200)}},
               logs={"mod3": "power_uw = 190.5\n"})
     monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
     with pytest.raises(MeasureError, match="needed"):
-        modelbench.bench_agree3(setup)
+        modelbench.bench_mod3_dc(setup)
+
+
+def test_mod3_dc_without_y3_fails(setup, monkeypatch):
+    def without_y3(path):
+        write_cascade_run(path)
+        table = read_wrdata(path)
+        write_wrdata(path, "time", table.scale, {name: values for name, values
+                                                 in table.columns.items() if "y3" not in name})
+    fake_runs(monkeypatch, files={"mod3": {"mod_tran.txt": without_y3}},
+              logs={"mod3": "power_uw = 190.5\n"})
+    monkeypatch.setattr(modelbench, "corner_model", ideal_corner)
+    with pytest.raises(SpiceDataError, match="xdut.y3p"):
+        modelbench.bench_mod3_dc(setup)
+
+
+def test_cascade_coefficients_from_unit_counts():
+    text = (ROOT / "spice/kv_sc3.spice").read_text()
+    assert modelbench.cascade_coefficients(text) == pytest.approx(
+        dict(b3=0.4, s=1 / 8, y2_ratio=10))
+    fewer = "\n".join(line for line in text.splitlines() if not line.startswith("XCip20 "))
+    assert modelbench.cascade_coefficients(fewer)["b3"] == pytest.approx(8 / 19)
+    wider = text.replace("XCrp8   bp    rp    sky130_fd_pr__cap_mim_m3_1  w=4.85",
+                         "XCrp8   bp    rp    sky130_fd_pr__cap_mim_m3_1  w=9.7")
+    with pytest.raises(BenchError, match="one unit"):
+        modelbench.cascade_coefficients(wider)
+    with pytest.raises(BenchError, match="no subcircuit"):
+        modelbench.cascade_coefficients(text.replace("kv_sc3", "kv_sc4"))
 
 
 def test_overload_prints_the_four_modes(setup, monkeypatch, capsys):
@@ -413,3 +512,39 @@ def test_overload_prints_the_four_modes(setup, monkeypatch, capsys):
     assert values["casc_ideal_stable_input_fs"] <= values["ideal_stable_input_fs"]
     assert "largest stable DC input" in output.err
     assert output.err.splitlines()[-1].startswith("chop_casc ")
+
+
+# ---- block decks side by side ---------------------------------------------------------------
+
+def test_block_decks_run_side_by_side():
+    import threading
+    import time
+    lock, running, peak = threading.Lock(), [0], [0]
+
+    def job(value):
+        def run():
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+            return value
+        return run
+
+    results = modelbench.side_by_side({f"deck{index}": job(index) for index in range(7)}, 3)
+    assert results == {f"deck{index}": index for index in range(7)}
+    assert peak[0] == 3
+
+
+def test_a_failed_block_deck_fails_the_model(setup, monkeypatch):
+    fake_runs(monkeypatch, good_files())
+    monkeypatch.setattr(modelbench, "comparator_trips", lambda setup: TRIPS)
+
+    def failed(setup, name, deck):
+        raise BenchError(f"{name}: ngspice exited with 1")
+    monkeypatch.setattr(modelbench, "held_integrator",
+                        lambda setup, name, deck: failed(setup, name, deck) if name == "int2"
+                        else {})
+    with pytest.raises(BenchError, match="int2: ngspice exited"):
+        modelbench.corner_model(setup, chopped=False, cascade=True)

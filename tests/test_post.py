@@ -11,8 +11,8 @@ import pytest
 
 from kurvane import measure, model
 from kurvane.spicedata import read_wrdata, write_wrdata
-from test_measure import (PERIOD, VDD, ideal_bits, modulator_waveforms, step_response,
-                          two_pole, two_pole_margin)
+from test_measure import (PERIOD, VDD, ideal_bits, modulator_waveforms, state_waveform,
+                          step_response, two_pole, two_pole_margin)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -88,13 +88,24 @@ def test_mod_reads_dir_option(tmp_path):
     assert figures["err_pct_fs"] < 0.1
 
 
-def write_cascade(folder, vin, cycles=241, name="mod_tran.txt"):
-    q1, q2 = model.modulate3(np.full(cycles, vin))
+def write_cascade(folder, vin, cycles=241, name="mod_tran.txt", held=False):
+    """A cascade record and the netlist that ran; held freezes y3 at zero
+    and q2 at +1, as a stage held in reset."""
+    run = model.Modulator(ord3=True).run(np.full(cycles + 1, vin))
+    q1, q2 = run.q1[:cycles], run.q2[:cycles]
+    y2, y3 = run.states[:, 1], run.states[:, 2]
+    if held:
+        q2, y3 = np.ones(cycles, dtype=int), np.zeros(cycles + 1)
     time, p1, rst, dout = modulator_waveforms(q1)
     _, _, _, dout2 = modulator_waveforms(q2)
+    columns = {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout, "v(dout2)": dout2}
+    for label, states in (("y2", y2), ("y3", y3)):
+        signal = state_waveform(time, states)
+        columns[f"v(xdut.{label}p)"] = 0.9 + signal / 2
+        columns[f"v(xdut.{label}n)"] = 0.9 - signal / 2
     path = folder / name
-    write_wrdata(path, "time", time, {"v(xdut.p1)": p1, "v(rst)": rst, "v(dout)": dout,
-                                      "v(dout2)": dout2})
+    write_wrdata(path, "time", time, columns)
+    (folder / "cells.spice").write_text((ROOT / "spice/kv_sc3.spice").read_text())
     return path, q1, q2
 
 
@@ -103,11 +114,38 @@ def test_mod_cascade_half_scale(tmp_path):
     result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
                            folder=tmp_path, vdd=VDD)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"err_pct_fs", "mean", "bits"}
+    assert set(figures) == {"err_pct_fs", "mean", "bits", "balance_r"}
     assert figures["mean"] == pytest.approx(
         measure.boxcar_mean(model.cascade_output(q1, q2)), abs=1e-7)
     assert figures["err_pct_fs"] < 0.01
     assert figures["bits"] == 201
+    assert figures["balance_r"] == pytest.approx(0, abs=1e-4)
+
+
+def test_mod_cascade_held_stage_fails_the_balance(tmp_path):
+    write_cascade(tmp_path, 0.45, held=True)
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures["balance_r"] == pytest.approx(82.95, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["no y3", "no netlist", "other unit"])
+def test_mod_cascade_balance_needs_its_inputs(tmp_path, damage):
+    path, _, _ = write_cascade(tmp_path, 0.45)
+    if damage == "no y3":
+        table = read_wrdata(path)
+        write_wrdata(path, "time", table.scale, {name: values for name, values
+                                                 in table.columns.items() if "y3" not in name})
+    elif damage == "no netlist":
+        (tmp_path / "cells.spice").unlink()
+    else:
+        cells = tmp_path / "cells.spice"
+        cells.write_text(cells.read_text().replace("XCip20  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=4.85",
+                                                   "XCip20  xn    outp  sky130_fd_pr__cap_mim_m3_1  w=5.85"))
+    result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
+                           folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "mod")
 
 
 def test_mod_cascade_negative_input_reads_negative(tmp_path):
@@ -124,7 +162,7 @@ def test_mod_cascade_offset(tmp_path):
     result, figures = post("mod", "--p1", "xdut.p1", "--offset", "--dout2", "dout2",
                            folder=tmp_path, vdd=VDD)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"offset_mv", "mean", "bits"}
+    assert set(figures) == {"offset_mv", "mean", "bits", "balance_r"}
     assert abs(figures["offset_mv"]) < 0.1
 
 
@@ -156,9 +194,9 @@ def test_mod_cascade_undecided_second_bit_fails(tmp_path):
     table = read_wrdata(path)
     dout2 = table["dout2"].copy()
     dout2[(table.scale > 150 * PERIOD) & (table.scale < 160 * PERIOD)] = VDD / 2
-    write_wrdata(path, "time", table.scale, {"v(xdut.p1)": table["xdut.p1"],
-                                             "v(rst)": table["rst"], "v(dout)": table["dout"],
-                                             "v(dout2)": dout2})
+    columns = dict(table.columns)
+    columns["v(dout2)"] = dout2
+    write_wrdata(path, "time", table.scale, columns)
     result, figures = post("mod", "--p1", "xdut.p1", "--vin", "0.45", "--dout2", "dout2",
                            folder=tmp_path, vdd=VDD)
     assert_fails(result, figures, "mod")
