@@ -417,7 +417,10 @@ def corner_model(setup, chopped=True, cascade=False, workers=BLOCK_WORKERS):
         jobs["int3"] = lambda: held_integrator(setup, "int3", "benches/model_int3.sp")
     jobs["int2"] = lambda: held_integrator(setup, "int2", "benches/model_int2.sp")
     jobs["caps"] = lambda: loop_capacitors(setup, cascade)
+    start = time.monotonic()
     runs = side_by_side(jobs, workers)
+    print(f"block decks took {time.monotonic() - start:.1f} s with {workers} at once",
+          file=sys.stderr)
     caps, int1, int2, int3 = runs["caps"], runs["int1"], runs["int2"], runs.get("int3")
     steps, trips = runs["step"], runs["comp"]
 
@@ -535,6 +538,7 @@ def bench_model(setup):
     emit("seed", SEED)
 
     results = {}
+    sndr_start = time.monotonic()
     for prefix, mode in modes(modulator):
         bit_results, word_results = {}, {}
         for tone in TONES:
@@ -555,6 +559,7 @@ def bench_model(setup):
             name, worst = measure.worst_of(group, "min")
             print(f"worst tone of {figure}: {name}", file=sys.stderr)
             results[figure] = worst
+    print(f"SNDR runs took {time.monotonic() - sndr_start:.1f} s", file=sys.stderr)
     for name, value in results.items():
         emit(name, value)
 
