@@ -55,9 +55,18 @@ dec_cases: setup layout
 	$(VPY) scripts/dec_cases.py tests/cases
 
 # ---- main job: the modulator at tt, half-scale input ----------------------
-demo: setup
-	signoff sim signoff/kurvane.toml mod_dc --corner tt
+demo: setup layout
+	@echo "demo: kv_mod on transistors at tt, +0.45 V DC input, 8 reset cycles, then cycles 0 to 241,"
+	@echo "demo: with the model's block runs beside it; about 8 minutes on one core"
+	@start=$$(date +%s); \
+	signoff sim signoff/kurvane.toml mod_dc --corner tt & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null; do \
+	    sleep 30; \
+	    kill -0 $$sim 2>/dev/null && echo "demo: transient running, $$(( $$(date +%s) - start )) s"; \
+	done; \
+	wait $$sim
 	$(VPY) scripts/plot_mod.py $(SIM_DC)/mod/mod_tran.txt build/mod_dc_tt.png
+	@echo "demo: y1, y2 and the bitstream of the first cycles in build/mod_dc_tt.png"
 
 # ---- tests --------------------------------------------------------------
 test: gmid pytest signoff
@@ -167,7 +176,7 @@ $(addprefix crossing_,$(CROSS_BENCHES)): crossing_%:
 # mod_dc runs once, where int1_step settles slowest
 crossing_mod_dc:
 	@mkdir -p $(CROSS_DIR)
-	@corner=$$($(VPY) scripts/crossings.py worst int1_step settle_ns) || exit 0; \
+	@corner=$$($(VPY) scripts/crossings.py worst int1_step settle_ns) || exit 1; \
 	echo "crossings: mod_dc at $$corner"; \
 	signoff sim $(CROSS_CONFIG) mod_dc --corner $$corner > $(CROSS_DIR)/mod_dc.$$corner.log 2>&1; \
 	echo $$? > $(CROSS_DIR)/mod_dc.$$corner.rc
