@@ -58,11 +58,16 @@ def read_values(path):
 
 # ---- source of a figure -------------------------------------------------
 
-def source_of(bench, run_root, corner):
+# figures of the modulator benches that compare the model with the transient
+AGREEMENT_FIGURES = {"diff_pct_fs"}
+
+
+def source_of(figure, run_root, corner):
     """Model, RTL, routed layout, schematic or extracted kv_ota1, from the run folder."""
+    bench, name = figure.split(".", 1)
     if bench == "model":
         return "model, from schematic blocks and kv_ota1 extracted"
-    if bench == "agree":
+    if name in AGREEMENT_FIGURES:
         return "model against schematic, kv_ota1 extracted"
     if bench in NO_CORNER_BENCHES:
         return NO_CORNER_BENCHES[bench]
@@ -159,7 +164,7 @@ def spec_rows(config, values, run_root, locked_names):
             typical_text = number(typical[0]["value"]) if typical else "not run"
             worst_text = number(worst["value"])
         rows.append((name, kind, f"{limit_text(spec)} {unit}".strip(), typical_text, worst_text,
-                     where, bench, source_of(bench, run_root, where.split(",")[0])))
+                     where, bench, source_of(spec["figure"], run_root, where.split(",")[0])))
     return rows
 
 
