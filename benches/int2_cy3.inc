@@ -9,7 +9,8 @@
 Vm3b   m3b    0      0
 XSC3   outp outn x3p x3n o3p o3n vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
-+      selp selpb seln selnb vbn rst m3b p1c vdd 0                      kv_sc3
++      selp selpb seln selnb vbn vcn vcp vbp vcn3 vcp3 vbp3
++      rst m3b p1c vdd 0                                                kv_sc3
 Ex3p   x3p    0      vcmi   0      1
 Ex3n   x3n    0      vcmi   0      1
 Eo3p   o3p    0      vcm    0      1

@@ -18,12 +18,13 @@ Vm3b   m3b    0      0
 *---- network, break and OTA ---------------------------------------------
 XSC    y2p y2n xp xn outp outn vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
-+      selp selpb seln selnb vbn rst m3b p1c vdd 0                     kv_sc3
++      selp selpb seln selnb vbn vcn vcp vbp vcn3 vcp3 vbp3
++      rst m3b p1c vdd 0                                                kv_sc3
 Vtp    gp     xp     dc 0 ac 0
 Vtn    xn     gn     dc 0 ac 0
 Itp    0      xp     dc 0 ac 0
 Itn    xn     0      dc 0 ac 0
-XOTA   gp gn outp outn vbn vcn vcp vbp vcm c1 c1b c2 c2b vdd 0            kv_ota2
+XOTA   gp gn outp outn vbn vcn3 vcp3 vbp3 vcm c1 c1b c2 c2b vdd 0        kv_ota2
 
 *---- next stage: second comparator -----------------------------------------
 XCOMP  outp outn p1c d db vdd 0                                        kv_comp

@@ -42,7 +42,8 @@ Vy3n   y3inp  0      0.9
 Vm3b   m3b    0      0
 XSC3   y3inp y3in x3p x3n o3p o3n vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
-+      selp selpb seln selnb vbn rst m3b p1c vdd 0                      kv_sc3
++      selp selpb seln selnb vbn vcn vcp vbp vcn3 vcp3 vbp3
++      rst m3b p1c vdd 0                                                kv_sc3
 Rx3p   x3p    vcmi   1g
 Rx3n   x3n    vcmi   1g
 Ro3p   o3p    0      1g

@@ -8,7 +8,7 @@
 * the second's, so y3 takes +b3 s q1 and -b3 q2.
 .subckt kv_sc3 inp inn xp xn outp outn vrefp vrefn vcm vcmi
 + p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
-+ sel2p sel2pb sel2n sel2nb vbn rst m3b p1c vdd vss
++ sel2p sel2pb sel2n sel2nb vbn vcn vcp vbp vcn3 vcp3 vbp3 rst m3b p1c vdd vss
 
 *---- mode gates -----------------------------------------------------------
 * m3b is high in the base mode, which holds the stage in reset, keeps Cy3
@@ -178,6 +178,26 @@ XMrop  outp  rst3b outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.
 XMrx   xp    rst3  xn    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small, it loads the summing nodes
 XMrxp  xp    rst3b xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.49 as=0.49 pd=3.94 ps=3.94  $ small, it loads the summing nodes
 
+*---- OTA bias, off in the base mode ---------------------------------------
+* While m3b is high the OTA's NMOS cascode line is pulled to vss and its
+* PMOS cascode and load lines to vdd, so its branches carry no current and
+* the reset gates and CMFB capacitors hold its outputs. Its tail line stays
+* on vbn. Pulled to vss, it left the CMFB refreshing to 0 V, and y3's common
+* mode then started 0.1 V high after the reset that enables the stage.
+* The lines carry no current, so the switches are long for low leakage.
+XMb1   on3   m3b   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, a light load on m3b
+XMb2   on3   m3b   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, static in a mode
+XMb3   off3  on3   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ local copy of m3b
+XMb4   off3  on3   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2x for balanced edges
+XMscn  vcn   on3   vcn3  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ vcn near 1.1 V needs both halves at 1.7 V
+XMscnp vcn   off3  vcn3  vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
+XMzcn  vcn3  off3  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
+XMscp  vcp   on3   vcp3  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ vcp runs 0.6 to 1.1 V, so both halves
+XMscpp vcp   off3  vcp3  vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
+XMzcp  vcp3  on3   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
+XMsbp  vbp   on3   vbp3  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ vbp under 0.7 V, so an NMOS passes it; long for leakage
+XMzbp  vbp3  on3   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
+
 *---- wire and plate parasitics (estimates) -------------------------------
 Cwtp   tp    vss   8f    $ Cy3 bottom plates to substrate and routing
 Cwtn   tn    vss   8f
@@ -197,4 +217,9 @@ Cwy    p1y   vss   3f
 Cwyb   p1yb  vss   3f
 Cwyd   yd    vss   1f
 Cwys   ys    vss   1f
+Cwon3  on3   vss   1f    $ bias switch gates
+Cwof3  off3  vss   1f
+Cwcn3  vcn3  vss   5f    $ gated bias lines to the OTA
+Cwcp3  vcp3  vss   5f
+Cwbp3  vbp3  vss   5f
 .ends kv_sc3
