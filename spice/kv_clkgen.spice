@@ -97,7 +97,7 @@ Cw20  a22    vss    4f                                                          
 Cw21  a23    vss    4f                                                                                            $ wire load estimate
 
 *---- phase 2 bottom-plate lead ----------------------------------------
-XM55  a24    a23    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=13    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long channel delays only the falling edge
+XM55  a24    a23    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=18    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ delays only the falling edge, p2d 2.6 ns behind p2 at ff, -40 C
 XM56  a24    a23    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ fast, so p2d rises with p2
 XM57  a25    a24    vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ restores the slow edge
 XM58  a25    a24    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice NMOS
