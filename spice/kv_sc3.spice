@@ -184,13 +184,13 @@ XMrxp  xp    rst3b xn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.68 l=0.35  ad=0.
 * the reset gates and CMFB capacitors hold its outputs. Its tail line stays
 * on vbn. Pulled to vss, it left the CMFB refreshing to 0 V, and y3's common
 * mode then started 0.1 V high after the reset that enables the stage.
-* The lines carry no current, so the switches are long for low leakage.
+* The lines carry no current, so most switches are long for low leakage.
 XMb1   on3   m3b   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, a light load on m3b
 XMb2   on3   m3b   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, static in a mode
 XMb3   off3  on3   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ local copy of m3b
 XMb4   off3  on3   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 2x for balanced edges
-XMscn  vcn   on3   vcn3  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ vcn near 1.1 V needs both halves at 1.7 V
-XMscnp vcn   off3  vcn3  vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
+XMscn  vcn   on3   vcn3  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ vcn near 1.1 V needs both halves at 1.7 V
+XMscnp vcn   off3  vcn3  vdd   sky130_fd_pr__pfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low R holds the cascode gates still, for int3's CMFB margin
 XMzcn  vcn3  off3  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
 XMscp  vcp   on3   vcp3  vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ vcp runs 0.6 to 1.1 V, so both halves
 XMscpp vcp   off3  vcp3  vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for leakage
