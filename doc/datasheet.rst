@@ -10,7 +10,7 @@ decimator. It samples at 1.024 MHz with an oversampling ratio of 128, so the sig
 and the decimator delivers 22-bit words at 8 kS/s. Full scale is +-0.9 V differential, set by the
 references vrefn = 0.45 V and vrefp = 1.35 V. Both integrators are built around NMOS-input
 telescopic cascode OTAs with switched-capacitor common-mode feedback, so the analog part draws
-about 170 uW at 1.8 V. All bias comes from one 10 uA reference current.
+about 154 uW at 1.8 V in the base mode and 171 uW with the cascade running. All bias comes from one 10 uA reference current.
 
 The loop is a Boser-Wooley structure with two delaying integrators and a 1-bit quantizer, with
 b1 = a1 = 0.2, c1 = 0.5 and a2 = 0.2 as ratios of the drawn capacitors. The quantizer is a StrongARM
@@ -102,8 +102,9 @@ stretch rows, the 3 mV offset is met and the 86 dB SNDR is missed, since the qua
 this second-order loop is 84 to 85 dB. Of the project's rows, three are missed: the chopped
 offset, the chopped cascade's word SNDR against 86 dB and the unchopped cascade's against 80 dB
 at ff_hot and ss_hot (section 9). ``signoff/pending`` lists what is still open: those rows, the
-head start of p2 over p2d at one corner crossing, the run time of the sign-off run against its 30-minute aim, and
-a labelling fault of the sign-off tool.
+run time of the sign-off run against its 30-minute aim, a labelling fault of the sign-off tool, and
+the parts of the plan not built yet (the sampling branch inside the chopper, the cascade's
+compensation filter, the drawn kv_sc1 and kv_chop1).
 
 5. Typical performance
 ----------------------
@@ -184,18 +185,18 @@ within the swing over which the OTA gains were measured.
 ======================  ============  ============  ============  ==================================
 Figure                  base          chop = 1      ord3 = 1      chop = 1, ord3 = 1
 ======================  ============  ============  ============  ==================================
-Word SNDR, worst        79.05 dB      80.78 dB      79.29 dB      82.63 dB (ff_hot)
+Word SNDR, worst        79.46 dB      81.35 dB      79.27 dB      82.65 dB (ff_hot)
 corner                  (ff_hot)      (ff_hot)      (ff_hot)
-Stream SNDR, worst      82.10 dB      82.60 dB      85.30 dB      88.11 dB (ff_hot), on Y
-corner                  (ss_cold)     (tt)          (ff_hot), Y
-Analog power, tt        167.9 uW      169.2 uW      169.3 uW      170.6 uW
-DC tracking at +half    0.0049% FS    0.064% FS     0.0064% FS    0.088 to 0.098% FS at the four
+Stream SNDR, worst      82.13 dB      82.30 dB      85.29 dB      88.18 dB (ff_hot), on Y
+corner                  (ff_hot)      (tt)          (ff_hot), Y
+Analog power, tt        153.9 uW      155.1 uW      169.5 uW      171.0 uW
+DC tracking at +half    0.0049% FS    0.083% FS     0.0091% FS    0.080 to 0.105% FS at the four
 scale, tt               (mod_dc)      (mod_chop_dc) (mod_ord3_dc) corners (mod3_dc)
 Usable DC input         0.79 FS       0.78 FS       0.79 FS       0.78 FS
 Loop bounded up to      0.90 FS       0.90 FS       0.85 FS       0.85 FS
-Offset, abs(mean) + 3   1.88 mV       0.449 mV      the first     the first stage's, as with chop
-sigma, 30 seeds, tt     (mod_offset)  (int1 alone,  stage's, as   = 1 alone
-                                      int1_offset)  in the base
+Offset, abs(mean) + 3   1.89 mV       0.576 mV      the first     the first stage's, as with chop
+sigma, 30 seeds, tt     (mod_offset)  (mod_offset)  stage's, as   = 1 alone
+                                                    in the base
 ======================  ============  ============  ============  ==================================
 
 The cascade's stream Y carries the first stage's bit delayed by one cycle, plus the third difference
@@ -224,21 +225,23 @@ below gives the chopped mode's own figures, each with its source and run.
 ==========================================  ==============================  ========================================
 Figure                                      Value                           Source and run
 ==========================================  ==============================  ========================================
-SNDR on the decimator's words, -6 dBFS,     80.78 dB (ff_hot),              model, model bench at every corner
-worst of 0.5, 1, 2 and 3 kHz                82.70 dB (ss_cold)              (row sndr_chopped_words)
-SNDR on the bitstream, same tones           82.60 dB (tt) to 83.19 dB       model, model bench (sndr_chop_db)
-                                            (ss_cold)
-DC tracking at +half scale                  0.064% of full scale            schematic, kv_ota1 extracted, mod_chop_dc,
+SNDR on the decimator's words, -6 dBFS,     81.35 dB (ff_hot) to            model, model bench at every corner
+worst of 0.5, 1, 2 and 3 kHz                81.77 dB (tt)                   (row sndr_chopped_words)
+SNDR on the bitstream, same tones           82.30 dB (tt) to 83.46 dB       model, model bench (sndr_chop_db)
+                                            (ss_hot)
+DC tracking at +half scale                  0.083% of full scale            schematic, kv_ota1 extracted, mod_chop_dc,
                                                                             tt
-Analog power                                169.2 uW                        the same run
+Analog power                                155.1 uW                        the same run
 Usable DC input                             0.78 of full scale              model, ``make overload_model``, tt
-Offset of int1, abs(mean) + 3 sigma,        0.449 mV (mean 0.012 mV,        schematic, int1_offset, 30 seeds at tt
-30 seeds                                    sigma 0.146 mV)
+Offset, abs(mean) + 3 sigma, 30 seeds       0.576 mV (mean -0.026 mV,       schematic, kv_ota1 extracted, mod_offset
+                                            sigma 0.18 mV)                  (charge balance), 30 seeds at tt
 ==========================================  ==============================  ========================================
 
-The residual offset with chop = 1 comes from the charge that the input quad's switches inject
-and absorb at each change, which the kit's mismatch makes unequal between the two sides. It misses
-the project's own 0.2 mV bar, and ``signoff/pending`` lists it.
+The residual offset with chop = 1 comes from the charge that kv_sc1's p2 and p1 gates leave on
+the summing node, which reaches Cint1 outside the chopper with the same sign in every cycle, while
+the OTA's own offset is removed. It misses the project's own 0.2 mV bar, and ``signoff/pending``
+lists it. mod_offset reads both offsets from the first integrator's charge balance over cycles 8 to
+24 of one mismatch sample, once with chop = 0 and once with chop = 1.
 
 9.2 Third-order cascade
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -254,32 +257,35 @@ decimator forms Y[n] = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]), which is the i
 cycles plus third-order shaped noise, and filters it with a sinc4 (section 10). Cy3 samples on its
 own phase p1y, which rises 34.7 ns (ff_hot) to 65.9 ns (ss_cold) after p1, once comp1 has decided
 on y2, and falls with p1d. With ord3 = 0, m3b holds kv_int3 in reset, keeps Cy3's switches open and
-stops the second comparator's clock, so y2 sees only their junctions and the stage adds 15 uW.
+stops the second comparator's clock, so y2 sees only their junctions, and it opens the bias lines
+of the stage's OTA, so the stage draws no current.
 
 The table below gives the cascade's own rows, each with its source and run.
 
 ==========================================  ==============================  ========================================
 Figure                                      Value                           Source and run
 ==========================================  ==============================  ========================================
-y3's step per volt of y2 / per q1 / per q2  -0.4996 / 44.97 mV / -359.9 mV  schematic, int3_gain, tt (-0.5, 45 mV and
+y3's step per volt of y2 / per q1 / per q2  -0.4996 / 44.98 mV / -359.9 mV  schematic, int3_gain, tt (-0.5, 45 mV and
                                             at tt, within 0.2% at every     -360 mV in the architecture)
                                             corner
 int3 phase margin, differential / CMFB      74.1 / 56.3 deg (worst,         schematic, int3_loop at every corner
                                             ss_cold)
 int2 phase margin with Cy3 on y2            88.8 / 73.8 deg (worst)         schematic, int2_loop_ord3, every corner
-p1y after p1 / p1 before p1y falls /        34.7 / 2.70 / 4.69 ns (ff_hot)  schematic, clkgen, every corner
+p1y after p1 / p1 before p1y falls /        34.7 / 2.93 / 4.73 ns (ff_hot)  schematic, clkgen, every corner
 p1y before p2 rises
-Word SNDR, chop = 1                         82.63 dB (ff_hot) to 85.45 dB   model, model bench, every corner;
+Word SNDR, chop = 1                         82.65 dB (ff_hot) to 85.44 dB   model, model bench, every corner;
                                             (ss_cold), row 86 dB missed     signoff/pending
-Word SNDR, chop = 0                         79.29 dB (ff_hot) to 81.11 dB   model, model bench, every corner;
+Word SNDR, chop = 0                         79.27 dB (ff_hot) to 81.13 dB   model, model bench, every corner;
                                             (ss_cold), row 80 dB missed     signoff/pending
                                             at ff_hot and ss_hot
-Model against transistors, chop = 1, Y      0.103% of full scale            agree3, tt
-through the four boxcars
+Model against transistors, chop = 1, Y      0.085% (ff_hot) to 0.112% (tt)  mod3_dc, every corner
+through the four boxcars                    of full scale
+int3's charge balance r, cycles 40 to 240   -0.0009 (tt) to 0.0018          schematic, mod3_dc every corner,
+(of 0.9 V), chop = 1 / chop = 0             (ss_cold) / 0.0015 (tt)         mod_ord3_dc tt (row +-0.5)
 Overload and recovery                       section 6                       ``make overload_tran3``, tt
 ==========================================  ==============================  ========================================
 
-The words of the cascade meet the 86 dB row at 0.5, 1 and 2 kHz (92.19, 91.68 and 88.74 dB at tt)
+The words of the cascade meet the 86 dB row at 0.5, 1 and 2 kHz (92.27, 91.65 and 88.61 dB at tt)
 and miss it at 3 kHz. Halving both the first stage's kT/C and OTA1's white noise gives 86.67 dB
 at tt in the model, and a droop compensator after the sinc4 gives 87.96 dB, but neither is built
 (Kurvane design notes, section 6.3). ``signoff/pending`` lists both word rows.

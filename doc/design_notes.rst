@@ -791,8 +791,8 @@ figure is from the schematic. Unless a note names another run, it comes from
    -40 C with high passives fell from 1.65 ns to 1.41 ns (``make crossing_clkgen``, schematic),
    against the 1.5 ns that the clock generator's row holds at the sign-off corners (2.26 ns and
    more there in the CI run at 8e19353). kv_sc3's bottom-plate and summing switches load p2 and
-   p2b, so p2 falls later against p2d. kv_clkgen's p2 drivers were not resized, and the crossing is
-   listed in signoff/pending.
+   p2b, so p2 falls later against p2d. Note 7.8 gives the cause that the bench's step added and the
+   longer p2d delay that now meets the bar there.
 
 6.10 Faults in the new benches
    The first int3_gain deck measured ``v(y3p,y3n)``, a vector the run had not saved, so every
@@ -817,3 +817,170 @@ figure is from the schematic. Unless a note names another run, it comes from
    10 fF of wire and no kv_int3. In kv_mod y2 now carries 15 fF of wire and the junctions of Cy3's
    open switches in the base mode. The first integrator's rows do not read y2, and the model's step
    of the second integrator is taken in p2, when Cy3 is off y2, so the benches were not changed.
+
+7. Run time of the sign-off
+---------------------------
+
+7.1 Offset from the first integrator's charge balance
+   mod_offset read the specification's offset through the triangular window over cycles 40 to 240,
+   which resolves only about 0.4 mV at zero input and took 464 to 534 s of CPU a seed. It now runs
+   the 8 reset cycles and cycles 0 to 24 (``cycles = 24.7``) with chop = 0, then ``alterparam chop
+   = 1``, ``reset`` and the same run again on the same mismatch sample, and reads the charge balance
+   of the architecture, section 9, over cycles 8 to 24 (N = 16). y1 and the summing nodes are read
+   5 ns before p1 falls. In kv_sc1 Cint1's p unit lies between xn and outp, so x1 is
+   v(xint1.xn) - v(xint1.xp). Cint1/Cs1 = 5 is counted in the netlist that ran, and Vref is the
+   reference difference at the cell's pins over the window (0.89974 V through the bench's 50 ohm).
+
+   The sign and scale were checked on the circuit at tt (``signoff sim`` with 1 mV of input, seeds
+   1 and 2, schematic with kv_ota1 extracted): the figures moved by +1.008 mV with chop = 0 and by
+   +1.015 and +1.016 mV with chop = 1. Reading 2 ns or 300 ns before the fall of p1 changed them by
+   less than 0.1 uV, and windows from cycle 4 to 10, 8 to 16 cycles long, agreed within 17 uV.
+
+   Five seeds were read both ways at tt (``signoff sim --samples 5``, schematic with kv_ota1
+   extracted). The old figure is the 264-cycle deck of the release before, with its triangular
+   post. The two runs of a seed share one draw: y1 at cycles 0, 8 and 24 and the first 24 bits are
+   identical in the old record and the new chop = 0 record.
+
+   ====  ======================  =====================  ==========  ================
+   seed  old, triangular 40-240  new, balance 8 to 24   difference  new, chop = 1
+   ====  ======================  =====================  ==========  ================
+   1     -0.618 mV               -0.586 mV              +0.031 mV   +0.277 mV
+   2     +1.500 mV               +1.404 mV              -0.096 mV   +0.112 mV
+   3     -1.147 mV               -1.054 mV              +0.093 mV   -0.212 mV
+   4     +0.441 mV               +0.532 mV              +0.091 mV   -0.264 mV
+   5     -0.088 mV               +0.021 mV              +0.109 mV   -0.200 mV
+   ====  ======================  =====================  ==========  ================
+
+   Every pair agrees within the triangular window's 0.4 mV. A sample of the new deck took 121 to
+   133 s of CPU, of which the chop = 1 run took 60 to 62 s, against 464 to 534 s for the old deck
+   (load of 4 to 7 on the 8 cores). The chopped figures of these five seeds already give 0.774 mV
+   (|mean| + 3 sigma), against the project's 0.2 mV, as expected while kv_sc1's gates stay outside
+   the chopper (design review, section 5, B1).
+
+   The old deck's post failed when run inside ``signoff sim`` from a configuration outside the tree,
+   because ``python3 -m`` puts the working folder ahead of PYTHONPATH, so the old post line met the
+   new package. The old figures above were read from the same records by the old package, run by
+   hand.
+
+7.2 One modulator transient a corner
+   mod_dc and mod3_dc are command benches (``python3 -m kurvane.modelbench``). Each runs its
+   transient once, with the model's block decks beside it on a second thread, and prints the DC
+   error, the power and the model's agreement from that one run. The agreement benches, which ran a
+   second transient of each, are gone. At tt (``signoff sim``, schematic with kv_ota1 extracted,
+   before the stage's power-down of note 7.7) mod_dc took 484 s for its transient and 93 s for the
+   blocks, and mod3_dc 598 s and 172 s. mod_dc read 0.0049% of full scale and 0.0196% against the
+   model, mod3_dc 0.098% and 0.103%.
+
+   Before the rest was built, the chopped cascade's mod3_dc was timed at ss_cold on the full netlist
+   (``signoff sim``, 256 cycles after reset, three other runs on the machine): 596 s of CPU, with
+   0.088% of full scale and 153.3 uW. Every modulator deck now stops once cycle 241's p1 is over
+   (``cycles = 241.7``), 6.5 periods earlier than before, since the window ends at cycle 240.
+
+7.3 int3's charge balance
+   The boxcars take q2's term out of Y, so no DC row sees the second stage. mod3_dc and mod_ord3_dc
+   print its charge balance over cycles 40 to 240 in units of 0.9 V:
+
+   ``r = (y3[241] - y3[40]) / 0.9 V - b3 sum (s q1 - 10 s y2 / 0.9 V - q2)``
+
+   with y2 and y3 read 5 ns before p1 falls, where Cy3 ends its sample, and b3 = Cr3/Cint3 = 0.4 and
+   s = Cq3/Cr3 = 1/8 counted in kv_sc3. The architecture, section 12.4, writes the y3 term divided by
+   b3 instead, but the figures it gives for that row are those of the form above: in the ideal
+   model a stage held off reads 82.95 here (207.4 in the written form), a Cq3 on chopped levels -5.0
+   (-12.5), and the worst of 200 draws with 2% ratio errors and a leak of 5e-4 reads 0.31 (0.77,
+   past the 0.5 bar). The bench follows the form that its bar was set for.
+
+   At tt (schematic, kv_ota1 extracted) mod3_dc read 0.00047 and mod_ord3_dc 0.00048. In a copy of
+   the tree with m3 and m3b swapped at kv_modectl's outputs in kv_mod, mod_ord3_dc at tt read
+   r = 83.54, with q2 stuck at +1 and y3 at 0, while its DC error (0.024% of full scale) and power
+   (167.9 uW) passed. That run is recorded here and is not a planted fault, since a fault on a
+   modulator transient would cost the fault stage about nine minutes.
+
+7.4 Block decks of the model side by side
+   The planted model fault reruns the model bench at four corners in series. Its block decks now run
+   three at a time: at tt the bench took 81.9 s against 187.8 s before, for 187 s of CPU against
+   185 s and the same 167 figures (``signoff sim``). The SNDR runs take 10 s of it.
+
+7.5 Comparator and step benches
+   The comparator bench ran 66 cycles at reltol 1e-6, and its up and down ramps gave trip points
+   that the model bench reads again from its own ramp deck at every corner, while its rows read only
+   the decisions of cycles 2 to 5. It now stops after cycle 5: 14 s at tt against 164 s, with a
+   decision of 1.09 ns (``signoff sim``, schematic).
+
+   int1_step_chop's straight cycle repeated int1_step's step, since cycle 0 of chop = 1 runs with
+   every switch of the base mode. One int1_step run with chop = 1 now reads both: 152.7 ns
+   straight and 153.9 ns crossed at ss_hot, as the two benches did in the CI run at 8e19353.
+
+7.6 Device bypass on the DC runs
+   ``.options bypass=1`` lets ngspice skip the evaluation of devices whose terminals have not moved.
+   Each DC bench was run at tt with and without it, side by side, all ten runs at once on the 8 cores
+   (``signoff sim``, schematic with kv_ota1 extracted, the tree with the stage's power-down of
+   note 7.7). Times are the transient's wall time in the command benches and the run's CPU time in
+   the plain decks.
+
+   ===========  ==============  ======================================  ======================================
+   bench        time, default   default: error / power / other          bypass: error / power / other
+                / bypass
+   ===========  ==============  ======================================  ======================================
+   mod_dc       745 / 619 s     0.0049% / 153.85 uW / diff 0.0196%      0.0049% / 153.86 uW / diff 0.0196%
+   mod_neg      550 / 412 s     0.0049% / 153.85 uW                     0.0147% / 153.86 uW
+   mod_chop_dc  613 / 445 s     0.0833% / 155.14 uW                     0.0833% / 155.14 uW
+   mod_ord3_dc  650 / 483 s     0.0071% / 169.39 uW / r 3.0e-6          0.0091% / 169.51 uW / r 0.0015
+   mod3_dc      805 / 658 s     0.0998% / 170.65 uW / diff 0.110%,      0.1047% / 171.04 uW / diff 0.112%,
+                                r 0.00059                               r -0.00089
+   ===========  ==============  ======================================  ======================================
+
+   Bypass takes 17 to 27% off each run. As in the earlier run of the tool notes, the states drift
+   apart by tenths of a millivolt in y1 and a few millivolts in y2 by cycle 40, and the bits part
+   after about a hundred cycles (at cycle 119 in mod_dc, in a run before note 7.7), so the
+   trajectories differ while their means do not. Every change above is within what the window
+   resolves at half scale (a random start within half of full scale moves the ideal loop's
+   triangular mean by up to 0.07%, the architecture, section 2), and power moves by 0.23% at most.
+   The five DC benches therefore run with bypass (benches/mod_run.inc). The CI run at 1a065ae read
+   the same DC, power and agreement figures at tt as the bypass runs above.
+
+   mod_offset was tried the same way on its first five seeds (``signoff sim --samples 5``, bypass in
+   a scratch copy of the deck), against the CI run at 1a065ae. Seed 1 read -0.547 mV against
+   -0.584 mV, seed 2's chopped figure 0.073 mV against 0.123 mV and seed 5's -0.148 mV against
+   -0.205 mV. Moves of 30 to 60 uV are far beyond the charge balance's resolution of about 10 uV,
+   so mod_offset and every block bench keep the default.
+
+7.7 The idle stage powered down
+   With ord3 = 0 the held OTA2 of kv_int3 drew about 15 uW. kv_sc3 now passes the OTA's NMOS
+   cascode, PMOS cascode and load lines (vcn3, vcp3, vbp3) through switches that m3b opens in the
+   base mode, and pulls them to vss, vdd and vdd, so no branch of that OTA conducts and the reset
+   gates and CMFB capacitors hold its outputs. mod_dc at tt read 153.85 uW against 167.91 uW, with
+   the same bits and DC error (``signoff sim``, schematic with kv_ota1 extracted).
+
+   The tail line was first pulled to vss as well. The CMFB then refreshed its capacitors to 0 V
+   through the base mode, and at the reset that enables the stage y3's common mode jumped to 1.63 V
+   and was still 96 mV high at cycle 0 at tt, falling by only a fifth a cycle. The tail now stays on
+   vbn, where it carries no current because the cascodes are off, and the CMFB keeps its charge:
+   y3's common mode at cycle 0 reads 0.896 V (tt, ss_cold) and 0.902 V (ff_hot), against 0.898 V
+   with an OTA that is never off. The idle current is the same in both versions within about
+   0.1 uA. In scratch decks built from int3_gain's circuit (plain ngspice, not kept) the switched
+   lines were within 6.2 mV of their final values a quarter cycle after m3b fell and within 0.8 mV
+   after 1.25 cycles, at tt, ss_cold and ff_hot, well inside the 8 reset cycles.
+
+   A minimum switch on vcn let the cascode gates follow the common mode, and int3's CMFB margin at
+   ss_cold fell from 56.3 to 54.6 deg. The PMOS half of that switch is 2 um wide, and the margin
+   reads 56.3 deg again (int3_loop, ``signoff sim``). With the minimum switch one mod_ord3_dc run at
+   tt failed its post: the second comparator decided 0 on y3 = -255 mV in cycle 205, turned to 1
+   about 70 ns later as p1y closed, after an 8 ns time step, and back before p1 fell. An input of
+   that size cannot be decided both ways, so this reads as the SR latch losing its state in the
+   integration, as in note 2.5, but it was not proven. The final cell passed at tt (0.0071% of full
+   scale, 169.4 uW). The bitstream measure fails on such a bit, so a recurrence would show as a
+   failed run, not a wrong figure.
+
+7.8 p2 ahead of p2d
+   The clock bench steps at most 1 ns, so around the p2 and p2d edges its points lie up to 0.45 ns
+   apart, and linear interpolation between them makes the edges look slower and p2's head start
+   shorter. In a scratch copy of the bench with a 0.1 ns step, the circuit of note 6.9 read 1.88 ns
+   at ff, 1.9 V, -40 C with high passives (1.41 to 1.61 ns with the bench's step), and its p2 and p2b
+   edges took 0.2 ns, so stronger p2 drivers could gain about 0.1 ns at most. XM55, the long device
+   that delays only the fall of p2d, is now 18 um long instead of 13 um. The head start reads
+   2.35 ns at that crossing with the bench's step (2.62 ns with the fine step) and 3.1 to 5.1 ns at
+   the four sign-off corners, and every other clock row holds at the corners and the eight crossings
+   (``signoff sim`` of signoff/kurvane.toml and of review/crossings.toml, schematic). The fine step
+   would take the clock bench from about 1 to 7.6 minutes a corner, so the bench keeps its step, and
+   the 1.48 ns edge time that several rows quote is the bench's reading, about three times the edge
+   that the fine step shows.

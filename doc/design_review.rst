@@ -228,8 +228,9 @@ runs that cover it.
      - ``measure.boxcar_mean`` with its tests (a known DC plus a third difference of a random
        sequence, a sign swap, a missing or short input that must fail; design notes 6.5).
        mod3_dc reads Y through it at every corner and mod_ord3_dc at tt (rows
-       dc_tracking_cascade_chopped and dc_tracking_cascade), and agree3 compares the model and
-       the transistors on it at tt (row agree_cascade, 0.103% of full scale in its first run).
+       dc_tracking_cascade_chopped and dc_tracking_cascade), and the model is compared with the
+       transistors on it (row agree_cascade: 0.103% of full scale at tt in agree3's first run,
+       now printed by mod3_dc at every corner, 0.085 to 0.112% at 1a065ae).
    * - M3
      - The modes add about 200 MOSFETs that every base transient carries, which would take CI to
        about an hour.
@@ -249,7 +250,8 @@ runs that cover it.
      - The DAC pattern +, -, -, + and the drift over each group of four cycles; chop = 0 is run
        before and after chop = 1 in each sample to show that the mismatch draw is kept.
      - int1_offset, 30 seeds at tt (rows offset_chopped and offset_draw_kept). The two chop = 0
-       figures agree exactly in every seed. The chopped row is missed (design notes 5.3).
+       figures agreed exactly in every seed. The chopped row was missed (design notes 5.3). The
+       bench was later dropped for the charge balance of mod_offset (section 5, B3 and B5).
    * - M5
      - An input quad led by NMOS at vcmi is half off at 1.26 V at ss_cold, and through a PMOS half
        of about 10 kohm OTA1's input puts a pole near 28 MHz, costing about 30 degrees.
@@ -257,5 +259,100 @@ runs that cover it.
      - Each input-quad path budgeted at 500 ohm over 0.35 to 1.3 V at ss_cold and ss_hot, led by
        its PMOS half.
      - switch_r, rows chop_in_path and chop_out_path at both slow corners (443.6 and 889.6 ohm
-       at ss_cold), int1_step_chop at both slow corners and int1_loop_cross at every corner, and
-       both at the crossings (README).
+       at ss_cold), the crossed step of int1_step (first int1_step_chop) at both slow corners and
+       int1_loop_cross at every corner, and both at the crossings (README).
+
+5. Review of the modes as built
+-------------------------------
+
+The first build of both modes was read at its review (netlists, benches, the CI run and its
+waveforms), and the plan's changes that answer it were reviewed once more, by hand and in small
+behavioural models without circuit simulation. B items come from the build, C items from that
+second reading. B1, B2 and the layout part of C2 need parts that are not built in this release:
+the sampling branch inside the chopper, the cascade's compensation filter and the drawn kv_sc1
+and kv_chop1. signoff/pending lists each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The chopped offset read 0.449 mV (30 seeds) against 0.2 mV. A 1 mV source at OTA1's input
+       read 0.004 mV chopped, while one p2 gate of kv_sc1 drawn 2% wider moved both offsets by
+       50 uV: the charge of kv_sc1's gates reaches Cint1 outside the chopper.
+     - Major
+     - The sampling branch inside the chopper (architecture, section 12.1). Not built yet.
+     - Open. mod_offset now reads the chopped offset from the charge balance in the same samples
+       as the base offset, 0.576 mV (|mean| + 3 sigma, 30 seeds) in the CI run at 1a065ae (row offset_chopped, pending).
+   * - B2
+     - The cascade's words read 82.63 dB chopped and 79.29 dB unchopped at ff_hot, at 3 kHz, where
+       the sinc4 takes 8.4 dB off the tone and about 3 dB off the first stage's white noise.
+     - Major
+     - The 5-tap compensation filter after the sinc4 (architecture, section 12.3). Not built yet.
+     - Open. The model bench's rows sndr_chopped_cascade_words and sndr_cascade_words, pending
+       with their figures.
+   * - B3
+     - CI took 75 minutes: 30 offset seeds of 264 cycles, int1_offset's three transients a seed,
+       and the agreement benches' second transient of mod_dc and mod3_dc.
+     - Major
+     - The offset from the charge balance over cycles 8 to 24, chop = 0 and chop = 1 in each
+       sample; one transient a corner, with the agreement printed by mod_dc and mod3_dc; the
+       comparator bench stopped after its decisions; one int1_step run for the straight and
+       crossed steps; the model's block decks three at a time; device bypass on the DC runs.
+     - Five seeds read both ways agree within 0.11 mV (design notes 7.1). Bypass side by side on
+       every DC bench (design notes 7.6). The README's table of CPU-seconds by bench, from the CI
+       run: 36 min 50 s and 14,652 CPU-seconds at 1a065ae against the 30-minute aim (pending, ci_run_time).
+   * - B4
+     - With ord3 = 0 the held OTA2 of kv_int3 raised the base power from 152.8 to 167.9 uW.
+     - Minor
+     - m3b opens the stage OTA's cascode and load bias lines and pulls them off. The tail stays on
+       vbn, where it carries no current, so the CMFB keeps its charge for the next reset (design
+       notes 7.7).
+     - mod_dc's power at tt, 153.9 uW in the CI run at 1a065ae; mod_ord3_dc and mod3_dc, int3_gain, int3_loop and
+       int2_loop_ord3 met at their corners in the same run.
+   * - B5
+     - int1_offset ran chop = 0 again after chop = 1 and held the two within 1 uV, which a
+       deterministic rerun of one sample always meets.
+     - Minor
+     - Dropped with int1_offset and its row offset_draw_kept.
+     - None needed. The mode latches are held by modectl's rows at every corner.
+   * - B6
+     - With the cascade stage on p2 and p2b, p2 fell 1.41 ns ahead of p2d at ff, 1.9 V, -40 C with
+       high passives, against 1.5 ns.
+     - Minor
+     - Part of the shortfall was the clock bench's 1 ns step, and p2's edges already took 0.2 ns,
+       so the long device that delays only p2d's fall is now 18 um instead of 13 um rather than
+       the p2 drivers (design notes 7.8).
+     - ``make crossing_clkgen``: 2.35 ns at that crossing and 3.12 ns or more at the other seven.
+       clkgen in the CI run: 3.14 ns (ff_hot) and more.
+   * - C1
+     - The boxcars take q2's term out of Y, so with m3 and m3b swapped the stage stays off while
+       Y's DC figure moves by 0.002% of full scale, and no transistor row sees it.
+     - Major
+     - int3's charge balance r over cycles 40 to 240 on mod3_dc (every corner) and mod_ord3_dc
+       (tt), held within 0.5. The bench puts b3 on the sum, the form that the architecture's
+       figures for the row fit (design notes 7.3). Cq3 keeps q1's unchopped levels.
+     - Rows int3_balance_chopped and int3_balance: -0.0009 to 0.0018 on mod3_dc and 0.0015 on mod_ord3_dc in the CI run at 1a065ae. A copy with m3 and m3b swapped
+       in kv_mod read r = 83.54 in mod_ord3_dc at tt while its DC row passed (design notes 7.3).
+   * - C2
+     - The CPU budget's lines added to 14,400 CPU-seconds with no margin, with costs taken from
+       unchopped runs with the stage in reset and no line for the two new layout configurations.
+     - Minor
+     - The chopped cascade and a chopped offset sample timed first on the full netlist, and the
+       CI run's CPU-seconds tabled by bench.
+     - mod3_dc at ss_cold took 596 s of CPU and a chopped offset run 60 to 62 s of its sample's
+       121 to 133 s (design notes 7.1 and 7.2). The README's CPU table. The drawn kv_sc1 and
+       kv_chop1 are not built yet, so their lines are not in that run.
+   * - C3
+     - The base words read 79.05 dB at ff_hot for the 3 kHz tone, under the 80 dB of the
+       specification's SNDR row, through the sinc3's droop.
+     - Considered
+     - No change. The specification's row is the modulator's SNDR on its stream, and its decimator
+       is the specified sinc3, whose words stay exact.
+     - The datasheet's section 9 gives the words of every mode beside the stream figure and the
+       sinc3's droop.

@@ -88,32 +88,32 @@ word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/deci
 
 The table gives each row of the specification with the run that made it: `signoff run
 signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit 8e19353), with its values in
+commit 1a065ae), with its values in
 `build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
 still schematics; `signoff/pending` lists that as a tool item, and `make extracted_check`, which
 `make test` runs, confirms the extracted netlist in each run of ota1_ac, int1_step, int1_loop, model,
-agree and agree3. Every other cell is a schematic with junction areas and estimated wire loads, and every
+mod_dc and mod3_dc. Every other cell is a schematic with junction areas and estimated wire loads, and every
 figure is at the kit's models for the corner. kv_chop1, kv_modectl and the cascade's second stage
 are in the circuit of every row, with chop = 0 and ord3 = 0, so the straight switches of both quads
-sit in series with OTA1 and kv_int3 is held in reset. The datasheet's
+sit in series with OTA1 and kv_int3 is held in reset with its OTA's bias off. The datasheet's
 tables (`doc/datasheet_tables.rst`) were written from the same run by `make datasheet`.
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
-| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt, ss_cold, ss_hot), 0.025% (ff_hot) | mod_dc, all |
-| DC tracking at -half scale | <= 1% FS | 0.0049% | mod_neg, tt |
-| Analog power, supply and references | <= 360 uW | 167.9 uW | mod_dc, tt |
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt), 0.015% (ss_cold), 0.025% (ss_hot, ff_hot) | mod_dc, all |
+| DC tracking at -half scale | <= 1% FS | 0.015% | mod_neg, tt |
+| Analog power, supply and references | <= 360 uW | 153.9 uW | mod_dc, tt |
 | OTA1 DC gain in the p2 network | >= 60 dB | 75.0 dB (ss_hot) to 76.1 dB (ss_cold) | ota1_ac, all |
-| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.5 ns (ss_cold), 152.7 ns (ss_hot) | int1_step |
+| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.6 ns (ss_cold), 152.7 ns (ss_hot) | int1_step |
 | int1 phase margin, differential | >= 60 deg | 71.0 deg (ss_cold) | int1_loop, all |
 | int1 phase margin, CMFB | >= 45 deg | 84.4 deg (tt) | int1_loop, all |
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
-| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.88 mV (stretch met) | mod_offset, tt |
-| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 82.10 dB (ss_cold) to 82.84 dB (tt), stretch missed | model, all |
-| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0 (ss_hot), 0.020% (tt, ss_cold), 0.059% (ff_hot) | agree, all |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.89 mV (stretch met) | mod_offset, tt |
+| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 82.13 dB (ff_hot) to 83.07 dB (tt), stretch missed | model, all |
+| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0 (ss_cold), 0.020% (tt, ss_hot), 0.059% (ff_hot) | mod_dc, all |
 | Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 242 (136 in the cascade mode) | dec_bench |
 | Decimator output bits X or Z after reset (RTL, Icarus) | 0 | 0 | dec_reset |
 | Decimator route violations (stock OpenROAD flow, sky130hd) | 0 | 0 | dec_flow |
@@ -126,6 +126,8 @@ as the architecture expects. Design notes 4 give the model's parameters and ever
 The second configuration, `signoff run signoff/kv_ota1.toml`, signs off the drawn OTA on its own
 with DRC (KLayout and Magic), LVS, extraction and the gain row at every corner. In the same run it
 gave SIGNOFF PASS, with a gain of 75.0 dB (ss_hot) to 76.1 dB (ss_cold) on the extracted netlist.
+The mod_dc bench runs the modulator's transient once a corner and prints the model's agreement from
+the same run, with the model's block runs beside it.
 
 The table below sets the extracted kv_ota1 beside its schematic in the same benches. Both columns
 come from the release before the chopper quads joined kv_int1 (the schematic column from
@@ -145,14 +147,17 @@ The project adds rows of its own from the design review, each at the corners tha
 hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, and 15.0 ns in p1
 against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against
 60 dB), the operating point of every held-phase bench (within 3.46 mV of its transient against
-5 mV), the comparator's decision at 1 mV (1.59 ns at ss_cold against 20 ns, with at least 487 ns of
+5 mV), the comparator's decision at 1 mV (1.59 ns at ss_cold against 20 ns, with at least 485 ns of
 its window left), the clock generator's non-overlap gaps (5.04 ns and more) and the time by which p1 and
-p2 fall ahead of their delayed copies (2.26 ns and more) against 1.5 ns, and the loads that the comparator
+p2 fall ahead of their delayed copies (2.33 ns and more) against 1.5 ns, and the loads that the comparator
 bench lumps (the clock bench carries kv_modectl and the cascade stage on the phase lines too).
 Section 3 gives the rows of the modes and of the mode control.
 
-The offset spread is the circuit's. Over the 30 seeds the mean is -0.15 mV and the sigma 0.58 mV,
-and every seed lies between -1.15 and +1.50 mV. An earlier run read one seed at -5.9 mV. That was
+The offset is read from the first integrator's charge balance over cycles 8 to 24 at zero input
+(the architecture, section 9), in runs of 8 reset cycles and 25 more, and agrees with the triangular
+window of the release before within 0.11 mV on five seeds (design notes 7.1). The spread is the
+circuit's. Over the 30 seeds the mean is -0.13 mV and the sigma 0.59 mV, and every seed lies between
+-1.12 and +1.42 mV. An earlier run read one seed at -5.9 mV. That was
 the trapezoidal rule, which held the comparator's SR latch at its metastable point, so the bitstream
 held a bit that the DAC never used. The modulator benches integrate with Gear's method, and the
 bitstream measure fails on a bit that changes within its cycle inside the window (design notes 2.8).
@@ -160,11 +165,12 @@ bitstream measure fails on a bit that changes within its cycle inside the window
 Every binding row of the specification is met with the mode control, the chopper and the cascade
 stage in the circuit. What is still open is listed with its reason in `signoff/pending`, which CI
 prints: the chopped offset, which misses the project's 0.2 mV, the cascade's word SNDR rows (86 dB
-chopped, 80 dB unchopped at ff_hot and ss_hot), p2's head start over p2d at one corner crossing, the run time
-of CI against its 30-minute aim (section 7) and the "schematic" label that signoff puts on figures
-from the extracted kv_ota1. With those rows pending the verdict is SIGNOFF OPEN.
+chopped, 80 dB unchopped at ff_hot and ss_hot), the run time of CI against its 30-minute aim
+(section 7), the "schematic" label that signoff puts on figures from the extracted kv_ota1, and the
+parts of the plan not built yet (the sampling branch inside the chopper, the cascade's compensation
+filter, the drawn kv_sc1 and kv_chop1). With those rows pending the verdict is SIGNOFF OPEN.
 
-`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of a clean-clone CI run (schematic
+`doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of the CI run above (schematic
 cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
 draws the same plot into `build/mod_dc_tt.png`.
 
@@ -178,14 +184,16 @@ datasheet's section 9 gives them in full.
 
 | mode | word SNDR, worst corner | stream SNDR, worst corner | power, tt | DC tracking at +half scale | usable DC input |
 |---|---|---|---|---|---|
-| base | 79.05 dB (ff_hot) | 82.10 dB (ss_cold) | 167.9 uW (mod_dc) | 0.0049% FS (mod_dc) | 0.79 FS |
-| chop = 1 | 80.78 dB (ff_hot) | 82.60 dB (tt) | 169.2 uW (mod_chop_dc) | 0.064% FS (mod_chop_dc) | 0.78 FS |
-| ord3 = 1 | 79.29 dB (ff_hot), 80 dB row missed | 85.30 dB on Y (ff_hot) | 169.3 uW (mod_ord3_dc) | 0.0064% FS (mod_ord3_dc) | 0.79 FS |
-| chop = 1, ord3 = 1 | 82.63 dB (ff_hot), 86 dB row missed | 88.11 dB on Y (ff_hot) | 170.6 uW (mod3_dc) | 0.088% (ss_cold) to 0.098% (tt) FS (mod3_dc) | 0.78 FS |
+| base | 79.46 dB (ff_hot) | 82.13 dB (ff_hot) | 153.9 uW (mod_dc) | 0.0049% FS (mod_dc) | 0.79 FS |
+| chop = 1 | 81.35 dB (ff_hot) | 82.30 dB (tt) | 155.1 uW (mod_chop_dc) | 0.083% FS (mod_chop_dc) | 0.78 FS |
+| ord3 = 1 | 79.27 dB (ff_hot), 80 dB row missed | 85.29 dB on Y (ff_hot) | 169.5 uW (mod_ord3_dc) | 0.0091% FS (mod_ord3_dc) | 0.79 FS |
+| chop = 1, ord3 = 1 | 82.65 dB (ff_hot), 86 dB row missed | 88.18 dB on Y (ff_hot) | 171.0 uW (mod3_dc) | 0.080% (ss_cold, ff_hot) to 0.105% (tt) FS (mod3_dc) | 0.78 FS |
 
 Every mode's words read lowest for the 3 kHz tone, which the decimator's droop lowers by 6.4 dB
 (sinc3) or 8.5 dB (sinc4) while the first stage's white noise falls by only 3 to 4 dB over the band.
-The chopped cascade's words read 91.68 dB at 1 kHz and 83.80 dB at 3 kHz at tt (design notes 6.3).
+The usable inputs come from `make overload_model` on the release before this one (not rerun). With
+ord3 = 0 the cascade stage's OTA draws no current, so the base and chopped modes draw about 14 uW
+less than the cascade modes (design notes 7.7).
 
 ### 3.1 Chopped first integrator
 
@@ -198,30 +206,31 @@ kv_ota1 extracted; the model rows from the model with parameters from block runs
 |---|---|---|---|
 | Input-quad path, worst over 0.35 to 1.35 V, both states | <= 500 ohm | 443.6 ohm (ss_cold), 293.3 ohm (ss_hot) | switch_r, slow corners |
 | Output-quad path, worst over 0.35 to 1.35 V, both states | <= 1000 ohm | 889.6 ohm (ss_cold), 594.1 ohm (ss_hot) | switch_r, slow corners |
-| int1 settling with chop = 1, cycle 0 (straight) / cycle 1 (crossed) | <= 300 ns | 140.5 / 141.2 ns (ss_cold), 152.7 / 153.9 ns (ss_hot) | int1_step_chop |
+| int1 settling with chop = 1, cycle 1 (crossed), after the straight cycle 0 of int1_settling | <= 300 ns | 141.3 ns (ss_cold), 153.9 ns (ss_hot) | int1_step |
 | int1 phase margin with the quads crossed, differential / CMFB | >= 60 / 45 deg | 71.0 deg (ss_cold) / 84.4 deg (tt) | int1_loop_cross, all |
-| Chopped offset of int1, abs(mean) + 3 sigma, 30 seeds | <= 0.2 mV | 0.449 mV, missed (pending) | int1_offset, tt |
-| The two chop = 0 offsets of each seed agree | <= 1 uV | 0 uV in every seed | int1_offset, tt |
-| DC tracking at +half scale with chop = 1 | <= 1% FS | 0.064% | mod_chop_dc, tt |
-| Analog power with chop = 1 | <= 360 uW | 169.2 uW | mod_chop_dc, tt |
-| Model SNDR with chop = 1, on the reference decimator's words (model) | >= 80 dB | 80.78 dB (ff_hot) to 82.70 dB (ss_cold) | model, all |
-| Chopper lines: from the fall of p2d to the first line moving | >= 1 ns | 1.30 ns (ff_hot) | modectl, all |
-| Chopper lines: break before make, both directions | >= 0.5 ns | 1.26 ns (ff_hot) | modectl, all |
-| Chopper lines: from the last line settled to the rise of p1 | >= 0.5 ns | 1.72 ns (ff_hot) | modectl, all |
+| Chopped offset, charge balance over cycles 8 to 24, abs(mean) + 3 sigma, 30 seeds | <= 0.2 mV | 0.576 mV, missed (pending) | mod_offset, tt |
+| DC tracking at +half scale with chop = 1 | <= 1% FS | 0.083% | mod_chop_dc, tt |
+| Analog power with chop = 1 | <= 360 uW | 155.1 uW | mod_chop_dc, tt |
+| Model SNDR with chop = 1, on the reference decimator's words (model) | >= 80 dB | 81.35 dB (ff_hot) to 81.77 dB (tt) | model, all |
+| Chopper lines: from the fall of p2d to the first line moving | >= 1 ns | 1.27 ns (ff_hot) | modectl, all |
+| Chopper lines: break before make, both directions | >= 0.5 ns | 1.33 ns (ff_hot) | modectl, all |
+| Chopper lines: from the last line settled to the rise of p1 | >= 0.5 ns | 1.61 ns (ff_hot) | modectl, all |
 | Swaps out of order, latched bits moved outside reset, crossed cycles with chop = 0 | 0 | 0 | modectl, all |
 | Latched bits taken in reset after both pins changed | 2 | 2 | modectl, all |
 
-The model bench also prints, without rows, the bitstream SNDR with chop = 1 (82.60 dB at tt to
-83.19 dB at ss_cold, against 82.10 to 82.84 dB without chopping) and the base mode's SNDR on the
-decimator's words (79.05 dB at ff_hot to 80.57 dB at ss_cold). The words read lowest for the 3 kHz
+The model bench also prints, without rows, the bitstream SNDR with chop = 1 (82.30 dB at tt to
+83.46 dB at ss_hot, against 82.13 to 83.07 dB without chopping) and the base mode's SNDR on the
+decimator's words (79.46 dB at ff_hot to 80.26 dB at ss_cold). The words read lowest for the 3 kHz
 tone, which the sinc3 attenuates by about 6.4 dB before the noise folded from above the band is added.
-The chopper's residual at each corner without mismatch (model_offset deck) read -0.14 mV at ss_cold
-and within 0.03 mV elsewhere.
+The chopper's residual at each corner without mismatch (model_offset deck) read -0.12 mV at ss_cold
+and within 0.02 mV elsewhere.
 
-The chopped offset misses its bar. Over 30 seeds it reads a mean of 0.012 mV and a sigma of
-0.146 mV, against 1.98 mV (sigma 0.58 mV) with chop = 0 in the same runs. Halving the input quad's
-area left the spread unchanged, and sensitivity runs place the residual in the charge that
-kv_sc1's switches inject outside the chopper (design notes 5.3).
+The chopped offset misses its bar. mod_offset reads it from the first integrator's charge balance
+in the same samples as the base offset, with chop = 1 after a second reset. Over 30 seeds it reads a
+mean of -0.026 mV and a sigma of 0.18 mV, against 1.89 mV (sigma 0.59 mV) with chop = 0. The
+open-loop int1_offset bench of the release before read 0.449 mV. The charge that kv_sc1's p2 and p1
+gates leave on the summing node still reaches Cint1 outside the chopper (design notes 5.3, design
+review B1), and the sampling branch inside the chopper that removes it is not built yet.
 
 ### 3.2 Third-order cascade
 
@@ -235,26 +244,30 @@ figures are read through four cascaded 51-cycle boxcars over cycles 40 to 240.
 | row | limit | result | bench, corners |
 |---|---|---|---|
 | y3's step per volt of y2 (-b3 s 10 = -0.5) | -0.51 to -0.49 | -0.4996 (tt), -0.4995 to -0.4999 | int3_gain, all |
-| y3's step per sign of q1 (45 mV) / of q2 (-360 mV) | within 5% / 2% | 44.97 / -359.9 mV (tt), 44.94 to 45.02 / -359.7 to -360.3 mV | int3_gain, all |
+| y3's step per sign of q1 (45 mV) / of q2 (-360 mV) | within 5% / 2% | 44.98 / -359.9 mV (tt), 44.93 to 45.01 / -359.7 to -360.4 mV | int3_gain, all |
 | int3 phase margin, differential / CMFB | >= 60 / 45 deg | 74.1 deg (tt) / 56.3 deg (ss_cold) | int3_loop, all |
 | int2 phase margin with Cy3 on y2, differential / CMFB | >= 60 / 45 deg | 88.8 deg (ff_hot) / 73.8 deg (tt) | int2_loop_ord3, all |
-| Cy3's sampling phase p1y after p1 | >= 20 ns | 34.7 ns (ff_hot) to 65.9 ns (ss_cold) | clkgen, all |
-| p1 before p1y falls / p1y before p2 rises | >= 1.5 ns | 2.70 / 4.69 ns (ff_hot) | clkgen, all |
-| Second comparator's clock p1c behind p1 | <= 5 ns | 0.85 ns (ss_hot) | clkgen, all |
+| Cy3's sampling phase p1y after p1 | >= 20 ns | 34.7 ns (ff_hot) to 65.5 ns (ss_cold) | clkgen, all |
+| p1 before p1y falls / p1y before p2 rises | >= 1.5 ns | 2.93 / 4.73 ns (ff_hot) | clkgen, all |
+| Second comparator's clock p1c behind p1 | <= 5 ns | 0.84 ns (ss_hot) | clkgen, all |
 | Lines wrong in the cascade mode / in the base mode | 0 | 0 | clkgen, all |
 | Cy3's path in p1, R x C | <= 40 ns | 8.88 ns (ss_cold) | switch_r, slow corners |
-| DC tracking of Y at +half scale, chop = 1 | <= 1% FS | 0.098% (tt), 0.088 to 0.094% elsewhere | mod3_dc, all |
-| Analog power, chop = 1 | <= 360 uW | 170.6 uW | mod3_dc, tt |
-| DC tracking of Y at +half scale, chop = 0 | <= 1% FS | 0.0064% | mod_ord3_dc, tt |
-| Analog power, chop = 0 | <= 360 uW | 169.3 uW | mod_ord3_dc, tt |
-| Model SNDR on the words, chop = 1 (model) | >= 86 dB | 82.63 dB (ff_hot) to 85.45 dB (ss_cold), missed (pending) | model, all |
-| Model SNDR on the words, chop = 0 (model) | >= 80 dB | 79.29 dB (ff_hot) to 81.11 dB (ss_cold), missed at ff_hot and ss_hot (pending) | model, all |
-| Model against transistors, chop = 1, Y through the boxcars | <= 0.5% FS | 0.103% | agree3, tt |
+| DC tracking of Y at +half scale, chop = 1 | <= 1% FS | 0.105% (tt), 0.080 to 0.095% elsewhere | mod3_dc, all |
+| Analog power, chop = 1 | <= 360 uW | 171.0 uW | mod3_dc, tt |
+| int3's charge balance r over cycles 40 to 240, chop = 1 | within +-0.5 | -0.0009 (tt), 0.0018 (ss_cold) at most | mod3_dc, all |
+| DC tracking of Y at +half scale, chop = 0 | <= 1% FS | 0.0091% | mod_ord3_dc, tt |
+| Analog power, chop = 0 | <= 360 uW | 169.5 uW | mod_ord3_dc, tt |
+| int3's charge balance r, chop = 0 | within +-0.5 | 0.0015 | mod_ord3_dc, tt |
+| Model SNDR on the words, chop = 1 (model) | >= 86 dB | 82.65 dB (ff_hot) to 85.44 dB (ss_cold), missed (pending) | model, all |
+| Model SNDR on the words, chop = 0 (model) | >= 80 dB | 79.27 dB (ff_hot) to 81.13 dB (ss_cold), missed at ff_hot and ss_hot (pending) | model, all |
+| Model against transistors, chop = 1, Y through the boxcars | <= 0.5% FS | 0.085% (ff_hot) to 0.112% (tt) | mod3_dc, all |
 | Planted faults: Cy3 uncrossed / one delay of q2 dropped | caught | caught by int3_coefficient_y2 / dec_bench | faults |
 
-Both word rows are missed at the 3 kHz tone, where the sinc4 lowers the tone by 8.5 dB and the
-first stage's white noise by only about 3 dB. At 0.5, 1 and 2 kHz the chopped cascade's words read
-92.19, 91.68 and 88.74 dB at tt. Design notes 6.3 give three attempts in the model: halving the first
+The charge balance r is the only row that sees the second stage work, since the boxcars take q2's
+term out of Y. With m3 and m3b swapped in a copy of kv_mod it read 83.5 while Y's DC row passed
+(design notes 7.3). Both word rows are missed at the 3 kHz tone, where the sinc4 lowers the tone by
+8.5 dB and the first stage's white noise by only about 3 dB. At 0.5, 1 and 2 kHz the chopped
+cascade's words read 92.27, 91.65 and 88.61 dB at tt. Design notes 6.3 give three attempts in the model: halving the first
 stage's kT/C or OTA1's white noise gains about 1.3 dB each, both together reach 86.67 dB at tt but
 not at ff_hot, and a 3-tap droop compensator after the sinc4, which the specified decimator does not
 have, reaches 87.96 dB. In `make overload_tran3` (transistors, tt) the cascade ran 100 cycles at 0.95
@@ -267,14 +280,14 @@ scale.
 ranges allow, outside CI (configuration `review/crossings.toml`), and writes every printed figure to
 `build/crossings.md`. It then runs mod_dc at the crossing where int1_step settles slowest. The sf
 and fs crossings are at 1.7 V with typical passives. The table below gives the main figures. The
-rows of clkgen (with kv_modectl and the cascade stage on the phase lines), int3_loop,
-int2_loop_ord3 and comp (with its new lumped loads) come from this release (`make crossing_BENCH`,
-or `signoff sim review/crossings.toml comp` at the eight crossings, schematic). Those of ota1_ac,
-int1_step, int1_step_chop, int1_loop, int1_loop_cross, switch_r and modectl come from the release
-before the cascade, with kv_chop1 and kv_modectl in the circuit, and int2_loop's from the release
-before that. Their benches and cells did not change with the cascade, and they were not rerun. One figure misses its
-bar: p2's head start over p2d at ff, 1.9 V, -40 C with high passives, where the cascade stage's
-switches load p2 and p2b (`signoff/pending`).
+rows of clkgen (with kv_modectl and the cascade stage on the phase lines, and the longer p2d delay
+of this release) come from this release (`signoff sim review/crossings.toml clkgen` at each
+crossing, schematic), those of int3_loop, int2_loop_ord3 and comp from the release before it (the
+stage's power-down moved int3_loop's margins by under 0.1 deg at tt, ss_cold and ff_hot, and comp
+now stops after its decisions). Those of ota1_ac, int1_step (then with int1_step_chop beside it),
+int1_loop, int1_loop_cross, switch_r and modectl come from the release before the cascade, with
+kv_chop1 and kv_modectl in the circuit, and int2_loop's from the release before that. Their benches
+and cells did not change since, and they were not rerun. Every figure meets its bar.
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
@@ -291,20 +304,19 @@ switches load p2 and p2b (`signoff/pending`).
 | R x Cs1, p2 from vrefp / vrefn / p1, ns | <= 5 / 5 / 40 | 2.91 / 2.63 / 10.4 | 2.05 / 2.23 / 6.05 | 1.42 / 1.53 / 3.96 | 1.69 / 1.25 / 3.71 | 2.86 / 2.26 / 6.48 | 2.14 / 2.12 / 5.21 | 1.93 / 1.91 / 7.45 | 1.81 / 2.15 / 5.65 |
 | chopper paths, input / output quad, ohm | <= 500 / 1000 | 444 / 890 | 293 / 594 | 187 / 378 | 130 / 265 | 330 / 662 | 252 / 508 | 225 / 456 | 217 / 440 |
 | chopper lines: p2d margin / gaps / p1 margin, ns | >= 1 / 0.5 / 0.5 | 2.63 / 1.59 / 2.53 | 2.27 / 2.14 / 3.05 | 1.70 / 1.44 / 2.23 | 1.38 / 0.83 / 1.41 | 2.64 / 1.18 / 2.83 | 2.21 / 1.74 / 3.27 | 1.97 / 1.38 / 2.13 | 1.83 / 1.87 / 2.35 |
-| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 8.16 / 8.02 | 9.87 / 9.45 | 6.52 / 6.48 | 4.53 / 4.74 | 8.45 / 7.51 | 8.77 / 8.60 | 6.26 / 6.08 | 7.50 / 7.55 |
-| p1 / p2 falling ahead of p1d / p2d, ns | >= 1.5 | 3.63 / 3.44 | 3.67 / 3.79 | 2.31 / 2.55 | 1.78 / **1.41, missed** | 2.85 / 2.72 | 2.88 / 3.07 | 2.24 / 2.11 | 2.33 / 2.54 |
-| Cy3 sampling phase p1y: delay after p1 / p1 falling first / gap, ns | >= 20 / 1.5 / 1.5 | 54.2 / 4.40 / 7.50 | 36.8 / 4.44 / 9.34 | 30.8 / 2.91 / 6.05 | 45.9 / 2.42 / 3.95 | 44.0 / 3.79 / 7.77 | 38.3 / 3.90 / 8.21 | 39.9 / 2.82 / 5.60 | 36.9 / 3.26 / 7.00 |
-| second comparator's clock p1c behind p1, ns | <= 5 | 0.63 | 0.84 | 0.52 | 0.17 | 0.79 | 0.33 | 0.56 | 0.61 |
-| gate load on p2d, fF | <= 15 | 9.31 | 9.52 | 10.5 | 13.1 | 9.68 | 10.3 | 9.73 | 10.0 |
+| clock gaps p1-p2 / p2-p1, ns | >= 1.5 | 8.17 / 8.14 | 9.87 / 9.19 | 6.52 / 6.70 | 4.49 / 4.86 | 8.16 / 7.42 | 8.86 / 8.14 | 6.26 / 6.08 | 7.51 / 7.26 |
+| p1 / p2 falling ahead of p1d / p2d, ns | >= 1.5 | 3.56 / 4.77 | 3.68 / 5.01 | 2.32 / 3.70 | 1.79 / 2.35 | 2.82 / 4.08 | 2.88 / 4.53 | 2.24 / 3.12 | 2.33 / 3.80 |
+| Cy3 sampling phase p1y: delay after p1 / p1 falling first / gap, ns | >= 20 / 1.5 / 1.5 | 54.0 / 4.41 / 7.51 | 36.6 / 4.44 / 9.34 | 30.7 / 2.91 / 6.05 | 45.8 / 2.42 / 3.91 | 43.9 / 3.79 / 7.49 | 38.4 / 3.86 / 8.32 | 40.0 / 2.82 / 5.59 | 36.3 / 3.26 / 7.01 |
+| second comparator's clock p1c behind p1, ns | <= 5 | 0.34 | 0.84 | 0.64 | 0.26 | 0.29 | 0.28 | 0.76 | 0.85 |
+| gate load on p2d, fF | <= 15 | 9.24 | 9.70 | 10.5 | 10.6 | 9.56 | 10.1 | 9.73 | 9.95 |
 | comparator decision at 1 mV, ns | <= 20 | 1.59 | 1.36 | 0.95 | 0.90 | 1.14 | 1.03 | 1.42 | 1.26 |
 
 int1_step settles slowest at ff, 1.9 V, -40 C with high passives (142.0 ns, 144.3 ns crossed), where
 the chopper lines are also tightest, with 0.83 ns between the two pairs against the 0.5 ns bar.
 mod_dc at that crossing, under Gear's method, tracked the +half-scale input to 0.034% of full scale
 at 162.0 uW (design notes 2.5, before kv_chop1 and kv_modectl joined the circuit; not rerun). The
-thinnest other figures are p2's head start over p2d (1.41 ns, which misses the 1.5 ns bar) and the CMFB
-margins of int2 (54.5 deg, release before) and int3 (54.1 deg) against 45 deg, all at that
-crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
+thinnest other figures are p1's head start over p1d (1.79 ns) and the CMFB margins of int2
+(54.5 deg) and int3 (54.1 deg) against 45 deg, all at that crossing, and the gain over the swing at the hot crossings (63.5 dB against 60 dB). The modectl crossings gave exact counts everywhere (no swap out of order, no
 latched bit moved outside reset).
 
 ## 5. Layout
@@ -349,19 +361,46 @@ Other targets run what CI does not, and record it.
 
 ## 7. Run time
 
-The architecture allows a whole-modulator transient 3 minutes on one thread, and CI aims at 30
-minutes on eight cores. Neither is met. In the CI run of section 2, from the deck's writing to the
-end of its log, mod_dc took 386 to 434 s, mod_neg 421 s, mod_chop_dc 503 s, mod_ord3_dc 522 s,
-mod3_dc 521 to 565 s and the 30 mod_offset seeds 406 to 559 s, with eight runs sharing this
-machine's 8 cores. The agreement benches, which run one more modulator transient beside their
-block runs, took 461 to 545 s a corner (agree) and 554 s (agree3), the model bench 175 to 246 s,
-and each of the 30 int1_offset samples (three transients of the first integrator) 156 to 171 s.
-The specification's checks took 63.1 minutes and the six planted faults 10.9 minutes, and the
-whole of CI took 75 minutes 19 seconds on a clean clone with an empty HOME (78 min 33 s in a first
-run at commit 78f0f70, which differed in the decimator's cascade cases and the mode control
-bench's load). The release before the cascade took 56 min 31 s, and the one before the chopper
-28 min 38 s to 33 min 1 s. The cascade's cells, held in reset, add about 40% to every base
-transient (design notes 6.1).
+CI aims at 30 minutes on eight cores, about 14,400 CPU-seconds in all. The CI run of section 2
+(`.ci/run` on a clean clone of commit 1a065ae with an empty HOME, on this machine's 8 cores) took
+36 min 50 s: 76 s of set-up and tests (virtual environment, gm/ID tables, pytest, kv_ota1 drawn),
+about 35 s for kv_ota1's configuration, 29 min 3 s for the specification's checks of kurvane and
+5 min 56 s for its six planted faults. The aim is missed by about 7 minutes. The table gives the
+CPU-seconds of every process that worked in the clone, by run folder, as `scripts/cpu_time.py`
+sampled them from /proc once a second while CI ran (`cpu_time.py watch`, then `cpu_time.py table`).
+A process that lived under a second is not counted, so the decimator's Icarus runs read zero. A
+fault's line holds all of its corners.
+
+| bench | runs | CPU-s a run | CPU-s |
+|---|---|---|---|
+| mod_offset (30 seeds, chop = 0 and chop = 1 in each) | 30 | 128 to 169 | 4322 |
+| mod3_dc (transient and the model's block runs) | 4 | 587 to 641 | 2478 |
+| mod_dc (transient and the model's block runs) | 4 | 526 to 623 | 2256 |
+| model | 4 | 210 to 238 | 883 |
+| int1_step | 2 | 266 to 269 | 535 |
+| mod_neg, mod_chop_dc, mod_ord3_dc | 3 | 413 to 480 | 1311 |
+| dec_flow (stock OpenROAD flow) | 1 | 394 | 394 |
+| clkgen | 4 | 67 to 75 | 286 |
+| int3_gain | 4 | 42 to 55 | 188 |
+| modectl, ota1_ac, int1_loop, int1_loop_cross, int2_loop_ord3, comp, int3_loop, int2_loop, switch_r | 34 | 12 to 33 | 710 |
+| kv_ota1's configuration (ota1_ac at four corners, DRC, LVS, extraction, its fault) | 7 | 0 to 21 | 83 |
+| fault_circuit_model (model bench at four corners) | 1 | 785 | 785 |
+| fault_cascade, fault_circuit, fault_chopper (int3_gain, ota1_ac, switch_r at their corners) | 3 | 40 to 194 | 303 |
+| set-up and pytest (gm/ID sweeps, tests) | | | 118 |
+| total | | | 14652 |
+
+The specification's checks kept the eight cores busy (about 13,400 CPU-seconds in 29 minutes), so
+their time follows the CPU total. The fault stage lasts as long as its longest fault,
+fault_circuit_model, whose four model runs go one after another at about 85 s each with the block
+decks three at a time. The release before took 85 min 25 s for 34,170 CPU-seconds. This release
+reads the offset from the first integrator's charge balance over 16 cycles (mod_offset from 16,398
+to 4,322 CPU-seconds, int1_offset's 5,205 gone), runs one modulator transient a corner with the
+model's agreement beside it (agree and agree3 gone), stops the comparator bench after its
+decisions, reads the straight and crossed steps from one int1_step run, runs the model's block decks
+three at a time, and switches device bypass on for the five DC runs (17 to 27% off each, design
+notes 7.6). The largest items left are the 60 offset transients, which keep the default integration
+because bypass moved their charge balance by 30 to 60 uV, and the eleven long DC transients.
+`signoff/pending` lists the overrun (ci_run_time).
 
 The modulator benches keep Gear's method. The trapezoidal rule damped by xmu halved the time of a
 mod_dc run at tt, but the comparator's SR latch lost its state at every damping tried, as the table
@@ -375,11 +414,11 @@ below shows (design notes 2.5, runs through `signoff sim` at tt, side by side on
 | trapezoidal, xmu = 0.3 | 38872 / 11811 | 130 s | failed in cycle 92 | 13 cycles |
 | trapezoidal, xmu = 0.2 | 39660 / 13933 | 137 s | failed in cycle 40 | 59 cycles |
 
-At xmu = 0.4, 26 of the 30 mod_offset seeds and the agreement bench at ss_cold, ss_hot and ff_hot
-failed on such a bit, and the comparator bench ran 9% slower for the same figures. mod_dc at the
-crossing ff, 1.9 V, -40 C with high passives, under Gear, read 0.034% FS at 162.0 uW. The offset
-bench of the chopped mode also keeps Gear's method, since the damped rule lost a latch of kv_modectl
-in one seed (design notes 5.2). `signoff/pending` lists the overrun.
+At xmu = 0.4, 26 of the 30 mod_offset seeds (then 264-cycle runs) and the agreement bench of that
+release at ss_cold, ss_hot and ff_hot failed on such a bit, and the comparator bench ran 9% slower
+for the same figures. mod_dc at the crossing ff, 1.9 V, -40 C with high passives, under Gear, read
+0.034% FS at 162.0 uW. The chopped offset runs also keep Gear's method, since the damped rule lost a
+latch of kv_modectl in one seed of the open-loop offset bench of that release (design notes 5.2).
 
 ## 8. Review runs
 
@@ -412,7 +451,7 @@ model folds (design notes 4).
 | layout/ | the gdstk script that draws kv_ota1 |
 | benches/ | ngspice testbenches and their shared pieces |
 | kurvane/ | measurement code (bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader), the modulator model and its benches |
-| scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table, the decimator's cases and flow, the datasheet tables |
+| scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table, the decimator's cases and flow, the datasheet tables, the CPU table of a sign-off run |
 | rtl/ | the decimator, kv_sinc3.sv (sinc3, and sinc4 of the cascade's Y) |
 | flow/ | the decimator's configuration and constraints for the stock OpenROAD flow |
 | review/ | configurations outside CI: corner crossings, power by block, model sweeps |
