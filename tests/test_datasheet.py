@@ -75,4 +75,4 @@ def test_power_remainder_is_the_total_less_the_blocks(tmp_path):
                    + "power_uw = 152.0\n")
     rows = dict(datasheet.power_blocks(log))
     assert rows["remainder: iref, drawn from vdd by the testbench"] == "20"
-    assert rows["total, supply and references"] == "150.5"
+    assert rows["total, supply and references"] == "152"
