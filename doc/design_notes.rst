@@ -984,3 +984,27 @@ figure is from the schematic. Unless a note names another run, it comes from
    would take the clock bench from about 1 to 7.6 minutes a corner, so the bench keeps its step, and
    the 1.48 ns edge time that several rows quote is the bench's reading, about three times the edge
    that the fine step shows.
+
+7.9 Two runs read on their waveforms
+   The mod_dc run at tt of the CI run at 1a065ae (base mode, schematic with kv_ota1 extracted) was
+   read on the held stage. With the OTA's bias off, y3's common mode moves between 0.79 and 0.89 V
+   within a cycle and its difference between -37 and +10 mV at the switch edges, from cycle 0 to
+   cycle 240, while the reset gates short the pair. The second comparator's clock is stopped and
+   dout2 stays at 0 V, so neither reaches the loop, and Cy3's switches stay open on y2.
+
+   The chop = 1 run of mod_offset's seed 1 in the same CI run was read where the charge balance
+   reads it, 5 ns before p1 falls. At zero input the bits alternate, so y1 sits near zero at the
+   end of every even cycle: -0.98, -0.54, -0.09 and +0.33 mV at cycles 0, 8, 16 and 24, while x1
+   moves from -0.551 to -0.538 mV between cycles 8 and 24 and the summing nodes' common mode sits
+   at 0.853 V. The drift of d over the window is what the measure turns into the 0.27 mV of that
+   seed.
+
+7.10 A meter of its own on kv_modectl
+   The power-by-block deck (``make power_blocks``, scripts/power_deck.py) had lost its ord3 pin
+   when the cascade joined kv_mod, and it now sets ord3 and the run length. On a fresh clone it then
+   ran at tt and gave 153.9 uW in all, 0.42 uW for the held kv_int3. Its meters group every
+   instance whose name starts with XMo with the output buffers, so kv_modectl (XMODE) shares their
+   meter. A meter of its own for XMODE stopped the same run at 1.19 us, during the supply ramp,
+   with "Timestep too small", although it adds only a 0 V source in series with that cell's vdd.
+   That was not followed further. The meter stays shared, and the datasheet's table names both
+   cells on that line.

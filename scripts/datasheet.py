@@ -199,10 +199,9 @@ def power_blocks(path):
     names = {"xbias": "kv_bias (with the vcm divider on the references)",
              "xclk": "kv_clkgen", "xint1": "kv_int1 (OTA1, switches, DAC charge)",
              "xint2": "kv_int2 (OTA2, switches, DAC charge)", "xcomp": "kv_comp",
-             "xdac": "kv_dacdrv", "xmode": "kv_modectl",
-             "xint3": "kv_int3 (held in reset, its OTA's bias off)",
+             "xdac": "kv_dacdrv", "xint3": "kv_int3 (held in reset, its OTA's bias off)",
              "xcomp2": "second kv_comp (clock stopped)", "xdac2": "second kv_dacdrv",
-             "xmo": "output buffers"}
+             "xmo": "kv_modectl and the output buffers"}
     rows = []
     for key, label in names.items():
         value = printed_figure(path, f"power_{key}_uw")

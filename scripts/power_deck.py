@@ -12,7 +12,6 @@ deck can print the mean power of each block over cycles 40 to 240. The rest
 is benches/mod_tb.inc at the +half-scale input, unchanged.
 """
 import re
-import re
 import sys
 from pathlib import Path
 
@@ -22,9 +21,10 @@ BUFFER_GROUP = "xmo"
 
 
 def group_of(instance):
-    """Output buffer transistors share one meter; every other instance has its own."""
+    """Output buffer transistors share one meter, and so does XMODE, whose name starts
+    the same way; every other instance has its own."""
     name = instance.lower()
-    return BUFFER_GROUP if re.fullmatch(rf"{BUFFER_GROUP}\d+", name) else name
+    return BUFFER_GROUP if name.startswith(BUFFER_GROUP) else name
 
 
 def split_top(text):

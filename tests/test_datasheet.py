@@ -69,8 +69,8 @@ def test_power_table_needs_every_block(tmp_path):
 
 def test_power_remainder_is_the_total_less_the_blocks(tmp_path):
     log = tmp_path / "run.log"
-    values = dict(xbias=40, xclk=4, xint1=70, xint2=14, xcomp=1, xdac=1, xmode=0.5, xint3=0.25,
-                  xcomp2=0.25, xdac2=0.5, xmo=0.5)
+    values = dict(xbias=40, xclk=4, xint1=70, xint2=14, xcomp=1, xdac=1, xint3=0.25, xcomp2=0.25,
+                  xdac2=0.5, xmo=1)
     log.write_text("".join(f"power_{key}_uw = {value}\n" for key, value in values.items())
                    + "power_uw = 152.0\n")
     rows = dict(datasheet.power_blocks(log))
