@@ -258,7 +258,7 @@ cycles plus third-order shaped noise, and filters it with a sinc4 (section 10). 
 own phase p1y, which rises 34.7 ns (ff_hot) to 65.9 ns (ss_cold) after p1, once comp1 has decided
 on y2, and falls with p1d. With ord3 = 0, m3b holds kv_int3 in reset, keeps Cy3's switches open and
 stops the second comparator's clock, so y2 sees only their junctions, and it opens the bias lines
-of the stage's OTA, so the stage draws no current.
+of the stage's OTA, so the stage draws no bias current (0.42 uW of switching charge at tt, section 4).
 
 The table below gives the cascade's own rows, each with its source and run.
 
