@@ -424,8 +424,10 @@ latch of kv_modectl in one seed of the open-loop offset bench of that release (d
 
 These runs answer the design review and are not rows of the specification. The kv_ota1 in them is
 the extracted one. They ran on the release before the chopper quads joined kv_int1 and were not
-rerun, except those marked as this release and switch_r, whose figures at both slow corners are
-unchanged in the CI run of section 2 but for the p1 path of Cs1 (15.0 and 8.01 ns).
+rerun, except those marked as the cascade's release (the release before this one, whose blocks
+differ from this one's in the idle stage's bias switches and the p2d delay) and switch_r, whose
+figures at both slow corners are unchanged in the CI run of section 2 but for the p1 path of Cs1
+(15.0 and 8.01 ns). None of them was rerun on this release.
 
 | run | figure | result |
 |---|---|---|
@@ -434,10 +436,10 @@ unchanged in the CI run of section 2 but for the p1 path of Cs1 (15.0 and 8.01 n
 | ota1_noise at ff_hot | the same | 9.1e-11 / 1.1e-12 V^2 |
 | switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.66 / 3.29 / 14.7 ns |
 | switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
-| `make overload_model` (model, tt, this release) | largest DC input with the states bounded / within the measured OTA swing, base / chop = 1 / ord3 = 1 / both | 0.90 / 0.79, 0.90 / 0.78, 0.85 / 0.79, 0.85 / 0.78 of full scale |
+| `make overload_model` (model, tt, cascade's release) | largest DC input with the states bounded / within the measured OTA swing, base / chop = 1 / ord3 = 1 / both | 0.90 / 0.79, 0.90 / 0.78, 0.85 / 0.79, 0.85 / 0.78 of full scale |
 | `make overload_tran` (transistors, tt) | error over cycles 40 to 240 after 100 cycles at 0.95 FS and an 8-cycle rst | 0.0049% FS |
-| `make overload_tran3` (transistors, tt, ord3 = 1, this release) | the same on Y through the four boxcars; y3 during the overload | 0.0061% FS; y3 down to -1.55 V |
-| `make sndr_plot` (model, tt and ff_hot, this release) | peak SNDR of the bitstream, 1 kHz tone, chop = 0 / chop = 1; peak word SNDR of the chopped cascade | tt: 82.1 / 83.1 dB, 95.7 dB; ff_hot: 82.6 / 83.1 dB, 94.5 dB |
+| `make overload_tran3` (transistors, tt, ord3 = 1, cascade's release) | the same on Y through the four boxcars; y3 during the overload | 0.0061% FS; y3 down to -1.55 V |
+| `make sndr_plot` (model, tt and ff_hot, cascade's release) | peak SNDR of the bitstream, 1 kHz tone, chop = 0 / chop = 1; peak word SNDR of the chopped cascade | tt: 82.1 / 83.1 dB, 95.7 dB; ff_hot: 82.6 / 83.1 dB, 94.5 dB |
 
 The noise figures are estimates from .noise on the OTA held in the integrating phase. ngspice has no
 periodic noise analysis, and the white part is the in-band density, not the sampled noise that the
