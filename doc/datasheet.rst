@@ -112,7 +112,8 @@ compensation filter, the drawn kv_sc1 and kv_chop1).
 The model's bitstream spectrum at -6 dBFS at ff_hot, the corner where the chopped cascade's words
 read lowest, for the tone that reads lowest there, and its bitstream SNDR against input amplitude at
 tt and ff_hot, in the base mode and with chop = 1 (dashed), are shown below. Both come from the
-model with parameters from block simulations at those corners (``make sndr_plot``). Section 9 gives
+model with parameters from block simulations at those corners (``make sndr_plot``, run on the
+release before this one and not rerun). Section 9 gives
 the words of every mode.
 
 .. image:: model_spectrum.png
@@ -179,7 +180,7 @@ listed below with their main figures. The SNDR is that of the reference decimato
 -6 dBFS tone, the worst of 0.5, 1, 2 and 3 kHz at the worst corner (model with parameters from block
 simulations at each corner, model bench). The power and the DC tracking come from the transistor
 runs at tt (schematic, kv_ota1 extracted), all from the sign-off run of section 4. The usable range
-comes from ``make overload_model`` at tt (model) and is the DC input below which every state stays
+comes from ``make overload_model`` at tt (model, run on the release before this one) and is the DC input below which every state stays
 within the swing over which the OTA gains were measured.
 
 ======================  ============  ============  ============  ==================================
@@ -203,7 +204,7 @@ The cascade's stream Y carries the first stage's bit delayed by one cycle, plus 
 of the second stage's bit, whose mean over the four boxcars is zero, so its offset is that of the
 first stage, which is the same circuit in both orders. It was not run on its own. The SNDR of every
 mode against amplitude and the chopped cascade's word spectrum at ff_hot, its worst corner, are
-shown below (model, ``make sndr_plot``). The 3 kHz tone reads 8.5 dB low in the words, where the
+shown below (model, ``make sndr_plot`` on the release before this one). The 3 kHz tone reads 8.5 dB low in the words, where the
 sinc4 droops, while the first stage's white noise falls by only about 3 dB over the band, so the
 3 kHz tone sets every mode's worst figure.
 
