@@ -135,8 +135,8 @@ feed-forward path through the integrating capacitors.
 ---------------------------
 
 A second-order loop with a 1-bit quantizer overloads for DC inputs near full scale. The table below
-gives the model's limits at tt in each mode (``make overload_model`` on the release before this one, model with parameters from the
-tt block runs, schematic cells and kv_ota1 extracted). The usable range keeps every integrator
+gives the model's limits at tt in each mode (``make overload_model`` on the release before this
+one, model with parameters from the tt block runs, schematic cells and kv_ota1 extracted). The usable range keeps every integrator
 output within the swing over which the OTA gains were measured. The cascade's second stage runs
 away a little below the first stage's limit, so the cascade modes have their own range.
 
