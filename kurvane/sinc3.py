@@ -16,6 +16,12 @@ CASCADE_SHIFT      = 7      # sinc4 gain 2^28 down to the base mode's 2^21
 CASCADE_LATENCY    = 4      # clock edges from a sample of Y to the edge that loads its last word
 CASCADE_FULL_SCALE = DECIMATION ** 4 >> CASCADE_SHIFT
 
+# Droop compensation of the cascade words, in eighths:
+# w[k] = (x[k] + x[k-4]) / 8 - (x[k-1] + x[k-3]) / 2 + 7 x[k-2] / 4
+DROOP_TAPS  = (1, -4, 14, -4, 1)
+DROOP_SHIFT = 3
+DROOP_DELAY = 2      # words
+
 Cycle = namedtuple("Cycle", "reset bit bit2 ord3")
 
 
@@ -92,8 +98,8 @@ def cascade_samples(bits, bits2):
     return samples
 
 
-def cascade_outputs(cycles):
-    """Unclamped results of kv_sinc3 with ord3 = 1 as (cycle, value), one for each strobe.
+def sinc4_outputs(cycles):
+    """Shifted sinc4 results of kv_sinc3 with ord3 = 1 as (cycle, value), one for each strobe.
 
     cycles holds (reset, bit, bit2) for each rising clock edge, bit from dout
     (q1) and bit2 from dout2 (q2), 1 meaning +1. The sinc4 result is shifted
@@ -134,6 +140,39 @@ def cascade_outputs(cycles):
     return results
 
 
+def droop_filter(values):
+    """The droop compensation over the sinc4 results of one run from reset.
+
+    The history before the run is zero, and the sum in eighths is shifted
+    right by DROOP_SHIFT, which rounds toward minus infinity.
+    """
+    history = [0] * (len(DROOP_TAPS) - 1)
+    filtered = []
+    for value in values:
+        window = [value] + history
+        filtered.append(sum(tap * item for tap, item in zip(DROOP_TAPS, window)) >> DROOP_SHIFT)
+        history = window[:-1]
+    return filtered
+
+
+def cascade_outputs(cycles):
+    """Unclamped words of kv_sinc3 with ord3 = 1 as (cycle, value), one for each strobe.
+
+    The sinc4 results of sinc4_outputs go through droop_filter, whose history
+    every reset clears, so the words keep their strobes and lag by DROOP_DELAY.
+    """
+    cycles = list(cycles)
+    if not cycles or not cycles[0][0]:
+        raise CaseError("a stream must start with reset asserted")
+
+    results = []
+    for start, end in runs(cycles):
+        outputs = sinc4_outputs(cycles[start:end])
+        filtered = droop_filter([value for _, value in outputs])
+        results += [(start + cycle, value) for (cycle, _), value in zip(outputs, filtered)]
+    return results
+
+
 def decimate_cascade(cycles):
     """Strobed words of kv_sinc3 with ord3 = 1 as (cycle, word), clamped to 22 bits."""
     return [(cycle, saturate(value)) for cycle, value in cascade_outputs(cycles)]
@@ -152,6 +191,13 @@ def weights(order=3):
 
 
 # ---- streams of both modes -----------------------------------------------
+
+def runs(cycles):
+    """(start, end) of each run of a stream, from its first reset cycle to the next run's."""
+    starts = [cycle for cycle, item in enumerate(cycles)
+              if item[0] and (cycle == 0 or not cycles[cycle - 1][0])]
+    return list(zip(starts, starts[1:] + [len(cycles)]))
+
 
 def as_cycle(item):
     """A Cycle from (reset, bit) or from (reset, bit, bit2, ord3)."""
@@ -172,10 +218,8 @@ def stream_outputs(cycles):
     if not cycles or not cycles[0].reset:
         raise CaseError("a stream must start with reset asserted")
 
-    starts = [cycle for cycle, item in enumerate(cycles)
-              if item.reset and (cycle == 0 or not cycles[cycle - 1].reset)]
     results = []
-    for start, end in zip(starts, starts[1:] + [len(cycles)]):
+    for start, end in runs(cycles):
         segment = cycles[start:end]
         cascade = [item.ord3 for item in segment if item.reset][-1]
         if cascade:

@@ -121,8 +121,10 @@ def cases():
 
     # Constant q1 with q2 alternating gives Y = +-33, the largest samples,
     # while the words still reach full scale. Constant q2 leaves Y = q1
-    # delayed. Runs of five words or more reach +-2^21 and the clamp.
-    window = 5 * DECIMATION
+    # delayed. The droop filter settles four words after the sinc4, so runs
+    # of nine words or more reach +-2^21 and the clamp, and shorter ones its
+    # overshoot.
+    window = 9 * DECIMATION
     noise = np.random.default_rng(3)
     yield "dec_cascade_runs", ["runs of constant bits in q1, in q2 and in both, ord3 = 1"], \
         cascade_reset() \

@@ -68,15 +68,15 @@ def test_sinc4_weights():
     assert sinc3.CASCADE_FULL_SCALE == sinc3.FULL_SCALE == 2 ** 21
 
 
-def test_first_words_by_hand():
+def test_first_sinc4_results_by_hand():
     # From reset with q1 = q2 = +1, Y = -8, 9, then 1: the fourth integrator
     # holds C(m, 4) for a unit input over m edges, and the first strobe reads
     # it after 127 edges. With every bit 0 the result is negated, and the
     # shift rounds it down, away from zero.
     first = comb(127, 4) - 9 * comb(126, 3) + 8 * comb(125, 3)
     assert first == 9947125
-    ones = values(sinc3.cascade_outputs(RESET + constant(6 * DECIMATION, 1, 1)))
-    zeros = values(sinc3.cascade_outputs(RESET + constant(6 * DECIMATION, 0, 0)))
+    ones = values(sinc3.sinc4_outputs(RESET + constant(6 * DECIMATION, 1, 1)))
+    zeros = values(sinc3.sinc4_outputs(RESET + constant(6 * DECIMATION, 0, 0)))
     assert ones[0] == first // 128 == 77711
     assert zeros[0] == -first // 128 == -77712
     assert ones[4:] == [2 ** 21] * 2 and zeros[4:] == [-2 ** 21] * 2
@@ -88,40 +88,48 @@ def test_first_words_by_hand():
 
 
 def test_full_scale_with_the_largest_samples():
-    alternating = [(False, 1, index % 2) for index in range(8 * DECIMATION)]
+    # the sinc4 settles at the fifth word and the droop filter at the ninth
+    alternating = [(False, 1, index % 2) for index in range(12 * DECIMATION)]
+    assert values(sinc3.sinc4_outputs(RESET + alternating))[4:] == [2 ** 21] * 8
     raw = values(sinc3.cascade_outputs(RESET + alternating))
-    assert raw[4:] == [2 ** 21] * 4
-    assert values(sinc3.decimate_cascade(RESET + alternating))[4:] == [WORD_MAX] * 4
-    negative = [(False, 0, index % 2) for index in range(8 * DECIMATION)]
-    assert values(sinc3.decimate_cascade(RESET + negative))[4:] == [WORD_MIN] * 4
+    assert raw[8:] == [2 ** 21] * 4
+    assert values(sinc3.decimate_cascade(RESET + alternating))[8:] == [WORD_MAX] * 4
+    negative = [(False, 0, index % 2) for index in range(12 * DECIMATION)]
+    assert values(sinc3.decimate_cascade(RESET + negative))[8:] == [WORD_MIN] * 4
 
 
 def test_cascade_matches_convolution():
-    """The recursive form against the sinc4 convolution of Y, across a reset."""
+    """The recursive form against the sinc4 convolution of Y and the droop
+    filter's convolution of its results, across a reset."""
     generator = random.Random(5)
     first, second = random_stream(generator, 1500), random_stream(generator, 1100)
     cycles = RESET + first + [(True, 0, 0)] * 3 + second
     taps = sinc3.weights(4)
 
-    expected = []
+    expected, words = [], []
     for start, segment in [(4, first), (4 + 1500 + 3, second)]:
         samples = sinc3.cascade_samples([bit for _, bit, _ in segment], [bit2 for _, _, bit2 in segment])
+        results = []
         for strobe in range(DECIMATION - 1, len(segment), DECIMATION):
             newest = strobe - sinc3.CASCADE_LATENCY
             total = sum(tap * samples[newest - index] for index, tap in enumerate(taps) if newest >= index)
             expected.append((start + strobe, total >> sinc3.CASCADE_SHIFT))
+            results.append(total >> sinc3.CASCADE_SHIFT)
+        filtered = np.convolve(results, [1, -4, 14, -4, 1])[:len(results)]
+        words += [(cycle, int(value) >> 3) for (cycle, _), value in zip(expected[-len(results):], filtered)]
 
-    assert sinc3.cascade_outputs(cycles) == expected
+    assert sinc3.sinc4_outputs(cycles) == expected
+    assert sinc3.cascade_outputs(cycles) == words
     assert len(expected) == 1500 // DECIMATION + 1100 // DECIMATION
 
 
-def known_answer_misses(cascade_outputs):
-    """Hand-computed answers that an implementation of the cascade mode gets wrong."""
+def known_answer_misses(sinc4_outputs):
+    """Hand-computed answers that an implementation of the cascade's sinc4 gets wrong."""
     misses = []
     first = comb(127, 4) - 9 * comb(126, 3) + 8 * comb(125, 3)
-    ones = values(cascade_outputs(RESET + constant(6 * DECIMATION, 1, 1)))
-    zeros = values(cascade_outputs(RESET + constant(6 * DECIMATION, 0, 0)))
-    alternating = values(cascade_outputs(RESET + [(False, 1, index % 2) for index in range(6 * DECIMATION)]))
+    ones = values(sinc4_outputs(RESET + constant(6 * DECIMATION, 1, 1)))
+    zeros = values(sinc4_outputs(RESET + constant(6 * DECIMATION, 0, 0)))
+    alternating = values(sinc4_outputs(RESET + [(False, 1, index % 2) for index in range(6 * DECIMATION)]))
     if ones[0] != first >> 7 or ones[3:] != [2 ** 21] * 3:
         misses.append("ones")
     if zeros[0] != -first >> 7 or zeros[4:] != [-2 ** 21] * 2:
@@ -141,7 +149,7 @@ def mutant(old, new):
 
 
 def test_reference_known_answers():
-    assert known_answer_misses(sinc3.cascade_outputs) == []
+    assert known_answer_misses(sinc3.sinc4_outputs) == []
 
 
 @pytest.mark.parametrize("old, new", [
@@ -155,7 +163,59 @@ def test_reference_known_answers():
         "wrong_delay"])
 def test_known_answers_catch_slips(old, new):
     module = mutant(old, new)
-    assert known_answer_misses(module["cascade_outputs"])
+    assert known_answer_misses(module["sinc4_outputs"])
+
+
+# ---- droop filter ----------------------------------------------------------------
+
+def droop_misses(droop_filter, decimate_cascade):
+    """Known answers of the droop filter that an implementation gets wrong."""
+    misses = []
+    if droop_filter([8, 0, 0, 0, 0, 0]) != [1, -4, 14, -4, 1, 0]:
+        misses.append("impulse")
+    if droop_filter([2 ** 21] * 8)[4:] != [2 ** 21] * 4 or droop_filter([-12345] * 8)[4:] != [-12345] * 4:
+        misses.append("unity at DC")
+
+    # 4 kHz is half the word rate, where the taps add up to 24 / 8
+    nyquist = droop_filter([(-1) ** index * 2 ** 18 for index in range(8)])
+    if nyquist[4:] != [(-1) ** index * 3 * 2 ** 18 for index in range(4, 8)]:
+        misses.append("gain of 3 at 4 kHz")
+
+    # from reset into +-full scale the fifth word overshoots by 5.8% and clamps
+    ones = values(decimate_cascade(RESET + constant(10 * DECIMATION, 1, 1)))
+    zeros = values(decimate_cascade(RESET + constant(10 * DECIMATION, 0, 0)))
+    if ones[3:6] != [991137, WORD_MAX, 2009688] or zeros[4] != WORD_MIN:
+        misses.append("saturation at 22 bits")
+    return misses
+
+
+def test_droop_filter_known_answers():
+    assert droop_misses(sinc3.droop_filter, sinc3.decimate_cascade) == []
+
+
+def test_droop_filter_first_words_by_hand():
+    # sinc4 results 77711, 1010304, 2000367 from reset with both bits at 1
+    ones = values(sinc3.cascade_outputs(RESET + constant(10 * DECIMATION, 1, 1)))
+    assert ones[:3] == [77711 // 8, (1010304 - 4 * 77711) // 8, (2000367 - 4 * 1010304 + 14 * 77711) // 8]
+    assert ones[:3] == [9713, 87432, -119112]
+    assert ones[3:5] == [(2 ** 21 - 4 * (2000367 + 77711) + 14 * 1010304) // 8,
+                         (2 ** 21 + 77711 - 4 * (2 ** 21 + 1010304) + 14 * 2000367) // 8]
+    assert ones[3:8] == [991137, 2218772, 2009688, 2085053, 2 ** 21]
+    assert ones[8:] == [2 ** 21] * 2
+
+
+@pytest.mark.parametrize("old, new", [
+    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (-1, -4, 14, -4, 1)"),
+    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (1, 4, 14, -4, 1)"),
+    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (1, -4, -14, -4, 1)"),
+    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (1, -4, 14, -4)"),
+    ("DROOP_SHIFT = 3", "DROOP_SHIFT = 2"),
+    ("history = window[:-1]", "history = window[1:]"),
+    ("saturate(value)) for cycle, value in cascade_outputs", "value) for cycle, value in cascade_outputs"),
+], ids=["outer_sign", "inner_sign", "centre_sign", "dropped_tap", "shift", "history_order", "no_clamp"])
+def test_droop_known_answers_catch_slips(old, new):
+    module = mutant(old, new)
+    assert droop_misses(module["droop_filter"], module["decimate_cascade"])
 
 
 # ---- both modes in one stream ------------------------------------------------
@@ -227,7 +287,11 @@ def test_first_stage_is_the_base_loop():
 
 
 def test_ideal_cascade_words_beat_the_base_words():
-    """sinc4 words of the ideal cascade at -6 dBFS, 1 kHz, 2^15 cycles."""
+    """Compensated words of the ideal cascade at -6 dBFS, 1 kHz, 2^15 cycles.
+
+    The droop filter's gain of 3 near 4 kHz lifts the folded shaped noise,
+    so they read about 103 dB against 111 dB through the sinc4 alone.
+    """
     count, settle = 2 ** 15, 1024
     tone = coherent_tone(1e3, count)
     first, second = modulate3(0.5 * FULL_SCALE * np.sin(2 * np.pi * tone / FCLK * np.arange(count + settle)))
@@ -235,7 +299,7 @@ def test_ideal_cascade_words_beat_the_base_words():
     cascade = np.array(values(sinc3.cascade_outputs(cycles)), float)[-(count // DECIMATION):]
     base = np.array(values(sinc3.comb_outputs([item[:2] for item in cycles])), float)[-(count // DECIMATION):]
     word_rate = FCLK / DECIMATION
-    assert measure.sndr_db(cascade, word_rate, tone) > 105
+    assert 100 < measure.sndr_db(cascade, word_rate, tone) < 106
     assert measure.sndr_db(base, word_rate, tone) < 92
 
 
@@ -248,7 +312,7 @@ def test_cascade_bench_on_the_rtl(tmp_path):
     result, figures = command("bench", "tests/cases/dec_cascade_runs.txt", "tests/cases/dec_cascade_reset.txt",
                               "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert figures == {"errors": 0, "words": 39 + 45}
+    assert figures == {"errors": 0, "words": 67 + 45}
 
 
 def test_reset_test_in_both_modes(tmp_path):

@@ -302,23 +302,27 @@ def test_cascade_output_matches_the_reference_decimator():
     assert set(np.unique(stream[2:])) <= set(range(-33, 34, 2))
 
 
-def test_cascade_words_match_a_private_sinc4():
-    # the reference shifts by 7 bits, rounding down, so the words agree to 2^-21
+def test_cascade_words_match_a_private_sinc4_and_droop_filter():
+    # The reference rounds down after the sinc4 and after the droop filter,
+    # whose absolute taps sum to 3, so the words agree to 4 codes of 2^-21.
     u, _ = cascade_tone(cycles=2 ** 12, settle=0)
     q1, q2 = model.modulate3(u)
     words = model.decimated_cascade(q1, q2)
-    expected = sinc4_words(model.cascade_output(q1, q2))
+    sinc4 = sinc4_words(model.cascade_output(q1, q2))
+    expected = np.convolve(sinc4, [1 / 8, -1 / 2, 7 / 4, -1 / 2, 1 / 8])[:sinc4.size]
     assert words.size == expected.size == 32
-    assert words == pytest.approx(expected, abs=2 ** -21)
+    assert words == pytest.approx(expected, abs=4 * 2 ** -21)
+    assert np.max(np.abs(words[8:] - sinc4[8:])) > 0.01
 
 
 def test_ideal_cascade_sqnr():
-    # the architecture's run: about 102 dB on Y and 109 dB through a sinc4
+    # the architecture's run: about 102 dB on Y and on the compensated words,
+    # against 109 dB through the sinc4 alone
     modulator = Modulator(ord3=True)
     bits_db, words_db, tone = model.sndr_words(modulator, 1000.0, 0.45, seed=None)
     assert tone == pytest.approx(1015.625)
     assert 99.0 < bits_db < 105.0
-    assert words_db > 105.0
+    assert 100.0 < words_db < 105.0
     base_db, _, _ = model.sndr_words(Modulator(), 1000.0, 0.45, seed=None)
     assert bits_db > base_db + 12
 
