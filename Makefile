@@ -18,7 +18,7 @@ CROSS_BENCHES := comp int1_step int1_loop int2_loop clkgen ota1_ac switch_r mode
                  int3_loop int2_loop_ord3
 CROSS_CORNERS  = $(shell $(PYTHON) scripts/crossings.py corners)
 
-.PHONY: all setup gmid layout layout_png dec_cases demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
+.PHONY: all setup gmid layout layout_png dec_cases decimator_response demo test pytest signoff extracted_check switch_r ota1_noise ota1_ff_low clean
 .PHONY: ota1_bode power_blocks datasheet
 .PHONY: crossings crossing_runs crossing_mod_dc $(addprefix crossing_,$(CROSS_BENCHES))
 .PHONY: overload_model overload_tran overload_tran3 sndr_plot
@@ -53,6 +53,10 @@ dec_cases: setup layout
 	signoff sim $(MODEL_CONFIG) model_export --corner tt
 	cp $(EXPORT_RUN)/model.json tests/cases/model_tt.json
 	$(VPY) scripts/dec_cases.py tests/cases
+
+# Writes doc/decimator_response.png from the reference decimator's taps.
+decimator_response: setup
+	$(VPY) scripts/plot_decimator_response.py doc/decimator_response.png
 
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup layout
