@@ -4,8 +4,9 @@ Kurvane decimator layout flow
 1. Design
 ---------
 
-The decimator kv_sinc3 (rtl/kv_sinc3.sv), with its sinc3 and cascade sinc4 paths, is placed and routed on sky130hd by the stock
-OpenROAD-flow-scripts (ORFS) flow, with no macros and no edits to the flow itself.
+The decimator kv_sinc3 (rtl/kv_sinc3.sv), with its sinc3 path and its cascade path of a sinc4 and
+a droop filter, is placed and routed on sky130hd by the stock OpenROAD-flow-scripts (ORFS) flow, with
+no macros and no edits to the flow itself.
 scripts/dec_flow.sh runs the flow with its work, logs and results in one run folder (build/flow from
 ``make flow``, the bench's own folder under signoff). It then times the routed block once for each
 Liberty corner, in a separate OpenROAD run that loads that corner's Liberty alone, the flow's
@@ -95,49 +96,61 @@ takes word and valid, must hold them.
 4. Results
 ----------
 
-The figures below come from the routed layout of the RTL at commit 83e8b24, with the flow's own
-OpenRCX parasitics. The run of ``make flow`` (build/flow, flow on two threads) and
-``signoff sim signoff/kurvane.toml dec_flow --corner tt`` gave the same figures. The flow took 230 s
-in the first of those runs, and the whole signoff bench took 4 min 2 s.
+The figures below come from the routed layout of the RTL at commit 69c63ee, with the flow's own
+OpenRCX parasitics, from ``signoff sim signoff/kurvane.toml dec_flow --corner tt`` (flow on two
+threads). The flow took 286 s, and the whole bench 294 s and 477 CPU-seconds. The figures without the
+droop filter, from the same command on the RTL before it (commit 0451173, flow 239 s, bench 245 s and
+391 CPU-seconds), are given beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 20 35
+   :widths: 36 18 18 28
 
    * - Figure
      - Value
+     - Without the filter
      - Limit of the specification
    * - Route violations (DRC and antenna)
      - 0
      - 0
+     - 0
    * - Worst slack at the slow corner
+     - 0.468 ns (hold)
      - 0.471 ns (hold)
      - at least 0 ns
    * - Worst slack at the fast corner
+     - 0.135 ns (hold)
      - 0.130 ns (hold)
      - at least 0 ns
    * - Worst setup slack, slow corner
+     - 763.6 ns
      - 761.6 ns
      - none
    * - Cells, without fill, tap and decap cells
+     - 3678
      - 2913
      - none
    * - Cell area
+     - 31659 um2
      - 24629 um2
      - none
    * - Die
+     - 276.1 um x 276.1 um
      - 244.1 um x 244.1 um
      - none
 
-Synthesis gives 2888 cells, of which 316 are flip-flops (315 sky130_fd_sc_hd__dfxtp_1 and one
-sky130_fd_sc_hd__edfxtp_1). The 35-bit registers of the sinc4 path make the block about twice the
-size of the sinc3 alone (1343 cells, 11809 um2). The worst hold path at both corners runs from the
-ord3 port to the mode register, since the input's earliest arrival is set at the registers' mean
-clock arrival. The worst hold path between registers has 0.80 ns of slack at the slow corner and
-0.26 ns at the fast corner. The worst setup path at the product's clock starts at din2 and takes
-216 ns of its 977 ns, most of it the 195.3 ns input budget.
+Synthesis gives 3652 cells, of which 403 are flip-flops (402 sky130_fd_sc_hd__dfxtp_1 and one
+sky130_fd_sc_hd__edfxtp_1). The droop filter's four 23-bit registers and its 27-bit adders make the
+cell area 29% larger, and the die grows with it at the same 40% utilization. No flow setting was
+changed. The worst hold path at the slow corner runs from the din port to the register of q1[n-1],
+and at the fast corner from the ord3 port to the mode register, since the inputs' earliest arrival
+is set at the registers' mean clock arrival. The worst hold path between registers has 0.80 ns of
+slack at the slow corner and 0.26 ns at the fast corner. The worst setup path at the product's clock
+starts at din2 and takes 214 ns of its 977 ns, most of it the 195.3 ns input budget. The longest
+path between registers, from the mode register through the four combs and the droop filter to the
+word, takes 32.9 ns at the slow corner (28.1 ns without the filter).
 
-doc/kv_sinc3_routed.png shows li1 and the five metal layers of that routed block. It is drawn by
+doc/kv_sinc3_routed.png shows li1 and the five metal layers of the routed block. It is drawn by
 scripts/render_layout.py from the flow's GDS through ``make flow_png``.
 
 5. Highest clock
@@ -145,24 +158,29 @@ scripts/render_layout.py from the flow's GDS through ``make flow_png``.
 
 ``make flow_fmax`` times the routed block of section 4 again at shorter periods, with the same
 constraints and derate and the port budgets still at 20% of the period. The block is not placed or
-routed again. A bisection between 1 ns and the product's period gave the result below.
+routed again. A bisection between 1 ns and the product's period (``python3 scripts/dec_fmax.py`` on
+the run folder of section 4) gave the result below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 55
+   :widths: 40 30 30
 
    * - Figure
      - Value
+     - Without the filter
    * - Shortest period met at both corners
+     - 31.72 ns
      - 27.14 ns
    * - Highest clock
+     - 31.5 MHz
      - 36.8 MHz
    * - Limiting check
-     - setup between registers at the slow corner, from the mode register through the four combs to
-       the word
+     - setup between registers at the slow corner, from the mode register through the four combs
+       and the droop filter to the word
+     - the same path without the filter
 
-At 27.11 ns the slow corner's setup slack is -0.017 ns. Hold slack does not change with the period and
-stays at 0.130 ns at the fast corner. The highest clock is 36 times the product's 1.024 MHz.
+At 31.69 ns the slow corner's setup slack is -0.018 ns. Hold slack does not change with the period and
+stays at 0.135 ns at the fast corner. The highest clock is 31 times the product's 1.024 MHz.
 
 6. What was not run
 -------------------
