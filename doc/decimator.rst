@@ -102,7 +102,10 @@ The gain of the words at the model bench's tones is given below, from the refere
 
 The filter lifts the folded third-order noise near 4 kHz as well. Without circuit noise the
 ideal cascade's words read 101.9 dB at -6 dBFS and 1 kHz in the model (2^16 cycles) against 109.8 dB
-through the sinc4 alone, so the quantization noise stays well below the circuit's own noise.
+through the sinc4 alone, so the quantization noise stays well below the circuit's own noise. In
+the model bench (``signoff sim signoff/kurvane.toml model`` at tt, ff_hot, ss_hot and ss_cold), the
+worst words of the chopped cascade read 88.47 dB and those of the unchopped cascade 85.37 dB, both
+at ff_hot and 3 kHz, where the sinc4 alone gave 82.65 dB and 79.27 dB.
 
 2. Ports
 --------

@@ -475,7 +475,10 @@ def sndr_words(modulator, frequency, amplitude, cycles=2 ** 16, settle=1024, see
     else:
         stream, _ = modulator.run(u, seed=seed)
         words = decimated(stream)
-    words = words[-(cycles // sinc3.DECIMATION):]
+    kept = cycles // sinc3.DECIMATION
+    if modulator.ord3 and words.size - kept < sinc3.CASCADE_PARTIAL:
+        raise ModelError(f"{settle} settling cycles leave partial cascade words in the record")
+    words = words[-kept:]
     word_rate = modulator.fs / sinc3.DECIMATION
     return (measure.sndr_db(stream[settle:], modulator.fs, tone, band=BAND),
             measure.sndr_db(words, word_rate, tone, band=BAND), tone)

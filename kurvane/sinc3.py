@@ -18,9 +18,9 @@ CASCADE_FULL_SCALE = DECIMATION ** 4 >> CASCADE_SHIFT
 
 # Droop compensation of the cascade words, in eighths:
 # w[k] = (x[k] + x[k-4]) / 8 - (x[k-1] + x[k-3]) / 2 + 7 x[k-2] / 4
-DROOP_TAPS  = (1, -4, 14, -4, 1)
-DROOP_SHIFT = 3
-DROOP_DELAY = 2      # words
+DROOP_TAPS      = (1, -4, 14, -4, 1)
+DROOP_SHIFT     = 3
+CASCADE_PARTIAL = 8      # words after a reset whose window reaches back before it
 
 Cycle = namedtuple("Cycle", "reset bit bit2 ord3")
 
@@ -159,7 +159,8 @@ def cascade_outputs(cycles):
     """Unclamped words of kv_sinc3 with ord3 = 1 as (cycle, value), one for each strobe.
 
     The sinc4 results of sinc4_outputs go through droop_filter, whose history
-    every reset clears, so the words keep their strobes and lag by DROOP_DELAY.
+    every reset clears, so the words keep their strobes and lag the sinc4 by
+    two words.
     """
     cycles = list(cycles)
     if not cycles or not cycles[0][0]:

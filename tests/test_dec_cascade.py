@@ -205,11 +205,11 @@ def test_droop_filter_first_words_by_hand():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (-1, -4, 14, -4, 1)"),
-    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (1, 4, 14, -4, 1)"),
-    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (1, -4, -14, -4, 1)"),
-    ("DROOP_TAPS  = (1, -4, 14, -4, 1)", "DROOP_TAPS  = (1, -4, 14, -4)"),
-    ("DROOP_SHIFT = 3", "DROOP_SHIFT = 2"),
+    ("DROOP_TAPS      = (1, -4, 14, -4, 1)", "DROOP_TAPS      = (-1, -4, 14, -4, 1)"),
+    ("DROOP_TAPS      = (1, -4, 14, -4, 1)", "DROOP_TAPS      = (1, 4, 14, -4, 1)"),
+    ("DROOP_TAPS      = (1, -4, 14, -4, 1)", "DROOP_TAPS      = (1, -4, -14, -4, 1)"),
+    ("DROOP_TAPS      = (1, -4, 14, -4, 1)", "DROOP_TAPS      = (1, -4, 14, -4)"),
+    ("DROOP_SHIFT     = 3", "DROOP_SHIFT     = 2"),
     ("history = window[:-1]", "history = window[1:]"),
     ("saturate(value)) for cycle, value in cascade_outputs", "value) for cycle, value in cascade_outputs"),
 ], ids=["outer_sign", "inner_sign", "centre_sign", "dropped_tap", "shift", "history_order", "no_clamp"])

@@ -327,6 +327,15 @@ def test_ideal_cascade_sqnr():
     assert bits_db > base_db + 12
 
 
+def test_cascade_words_need_the_droop_filter_settled():
+    # the first eight words after reset reach back before it
+    with pytest.raises(model.ModelError):
+        model.sndr_words(Modulator(ord3=True), 1000.0, 0.45, cycles=2 ** 15, settle=7 * 128, seed=None)
+    _, words_db, _ = model.sndr_words(Modulator(ord3=True), 1000.0, 0.45, cycles=2 ** 15, settle=8 * 128,
+                                      seed=None)
+    assert words_db > 90.0
+
+
 def test_cascade_keeps_its_sqnr_with_leaky_integrators_and_comparator_errors():
     # 6e-4 of leakage on every integrator (architecture, section 12.2) and
     # a comparator offset in the second stage
