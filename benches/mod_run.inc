@@ -1,11 +1,9 @@
 ************************************************************************
 * mod_run.inc  kv_mod DC run: power over the window and the record
 ************************************************************************
-* Device bypass takes about a quarter off these runs. Side by side at tt it
-* left every DC, power and agreement figure within the window's resolution,
-* though the bits part from the default run after about a hundred cycles
-* (design notes 7.6). The offset bench, read to microvolts, runs without it.
-.options bypass=1
+* Device bypass is left off. With it, a large step in p1 once left the
+* second comparator's latch at its midpoint, where the skipped device
+* updates held it, and the bit changed within its cycle (design notes 7.6).
 
 .control
 set wr_singlescale
