@@ -68,12 +68,15 @@ Vqselnb selnb lsnb   0
 
 *---- loop filter and mode control, running from zero input ----------------------
 * The bench's comparator drives the DAC, so the integrators see alternating
-* bits and stay near the common mode. kv_modectl's gates on p1 and p2d count
-* in the line loads; chop = 0 holds the chopper lines.
+* bits and stay near the common mode. kv_modectl's gates on p1, p1d, p2d and
+* the select lines count in the line loads. Cs1's own gates hang on the lines
+* that kv_modectl gates, which the mode control bench times. chop = 0 holds
+* the chopper lines.
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd 0                kv_bias
-XMODE  clk rst chop ord3 lp2d lp1 ch1 ch1b ch2 ch2b m3 m3b vdd 0      kv_modectl
+XMODE  clk rst chop ord3 lp2d lp1 lp1d lsp lsn ch1 ch1b ch2 ch2b
++      p1d1 p1d1b p1d2 p1d2b selcp selcpb selcn selcnb m3 m3b vdd 0    kv_modectl
 XINT1  vinp vinn y1p y1n vrefp vrefn vcm vcmi
-+      lp1 lp1b lp1d lp1db lp2 lp2b lp2d lp2db lsp lspb lsn lsnb
++      lp1 lp1b p1d1 p1d1b p1d2 p1d2b lp2 lp2b lp2d lp2db selcp selcpb selcn selcnb
 +      ch1 ch1b ch2 ch2b vbn vcn vcp vbp rst vdd 0                    kv_int1
 XINT2  y1p y1n h2p h2n vrefp vrefn vcm vcmi
 +      lp1 lp1b lp1d lp1db lp2 lp2b lp2d lp2db lsp lspb lsn lsnb
@@ -92,6 +95,14 @@ Cwc1   ch1   0     30f
 Cwc1b  ch1b  0     30f
 Cwc2   ch2   0     30f
 Cwc2b  ch2b  0     30f
+Cwg1   p1d1  0     20f
+Cwg1b  p1d1b 0     20f
+Cwg2   p1d2  0     20f
+Cwg2b  p1d2b 0     20f
+Cwcsp  selcp  0    20f
+Cwcspb selcpb 0    20f
+Cwcsn  selcn  0    20f
+Cwcsnb selcnb 0    20f
 Cwm3   m3    0     2f
 Cwm3b  m3b   0     10f
 

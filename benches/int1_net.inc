@@ -16,8 +16,11 @@ Vinn   vinns  0      dc {vrefn} pwl(0 0 2u {vrefn})
 Rinn   vinns  vinn   100
 
 *---- network, chopper, break and OTA ------------------------------------
-XSC    vinp vinn sp sn outp outn vrefp vrefn vcmi
-+      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd 0   kv_sc1
+* Cs1's p2 gates meet the quad's OTA side (xp, xn), on the return side of
+* the break.
+XSC    vinp vinn sp sn xp xn outp outn vrefp vrefn vcmi
++      p1 p1b p1d1 p1d1b p1d2 p1d2b p2 p2b p2d p2db selcp selcpb selcn selcnb
++      rst vdd 0                                                         kv_sc1
 XCHOP  sp sn xp xn op on outp outn ch1 ch1b ch2 ch2b vdd 0               kv_chop1
 Vtp    gp     xp     dc 0 ac 0
 Vtn    xn     gn     dc 0 ac 0
@@ -34,6 +37,27 @@ Rch1   ch1s   ch1    50
 Rch1b  ch1bs  ch1b   50
 Rch2   ch2s   ch2    50
 Rch2b  ch2bs  ch2b   50
+
+*---- Cs1's gated lines, following the held phases in the same state --------
+* Straight: p1d1 follows p1d and Cs1 takes selp, seln. Crossed: p1d2 follows
+* p1d and the select lines swap, so with the bit at 1 Cs1 on inp, which then
+* samples vrefn, goes to vrefn and still carries no charge.
+Bp1d1  p1d1s  0      v = {1 - crossed}*v(p1d)
+Bp1d1b p1d1bs 0      v = {1 - crossed}*v(p1db) + {crossed*vdd}
+Bp1d2  p1d2s  0      v = {crossed}*v(p1d)
+Bp1d2b p1d2bs 0      v = {crossed}*v(p1db) + {(1 - crossed)*vdd}
+Bscp   scps   0      v = {1 - crossed}*v(selp) + {crossed}*v(seln)
+Bscpb  scpbs  0      v = {1 - crossed}*v(selpb) + {crossed}*v(selnb)
+Bscn   scns   0      v = {1 - crossed}*v(seln) + {crossed}*v(selp)
+Bscnb  scnbs  0      v = {1 - crossed}*v(selnb) + {crossed}*v(selpb)
+Rp1d1  p1d1s  p1d1   50
+Rp1d1b p1d1bs p1d1b  50
+Rp1d2  p1d2s  p1d2   50
+Rp1d2b p1d2bs p1d2b  50
+Rscp   scps   selcp  50
+Rscpb  scpbs  selcpb 50
+Rscn   scns   selcn  50
+Rscnb  scnbs  selcnb 50
 
 *---- next stage: second integrator's network ------------------------------
 XSC2   outp outn x2p x2n y2p y2n vrefp vrefn vcm vcmi

@@ -56,7 +56,8 @@ Rd2b   d2bs   d2b    1k
 *---- blocks --------------------------------------------------------------
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd 0                kv_bias
 XCLK   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0                      kv_clkgen
-XMODE  clk rst chop ord3 p2d p1 ch1 ch1b ch2 ch2b m3 m3b vdd 0        kv_modectl
+XMODE  clk rst chop ord3 p2d p1 p1d selp seln ch1 ch1b ch2 ch2b
++      p1d1 p1d1b p1d2 p1d2b selcp selcpb selcn selcnb m3 m3b vdd 0    kv_modectl
 XDAC   d db p2d selp selpb seln selnb vdd 0                           kv_dacdrv
 XDAC2  d2 d2b p2d sel2p sel2pb sel2n sel2nb vdd 0                     kv_dacdrv
 XINT3  y2p y2n y3p y3n vrefp vrefn vcm vcmi

@@ -2,13 +2,19 @@ on-resistance of the Cs1 paths against their budgets
 ************************************************************************
 * switch_r.sp  on-resistance of the Cs1 paths against their budgets
 ************************************************************************
-* Each Cs1 path is held on and driven at 10 MHz from its far end, where
-* Z = R + 1/(jwC), so R x C = -Re(Z)/(w Im(Z)) with the capacitor as
-* simulated at the corner. The p2 paths run from the reference through the
-* DAC switch and the bottom-plate gate to the summing node, which is swept
-* from vcmi - 0.1 V to vcmi + 0.45 V. The p1 path runs from the input
-* through the input gate and the bottom-plate gate to vcmi, the input swept
-* from vrefn to vrefp.
+* Each Cs1 path is held on and driven at 10 MHz from one end. With
+* Z = R + 1/(jwC), R x C = -Re(Z)/(w Im(Z)) with the capacitor as simulated
+* at the corner. A path whose C is under 1 pF or over 3 pF is not one Cs1
+* (2 pF) and reads open, so a gate closed to the wrong node fails.
+* The p2 paths run from a summing node through the input quad, the p2 gate
+* to the OTA input, Cs1 and the DAC switch to the reference, in both chopper
+* states, with Cs1's select lines set as kv_modectl sets them. Z is the drive
+* over the current into kv_sc1's reference pin, read through a 0 V probe, so
+* the loads on the driven summing node stay out of it. Both summing nodes are
+* swept together from vcmi - 0.1 V to vcmi + 0.45 V. The p1 paths run from
+* an input through its straight or crossed gate, Cs1 and the bottom-plate
+* gate to vcmi, the input swept from vrefn to vrefp, and Z is read at the
+* input, since vcmi also carries the other Cs1.
 *
 * Each chopper path is driven at 1 kHz from its summing-node or OTA end,
 * with the other nodes of its quad held at the same level, and R = 1/Re(Y)
@@ -25,15 +31,33 @@ on-resistance of the Cs1 paths against their budgets
 .include benches/held_sources.inc
 
 *---- network under test -----------------------------------------------
-Vin    vin    0      dc 0.9 ac 0
-Rin    vin    vinp   100
-Vinn   vinn   0      0.9
-Vx     xn     0      dc 0.7 ac 0
-XSC    vinp vinn xp xn outp outn vrefp vrefn vcmi
-+      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb rst vdd 0   kv_sc1
-Rxp    xp     vcmi   1g
+Vinp   vinps  0      dc 0.9 ac 0
+Rinp   vinps  vinp   100
+Vinn   vinns  0      dc 0.9 ac 0
+Rinn   vinns  vinn   100
+Vxp    xp     0      dc 0.7 ac 0
+Vxn    xn     0      dc 0.7 ac 0
+XSC    vinp vinn xp xn gp gn outp outn vrefpq vrefnq vcmiq
++      p1 p1b p1d1 p1d1b p1d2 p1d2b p2 p2b p2d p2db selcp selcpb selcn selcnb
++      rst vdd 0                                                         kv_sc1
+XCHS   xp xn gp gn oap oan outp outn ch1 ch1b ch2 ch2b vdd 0            kv_chop1
+Vqrp   vrefpq vrefp  0
+Vqrn   vrefnq vrefn  0
+Vqcm   vcmiq  vcmi   0
 Rop    outp   0      1g
 Ron    outn   0      1g
+Roap   oap    0      1g
+Roan   oan    0      1g
+
+*---- Cs1's gated lines, held by the control section ----------------------
+Vp1d1  p1d1   0      dc 0
+Vp1d1b p1d1b  0      dc {vdd}
+Vp1d2  p1d2   0      dc 0
+Vp1d2b p1d2b  0      dc {vdd}
+Vscp   selcp  0      dc 0
+Vscpb  selcpb 0      dc {vdd}
+Vscn   selcn  0      dc 0
+Vscnb  selcnb 0      dc {vdd}
 
 *---- Cy3 path under test ----------------------------------------------
 Vy3    vy3    0      dc 0.9 ac 0
@@ -75,16 +99,21 @@ let vcmi0 = v(vcmi)
 set vcmi0 = "$&vcmi0"
 set offsets = ( -0.1 0 0.1 0.2 0.3 0.45 )
 
-*---- p2, bit 1 and bit 0 ---------------------------------------------------
+*---- p2: quad, p2 gate, Cs1 and DAC switch, both states and both bits ------
+* Driven from xn, the path reaches Cs1 on inp straight and Cs1 on inn crossed,
+* and ends at vrefp with the bit at 1. From xp it ends at vrefn.
 alter vp1 dc = 0
 alter vp1d dc = 0
+alter vp1d1 dc = 0
+alter vp1d2 dc = 0
 alter vp1b dc = $vddv
 alter vp1db dc = $vddv
+alter vp1d1b dc = $vddv
+alter vp1d2b dc = $vddv
 alter vp2 dc = $vddv
 alter vp2d dc = $vddv
 alter vp2b dc = 0
 alter vp2db dc = 0
-alter vx acmag = 1
 foreach bit 1 0
   if $bit = 1
     alter vselp dc = $vddv
@@ -98,25 +127,72 @@ foreach bit 1 0
     alter vselnb dc = 0
   end
   set worst = 0
-  foreach offset $offsets
-    let level = $vcmi0 + $offset
-    set level = "$&level"
-    alter vx dc = $level
-    ac lin 1 10meg 10meg
-    let z = -1/i(vx)
-    let tau = -real(z)/(2*pi*10e6*imag(z))
-    let tau_ns = tau*1e9
-    let r_ohm = real(z)
-    echo "p2 bit $bit at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
-    if tau_ns > $worst
-      set worst = "$&tau_ns"
+  foreach state 1 2
+    if $state = 1
+      alter vch1 dc = $vddv
+      alter vch1b dc = 0
+      alter vch2 dc = 0
+      alter vch2b dc = $vddv
+      let own = $bit
+    else
+      alter vch1 dc = 0
+      alter vch1b dc = $vddv
+      alter vch2 dc = $vddv
+      alter vch2b dc = 0
+      let own = 1 - $bit
+    end
+    if own = 1
+      alter vscp dc = $vddv
+      alter vscpb dc = 0
+      alter vscn dc = 0
+      alter vscnb dc = $vddv
+    else
+      alter vscp dc = 0
+      alter vscpb dc = $vddv
+      alter vscn dc = $vddv
+      alter vscnb dc = 0
+    end
+    foreach offset $offsets
+      let level = $vcmi0 + $offset
+      set level = "$&level"
+      alter vxp dc = $level
+      alter vxn dc = $level
+      foreach side 1 2
+        if $side = 1
+          set node = xn
+        else
+          set node = xp
+        end
+        let pick = $side + $bit
+        if pick = 2
+          set probe = vqrp
+        else
+          set probe = vqrn
+        end
+        alter v{$node} acmag = 1
+        ac lin 1 10meg 10meg
+        let z = 1/i({$probe})
+        let reach_pf = -1e12/(2*pi*10e6*imag(z))
+        let tau_ns = -1e9*real(z)/(2*pi*10e6*imag(z))
+        let r_ohm = real(z)
+        if reach_pf < 1
+          let tau_ns = 1e9
+        end
+        if reach_pf > 3
+          let tau_ns = 1e9
+        end
+        echo "p2 bit $bit, ch$state on, from $node to $probe at $level V: R = $&r_ohm ohm, C = $&reach_pf pF, R x C = $&tau_ns ns"
+        if tau_ns > $worst
+          set worst = "$&tau_ns"
+        end
+        alter v{$node} acmag = 0
+      end
     end
   end
   echo "rc_p2_bit{$bit}_ns = $worst"
 end
-alter vx acmag = 0
 
-*---- p1 ------------------------------------------------------------------
+*---- p1: input gate, Cs1 and bottom-plate gate, straight and crossed -------
 alter vp1 dc = $vddv
 alter vp1d dc = $vddv
 alter vp1b dc = 0
@@ -129,22 +205,56 @@ alter vselp dc = 0
 alter vselpb dc = $vddv
 alter vseln dc = 0
 alter vselnb dc = $vddv
-alter vin acmag = 1
-set worst = 0
-foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
-  alter vin dc = $level
-  ac lin 1 10meg 10meg
-  let z = -1/i(vin)
-  let tau = -real(z)/(2*pi*10e6*imag(z))
-  let tau_ns = tau*1e9
-  let r_ohm = real(z)
-  echo "p1 at $level V: R = $&r_ohm ohm, R x C = $&tau_ns ns"
-  if tau_ns > $worst
-    set worst = "$&tau_ns"
+alter vscp dc = 0
+alter vscpb dc = $vddv
+alter vscn dc = 0
+alter vscnb dc = $vddv
+foreach state 1 2
+  if $state = 1
+    alter vp1d1 dc = $vddv
+    alter vp1d1b dc = 0
+    alter vp1d2 dc = 0
+    alter vp1d2b dc = $vddv
+  else
+    alter vp1d1 dc = 0
+    alter vp1d1b dc = $vddv
+    alter vp1d2 dc = $vddv
+    alter vp1d2b dc = 0
+  end
+  set worst = 0
+  foreach side p n
+    foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
+      alter vin{$side} dc = $level
+      alter vin{$side} acmag = 1
+      ac lin 1 10meg 10meg
+      let z = -1/i(vin{$side})
+      let reach_pf = -1e12/(2*pi*10e6*imag(z))
+      let tau_ns = -1e9*real(z)/(2*pi*10e6*imag(z))
+      let r_ohm = real(z)
+      if reach_pf < 1
+        let tau_ns = 1e9
+      end
+      if reach_pf > 3
+        let tau_ns = 1e9
+      end
+      echo "p1 state $state from in$side at $level V: R = $&r_ohm ohm, C = $&reach_pf pF, R x C = $&tau_ns ns"
+      if tau_ns > $worst
+        set worst = "$&tau_ns"
+      end
+      alter vin{$side} acmag = 0
+    end
+    alter vin{$side} dc = 0.9
+  end
+  if $state = 1
+    echo "rc_p1_ns = $worst"
+  else
+    echo "rc_p1_crossed_ns = $worst"
   end
 end
-echo "rc_p1_ns = $worst"
-alter vin acmag = 0
+alter vp1d1 dc = 0
+alter vp1d1b dc = $vddv
+alter vp1d2 dc = 0
+alter vp1d2b dc = $vddv
 
 *---- Cy3 in p1 -------------------------------------------------------------
 op

@@ -6,11 +6,12 @@
 *---- bias and clocks ---------------------------------------------------
 XBIAS  iref vrefp vrefn vbn vcn vcp vbp vcmi vcm vdd vss               kv_bias
 XCLK   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss                     kv_clkgen
-XMODE  clk rst chop ord3 p2d p1 ch1 ch1b ch2 ch2b m3 m3b vdd vss       kv_modectl
+XMODE  clk rst chop ord3 p2d p1 p1d selp seln ch1 ch1b ch2 ch2b
++      p1d1 p1d1b p1d2 p1d2b selcp selcpb selcn selcnb m3 m3b vdd vss  kv_modectl
 
 *---- loop filter -------------------------------------------------------
 XINT1  vinp vinn y1p y1n vrefp vrefn vcm vcmi
-+      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
++      p1 p1b p1d1 p1d1b p1d2 p1d2b p2 p2b p2d p2db selcp selcpb selcn selcnb
 +      ch1 ch1b ch2 ch2b vbn vcn vcp vbp rst vdd vss                   kv_int1
 XINT2  y1p y1n y2p y2n vrefp vrefn vcm vcmi
 +      p1 p1b p1d p1db p2 p2b p2d p2db selp selpb seln selnb
@@ -64,6 +65,14 @@ Cwsp   selp  vss   30f   $ DAC select lines
 Cwspb  selpb vss   30f
 Cwsn   seln  vss   30f
 Cwsnb  selnb vss   30f
+Cwg1   p1d1  vss   20f   $ gated p1d and Cs1's select lines, int1 only
+Cwg1b  p1d1b vss   20f
+Cwg2   p1d2  vss   20f
+Cwg2b  p1d2b vss   20f
+Cwcsp  selcp  vss  20f
+Cwcspb selcpb vss  20f
+Cwcsn  selcn  vss  20f
+Cwcsnb selcnb vss  20f
 Cwc1   ch1   vss   30f   $ chopper lines to int1
 Cwc1b  ch1b  vss   30f
 Cwc2   ch2   vss   30f
