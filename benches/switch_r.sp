@@ -4,8 +4,9 @@ on-resistance of the Cs1 paths against their budgets
 ************************************************************************
 * Each Cs1 path is held on and driven at 10 MHz from one end. With
 * Z = R + 1/(jwC), R x C = -Re(Z)/(w Im(Z)) with the capacitor as simulated
-* at the corner. A path whose C is under 1 pF or over 3 pF is not one Cs1
-* (2 pF) and reads open, so a gate closed to the wrong node fails.
+* at the corner. A path whose C is under 1.2 pF or over 2.7 pF is not one
+* Cs1 (2 pF, 11% low at ff_hot and 12% high at the slow corners) and reads
+* open, so a gate closed to the wrong node fails.
 * The p2 paths run from a summing node through the input quad, the p2 gate
 * to the OTA input, Cs1 and the DAC switch to the reference, in both chopper
 * states, with Cs1's select lines set as kv_modectl sets them. Z is the drive
@@ -175,10 +176,10 @@ foreach bit 1 0
         let reach_pf = -1e12/(2*pi*10e6*imag(z))
         let tau_ns = -1e9*real(z)/(2*pi*10e6*imag(z))
         let r_ohm = real(z)
-        if reach_pf < 1
+        if reach_pf < 1.2
           let tau_ns = 1e9
         end
-        if reach_pf > 3
+        if reach_pf > 2.7
           let tau_ns = 1e9
         end
         echo "p2 bit $bit, ch$state on, from $node to $probe at $level V: R = $&r_ohm ohm, C = $&reach_pf pF, R x C = $&tau_ns ns"
@@ -231,10 +232,10 @@ foreach state 1 2
       let reach_pf = -1e12/(2*pi*10e6*imag(z))
       let tau_ns = -1e9*real(z)/(2*pi*10e6*imag(z))
       let r_ohm = real(z)
-      if reach_pf < 1
+      if reach_pf < 1.2
         let tau_ns = 1e9
       end
-      if reach_pf > 3
+      if reach_pf > 2.7
         let tau_ns = 1e9
       end
       echo "p1 state $state from in$side at $level V: R = $&r_ohm ohm, C = $&reach_pf pF, R x C = $&tau_ns ns"

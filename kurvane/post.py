@@ -530,6 +530,178 @@ def post_modectl(args):
     emit("chop_off_crossed", sum(state != STRAIGHT for state in last_states))
 
 
+# ---- Cs1's gated p1d and select lines ------------------------------------
+
+# Lines as (name, PMOS gate): the gated p1d pair of each chopper state, and
+# Cs1's select pair of each level that it takes (1: selp's, 0: seln's).
+BRANCH_GATED  = {STRAIGHT: (("p1d1", False), ("p1d1b", True)),
+                 CROSSED: (("p1d2", False), ("p1d2b", True))}
+BRANCH_SELECT = {1: (("selcp", False), ("selcpb", True)), 0: (("selcn", False), ("selcnb", True))}
+
+
+def branch_pulse(time, table, vdd, name, pmos, window, rise, fall, follow):
+    """Lag of one line's pulse behind the phase edges rise and fall, or an
+    error when the line does not turn on once and off once within follow of
+    them inside window (first, last)."""
+    first, last = window
+    on_dir, off_dir = ("fall", "rise") if pmos else ("rise", "fall")
+    ons = measure.crossings(time, table[name], vdd / 2, on_dir)
+    offs = measure.crossings(time, table[name], vdd / 2, off_dir)
+    ons = ons[(ons > first) & (ons < last)]
+    offs = offs[(offs > first) & (offs < last)]
+    if ons.size != 1 or offs.size != 1:
+        return None, f"{name} turned on {ons.size} and off {offs.size} times"
+    lags = (ons[0] - rise, offs[0] - fall)
+    if not all(0 <= lag <= follow for lag in lags):
+        return None, (f"{name} turned on {lags[0] * 1e9:.3g} ns and off {lags[1] * 1e9:.3g} ns "
+                      f"after its phase")
+    return max(lags), None
+
+
+def branch_idle(time, table, vdd, name, pmos, window, level):
+    """An error when the line leaves its off rail by level x vdd inside window."""
+    inside = (time > window[0]) & (time < window[1])
+    values = table[name][inside] / vdd
+    if values.size == 0:
+        raise MeasureError(f"{name}: no points between t = {window[0]:.6g} and {window[1]:.6g} s")
+    moved = values.min() < 1 - level if pmos else values.max() > level
+    return f"{name} left its off rail" if moved else None
+
+
+def branch_turn_off(time, table, vdd, lines, after, level):
+    """(first start, last end) of the turn-off edges of lines after `after`."""
+    spans = [measure.edge_span(time, table[name], vdd, after, not pmos, level)
+             for name, pmos in lines]
+    return min(start for start, _ in spans), max(end for _, end in spans)
+
+
+def branch_turn_on(time, table, vdd, lines, after, level):
+    """(first start, last end) of the turn-on edges of lines after `after`."""
+    spans = [measure.edge_span(time, table[name], vdd, after, pmos, level)
+             for name, pmos in lines]
+    return min(start for start, _ in spans), max(end for _, end in spans)
+
+
+def post_branch_gated(args):
+    gated = [line for pair in BRANCH_GATED.values() for line in pair]
+    select = [line for pair in BRANCH_SELECT.values() for line in pair]
+    phases = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "selp", "seln"]
+    require = phases + ["rst"] + [name for name, _ in (*CHOPPER_LINES, *gated, *select)]
+    table = read_wrdata(data_path(args, args.file), require=require)
+    vdd = supply(args)
+    time = table.scale
+    period = 1.0 / args.fclk
+    level = args.level
+    follow = args.follow_ns * 1e-9
+    p1_lines = (("p1", False), ("p1b", True))
+    p2_lines = (("p2", False), ("p2b", True))
+    p1_group = p1_lines + (("p1d", False), ("p1db", True))
+    p2_group = p2_lines + (("p2d", False), ("p2db", True))
+
+    # ---- cycles out of reset, each with its state and bit
+    releases = measure.crossings(time, table["rst"], vdd / 2, "fall")
+    releases = releases[releases > args.after_ns * 1e-9]
+    if releases.size < 2:
+        raise MeasureError(f"{releases.size} releases of rst, 2 needed")
+    starts = measure.crossings(time, table["p1"], vdd / 2, "rise")
+    p1d_up = measure.crossings(time, table["p1d"], vdd / 2, "rise")
+    p1d_down = measure.crossings(time, table["p1d"], vdd / 2, "fall")
+    p2d_up = measure.crossings(time, table["p2d"], vdd / 2, "rise")
+    p2d_down = measure.crossings(time, table["p2d"], vdd / 2, "fall")
+    cycles = []
+    for start in starts:
+        if start < releases[0] or start + 1.25 * period > time[-1]:
+            continue
+        if any(np.interp(start + share * period, time, table["rst"]) > vdd / 2
+               for share in (0, 0.5, 1)):
+            continue
+        state = chopper_state(time, table, vdd, start + 0.25 * period, level)
+        high = [name for name in ("selp", "seln")
+                if np.interp(start + 0.75 * period, time, table[name]) > vdd / 2]
+        if len(high) != 1:
+            raise MeasureError(f"{len(high)} of selp and seln high in p2 of the cycle "
+                               f"from t = {start:.6g} s")
+        bit = int(high[0] == "selp")
+        own = bit if state == STRAIGHT else 1 - bit
+        cycles.append((float(start), state, own, start > releases[1]))
+    chopped = {(state, own) for _, state, own, after in cycles if not after}
+    if len(chopped) != 4:
+        raise MeasureError(f"the chopped run covers {len(chopped)} of the 4 pairs of state "
+                           f"and select level")
+    if sum(after for *_, after in cycles) < args.min_cycles:
+        raise MeasureError(f"fewer than {args.min_cycles} cycles after the second reset")
+
+    # ---- each cycle: the lines against p1d and p2d, then the phase order
+    gated_errors, select_errors, crossed_on = 0, 0, 0
+    gated_lags, select_lags = [], []
+    gated_leads, gated_gaps, select_leads, select_gaps = [], [], [], []
+    for start, state, own, after in cycles:
+        rise1 = measure.first_after(p1d_up, start - 0.25 * period)
+        fall1 = measure.first_after(p1d_down, rise1)
+        window1 = (start - 0.25 * period, start + 0.75 * period)
+        problems = []
+        for name, pmos in BRANCH_GATED[state]:
+            lag, problem = branch_pulse(time, table, vdd, name, pmos, window1, rise1, fall1,
+                                        follow)
+            problems.append(problem)
+            if lag is not None:
+                gated_lags.append(lag)
+        other = CROSSED if state == STRAIGHT else STRAIGHT
+        idle = [branch_idle(time, table, vdd, name, pmos, window1, level)
+                for name, pmos in BRANCH_GATED[other]]
+        problems += idle
+        if after and any(idle) and other == CROSSED:
+            crossed_on += 1
+        if any(problems):
+            gated_errors += 1
+            print(f"gated lines, cycle from t = {start:.6g} s ({state}): "
+                  + ", ".join(problem for problem in problems if problem), file=sys.stderr)
+
+        rise2 = measure.first_after(p2d_up, start)
+        fall2 = measure.first_after(p2d_down, rise2)
+        window2 = (start + 0.25 * period, start + 1.25 * period)
+        problems = []
+        for name, pmos in BRANCH_SELECT[own]:
+            lag, problem = branch_pulse(time, table, vdd, name, pmos, window2, rise2, fall2,
+                                        follow)
+            problems.append(problem)
+            if lag is not None:
+                select_lags.append(lag)
+        problems += [branch_idle(time, table, vdd, name, pmos, window2, level)
+                     for name, pmos in BRANCH_SELECT[1 - own]]
+        if any(problems):
+            select_errors += 1
+            print(f"select lines, cycle from t = {start:.6g} s ({state}, level {own}): "
+                  + ", ".join(problem for problem in problems if problem), file=sys.stderr)
+
+        _, p1_off = branch_turn_off(time, table, vdd, p1_lines, start, level)
+        gated_off = branch_turn_off(time, table, vdd, BRANCH_GATED[state], start, level)
+        gated_leads.append(gated_off[0] - p1_off)
+        p2_on, _ = branch_turn_on(time, table, vdd, p2_group, gated_off[1] - 0.25 * period,
+                                  level)
+        gated_gaps.append(p2_on - gated_off[1])
+
+        _, p2_off = branch_turn_off(time, table, vdd, p2_lines, rise2, level)
+        select_off = branch_turn_off(time, table, vdd, BRANCH_SELECT[own], rise2, level)
+        select_leads.append(select_off[0] - p2_off)
+        p1_on, _ = branch_turn_on(time, table, vdd, p1_group, select_off[1] - 0.25 * period,
+                                  level)
+        select_gaps.append(p1_on - select_off[1])
+
+    if not gated_lags or not select_lags:
+        raise MeasureError("no gated or select line pulse was read")
+    emit("gated_lead_ns", min(gated_leads) * 1e9)
+    emit("gated_gap_ns", min(gated_gaps) * 1e9)
+    emit("gated_lag_ns", max(gated_lags) * 1e9)
+    emit("gated_errors", gated_errors)
+    emit("gated_crossed_on", crossed_on)
+    emit("select_lead_ns", min(select_leads) * 1e9)
+    emit("select_gap_ns", min(select_gaps) * 1e9)
+    emit("select_lag_ns", max(select_lags) * 1e9)
+    emit("select_errors", select_errors)
+    emit("gated_cycles", len(cycles))
+
+
 # ---- charge-balance offset ------------------------------------------------
 
 # Cint1 and Cs1 of the p and n sides, by instance name in kv_sc1
@@ -714,6 +886,20 @@ def parser():
                          help="cycles needed after the second reset")
     modectl.add_argument("--supply", help="current column of the cell's own supply")
     modectl.set_defaults(handler=post_modectl)
+
+    gated = kinds.add_parser("gated", help="Cs1's gated p1d and select lines against the phases")
+    common(gated)
+    gated.add_argument("--file", default="modectl_tran.txt")
+    gated.add_argument("--after-ns", type=float, default=2100.0,
+                       help="rst edges before this belong to the supply ramp")
+    gated.add_argument("--fclk", type=float, default=1.024e6)
+    gated.add_argument("--level", type=float, default=0.1,
+                       help="off and on levels, as a share of vdd from each rail")
+    gated.add_argument("--follow-ns", type=float, default=2.0,
+                       help="longest lag of a line behind the edge of p1d or p2d that it follows")
+    gated.add_argument("--min-cycles", type=int, default=3,
+                       help="cycles needed after the second reset")
+    gated.set_defaults(handler=post_branch_gated)
 
     balance = kinds.add_parser("balance", help="offset from the first integrator's charge balance")
     common(balance)
