@@ -540,9 +540,11 @@ BRANCH_SELECT = {1: (("selcp", False), ("selcpb", True)), 0: (("selcn", False), 
 
 
 def branch_pulse(time, table, vdd, name, pmos, window, rise, fall, follow):
-    """Lag of one line's pulse behind the phase edges rise and fall, or an
-    error when the line does not turn on once and off once within follow of
-    them inside window (first, last)."""
+    """(lag, error) of one line's pulse behind the phase edges rise and fall.
+
+    The error is set when the line does not turn on once and off once within
+    follow after them inside window (first, last), and the lag is None when
+    it does not pulse exactly once."""
     first, last = window
     on_dir, off_dir = ("fall", "rise") if pmos else ("rise", "fall")
     ons = measure.crossings(time, table[name], vdd / 2, on_dir)
@@ -553,8 +555,8 @@ def branch_pulse(time, table, vdd, name, pmos, window, rise, fall, follow):
         return None, f"{name} turned on {ons.size} and off {offs.size} times"
     lags = (ons[0] - rise, offs[0] - fall)
     if not all(0 <= lag <= follow for lag in lags):
-        return None, (f"{name} turned on {lags[0] * 1e9:.3g} ns and off {lags[1] * 1e9:.3g} ns "
-                      f"after its phase")
+        return max(lags), (f"{name} turned on {lags[0] * 1e9:.3g} ns and off "
+                           f"{lags[1] * 1e9:.3g} ns after its phase")
     return max(lags), None
 
 

@@ -759,3 +759,191 @@ def test_clock_damaged_output_fails(tmp_path, how):
     damage(tmp_path / "clk_tran.txt", how)
     result, figures = post("clock", *CLOCK_CYCLES, folder=tmp_path, vdd=VDD)
     assert_fails(result, figures, "clock")
+
+
+# ---- Cs1's gated lines ----------------------------------------------------
+
+BRANCH_T    = 1 / 1.024e6
+BRANCH_EDGE = 1e-9
+
+
+def write_branch_lines(folder, lead=3e-9, gap=6e-9, lag=0.4e-9, select_lead=3.5e-9,
+                       select_gap=5.8e-9, select_lag=0.7e-9, leads=None, slip=None,
+                       chopped=8, plain=5, name="modectl_tran.txt"):
+    """Phase, chopper, gated p1d and Cs1 select lines of kv_modectl's bench.
+
+    Straight edges of BRANCH_EDGE are placed so that the gated lead and gap,
+    the select lead and gap, and the lags behind p1d and p2d (mid-supply)
+    have the given values. The chopped run alternates straight and crossed
+    cycles with the bit 1, 1, 0, 0, and after a second reset the lines stay
+    straight with the bit alternating. leads maps a cycle to its own gated
+    lead. slip plants one error: "glitch" (the straight gate dips in p1 of
+    cycle 2), "state" (cycle 2, straight, takes the crossed gate), "crossed"
+    (the crossed gate also pulses in the first cycle with chop = 0), or
+    "unswapped" (the select lines never swap).
+    """
+    edge = BRANCH_EDGE
+    lines = ("p1", "p1d", "p2", "p2d", "selp", "seln", "ch1", "ch2", "rst",
+             "p1d1", "p1d2", "selcp", "selcn")
+    knots = {line: [(0.0, 0.0)] for line in lines}
+    level = {line: 0.0 for line in lines}
+
+    def move(line, at, value):
+        if level[line] != value:
+            knots[line] += [(at, level[line]), (at + edge, value)]
+            level[line] = value
+
+    def pulse(line, rise, fall):
+        move(line, rise, VDD)
+        move(line, fall, 0.0)
+
+    t0 = 3e-6
+    move("rst", 0.5e-6, VDD)
+    move("ch1", 0.5e-6, VDD)
+    release1 = t0 - 0.125 * BRANCH_T
+    move("rst", release1, 0.0)
+    starts = [t0 + k * BRANCH_T for k in range(chopped)]
+    reassert = starts[-1] + 0.875 * BRANCH_T + BRANCH_T
+    release2 = reassert + 3 * BRANCH_T
+    starts += [release2 + 0.125 * BRANCH_T + k * BRANCH_T for k in range(plain)]
+    end = starts[-1] + 1.5 * BRANCH_T
+
+    for index, start in enumerate(starts):
+        plain_run = index >= chopped
+        crossed = not plain_run and index % 2 == 1
+        bit = (index % 2 == 0) if plain_run else (index % 4 in (0, 1))
+        own = bit if not crossed else not bit
+        if slip == "unswapped":
+            own = bit
+        gate = "p1d2" if crossed else "p1d1"
+        if slip == "state" and index == 2:
+            gate = "p1d2"
+        this_lead = (leads or {}).get(index, lead)
+
+        fall1 = start + 470e-9
+        gated_fall = fall1 + 0.9 * edge + this_lead - 0.1 * edge
+        rise2 = gated_fall + 0.9 * edge + gap - 0.1 * edge
+        select_fall = start + BRANCH_T + 0.1 * edge - 0.9 * edge - select_gap
+        fall2 = select_fall - 0.8 * edge - select_lead
+
+        pulse("p1", start, fall1)
+        pulse("p1d", start, gated_fall - lag)
+        if slip == "glitch" and index == 2:
+            pulse(gate, start + lag, start + 200e-9)
+            pulse(gate, start + 210e-9, gated_fall)
+        else:
+            pulse(gate, start + lag, gated_fall)
+        if slip == "crossed" and index == chopped:
+            pulse("p1d2", start + lag, gated_fall)
+        pulse("p2", rise2, fall2)
+        pulse("p2d", rise2, select_fall - select_lag)
+        pulse("selp" if bit else "seln", rise2, select_fall - select_lag)
+        pulse("selcp" if own else "selcn", rise2 + select_lag, select_fall)
+
+        swap = (select_fall + edge + start + BRANCH_T) / 2
+        next_crossed = not plain_run and index % 2 == 0 and index + 1 < chopped
+        if index + 1 < len(starts):
+            move("ch1", swap - 1.5 * edge, 0.0 if next_crossed else VDD)
+            move("ch2", swap, VDD if next_crossed else 0.0)
+        if index == chopped - 1:
+            move("rst", reassert, VDD)
+            move("rst", release2, 0.0)
+
+    pulse("p1", starts[-1] + BRANCH_T, starts[-1] + BRANCH_T + 470e-9)
+    pulse("p1d", starts[-1] + BRANCH_T, starts[-1] + BRANCH_T + 475e-9)
+
+    knot_times = np.array([at for line in lines for at, _ in knots[line]])
+    dense = (knot_times[:, None] + np.arange(-2e-9, 2e-9, 0.05e-9)).ravel()
+    time = np.unique(np.round(np.concatenate((knot_times, dense, np.linspace(0, end, 40001))), 12))
+    time = time[(time >= 0) & (time <= end)]
+    columns = {}
+    for line in lines:
+        at, value = zip(*(knots[line] + [(end + 1e-6, level[line])]))
+        columns[f"v({line})"] = np.interp(time, at, value)
+    for line, source in (("p1b", "p1"), ("p1db", "p1d"), ("p2b", "p2"), ("p2db", "p2d"),
+                         ("ch1b", "ch1"), ("ch2b", "ch2"), ("p1d1b", "p1d1"),
+                         ("p1d2b", "p1d2"), ("selcpb", "selcp"), ("selcnb", "selcn")):
+        columns[f"v({line})"] = VDD - columns[f"v({source})"]
+    write_wrdata(folder / name, "time", time, columns)
+
+
+def gated_figures(tmp_path, **options):
+    write_branch_lines(tmp_path, **options)
+    result, figures = post("gated", folder=tmp_path, vdd=VDD)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+def test_gated_timing(tmp_path):
+    figures = gated_figures(tmp_path)
+    assert figures["gated_lead_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["gated_gap_ns"] == pytest.approx(6.0, abs=0.02)
+    assert figures["gated_lag_ns"] == pytest.approx(0.4, abs=0.02)
+    assert figures["select_lead_ns"] == pytest.approx(3.5, abs=0.02)
+    assert figures["select_gap_ns"] == pytest.approx(5.8, abs=0.02)
+    assert figures["select_lag_ns"] == pytest.approx(0.7, abs=0.02)
+    assert figures["gated_errors"] == 0
+    assert figures["select_errors"] == 0
+    assert figures["gated_crossed_on"] == 0
+    assert figures["gated_cycles"] == 13
+
+
+def test_gated_figures_follow_their_own_edges(tmp_path):
+    figures = gated_figures(tmp_path, lead=1.6e-9, gap=9e-9, select_lead=5e-9, select_gap=2e-9)
+    assert figures["gated_lead_ns"] == pytest.approx(1.6, abs=0.02)
+    assert figures["gated_gap_ns"] == pytest.approx(9.0, abs=0.02)
+    assert figures["select_lead_ns"] == pytest.approx(5.0, abs=0.02)
+    assert figures["select_gap_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("leads", [{1: 2.2e-9, 4: 2.7e-9}, {1: 2.7e-9, 4: 2.2e-9}])
+def test_gated_lead_is_the_least(tmp_path, leads):
+    figures = gated_figures(tmp_path, leads=leads)
+    assert figures["gated_lead_ns"] == pytest.approx(2.2, abs=0.02)
+
+
+def test_gated_lag_past_the_allowance_counts(tmp_path):
+    figures = gated_figures(tmp_path, lag=2.5e-9)
+    assert figures["gated_errors"] == 13
+    assert figures["gated_lag_ns"] == pytest.approx(2.5, abs=0.02)
+    assert figures["select_errors"] == 0
+
+
+@pytest.mark.parametrize("slip, gated, select, crossed", [
+    ("glitch", 1, 0, 0), ("state", 1, 0, 0), ("crossed", 1, 0, 1), ("unswapped", 0, 4, 0)])
+def test_gated_slips_count(tmp_path, slip, gated, select, crossed):
+    figures = gated_figures(tmp_path, slip=slip)
+    assert figures["gated_errors"] == gated
+    assert figures["select_errors"] == select
+    assert figures["gated_crossed_on"] == crossed
+
+
+def test_gated_too_few_cycles_after_the_second_reset_fail(tmp_path):
+    write_branch_lines(tmp_path, plain=2)
+    result, figures = post("gated", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "gated")
+
+
+def test_gated_short_chopped_run_fails(tmp_path):
+    write_branch_lines(tmp_path, chopped=3)
+    result, figures = post("gated", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "gated")
+    assert "covers" in result.stderr
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated", "headless"])
+def test_gated_damaged_output_fails(tmp_path, how):
+    write_branch_lines(tmp_path)
+    damage(tmp_path / "modectl_tran.txt", how)
+    result, figures = post("gated", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "gated")
+
+
+def test_gated_missing_line_fails(tmp_path):
+    write_branch_lines(tmp_path)
+    path = tmp_path / "modectl_tran.txt"
+    table = read_wrdata(path)
+    columns = {name: values for name, values in table.columns.items() if name != "v(selcnb)"}
+    write_wrdata(path, "time", table.scale, columns)
+    result, figures = post("gated", folder=tmp_path, vdd=VDD)
+    assert_fails(result, figures, "gated")
