@@ -42,14 +42,16 @@ Rch2b  ch2bs  ch2b   50
 * Straight: p1d1 follows p1d and Cs1 takes selp, seln. Crossed: p1d2 follows
 * p1d and the select lines swap, so with the bit at 1 Cs1 on inp, which then
 * samples vrefn, goes to vrefn and still carries no charge.
-Bp1d1  p1d1s  0      v = {1 - crossed}*v(p1d)
-Bp1d1b p1d1bs 0      v = {1 - crossed}*v(p1db) + {crossed*vdd}
-Bp1d2  p1d2s  0      v = {crossed}*v(p1d)
-Bp1d2b p1d2bs 0      v = {crossed}*v(p1db) + {(1 - crossed)*vdd}
-Bscp   scps   0      v = {1 - crossed}*v(selp) + {crossed}*v(seln)
-Bscpb  scpbs  0      v = {1 - crossed}*v(selpb) + {crossed}*v(selnb)
-Bscn   scns   0      v = {1 - crossed}*v(seln) + {crossed}*v(selp)
-Bscnb  scnbs  0      v = {1 - crossed}*v(selnb) + {crossed}*v(selpb)
+* Parameters go into these expressions bare: a term in braces made the
+* whole expression a constant.
+Bp1d1  p1d1s  0      v = (1 - crossed)*v(p1d)
+Bp1d1b p1d1bs 0      v = (1 - crossed)*v(p1db) + crossed*vdd
+Bp1d2  p1d2s  0      v = crossed*v(p1d)
+Bp1d2b p1d2bs 0      v = crossed*v(p1db) + (1 - crossed)*vdd
+Bscp   scps   0      v = (1 - crossed)*v(selp) + crossed*v(seln)
+Bscpb  scpbs  0      v = (1 - crossed)*v(selpb) + crossed*v(selnb)
+Bscn   scns   0      v = (1 - crossed)*v(seln) + crossed*v(selp)
+Bscnb  scnbs  0      v = (1 - crossed)*v(selnb) + crossed*v(selpb)
 Rp1d1  p1d1s  p1d1   50
 Rp1d1b p1d1bs p1d1b  50
 Rp1d2  p1d2s  p1d2   50
