@@ -21,7 +21,7 @@ Rinn   vinns  vinn   100
 XSC    vinp vinn sp sn xp xn outp outn vrefp vrefn vcmi
 +      p1 p1b p1d1 p1d1b p1d2 p1d2b p2 p2b p2d p2db selcp selcpb selcn selcnb
 +      rst vdd 0                                                         kv_sc1
-XCHOP  sp sn xp xn op on outp outn ch1 ch1b ch2 ch2b vdd 0               kv_chop1
+XCHOP  sp sn xp xn op on outp outn ch1 ch1b ch2 ch2b p1 p2 vdd 0         kv_chop1
 Vtp    gp     xp     dc 0 ac 0
 Vtn    xn     gn     dc 0 ac 0
 Itp    0      xp     dc 0 ac 0
@@ -42,8 +42,8 @@ Rch2b  ch2bs  ch2b   50
 * Straight: p1d1 follows p1d and Cs1 takes selp, seln. Crossed: p1d2 follows
 * p1d and the select lines swap, so with the bit at 1 Cs1 on inp, which then
 * samples vrefn, goes to vrefn and still carries no charge.
-* Parameters go into these expressions bare: a term in braces made the
-* whole expression a constant.
+* Parameters enter these expressions bare, because a term in braces turned
+* the whole expression into a constant.
 Bp1d1  p1d1s  0      v = (1 - crossed)*v(p1d)
 Bp1d1b p1d1bs 0      v = (1 - crossed)*v(p1db) + crossed*vdd
 Bp1d2  p1d2s  0      v = crossed*v(p1d)

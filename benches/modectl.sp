@@ -85,7 +85,7 @@ Cwcsn  selcn  0      20f
 Cwcsnb selcnb 0      20f
 
 *---- chopper quads, signal ports held near their operating levels -------------
-XCH    sp sn ip in op on yp yn ch1 ch1b ch2 ch2b vdd 0              kv_chop1
+XCH    sp sn ip in op on yp yn ch1 ch1b ch2 ch2b p1 p2 vdd 0        kv_chop1
 Vsum   vsum   0      pwl(0 0 2u 0.85)
 Rcsp    vsum   sp     2k
 Rcsn    vsum   sn     2k

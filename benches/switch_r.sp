@@ -41,7 +41,7 @@ Vxn    xn     0      dc 0.7 ac 0
 XSC    vinp vinn xp xn gp gn outp outn vrefpq vrefnq vcmiq
 +      p1 p1b p1d1 p1d1b p1d2 p1d2b p2 p2b p2d p2db selcp selcpb selcn selcnb
 +      rst vdd 0                                                         kv_sc1
-XCHS   xp xn gp gn oap oan outp outn ch1 ch1b ch2 ch2b vdd 0            kv_chop1
+XCHS   xp xn gp gn oap oan outp outn ch1 ch1b ch2 ch2b p1 p2 vdd 0      kv_chop1
 Vqrp   vrefpq vrefp  0
 Vqrn   vrefnq vrefn  0
 Vqcm   vcmiq  vcmi   0
@@ -91,7 +91,7 @@ Vcop   cop    0      dc 0.9 ac 0
 Vcon   con    0      dc 0.9 ac 0
 Vcyp   cyp    0      dc 0.9
 Vcyn   cyn    0      dc 0.9
-XCH    csp csn cip cin cop con cyp cyn ch1 ch1b ch2 ch2b vdd 0   kv_chop1
+XCH    csp csn cip cin cop con cyp cyn ch1 ch1b ch2 ch2b p1 p2 vdd 0   kv_chop1
 
 .control
 set vddv = "$&vddv"

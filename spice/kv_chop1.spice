@@ -5,19 +5,35 @@
 * transmission gates of low-threshold devices, PMOS-led because the summing
 * nodes reach 1.3 V at the start of p2. Every path is weakest near 0.93 V at
 * ss_cold, where both halves are nearly off, and that point sets the widths.
-.subckt kv_chop1 sp sn ip in op on yp yn ch1 ch1b ch2 ch2b vdd vss
+* Each input path is a wide gate on the gated lines cg1 and cg2 beside a
+* narrow one on the chopper lines. The wide gates open at the fall of p2 and
+* close at the rise of p1, so that only the narrow gates break and make at
+* the swap, because the half of a gate's channel charge that stays on the
+* OTA side is carried to the other summing node at every swap and its
+* mismatch would set the chopped offset.
+.subckt kv_chop1 sp sn ip in op on yp yn ch1 ch1b ch2 ch2b p1 p2 vdd vss
 
-*---- input quad, straight ------------------------------------------------
-XMis1  sp    ch1   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ carries the low end, helps at the 0.93 V crossover
-XMis2  sp    ch1b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ carries the top end, path under 450 ohm at ss_cold
-XMis3  sn    ch1   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ matched to XMis1
-XMis4  sn    ch1b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
+*---- input quad, straight, wide gates on cg1 ----------------------------
+XMis1  sp    cg1   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ carries the low end, helps at the 0.93 V crossover
+XMis2  sp    cg1b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ carries the top end, path under 450 ohm at ss_cold
+XMis3  sn    cg1   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ matched to XMis1
+XMis4  sn    cg1b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
 
-*---- input quad, crossed -------------------------------------------------
-XMic1  sp    ch2   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ matched to XMis1
-XMic2  sp    ch2b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
-XMic3  sn    ch2   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ matched to XMis1
-XMic4  sn    ch2b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
+*---- input quad, crossed, wide gates on cg2 -----------------------------
+XMic1  sp    cg2   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ matched to XMis1
+XMic2  sp    cg2b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
+XMic3  sn    cg2   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ matched to XMis1
+XMic4  sn    cg2b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
+
+*---- input quad, narrow gates that carry the swap ------------------------
+XMis5  sp    ch1   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ a fifth of XMis1, 2.2 kohm path at ss_cold for the swap only
+XMis6  sp    ch1b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ a fifth of XMis2
+XMis7  sn    ch1   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ matched to XMis5
+XMis8  sn    ch1b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ matched to XMis6
+XMic5  sp    ch2   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ matched to XMis5
+XMic6  sp    ch2b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ matched to XMis6
+XMic7  sn    ch2   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ matched to XMis5
+XMic8  sn    ch2b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ matched to XMis6
 
 *---- output quad, straight -----------------------------------------------
 XMos1  op    ch1   yp    vss   sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ carries the low end, helps at the 0.93 V crossover
@@ -31,6 +47,28 @@ XMoc2  op    ch2b  yn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=19  l=0.35 ad=5.51
 XMoc3  on    ch2   yp    vss   sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ matched to XMos1
 XMoc4  on    ch2b  yp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=19  l=0.35 ad=5.51  as=5.51  pd=38.58 ps=38.58 $ matched to XMos2
 
+*---- lines of the wide input gates ---------------------------------------
+* cg1 = ch1 (p1 + p2), and cg2 likewise. p1 and p2 enter one small NOR, so
+* the comparator's clock carries two small gates more.
+XMg1   p12b  p1    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum logic
+XMg2   p12b  p2    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum logic
+XMg3   gm    p1    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair, minimum logic
+XMg4   p12b  p2    gm    vdd   sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair, minimum logic
+XMg5   p12   p12b  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives four NAND inputs, about 30 fF
+XMg6   p12   p12b  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twice NMOS
+XMg7   cg1b  p12   gn1   vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ series pair, 1 ns on 0.3 pF of PMOS gates
+XMg8   gn1   ch1   vss   vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ series pair, as XMg7
+XMg9   cg1b  p12   vdd   vdd   sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ opens the wide PMOS gates within 1 ns of p2's fall
+XMg10  cg1b  ch1   vdd   vdd   sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ as XMg9
+XMg11  cg1   cg1b  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ two 16 um NMOS gates, about 60 fF
+XMg12  cg1   cg1b  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ balanced edges
+XMg13  cg2b  p12   gn2   vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ matched to XMg7
+XMg14  gn2   ch2   vss   vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ matched to XMg8
+XMg15  cg2b  p12   vdd   vdd   sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matched to XMg9
+XMg16  cg2b  ch2   vdd   vdd   sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matched to XMg10
+XMg17  cg2   cg2b  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matched to XMg11
+XMg18  cg2   cg2b  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ matched to XMg12
+
 *---- wiring (estimates) ----------------------------------------------------
 Cwip   ip    vss   10f   $ quad to OTA gate
 Cwin   in    vss   10f
@@ -40,4 +78,13 @@ Cwc1   ch1   vss   20f   $ chopper lines across the quads
 Cwc1b  ch1b  vss   20f
 Cwc2   ch2   vss   20f
 Cwc2b  ch2b  vss   20f
+Cwg1   cg1   vss   15f   $ gated lines across the input quad
+Cwg1b  cg1b  vss   15f
+Cwg2   cg2   vss   15f
+Cwg2b  cg2b  vss   15f
+Cwp12  p12   vss   2f
+Cwp12b p12b  vss   2f
+Cwgm   gm    vss   1f
+Cwgn1  gn1   vss   1f
+Cwgn2  gn2   vss   1f
 .ends kv_chop1
