@@ -106,9 +106,11 @@ option numdgt=15
 save v(p1) v(p2d) v(ch1) v(ch1b) v(ch2) v(ch2b) v(m3) v(m3b) v(rst) v(chop) v(ord3) i(vddm)
 + v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2db) v(selp) v(seln)
 + v(p1d1) v(p1d1b) v(p1d2) v(p1d2b) v(selcp) v(selcpb) v(selcn) v(selcnb)
++ v(xch.cg1) v(xch.cg1b) v(xch.cg2) v(xch.cg2b)
 run
 wrdata modectl_tran.txt v(p1) v(p2d) v(ch1) v(ch1b) v(ch2) v(ch2b) v(m3) v(m3b) v(rst) v(chop) v(ord3) i(vddm)
 + v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2db) v(selp) v(seln)
 + v(p1d1) v(p1d1b) v(p1d2) v(p1d2b) v(selcp) v(selcpb) v(selcn) v(selcnb)
++ v(xch.cg1) v(xch.cg1b) v(xch.cg2) v(xch.cg2b)
 .endc
 .end

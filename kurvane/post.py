@@ -537,6 +537,8 @@ def post_modectl(args):
 BRANCH_GATED  = {STRAIGHT: (("p1d1", False), ("p1d1b", True)),
                  CROSSED: (("p1d2", False), ("p1d2b", True))}
 BRANCH_SELECT = {1: (("selcp", False), ("selcpb", True)), 0: (("selcn", False), ("selcnb", True))}
+# Lines of the input quad's wide gates, under the quad's instance name
+BRANCH_WIDE   = {STRAIGHT: (("cg1", False), ("cg1b", True)), CROSSED: (("cg2", False), ("cg2b", True))}
 
 
 def branch_pulse(time, table, vdd, name, pmos, window, rise, fall, follow):
@@ -588,7 +590,10 @@ def post_branch_gated(args):
     gated = [line for pair in BRANCH_GATED.values() for line in pair]
     select = [line for pair in BRANCH_SELECT.values() for line in pair]
     phases = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "selp", "seln"]
+    wide = {state: tuple((f"{args.quad}.{name}", pmos) for name, pmos in pair)
+            for state, pair in BRANCH_WIDE.items()}
     require = phases + ["rst"] + [name for name, _ in (*CHOPPER_LINES, *gated, *select)]
+    require += [name for pair in wide.values() for name, _ in pair]
     table = read_wrdata(data_path(args, args.file), require=require)
     vdd = supply(args)
     time = table.scale
@@ -690,6 +695,24 @@ def post_branch_gated(args):
                                   level)
         select_gaps.append(p1_on - select_off[1])
 
+    # ---- wide quad gates open around each swap of the chopper lines
+    wide_leads, wide_lags = [], []
+    for (first, old, *_), (second, new, *_) in zip(cycles, cycles[1:]):
+        if old == new or second - first > 1.5 * period:
+            continue
+        swap = measure.first_after(p2d_down, first + 0.5 * period) - args.early_ns * 1e-9
+        moves = []
+        for name, pmos in CHOPPER_LINES:
+            turning_on = (name in ("ch1", "ch1b")) == (new == STRAIGHT)
+            moves.append(measure.edge_span(time, table[name], vdd, swap, turning_on == pmos,
+                                           level))
+        _, wide_off = branch_turn_off(time, table, vdd, wide[old], first + 0.5 * period, level)
+        wide_on, _ = branch_turn_on(time, table, vdd, wide[new], swap, level)
+        wide_leads.append(min(start for start, _ in moves) - wide_off)
+        wide_lags.append(wide_on - max(end for _, end in moves))
+    if not wide_leads:
+        raise MeasureError("no swap of the chopper lines between two read cycles")
+
     if not gated_lags or not select_lags:
         raise MeasureError("no gated or select line pulse was read")
     emit("gated_lead_ns", min(gated_leads) * 1e9)
@@ -701,6 +724,8 @@ def post_branch_gated(args):
     emit("select_gap_ns", min(select_gaps) * 1e9)
     emit("select_lag_ns", max(select_lags) * 1e9)
     emit("select_errors", select_errors)
+    emit("wide_lead_ns", min(wide_leads) * 1e9)
+    emit("wide_lag_ns", min(wide_lags) * 1e9)
     emit("gated_cycles", len(cycles))
 
 
@@ -901,6 +926,9 @@ def parser():
                        help="longest lag of a line behind the edge of p1d or p2d that it follows")
     gated.add_argument("--min-cycles", type=int, default=3,
                        help="cycles needed after the second reset")
+    gated.add_argument("--quad", default="xch", help="instance of kv_chop1 whose wide gates are read")
+    gated.add_argument("--early-ns", type=float, default=20.0,
+                       help="chopper line edges are searched from this long before p2d falls")
     gated.set_defaults(handler=post_branch_gated)
 
     balance = kinds.add_parser("balance", help="offset from the first integrator's charge balance")

@@ -770,7 +770,7 @@ BRANCH_EDGE = 1e-9
 def write_branch_lines(folder, lead=3e-9, gap=6e-9, lag=0.4e-9, select_lead=3.5e-9,
                        select_gap=5.8e-9, select_lag=0.7e-9, leads=None, slip=None,
                        chopped=8, plain=5, name="modectl_tran.txt"):
-    """Phase, chopper, gated p1d and Cs1 select lines of kv_modectl's bench.
+    """Phase, chopper, gated p1d, Cs1 select and wide quad lines of kv_modectl's bench.
 
     Straight edges of BRANCH_EDGE are placed so that the gated lead and gap,
     the select lead and gap, and the lags behind p1d and p2d (mid-supply)
@@ -780,7 +780,9 @@ def write_branch_lines(folder, lead=3e-9, gap=6e-9, lag=0.4e-9, select_lead=3.5e
     lead. slip plants one error: "glitch" (the straight gate dips in p1 of
     cycle 2), "state" (cycle 2, straight, takes the crossed gate), "crossed"
     (the crossed gate also pulses in the first cycle with chop = 0), or
-    "unswapped" (the select lines never swap).
+    "unswapped" (the select lines never swap), or "ungated" (the wide quad
+    lines follow their chopper lines throughout, where they should follow
+    them only while p1 or p2 is high).
     """
     edge = BRANCH_EDGE
     lines = ("p1", "p1d", "p2", "p2d", "selp", "seln", "ch1", "ch2", "rst",
@@ -860,9 +862,15 @@ def write_branch_lines(folder, lead=3e-9, gap=6e-9, lag=0.4e-9, select_lead=3.5e
     for line in lines:
         at, value = zip(*(knots[line] + [(end + 1e-6, level[line])]))
         columns[f"v({line})"] = np.interp(time, at, value)
+    for state in ("1", "2"):
+        columns[f"v(xch.cg{state})"] = np.minimum(columns[f"v(ch{state})"],
+                                                  np.maximum(columns["v(p1)"], columns["v(p2)"]))
+        if slip == "ungated":
+            columns[f"v(xch.cg{state})"] = columns[f"v(ch{state})"]
     for line, source in (("p1b", "p1"), ("p1db", "p1d"), ("p2b", "p2"), ("p2db", "p2d"),
                          ("ch1b", "ch1"), ("ch2b", "ch2"), ("p1d1b", "p1d1"),
-                         ("p1d2b", "p1d2"), ("selcpb", "selcp"), ("selcnb", "selcn")):
+                         ("p1d2b", "p1d2"), ("selcpb", "selcp"), ("selcnb", "selcn"),
+                         ("xch.cg1b", "xch.cg1"), ("xch.cg2b", "xch.cg2")):
         columns[f"v({line})"] = VDD - columns[f"v({source})"]
     write_wrdata(folder / name, "time", time, columns)
 
@@ -886,6 +894,8 @@ def test_gated_timing(tmp_path):
     assert figures["select_errors"] == 0
     assert figures["gated_crossed_on"] == 0
     assert figures["gated_cycles"] == 13
+    assert figures["wide_lead_ns"] == pytest.approx(5.8, abs=0.02)
+    assert figures["wide_lag_ns"] == pytest.approx(2.0, abs=0.02)
 
 
 def test_gated_figures_follow_their_own_edges(tmp_path):
@@ -894,6 +904,8 @@ def test_gated_figures_follow_their_own_edges(tmp_path):
     assert figures["gated_gap_ns"] == pytest.approx(9.0, abs=0.02)
     assert figures["select_lead_ns"] == pytest.approx(5.0, abs=0.02)
     assert figures["select_gap_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["wide_lead_ns"] == pytest.approx(5.4, abs=0.02)
+    assert figures["wide_lag_ns"] == pytest.approx(0.1, abs=0.02)
 
 
 @pytest.mark.parametrize("leads", [{1: 2.2e-9, 4: 2.7e-9}, {1: 2.7e-9, 4: 2.2e-9}])
@@ -916,6 +928,12 @@ def test_gated_slips_count(tmp_path, slip, gated, select, crossed):
     assert figures["gated_errors"] == gated
     assert figures["select_errors"] == select
     assert figures["gated_crossed_on"] == crossed
+
+
+def test_gated_wide_gates_across_the_swap_read_negative(tmp_path):
+    figures = gated_figures(tmp_path, slip="ungated")
+    assert figures["wide_lead_ns"] < -0.5
+    assert figures["wide_lag_ns"] < -0.5
 
 
 def test_gated_too_few_cycles_after_the_second_reset_fail(tmp_path):
