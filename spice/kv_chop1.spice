@@ -26,14 +26,14 @@ XMic3  sn    cg2   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15 ad=4.64
 XMic4  sn    cg2b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=39  l=0.35 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ matched to XMis2
 
 *---- input quad, narrow gates that carry the swap ------------------------
-XMis5  sp    ch1   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ a fifth of XMis1, 2.2 kohm path at ss_cold for the swap only
-XMis6  sp    ch1b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ a fifth of XMis2
-XMis7  sn    ch1   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ matched to XMis5
-XMis8  sn    ch1b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ matched to XMis6
-XMic5  sp    ch2   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ matched to XMis5
-XMic6  sp    ch2b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ matched to XMis6
-XMic7  sn    ch2   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98  $ matched to XMis5
-XMic8  sn    ch2b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=7.8  l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ matched to XMis6
+XMis5  sp    ch1   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78  $ a tenth of XMis1, so the swap moves little channel charge
+XMis6  sp    ch1b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.9  l=0.35 ad=1.131 as=1.131 pd=8.38  ps=8.38  $ a tenth of XMis2
+XMis7  sn    ch1   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78  $ matched to XMis5
+XMis8  sn    ch1b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.9  l=0.35 ad=1.131 as=1.131 pd=8.38  ps=8.38  $ matched to XMis6
+XMic5  sp    ch2   in    vss   sky130_fd_pr__nfet_01v8_lvt  w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78  $ matched to XMis5
+XMic6  sp    ch2b  in    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.9  l=0.35 ad=1.131 as=1.131 pd=8.38  ps=8.38  $ matched to XMis6
+XMic7  sn    ch2   ip    vss   sky130_fd_pr__nfet_01v8_lvt  w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78  $ matched to XMis5
+XMic8  sn    ch2b  ip    vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.9  l=0.35 ad=1.131 as=1.131 pd=8.38  ps=8.38  $ matched to XMis6
 
 *---- output quad, straight -----------------------------------------------
 XMos1  op    ch1   yp    vss   sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 $ carries the low end, helps at the 0.93 V crossover
