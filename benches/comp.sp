@@ -42,13 +42,13 @@ Cgp1   p1    0     50f
 Cgp1b  p1b   0     70f
 Cgp1d  p1d   0     20f
 Cgp1db p1db  0     55f
-Cgp2   p2    0     60f
-Cgp2b  p2b   0     105f
+Cgp2   p2    0     70f
+Cgp2b  p2b   0     120f
 Cgp2d  p2d   0     15f
 Cgp2db p2db  0     15f
-Cgsp   selp  0     10f
+Cgsp   selp  0     15f
 Cgspb  selpb 0     25f
-Cgsn   seln  0     10f
+Cgsn   seln  0     15f
 Cgsnb  selnb 0     25f
 
 .tran 0.1n {tstop} 0 2n
