@@ -744,9 +744,10 @@ figure is from the schematic. Unless a note names another run, it comes from
    Halving both noise sources doubles the first stage's capacitors and the first OTA's power, and
    still leaves ff_hot, 1.2 dB below tt, short of 86 dB. A compensation filter after the sinc4
    meets the row at tt, but the decimator of the architecture, section 12.3, has none, and its
-   words would no longer be the specified sinc4's. The row stays unmet and is listed in
-   signoff/pending with its figures. The unchopped cascade's words miss their 80 dB row at ff_hot
-   (79.29 dB) and ss_hot (79.81 dB) for the same reason, with OTA1's flicker noise on top.
+   words would no longer be the specified sinc4's. The unchopped cascade's words missed their 80 dB
+   row at ff_hot (79.29 dB) and ss_hot (79.81 dB) for the same reason, with OTA1's flicker noise on
+   top. The architecture, section 12.3, then added a 5-tap filter after the sinc4, which meets both
+   rows (note 8.5).
 
 6.4 Held network of the third integrator
    The model's held run of int3 would not settle while the charge of a cycle did not balance. It
@@ -942,7 +943,8 @@ figure is from the schematic. Unless a note names another run, it comes from
    a scratch copy of the deck), against the CI run at 1a065ae. Seed 1 read -0.547 mV against
    -0.584 mV, seed 2's chopped figure 0.073 mV against 0.123 mV and seed 5's -0.148 mV against
    -0.205 mV. Moves of 30 to 60 uV are far beyond the charge balance's resolution of about 10 uV,
-   so mod_offset and every block bench keep the default.
+   so mod_offset and every block bench keep the default. The DC runs later dropped bypass as well
+   (note 8.4).
 
 7.7 The idle stage powered down
    With ord3 = 0 the held OTA2 of kv_int3 drew about 15 uW. kv_sc3 now passes the OTA's NMOS
@@ -1008,3 +1010,102 @@ figure is from the schematic. Unless a note names another run, it comes from
    with "Timestep too small", although it adds only a 0 V source in series with that cell's vdd.
    That was not followed further. The meter stays shared, and the datasheet's table names both
    cells on that line.
+
+8. Modes completed
+------------------
+
+8.1 The sampling branch inside the chopper
+   Each Cs1's p2 gate now joins its plate to the OTA's own input (gp or gn, on the OTA side of the
+   input quad) instead of the summing node, and a second p1d gate on each Cs1 samples the other
+   input while the quads are crossed. kv_modectl gates p1d with the chopper lines into p1d1 (straight)
+   and p1d2 (crossed) with their complements, and feeds a second kv_dacdrv whose select lines
+   (selcp, selcn) take the other bit in the crossed state. Both sets change only while p1d or p2d is
+   low, since ch1 and ch2 move only between the fall of p2d and the rise of p1, and with chop = 0
+   ch2 stays low, so the crossed gates stay off. Gating in kv_modectl needs only the chopper lines
+   and p1d, which it already holds. kv_sc2's Cr2 and kv_sc3's Cq3 stay on the first kv_dacdrv.
+
+   The p2 path now holds the DAC switch, the p2 gate and the input quad in series. The p2 gates are
+   half as wide again (9 and 24 um), and the path reads 4.27 ns at ss_cold against 5 ns in both
+   states and both bits (switch_r, schematic). A copy with the crossed p1d gate on the same input as
+   the straight one (tests/faults/cs1_crossed_input.patch) reads the crossed p1 path open and fails
+   cs1_path_p1_crossed.
+
+8.2 Chopped offset, three attempts
+   Each attempt ran mod_offset over the 30 seeds at tt (``signoff sim --samples 30``, schematic with
+   kv_ota1 extracted). The figure is abs(mean) + 3 sigma.
+
+   ==========================================  ==================  ===================  ================
+   attempt                                     chop = 1: mean,     chop = 1, figure     chop = 0, figure
+                                               sigma
+   ==========================================  ==================  ===================  ================
+   CI at 1a065ae, branch outside the chopper   -0.026, 0.18 mV     0.576 mV             1.89 mV
+   1. Sampling branch inside the chopper       -0.051, 0.130 mV    0.442 mV             1.44 mV
+   2. Input quad split, wide gates gated       0.003, 0.075 mV     0.228 mV             2.13 mV
+   3. Narrow gates at a tenth of the wide      0.003, 0.051 mV     0.157 mV             2.14 mV
+   3 with the output quad of note 8.3          0.0004, 0.060 mV    0.179 mV             1.92 mV
+   ==========================================  ==================  ===================  ================
+
+   The first attempt took Cs1's own gate charge inside the chopper. What stayed outside was the
+   input quad's own switching charge: the half of a quad gate's channel charge that stays on the OTA
+   side is carried to the other summing node at every swap, so its mismatch keeps one sign. In the
+   second attempt each input path became a wide gate on lines gated with p1 + p2 beside a narrow
+   gate on the chopper lines. The wide gates open at the fall of p2 and close at the rise of p1, so
+   only the narrow gates (a fifth of the width) break and make at the swap. The third made the
+   narrow gates a tenth of the wide ones. The wide gates now switch in every cycle in the base mode
+   as well, and the base offset grew from 1.44 to 2.14 mV, within the 5 mV row and the 3 mV stretch.
+   The last line is the released circuit, read in the CI run at e08fe12 (the added devices draw
+   other mismatch samples, so its seeds do not pair with the attempts'). The quads' lines and the
+   wide gates' order are rows of the modectl bench.
+
+8.3 Gain error of the chopped modes
+   With chop = 1 the loop read about 0.18% more than its input at every level, with the input's
+   sign (mod_chop_dc read 0.083% of full scale at +half scale through the window). The first
+   integrator's charge balance over cycles 40 to 239 gave the error per cycle, in straight and
+   crossed cycles alike, proportional to y1 (4.99 mV at the input per volt of y1 at +half scale),
+   and arriving between the end of p2 and the end of p1. When the output quad opened, its channel
+   charge, which depends on y1, lifted y1 by about 27 mV, and Cint1 moved the floating summing
+   nodes with it. The input quad was still turning off at that moment, so the OTA's gates (about
+   0.65 pF) took a share of that step and carried it to the other side at the swap. Since the mean
+   of y1 follows the input in the loop, the charge read as a gain error.
+
+   The output quad now runs on copies of the chopper lines two inverters late, so it opens only
+   after the input quad is off (kv_chop1, 16 devices). The table gives the error before and after,
+   from study decks built on mod_tb.inc (``signoff sim`` at tt, schematic with kv_ota1 extracted, on
+   the tree before the sampling branch joined).
+
+   ======  ==========================  ===========================
+   vin     chop = 1 before: window,    after: window, balance
+           balance (% FS)              (% FS)
+   ======  ==========================  ===========================
+   -0.45   -0.1225, -0.093             -0.0049, +0.0027
+   -0.225  -0.0662, -0.045             -0.0074, +0.0003
+   +0.225  +0.0466, +0.044             -0.0123, -0.0027
+   +0.45   +0.0833, +0.091             +0.0049, -0.0023
+   ======  ==========================  ===========================
+
+   The same run without device bypass read the same error (0.821 against 0.820 mV at the input). The
+   new row dc_tracking_chopped_negative runs mod_chop_neg at -half scale at tt.
+
+8.4 Device bypass dropped
+   After the output quad's change, mod3_dc at tt failed its post: 50 ns into p1 of cycle 106, with
+   y3 steady at +85 mV, ngspice took a 5.2 ns step and the second comparator's SR latch came to rest
+   at its midpoint (0.88 and 0.90 V), where the skipped device updates held it, so dout2 changed
+   within its cycle. The same deck without bypass ran clean. An input of 85 mV cannot hold a latch
+   at its midpoint, so this is the integration, as in notes 2.5 and 7.7. Every modulator DC run now
+   runs without bypass (benches/mod_run.inc), at about a quarter more CPU time (note 7.6).
+
+8.5 The cascade's droop filter
+   kv_sinc3 ends its cascade path in the 5-tap filter of the architecture, section 12.3, built from
+   adders and shifts on the sinc4's words (doc/decimator.rst). The reference decimator and the
+   model carry the same filter bit for bit. The model bench at each corner (schematic block decks,
+   on the tree before the sampling branch joined) read the chopped cascade's words at 88.47 dB
+   (ff_hot) to 91.01 dB (ss_cold) against 86 dB, and the unchopped cascade's at 85.37 to 87.41 dB
+   against 80 dB, at 3 kHz except the chopped cascade at ss_cold (1 kHz). At 1 kHz the chopped
+   cascade's words fall from 91.65 to 89.66 dB at tt, since the filter lifts the noise folded near
+   4 kHz. The filter adds two words of latency, 87 flip-flops and 29% of cell area, and the routed
+   block's highest clock falls from 36.8 to 31.5 MHz, against 1.024 MHz (doc/decimator_flow.rst).
+
+   Making the cascade cases through the filter (``make dec_cases``) re-exported
+   tests/cases/model_tt.json from the circuit of the time, which had drifted since the cases were
+   last made, and the bits of three cascade cases changed. The cases compare the RTL with the
+   reference, so their bits need not follow the circuit.

@@ -218,7 +218,7 @@ runs that cover it.
        model bench prints the words' SNDR of all four modes at every corner: the chopped
        cascade's words read 82.63 dB (ff_hot) to 85.45 dB (ss_cold) against the project's 86 dB,
        limited at 3 kHz by the sinc4's droop against the first stage's white noise (design notes
-       6.3, signoff/pending).
+       6.3). The droop filter of B2 below has since met the row.
    * - M2
      - Y carries eight times the third difference of q2, so the triangular window reads the ideal
        cascade 0.15% of full scale off at +half scale.
@@ -268,9 +268,8 @@ runs that cover it.
 The first build of both modes was read at its review (netlists, benches, the CI run and its
 waveforms), and the plan's changes that answer it were reviewed once more, by hand and in small
 behavioural models without circuit simulation. B items come from the build, C items from that
-second reading. B1, B2 and the layout part of C2 need parts that are not built in this release:
-the sampling branch inside the chopper, the cascade's compensation filter and the drawn kv_sc1
-and kv_chop1. signoff/pending lists each of them.
+second reading. The layout part of C2 needs the drawn kv_sc1 and kv_chop1, which are not built in
+this release, and signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -286,16 +285,24 @@ and kv_chop1. signoff/pending lists each of them.
        read 0.004 mV chopped, while one p2 gate of kv_sc1 drawn 2% wider moved both offsets by
        50 uV: the charge of kv_sc1's gates reaches Cint1 outside the chopper.
      - Major
-     - The sampling branch inside the chopper (architecture, section 12.1). Not built yet.
-     - Open. mod_offset now reads the chopped offset from the charge balance in the same samples
-       as the base offset, 0.576 mV (|mean| + 3 sigma, 30 seeds) in the CI run at 1a065ae (row offset_chopped, pending).
+     - The sampling branch inside the chopper (architecture, section 12.1), then the input quad's
+       swap carried by narrow gates beside wide gates that open around it (design notes 8.1, 8.2).
+     - Covered. mod_offset reads the chopped offset at 0.179 mV (|mean| + 3 sigma, 30 seeds, mean
+       0.0004 mV, sigma 0.060 mV) in the CI run at e08fe12 (row offset_chopped). switch_r holds the
+       p2 path through the quad in both states (4.27 ns at ss_cold) and the crossed p1 path, and a
+       copy with the crossed p1d gate on the straight input fails cs1_path_p1_crossed
+       (fault_branch). int1_step's crossed cycle and int1_loop_cross stay met.
    * - B2
      - The cascade's words read 82.63 dB chopped and 79.29 dB unchopped at ff_hot, at 3 kHz, where
        the sinc4 takes 8.4 dB off the tone and about 3 dB off the first stage's white noise.
      - Major
-     - The 5-tap compensation filter after the sinc4 (architecture, section 12.3). Not built yet.
-     - Open. The model bench's rows sndr_chopped_cascade_words and sndr_cascade_words, pending
-       with their figures.
+     - The 5-tap compensation filter after the sinc4 (architecture, section 12.3), in kv_sinc3, the
+       reference decimator and the model (design notes 8.5).
+     - Covered. The model bench's words read 88.47 dB (ff_hot) at worst chopped and 85.37 dB
+       (ff_hot) unchopped in the CI run at e08fe12 (rows sndr_chopped_cascade_words,
+       sndr_cascade_words). dec_bench compares 164 cascade words through the filter with no
+       difference, and a copy with one tap's sign flipped fails it (fault_droop). The routed block
+       has no violation and meets timing at both Liberty corners.
    * - B3
      - CI took 75 minutes: 30 offset seeds of 264 cycles, int1_offset's three transients a seed,
        and the agreement benches' second transient of mod_dc and mod3_dc.
