@@ -618,8 +618,8 @@ figure is from the schematic. Unless a note names another run, it comes from
 
 5.3 Residual offset with chop = 1
    The architecture expects tens of microvolts from the input quad's charge-injection mismatch.
-   The row offset_chopped (abs(mean) + 3 sigma within 0.2 mV over 30 seeds at tt) is missed, and
-   signoff/pending lists it. Each attempt below ran ``signoff sim signoff/kurvane.toml int1_offset
+   The row offset_chopped (abs(mean) + 3 sigma within 0.2 mV over 30 seeds at tt) was missed by the
+   first build, and note 8.2 gives the attempts that met it. Each attempt below ran ``signoff sim signoff/kurvane.toml int1_offset
    --corner tt`` on the schematic (kv_ota1 extracted) with the mismatch of each seed.
 
    =====================================================  =======  ==============================
