@@ -300,8 +300,12 @@ word clamped from the result, so a full-scale run of ones reads 2^21 - 1. One co
 differential at the input, and a half-scale DC input reads 2^20 once settled. With ord3 = 1 at reset
 it takes the cascade's second bit on din2, forms Y = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]), and
 filters it with a sinc4 by 128 whose result is shifted down to the same full scale (rounding toward
-minus infinity) before the same clamp. Its registers carry 35 bits. With ord3 = 0 its words are
-exactly those of the sinc3. Its ports are listed below.
+minus infinity). A 5-tap filter at the output rate then restores the sinc4's droop,
+
+    w[k] = (x[k] + x[k-4]) / 8 - (x[k-1] + x[k-3]) / 2 + 7 x[k-2] / 4
+
+with unity gain at DC, built from adders and shifts, before the same clamp. Its registers carry 35
+bits. With ord3 = 0 its words are exactly those of the sinc3. Its ports are listed below.
 
 =====  =========  =====  =========================================================================
 Port   Direction  Width  Function
@@ -318,16 +322,26 @@ valid  out        1      high for one clock cycle when a new word is loaded, eve
 Counting the first rising edge with rst low as edge 0, words load at edges 127, 255, 383 and on.
 In the base mode the word loaded at edge n covers the bits taken at edges n - 384 to n - 3, the
 first three words after reset are partial, and the fourth is the first settled word. In the cascade
-mode it covers Y at edges n - 512 to n - 4, and the fifth word is the first settled one. The
-delayed bits of Y start from zero at reset. Kurvane sinc3 decimator gives its equations and
-testbenches, and Kurvane decimator layout flow the routed block.
+mode the filter adds two words of delay: the word loaded at edge n covers Y at edges n - 1024 to
+n - 4, and the ninth word is the first settled one. The delayed bits of Y and the filter's history
+start from zero at reset. Kurvane sinc3 decimator gives its equations and testbenches, and Kurvane
+decimator layout flow the routed block.
+
+The response of the words to a tone is plotted below for both modes, from the filters' taps
+(``make decimator_response``). At 3 kHz the sinc3 takes 6.33 dB off the tone and the sinc4 8.44 dB,
+and the sinc4 with the filter 0.64 dB. The filter's gain peaks at 3 (+9.5 dB) at 4 kHz, where the
+sinc4 has already taken 15.7 dB, so an in-band tone at full scale stays within the 22-bit word.
+
+.. image:: decimator_response.png
 
 The decimator goes through the stock OpenROAD flow on sky130hd at the 1.024 MHz clock
 (``scripts/dec_flow.sh``), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners with a 5% derate. Its route violations and slacks are rows of section 4. In the run
-of ``make flow`` at commit 83e8b24 the routed block is 244.1 um a side, with 2913 cells and
-24629 um^2 of cell area, and ``make flow_fmax`` timed it at up to 36.8 MHz at the slow corner,
-limited by setup between registers (Kurvane decimator layout flow, sections 4 and 5). Its inputs
+of the dec_flow bench on the tree with the droop filter (``signoff sim``, before the sign-off run of
+section 4) the routed block is 276.1 um a side, with 3678 cells and 31659 um^2 of cell area, and
+``scripts/dec_fmax.py`` on that run timed it at up to 31.5 MHz at the slow corner, limited by setup
+from the mode register through the combs and the filter to the word (Kurvane decimator layout
+flow, sections 4 and 5). Its inputs
 din, din2, ord3 and rst have no synchroniser. The flow times them as changing between 0 and 20% of
 the period after the rising edge of clk, and dout changes a few ns after that edge, once the
 comparator has decided at the start of p1 and the output buffers have switched.
