@@ -11,7 +11,7 @@ tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's devices. A
 Python model of the modulator's errors and noise (`kurvane/model.py`) gives the SNDR from block
 simulations at each corner. A mode pin chops the first integrator, so that its OTA's offset and
 flicker noise move to half the clock frequency, and a second pin adds third-order noise shaping by
-a 2-1 cascade, whose words a sinc4 path of the decimator filters. The
+a 2-1 cascade, whose words a sinc4 path of the decimator filters and a 5-tap filter restores. The
 datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
@@ -70,9 +70,11 @@ at the next reset. The table below gives what each pin does.
 | ord3 | base mode, kv_int3 held in reset | the second stage runs, and the decimator forms Y[n] = q1[n-1] - 8 (q2[n] - 2 q2[n-1] + q2[n-2]) from dout and dout2 |
 
 The decimator kv_sinc3 carries both orders. With ord3 = 0 it is the base mode's sinc3 by 128, and
-with ord3 = 1 it forms the cascade's sample Y from the two bits and filters it with a sinc4 by 128
-scaled to the same full scale. Its registers carry 35 bits and the result is saturated to a 22-bit
-word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/decimator.rst`).
+with ord3 = 1 it forms the cascade's sample Y from the two bits, filters it with a sinc4 by 128
+scaled to the same full scale, and restores the sinc4's droop in band with a 5-tap filter at the
+output rate, w[k] = (x[k] + x[k-4]) / 8 - (x[k-1] + x[k-3]) / 2 + 7 x[k-2] / 4. Its registers carry
+35 bits and the result is saturated to a 22-bit word, so a full-scale run of ones reads 2^21 - 1
+rather than wrapping (`doc/decimator.rst`).
 
 | port | direction | function |
 |---|---|---|
@@ -80,7 +82,7 @@ word, so a full-scale run of ones reads 2^21 - 1 rather than wrapping (`doc/deci
 | rst | in | synchronous, active high, the same line as the modulator's rst |
 | din | in | the bit (dout, q1), 1 for +1 and 0 for -1 |
 | din2 | in | the second stage's bit (dout2, q2), 1 for +1; used only with ord3 = 1 |
-| ord3 | in | mode, sampled only while rst is high; with 0 the words are exactly the sinc3's, with 1 they are the cascade's sinc4 words |
+| ord3 | in | mode, sampled only while rst is high; with 0 the words are exactly the sinc3's, with 1 they are the cascade's sinc4 words through the droop filter |
 | word[21:0] | out | two's complement, saturated to -2^21 ... 2^21 - 1, held between strobes |
 | valid | out | high for one cycle in 128 (8 kHz) when a new word is loaded |
 
@@ -454,7 +456,7 @@ model folds (design notes 4).
 | benches/ | ngspice testbenches and their shared pieces |
 | kurvane/ | measurement code (bitstream mean, settling, loop gain, comparator and clock timing, SNDR, ngspice data reader), the modulator model and its benches |
 | scripts/ | gm/ID sweeps and lookup, plotting, layout rendering, the crossings table, the decimator's cases and flow, the datasheet tables, the CPU table of a sign-off run |
-| rtl/ | the decimator, kv_sinc3.sv (sinc3, and sinc4 of the cascade's Y) |
+| rtl/ | the decimator, kv_sinc3.sv (sinc3, and sinc4 and droop filter of the cascade's Y) |
 | flow/ | the decimator's configuration and constraints for the stock OpenROAD flow |
 | review/ | configurations outside CI: corner crossings, power by block, model sweeps |
 | tests/ | pytest tests; project-written inputs in tests/cases/, planted faults in tests/faults/ |
