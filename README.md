@@ -288,8 +288,12 @@ crossing, schematic), those of int3_loop, int2_loop_ord3 and comp from the relea
 stage's power-down moved int3_loop's margins by under 0.1 deg at tt, ss_cold and ff_hot, and comp
 now stops after its decisions). Those of ota1_ac, int1_step (then with int1_step_chop beside it),
 int1_loop, int1_loop_cross, switch_r and modectl come from the release before the cascade, with
-kv_chop1 and kv_modectl in the circuit, and int2_loop's from the release before that. Their benches
-and cells did not change since, and they were not rerun. Every figure meets its bar.
+kv_chop1 and kv_modectl in the circuit, and int2_loop's from the release before that. This release
+moved Cs1's branch inside the chopper, split the input quad into wide and narrow gates and put the
+output quad on delayed lines, so the rows of int1_step, int1_loop, int1_loop_cross, switch_r and
+modectl below belong to the earlier first integrator and were not rerun at the crossings. The
+cells of the other rows did not change since, and they were not rerun either. Every figure meets
+its bar.
 
 | figure | bar | ss, -40 C, low RC | ss, 85 C, low RC | ff, 1.7 V, 85 C, low RC | ff, 1.9 V, -40 C, high RC | sf, -40 C | sf, 85 C | fs, -40 C | fs, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
