@@ -165,12 +165,11 @@ held a bit that the DAC never used. The modulator benches integrate with Gear's 
 bitstream measure fails on a bit that changes within its cycle inside the window (design notes 2.8).
 
 Every binding row of the specification is met with the mode control, the chopper and the cascade
-stage in the circuit. What is still open is listed with its reason in `signoff/pending`, which CI
-prints: the chopped offset, which misses the project's 0.2 mV, the cascade's word SNDR rows (86 dB
-chopped, 80 dB unchopped at ff_hot and ss_hot), the run time of CI against its 30-minute aim
-(section 7), the "schematic" label that signoff puts on figures from the extracted kv_ota1, and the
-parts of the plan not built yet (the sampling branch inside the chopper, the cascade's compensation
-filter, the drawn kv_sc1 and kv_chop1). With those rows pending the verdict is SIGNOFF OPEN.
+stage in the circuit, and so is every row of the modes. What is still open is listed with its
+reason in `signoff/pending`, which CI prints: the run time of CI against its 30-minute aim
+(section 7), the "schematic" label that signoff puts on figures from the extracted kv_ota1, the
+86 dB SNDR stretch of the base mode, and the drawn kv_sc1 and kv_chop1, which are not built yet.
+With those rows pending the verdict is SIGNOFF OPEN.
 
 `doc/mod_dc_tt.png` shows y1, y2 and the bitstream of the mod_dc run at tt of the CI run above (schematic
 cells with the extracted kv_ota1). scripts/plot_mod.py drew it from that run's `mod_tran.txt`; `make demo`
