@@ -1024,9 +1024,14 @@ figure is from the schematic. Unless a note names another run, it comes from
    ch2 stays low, so the crossed gates stay off. Gating in kv_modectl needs only the chopper lines
    and p1d, which it already holds. kv_sc2's Cr2 and kv_sc3's Cq3 stay on the first kv_dacdrv.
 
-   The p2 path now holds the DAC switch, the p2 gate and the input quad in series. The p2 gates are
-   half as wide again (9 and 24 um), and the path reads 4.27 ns at ss_cold against 5 ns in both
-   states and both bits (switch_r, schematic). A copy with the crossed p1d gate on the same input as
+   The p2 path now holds the DAC switch, the p2 gate and the input quad in series. At the old gate
+   size it read 5.19 ns at ss_cold against 5 ns, so the p2 gates are half as wide again (9 and
+   24 um), and the path reads 4.27 ns at ss_cold and 3.37 ns at ss_hot in both states and both bits
+   (switch_r, schematic). The gating takes 12 devices in kv_modectl against 16 in kv_clkgen and lags
+   p1d by 0.3 to 0.56 ns. The select lines are an AOI22 and an inverter each (selcp = ch1 selp +
+   ch2 seln). kv_modectl gained 32 MOSFETs, kv_sc1 4 and kv_chop1 26 with attempts 2 and 3 below.
+   The wider p2 gate loads p2 and p2b more, so the comparator bench's lumped loads rose to 70 and
+   120 fF, and the clock bench reads 54.6 and 95.3 fF on them at ff_hot. A copy with the crossed p1d gate on the same input as
    the straight one (tests/faults/cs1_crossed_input.patch) reads the crossed p1 path open and fails
    cs1_path_p1_crossed.
 
@@ -1045,8 +1050,10 @@ figure is from the schematic. Unless a note names another run, it comes from
    3 with the output quad of note 8.3          0.0004, 0.060 mV    0.179 mV             1.92 mV
    ==========================================  ==================  ===================  ================
 
-   The first attempt took Cs1's own gate charge inside the chopper. What stayed outside was the
-   input quad's own switching charge: the half of a quad gate's channel charge that stays on the OTA
+   The first attempt took Cs1's own gate charge inside the chopper. Runs without mismatch with one
+   device drawn 2% wider then moved the chopped figure by -0.151 mV (input quad PMOS) and +0.096 mV
+   (input quad NMOS), against 0.003 to 0.024 mV for the p2 gate, the bottom-plate gate, the input
+   gate and the output quad. What stayed outside was the input quad's own switching charge: the half of a quad gate's channel charge that stays on the OTA
    side is carried to the other summing node at every swap, so its mismatch keeps one sign. In the
    second attempt each input path became a wide gate on lines gated with p1 + p2 beside a narrow
    gate on the chopper lines. The wide gates open at the fall of p2 and close at the rise of p1, so
@@ -1109,3 +1116,16 @@ figure is from the schematic. Unless a note names another run, it comes from
    tests/cases/model_tt.json from the circuit of the time, which had drifted since the cases were
    last made, and the bits of three cascade cases changed. The cases compare the RTL with the
    reference, so their bits need not follow the circuit.
+
+8.6 Failures met while building the branch
+   The first names of the gated lines (p1ds and the like) clashed with a node of the held sources,
+   and switch_r's operating point failed. They are p1d1 and p1d2. In int1_net.inc a parameter
+   written in braces inside a B-source expression ({1 - crossed} times a voltage) made the whole
+   expression a constant 1 V, which moved the held int1 operating point to 1.015 V for one mod_dc
+   run (agreement 0.059%). The expressions use bare parameters.
+
+   The held operating points of int1_loop_cross and ota1_ac at ss_hot now read 4.21 mV from their
+   transients against 5 mV (3.46 mV before), the thinnest margin of the first integrator's rows.
+   Side by side on a quiet machine, one mod_offset transient took 87 s against 66 s before the
+   branch and mod_chop_dc 601 s against 406 s. The iterations rose by 10% and the matrix load time
+   by 23%, in step with the added devices and time points.
