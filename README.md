@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.rst`.
             |                           ^  ^                        v
             |                           |  +---- sel2p/sel2n --- kv_dacdrv (second)
             |                           +------- m3b: reset, p1y, p1c
-            +------ ch1 ch1b ch2 ch2b <-- kv_modectl <-- chop, ord3, rst, p2d, p1
+            +-- ch1/ch2, p1d1/p1d2, selc <-- kv_modectl <-- chop, ord3, rst, p2d, p1, p1d, selp/seln
  clk ---> kv_clkgen --> p1 p1d p2 p2d and complements, to every block
 ```
 
@@ -42,7 +42,10 @@ parent cell (`kv_int1`, `kv_int2`) that joins a switched-capacitor network (`kv_
 OTA (`kv_ota1`, `kv_ota2`). The split lets the stability benches break each loop at the OTA inputs.
 In `kv_int1` the chopper quads of `kv_chop1` sit between kv_sc1's summing nodes and the OTA's
 inputs, and between the OTA's outputs and the integrator outputs, so the drawn kv_ota1 is the same
-cell in every mode. `kv_int3` is the cascade's second stage, a first-order loop on the first
+cell in every mode. Cs1's sampling branch sits inside the chopper: its p2 gate joins the OTA's own
+input, and in the crossed state each Cs1 samples the other input through a second p1d gate (p1d2)
+and takes the other DAC level (selc lines). kv_modectl derives those lines from p1d, the chopper
+lines and the first DAC driver's selects, which Cr2 and Cq3 keep. `kv_int3` is the cascade's second stage, a first-order loop on the first
 stage's quantization error: `kv_sc3` samples y2 crossed on Cy3, takes q1 on Cq3 and its own bit q2
 on Cr3, and a second kv_ota2, comparator and DAC driver close it. `kv_modectl` latches the mode
 pins and drives the chopper lines and m3b, which holds kv_int3 in reset, keeps Cy3 off y2 and stops
