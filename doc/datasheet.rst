@@ -204,9 +204,11 @@ The cascade's stream Y carries the first stage's bit delayed by one cycle, plus 
 of the second stage's bit, whose mean over the four boxcars is zero, so its offset is that of the
 first stage, which is the same circuit in both orders. It was not run on its own. The SNDR of every
 mode against amplitude and the chopped cascade's word spectrum at ff_hot, its worst corner, are
-shown below (model, ``make sndr_plot`` on the release before this one). The 3 kHz tone reads 8.5 dB low in the words, where the
-sinc4 droops, while the first stage's white noise falls by only about 3 dB over the band, so the
-3 kHz tone sets every mode's worst figure.
+shown below (model, ``make sndr_plot`` on the release before this one, whose cascade words had no
+droop filter). The base mode's words read lowest at 3 kHz, where the sinc3 takes 6.3 dB off the
+tone and only about 2.6 dB off the first stage's white noise. The specification's SNDR row is the
+modulator's, read on its bitstream (section 4), and the words of the specified sinc3 are given
+beside it.
 
 .. image:: sndr_modes.png
 
@@ -238,11 +240,13 @@ Offset, abs(mean) + 3 sigma, 30 seeds       0.576 mV (mean -0.026 mV,       sche
                                             sigma 0.18 mV)                  (charge balance), 30 seeds at tt
 ==========================================  ==============================  ========================================
 
-The residual offset with chop = 1 comes from the charge that kv_sc1's p2 and p1 gates leave on
-the summing node, which reaches Cint1 outside the chopper with the same sign in every cycle, while
-the OTA's own offset is removed. It misses the project's own 0.2 mV bar, and ``signoff/pending``
-lists it. mod_offset reads both offsets from the first integrator's charge balance over cycles 8 to
-24 of one mismatch sample, once with chop = 0 and once with chop = 1.
+Cs1's sampling branch sits inside the chopper: in the crossed state each Cs1 samples the other
+input and takes the other DAC level, and its p2 gate joins the OTA's own input, so whatever its
+gates leave on its plates changes sign every cycle. The input quad's swap is carried by narrow
+gates beside wide ones that open only around it, and the output quad opens after the input quad,
+so its y1-dependent charge no longer reaches the other side (Kurvane design notes, section 8).
+mod_offset reads both offsets from the first integrator's charge balance over cycles 8 to 24 of one
+mismatch sample, once with chop = 0 and once with chop = 1.
 
 9.2 Third-order cascade
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,10 +290,9 @@ int3's charge balance r, cycles 40 to 240   -0.0009 (tt) to 0.0018          sche
 Overload and recovery                       section 6                       ``make overload_tran3``, tt
 ==========================================  ==============================  ========================================
 
-The words of the cascade meet the 86 dB row at 0.5, 1 and 2 kHz (92.27, 91.65 and 88.61 dB at tt)
-and miss it at 3 kHz. Halving both the first stage's kT/C and OTA1's white noise gives 86.67 dB
-at tt in the model, and a droop compensator after the sinc4 gives 87.96 dB, but neither is built
-(Kurvane design notes, section 6.3). ``signoff/pending`` lists both word rows.
+The cascade's words go through the sinc4 and the droop filter of section 10, which takes the 3 kHz
+tone's loss from 8.4 dB to 0.6 dB, so both word rows are met at every corner (Kurvane design notes,
+section 8.5).
 
 10. Decimator
 -------------

@@ -812,6 +812,18 @@ def parser():
         sub.add_argument("--dir", help="run folder when SIGNOFF_DIR is unset")
         sub.add_argument("--vdd", type=float, help="supply in V (default SIGNOFF_VDD)")
 
+    def line_record_args(sub):
+        """Arguments shared by the posts that read kv_modectl's line record."""
+        common(sub)
+        sub.add_argument("--file", default="modectl_tran.txt")
+        sub.add_argument("--after-ns", type=float, default=2100.0,
+                         help="rst edges before this belong to the supply ramp")
+        sub.add_argument("--fclk", type=float, default=1.024e6)
+        sub.add_argument("--level", type=float, default=0.1,
+                         help="off and on levels, as a share of vdd from each rail")
+        sub.add_argument("--min-cycles", type=int, default=3,
+                         help="cycles needed after the second reset")
+
     mod = kinds.add_parser("mod", help="bitstream mean of a modulator transient")
     common(mod)
     mod.add_argument("--file", default="mod_tran.txt")
@@ -898,34 +910,18 @@ def parser():
     clock.set_defaults(handler=post_clock)
 
     modectl = kinds.add_parser("modectl", help="chopper line swaps and mode latches")
-    common(modectl)
-    modectl.add_argument("--file", default="modectl_tran.txt")
-    modectl.add_argument("--after-ns", type=float, default=2100.0,
-                         help="rst edges before this belong to the supply ramp")
-    modectl.add_argument("--fclk", type=float, default=1.024e6)
-    modectl.add_argument("--level", type=float, default=0.1,
-                         help="off and on levels, as a share of vdd from each rail")
+    line_record_args(modectl)
     modectl.add_argument("--early-ns", type=float, default=20.0,
                          help="edges are searched from this long before p2d falls")
     modectl.add_argument("--min-swaps", type=int, default=2,
                          help="swaps needed in each direction")
-    modectl.add_argument("--min-cycles", type=int, default=3,
-                         help="cycles needed after the second reset")
     modectl.add_argument("--supply", help="current column of the cell's own supply")
     modectl.set_defaults(handler=post_modectl)
 
     gated = kinds.add_parser("gated", help="Cs1's gated p1d and select lines against the phases")
-    common(gated)
-    gated.add_argument("--file", default="modectl_tran.txt")
-    gated.add_argument("--after-ns", type=float, default=2100.0,
-                       help="rst edges before this belong to the supply ramp")
-    gated.add_argument("--fclk", type=float, default=1.024e6)
-    gated.add_argument("--level", type=float, default=0.1,
-                       help="off and on levels, as a share of vdd from each rail")
+    line_record_args(gated)
     gated.add_argument("--follow-ns", type=float, default=2.0,
                        help="longest lag of a line behind the edge of p1d or p2d that it follows")
-    gated.add_argument("--min-cycles", type=int, default=3,
-                       help="cycles needed after the second reset")
     gated.add_argument("--quad", default="xch", help="instance of kv_chop1 whose wide gates are read")
     gated.add_argument("--early-ns", type=float, default=20.0,
                        help="chopper line edges are searched from this long before p2d falls")
