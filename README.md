@@ -93,7 +93,7 @@ rather than wrapping (`doc/decimator.rst`).
 
 The table gives each row of the specification with the run that made it: `signoff run
 signoff/kurvane.toml` in CI on this machine (`make test` on a clean clone with an empty HOME, at
-commit 1a065ae), with its values in
+commit e08fe12), with its values in
 `build/signoff/kurvane/spec/values.csv`. The first OTA, kv_ota1, is drawn. Every bench that
 instantiates it simulates its netlist extracted by Magic (capacitance only), and each run folder's
 `cells.spice` says so. signoff's table labels those figures "schematic", since the other cells are
@@ -107,22 +107,22 @@ tables (`doc/datasheet_tables.rst`) were written from the same run by `make data
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
-| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (tt), 0.015% (ss_cold), 0.025% (ss_hot, ff_hot) | mod_dc, all |
+| DC tracking at +half scale, cycles 40 to 240 | <= 1% FS | 0.0049% (ss_hot), 0.015% (tt, ss_cold), 0.025% (ff_hot) | mod_dc, all |
 | DC tracking at -half scale | <= 1% FS | 0.015% | mod_neg, tt |
-| Analog power, supply and references | <= 360 uW | 153.9 uW | mod_dc, tt |
+| Analog power, supply and references | <= 360 uW | 155.5 uW | mod_dc, tt |
 | OTA1 DC gain in the p2 network | >= 60 dB | 75.0 dB (ss_hot) to 76.1 dB (ss_cold) | ota1_ac, all |
-| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 140.6 ns (ss_cold), 152.7 ns (ss_hot) | int1_step |
-| int1 phase margin, differential | >= 60 deg | 71.0 deg (ss_cold) | int1_loop, all |
-| int1 phase margin, CMFB | >= 45 deg | 84.4 deg (tt) | int1_loop, all |
+| int1 settling to 0.1% after the 0.675 V step | <= 300 ns | 136.3 ns (ss_cold), 153.3 ns (ss_hot) | int1_step |
+| int1 phase margin, differential | >= 60 deg | 71.5 deg (ss_cold) | int1_loop, all |
+| int1 phase margin, CMFB | >= 45 deg | 84.5 deg (tt) | int1_loop, all |
 | int2 phase margin, differential | >= 60 deg | 74.2 deg (tt) | int2_loop, all |
 | int2 phase margin, CMFB | >= 45 deg | 56.6 deg (ss_cold) | int2_loop, all |
-| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.89 mV (stretch met) | mod_offset, tt |
-| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 82.13 dB (ff_hot) to 83.07 dB (tt), stretch missed | model, all |
-| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0 (ss_cold), 0.020% (tt, ss_hot), 0.059% (ff_hot) | mod_dc, all |
-| Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 242 (136 in the cascade mode) | dec_bench |
+| Offset, abs(mean) + 3 sigma, 30 seeds | <= 5 mV (stretch 3 mV) | 1.92 mV (stretch met) | mod_offset, tt |
+| Model SNDR, -6 dBFS tone, worst of 0.5, 1, 2 and 3 kHz (model) | >= 80 dB (stretch 86 dB) | 81.56 dB (ff_hot) to 82.55 dB (ss_cold), stretch missed | model, all |
+| Model against transistors, weighted mean at +half scale | <= 0.5% FS | 0 (ss_hot), 0.020% (tt, ss_cold), 0.078% (ff_hot) | mod_dc, all |
+| Decimator words that differ from the reference (RTL, Icarus) | 0, over at least 64 words | 0 of 270 (164 in the cascade mode) | dec_bench |
 | Decimator output bits X or Z after reset (RTL, Icarus) | 0 | 0 | dec_reset |
 | Decimator route violations (stock OpenROAD flow, sky130hd) | 0 | 0 | dec_flow |
-| Decimator worst slack, slow / fast Liberty corner, 5% derate | >= 0 ns | 0.471 / 0.130 ns (hold) | dec_flow |
+| Decimator worst slack, slow / fast Liberty corner, 5% derate | >= 0 ns | 0.468 / 0.135 ns (hold) | dec_flow |
 
 The model's SNDR is an estimate, since its noise parameters come from .noise (ngspice has no
 periodic noise analysis). The 86 dB stretch is under this loop's quantization floor of 84 to 85 dB,
@@ -149,12 +149,12 @@ carries no wire loads, since the extraction replaced them.
 | int1 phase margin, CMFB, worst corner | 84.6 deg (tt) | 82.1 deg (tt) |
 
 The project adds rows of its own from the design review, each at the corners that bear on it. They
-hold the Cs1 switch paths (R x Cs1 of 3.66 ns and 3.29 ns in p2 against 5 ns, and 15.0 ns in p1
-against 40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against
-60 dB), the operating point of every held-phase bench (within 3.46 mV of its transient against
-5 mV), the comparator's decision at 1 mV (1.59 ns at ss_cold against 20 ns, with at least 485 ns of
-its window left), the clock generator's non-overlap gaps (5.04 ns and more) and the time by which p1 and
-p2 fall ahead of their delayed copies (2.33 ns and more) against 1.5 ns, and the loads that the comparator
+hold the Cs1 switch paths (R x Cs1 of 4.27 ns in p2, through the DAC switch, the p2 gate and the
+input quad in both chopper states, against 5 ns, and 14.9 ns in p1, straight and crossed, against
+40 ns, worst at ss_cold), the OTA1 gain over +-0.3 V per side (64.1 dB at ss_hot against 60 dB),
+the operating point of every held-phase bench (within 4.21 mV of its transient against 5 mV), the comparator's decision at 1 mV (1.59 ns at ss_cold against 20 ns, with at least 485 ns of
+its window left), the clock generator's non-overlap gaps (5.28 ns and more) and the time by which p1 and
+p2 fall ahead of their delayed copies (2.45 ns and more) against 1.5 ns, and the loads that the comparator
 bench lumps (the clock bench carries kv_modectl and the cascade stage on the phase lines too).
 Section 3 gives the rows of the modes and of the mode control.
 
@@ -188,13 +188,15 @@ datasheet's section 9 gives them in full.
 
 | mode | word SNDR, worst corner | stream SNDR, worst corner | power, tt | DC tracking at +half scale | usable DC input |
 |---|---|---|---|---|---|
-| base | 79.46 dB (ff_hot) | 82.13 dB (ff_hot) | 153.9 uW (mod_dc) | 0.0049% FS (mod_dc) | 0.79 FS |
-| chop = 1 | 81.35 dB (ff_hot) | 82.30 dB (tt) | 155.1 uW (mod_chop_dc) | 0.083% FS (mod_chop_dc) | 0.78 FS |
-| ord3 = 1 | 79.27 dB (ff_hot), 80 dB row missed | 85.29 dB on Y (ff_hot) | 169.5 uW (mod_ord3_dc) | 0.0091% FS (mod_ord3_dc) | 0.79 FS |
-| chop = 1, ord3 = 1 | 82.65 dB (ff_hot), 86 dB row missed | 88.18 dB on Y (ff_hot) | 171.0 uW (mod3_dc) | 0.080% (ss_cold, ff_hot) to 0.105% (tt) FS (mod3_dc) | 0.78 FS |
+| base | 79.09 dB (ff_hot) | 81.56 dB (ff_hot) | 155.5 uW (mod_dc) | 0.015% FS (mod_dc) | 0.79 FS |
+| chop = 1 | 80.77 dB (ff_hot) | 82.59 dB (tt) | 156.9 uW (mod_chop_dc) | 0.015% FS (mod_chop_dc), 0.015% at -half scale (mod_chop_neg) | 0.78 FS |
+| ord3 = 1 | 85.49 dB (ff_hot) | 85.51 dB on Y (ff_hot) | 171.0 uW (mod_ord3_dc) | 0.0039% FS (mod_ord3_dc) | 0.79 FS |
+| chop = 1, ord3 = 1 | 88.33 dB (ff_hot) | 88.05 dB on Y (ff_hot) | 172.6 uW (mod3_dc) | 0.0046% (ff_hot) to 0.012% (ss_cold) FS (mod3_dc) | 0.78 FS |
 
-Every mode's words read lowest for the 3 kHz tone, which the decimator's droop lowers by 6.4 dB
-(sinc3) or 8.5 dB (sinc4) while the first stage's white noise falls by only 3 to 4 dB over the band.
+The base and chopped modes' words read lowest for the 3 kHz tone, which the sinc3 lowers by 6.3 dB
+while the first stage's white noise falls by only about 2.6 dB over the band. The cascade's words go
+through the sinc4 and the droop filter, which leaves the 3 kHz tone 0.6 dB low. The specification's
+SNDR row is read on the bitstream, and the base mode's words are those of the specified sinc3.
 The usable inputs come from `make overload_model` on the release before this one (not rerun). With
 ord3 = 0 the cascade stage's OTA draws no current, so the base and chopped modes draw about 14 uW
 less than the cascade modes (design notes 7.7).
@@ -208,33 +210,36 @@ kv_ota1 extracted; the model rows from the model with parameters from block runs
 
 | row | limit | result | bench, corners |
 |---|---|---|---|
-| Input-quad path, worst over 0.35 to 1.35 V, both states | <= 500 ohm | 443.6 ohm (ss_cold), 293.3 ohm (ss_hot) | switch_r, slow corners |
+| Input-quad path, worst over 0.35 to 1.35 V, both states | <= 500 ohm | 409.4 ohm (ss_cold), 269.0 ohm (ss_hot) | switch_r, slow corners |
 | Output-quad path, worst over 0.35 to 1.35 V, both states | <= 1000 ohm | 889.6 ohm (ss_cold), 594.1 ohm (ss_hot) | switch_r, slow corners |
-| int1 settling with chop = 1, cycle 1 (crossed), after the straight cycle 0 of int1_settling | <= 300 ns | 141.3 ns (ss_cold), 153.9 ns (ss_hot) | int1_step |
-| int1 phase margin with the quads crossed, differential / CMFB | >= 60 / 45 deg | 71.0 deg (ss_cold) / 84.4 deg (tt) | int1_loop_cross, all |
-| Chopped offset, charge balance over cycles 8 to 24, abs(mean) + 3 sigma, 30 seeds | <= 0.2 mV | 0.576 mV, missed (pending) | mod_offset, tt |
-| DC tracking at +half scale with chop = 1 | <= 1% FS | 0.083% | mod_chop_dc, tt |
-| Analog power with chop = 1 | <= 360 uW | 155.1 uW | mod_chop_dc, tt |
-| Model SNDR with chop = 1, on the reference decimator's words (model) | >= 80 dB | 81.35 dB (ff_hot) to 81.77 dB (tt) | model, all |
-| Chopper lines: from the fall of p2d to the first line moving | >= 1 ns | 1.27 ns (ff_hot) | modectl, all |
-| Chopper lines: break before make, both directions | >= 0.5 ns | 1.33 ns (ff_hot) | modectl, all |
-| Chopper lines: from the last line settled to the rise of p1 | >= 0.5 ns | 1.61 ns (ff_hot) | modectl, all |
+| Cs1's p2 path through the input quad, R x Cs1, both states and bits | <= 5 ns | 4.27 ns (ss_cold), 3.37 ns (ss_hot) | switch_r, slow corners |
+| Cs1's crossed p1 path, R x Cs1 | <= 40 ns | 14.9 ns (ss_cold), 7.98 ns (ss_hot) | switch_r, slow corners |
+| int1 settling with chop = 1, cycle 1 (crossed), after the straight cycle 0 of int1_settling | <= 300 ns | 136.5 ns (ss_cold), 154.3 ns (ss_hot) | int1_step |
+| int1 phase margin with the quads crossed, differential / CMFB | >= 60 / 45 deg | 71.5 deg (ss_cold) / 84.5 deg (tt) | int1_loop_cross, all |
+| Chopped offset, charge balance over cycles 8 to 24, abs(mean) + 3 sigma, 30 seeds | <= 0.2 mV | 0.179 mV | mod_offset, tt |
+| DC tracking at +half / -half scale with chop = 1 | <= 1% FS | 0.015% / 0.015% | mod_chop_dc, mod_chop_neg, tt |
+| Analog power with chop = 1 | <= 360 uW | 156.9 uW | mod_chop_dc, tt |
+| Model SNDR with chop = 1, on the reference decimator's words (model) | >= 80 dB | 80.77 dB (ff_hot) to 81.91 dB (ss_cold) | model, all |
+| Chopper lines: from the fall of p2d to the first line moving | >= 1 ns | 1.22 ns (ff_hot) | modectl, all |
+| Chopper lines: break before make, both directions | >= 0.5 ns | 1.17 ns (ff_hot) | modectl, all |
+| Chopper lines: from the last line settled to the rise of p1 | >= 0.5 ns | 2.10 ns (ff_hot) | modectl, all |
+| Gated p1d lines: p1 falling first / gap to p2 | >= 1.5 ns | 2.56 / 5.34 ns (ff_hot) | modectl, all |
+| Cs1's select lines: p2d rising after them / gap | >= 1.5 ns | 2.94 / 4.78 ns (ff_hot) | modectl, all |
+| Wide input gates: open after the swap's lines / closed before | >= 0.5 ns | 4.13 / 2.46 ns (ff_hot) | modectl, all |
+| Gated or select lines out of step, crossed gates on with chop = 0 | 0 | 0 | modectl, all |
 | Swaps out of order, latched bits moved outside reset, crossed cycles with chop = 0 | 0 | 0 | modectl, all |
 | Latched bits taken in reset after both pins changed | 2 | 2 | modectl, all |
 
-The model bench also prints, without rows, the bitstream SNDR with chop = 1 (82.30 dB at tt to
-83.46 dB at ss_hot, against 82.13 to 83.07 dB without chopping) and the base mode's SNDR on the
-decimator's words (79.46 dB at ff_hot to 80.26 dB at ss_cold). The words read lowest for the 3 kHz
-tone, which the sinc3 attenuates by about 6.4 dB before the noise folded from above the band is added.
-The chopper's residual at each corner without mismatch (model_offset deck) read -0.12 mV at ss_cold
-and within 0.02 mV elsewhere.
+The model bench also prints, without rows, the bitstream SNDR with chop = 1 (82.59 dB at tt to
+83.29 dB at ss_cold, against 81.56 to 82.55 dB without chopping) and the base mode's SNDR on the
+decimator's words (79.09 dB at ff_hot to 81.06 dB at ss_cold), lowest for the 3 kHz tone.
 
-The chopped offset misses its bar. mod_offset reads it from the first integrator's charge balance
-in the same samples as the base offset, with chop = 1 after a second reset. Over 30 seeds it reads a
-mean of -0.026 mV and a sigma of 0.18 mV, against 1.89 mV (sigma 0.59 mV) with chop = 0. The
-open-loop int1_offset bench of the release before read 0.449 mV. The charge that kv_sc1's p2 and p1
-gates leave on the summing node still reaches Cint1 outside the chopper (design notes 5.3, design
-review B1), and the sampling branch inside the chopper that removes it is not built yet.
+mod_offset reads the chopped offset from the first integrator's charge balance in the same samples
+as the base offset, with chop = 1 after a second reset. Over 30 seeds it reads a mean of 0.0004 mV
+and a sigma of 0.060 mV, against 1.92 mV with chop = 0. Cs1's branch inside the chopper took it
+from 0.576 to 0.442 mV, and carrying the input quad's swap on narrow gates beside wide ones took it
+to 0.179 mV (design notes 8.2). Delaying the output quad's lines removed a gain error of about
+0.18% of the input that the chopped modes had shown (design notes 8.3).
 
 ### 3.2 Third-order cascade
 
