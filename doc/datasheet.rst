@@ -186,19 +186,27 @@ within the swing over which the OTA gains were measured.
 ======================  ============  ============  ============  ==================================
 Figure                  base          chop = 1      ord3 = 1      chop = 1, ord3 = 1
 ======================  ============  ============  ============  ==================================
-Word SNDR, worst        79.46 dB      81.35 dB      79.27 dB      82.65 dB (ff_hot)
-corner                  (ff_hot)      (ff_hot)      (ff_hot)
-Stream SNDR, worst      82.13 dB      82.30 dB      85.29 dB      88.18 dB (ff_hot), on Y
+Word SNDR, worst        79.09 dB      80.77 dB      85.49 dB      88.33 dB (ff_hot), 3 kHz
+tone and corner         (ff_hot),     (ff_hot)      (ff_hot)
+                        3 kHz
+Stream SNDR, worst      81.56 dB      82.59 dB      85.51 dB      88.05 dB (ff_hot), on Y
 corner                  (ff_hot)      (tt)          (ff_hot), Y
-Analog power, tt        153.9 uW      155.1 uW      169.5 uW      171.0 uW
-DC tracking at +half    0.0049% FS    0.083% FS     0.0091% FS    0.080 to 0.105% FS at the four
+Analog power, tt        155.5 uW      156.9 uW      171.0 uW      172.6 uW
+DC tracking at +half    0.015% FS     0.015% FS     0.0039% FS    0.0046 to 0.012% FS at the four
 scale, tt               (mod_dc)      (mod_chop_dc) (mod_ord3_dc) corners (mod3_dc)
+DC tracking at -half    0.015% FS     0.015% FS     not run       not run
+scale, tt               (mod_neg)     (mod_chop_neg)
 Usable DC input         0.79 FS       0.78 FS       0.79 FS       0.78 FS
 Loop bounded up to      0.90 FS       0.90 FS       0.85 FS       0.85 FS
-Offset, abs(mean) + 3   1.89 mV       0.576 mV      the first     the first stage's, as with chop
+Offset, abs(mean) + 3   1.92 mV       0.179 mV      the first     the first stage's, as with chop
 sigma, 30 seeds, tt     (mod_offset)  (mod_offset)  stage's, as   = 1 alone
                                                     in the base
 ======================  ============  ============  ============  ==================================
+
+The specification's SNDR row (section 4) is the modulator's, read on the bitstream with the band
+integrated from 20 Hz to 4 kHz, and the base mode's words are those of the specified sinc3 beside
+it. With chop = 1 the gain error is within the window's resolution (0.015% of full scale at both
+half scales, against 0.18% of the input before the output quad's lines were delayed).
 
 The cascade's stream Y carries the first stage's bit delayed by one cycle, plus the third difference
 of the second stage's bit, whose mean over the four boxcars is zero, so its offset is that of the
@@ -228,16 +236,16 @@ below gives the chopped mode's own figures, each with its source and run.
 ==========================================  ==============================  ========================================
 Figure                                      Value                           Source and run
 ==========================================  ==============================  ========================================
-SNDR on the decimator's words, -6 dBFS,     81.35 dB (ff_hot) to            model, model bench at every corner
-worst of 0.5, 1, 2 and 3 kHz                81.77 dB (tt)                   (row sndr_chopped_words)
-SNDR on the bitstream, same tones           82.30 dB (tt) to 83.46 dB       model, model bench (sndr_chop_db)
-                                            (ss_hot)
-DC tracking at +half scale                  0.083% of full scale            schematic, kv_ota1 extracted, mod_chop_dc,
-                                                                            tt
-Analog power                                155.1 uW                        the same run
+SNDR on the decimator's words, -6 dBFS,     80.77 dB (ff_hot) to            model, model bench at every corner
+worst of 0.5, 1, 2 and 3 kHz                81.91 dB (ss_cold)              (row sndr_chopped_words)
+SNDR on the bitstream, same tones           82.59 dB (tt) to 83.29 dB       model, model bench (sndr_chop_db)
+                                            (ss_cold)
+DC tracking at +half / -half scale          0.015% / 0.015% of full scale   schematic, kv_ota1 extracted, mod_chop_dc
+                                                                            and mod_chop_neg, tt
+Analog power                                156.9 uW                        mod_chop_dc, tt
 Usable DC input                             0.78 of full scale              model, ``make overload_model``, tt
-Offset, abs(mean) + 3 sigma, 30 seeds       0.576 mV (mean -0.026 mV,       schematic, kv_ota1 extracted, mod_offset
-                                            sigma 0.18 mV)                  (charge balance), 30 seeds at tt
+Offset, abs(mean) + 3 sigma, 30 seeds       0.179 mV (mean 0.0004 mV,       schematic, kv_ota1 extracted, mod_offset
+                                            sigma 0.060 mV)                 (charge balance), 30 seeds at tt
 ==========================================  ==============================  ========================================
 
 Cs1's sampling branch sits inside the chopper: in the crossed state each Cs1 samples the other
@@ -278,15 +286,14 @@ int3 phase margin, differential / CMFB      74.1 / 56.3 deg (worst,         sche
 int2 phase margin with Cy3 on y2            88.8 / 73.8 deg (worst)         schematic, int2_loop_ord3, every corner
 p1y after p1 / p1 before p1y falls /        34.7 / 2.93 / 4.73 ns (ff_hot)  schematic, clkgen, every corner
 p1y before p2 rises
-Word SNDR, chop = 1                         82.65 dB (ff_hot) to 85.44 dB   model, model bench, every corner;
-                                            (ss_cold), row 86 dB missed     signoff/pending
-Word SNDR, chop = 0                         79.27 dB (ff_hot) to 81.13 dB   model, model bench, every corner;
-                                            (ss_cold), row 80 dB missed     signoff/pending
-                                            at ff_hot and ss_hot
-Model against transistors, chop = 1, Y      0.085% (ff_hot) to 0.112% (tt)  mod3_dc, every corner
-through the four boxcars                    of full scale
-int3's charge balance r, cycles 40 to 240   -0.0009 (tt) to 0.0018          schematic, mod3_dc every corner,
-(of 0.9 V), chop = 1 / chop = 0             (ss_cold) / 0.0015 (tt)         mod_ord3_dc tt (row +-0.5)
+Word SNDR, chop = 1                         88.33 dB (ff_hot) to 90.74 dB   model, model bench, every corner
+                                            (ss_cold), row 86 dB
+Word SNDR, chop = 0                         85.49 dB (ff_hot) to 87.23 dB   model, model bench, every corner
+                                            (ss_cold), row 80 dB
+Model against transistors, chop = 1, Y      0.0019% (tt) to 0.013%          mod3_dc, every corner
+through the four boxcars                    (ss_cold) of full scale
+int3's charge balance r, cycles 40 to 240   0.0012 (ff_hot) at most /       schematic, mod3_dc every corner,
+(of 0.9 V), chop = 1 / chop = 0             0.0002 (tt)                     mod_ord3_dc tt (row +-0.5)
 Overload and recovery                       section 6                       ``make overload_tran3``, tt
 ==========================================  ==============================  ========================================
 
