@@ -167,7 +167,8 @@ the last table there.
 ---------
 
 Kurvane has no trim, so every offset figure is before trim. The offset of the whole modulator at zero
-input is measured over cycles 40 to 240 in 30 mismatch seeds at tt, and section 4 gives the spread.
+input is read from the first integrator's charge balance over cycles 8 to 24 in 30 mismatch seeds at
+tt, and section 4 gives the spread. With chop = 1 the same samples read 0.179 mV (section 9.1).
 The input pair is a common centroid in the drawn kv_ota1, but the mismatch run uses the extracted
 kv_ota1 with the kit's mismatch models, so the layout's gradients are not in the figure.
 
