@@ -434,16 +434,15 @@ These runs answer the design review and are not rows of the specification. The k
 the extracted one. They ran on the release before the chopper quads joined kv_int1 and were not
 rerun, except those marked as the cascade's release (the release before this one, whose blocks
 differ from this one's in the idle stage's bias switches and the p2d delay) and switch_r, whose
-figures at both slow corners are unchanged in the CI run of section 2 but for the p1 path of Cs1
-(15.0 and 8.01 ns). None of them was rerun on this release.
+figures are those of the CI run of section 2. None of the others was rerun on this release.
 
 | run | figure | result |
 |---|---|---|
 | `make ota1_ff_low` (ota1_ac at ff_hot with vdd = 1.7 V) | OTA1 DC gain, centre / over +-0.3 V per side | 74.8 dB / 63.5 dB |
 | ota1_noise at ss_hot | OTA1 input noise, 20 Hz to 4 kHz, flicker / white (.noise estimate) | 8.9e-11 / 1.1e-12 V^2 |
 | ota1_noise at ff_hot | the same | 9.1e-11 / 1.1e-12 V^2 |
-| switch_r at ss_cold | R x Cs1, p2 path from vrefp / from vrefn / p1 path | 3.66 / 3.29 / 14.7 ns |
-| switch_r at ss_hot | the same | 2.67 / 2.91 / 7.89 ns |
+| switch_r at ss_cold | R x Cs1, p2 path through the input quad from vrefp / from vrefn / p1 path | 4.27 / 4.27 / 14.9 ns |
+| switch_r at ss_hot | the same | 3.37 / 3.37 / 7.98 ns |
 | `make overload_model` (model, tt, cascade's release) | largest DC input with the states bounded / within the measured OTA swing, base / chop = 1 / ord3 = 1 / both | 0.90 / 0.79, 0.90 / 0.78, 0.85 / 0.79, 0.85 / 0.78 of full scale |
 | `make overload_tran` (transistors, tt) | error over cycles 40 to 240 after 100 cycles at 0.95 FS and an 8-cycle rst | 0.0049% FS |
 | `make overload_tran3` (transistors, tt, ord3 = 1, cascade's release) | the same on Y through the four boxcars; y3 during the overload | 0.0061% FS; y3 down to -1.55 V |
