@@ -99,12 +99,10 @@ the same corner, "schematic" for SPICE cells with junction areas and estimated w
 The decimator rows come from the RTL in Icarus and from the routed block of the stock OpenROAD flow
 on sky130hd, not from a corner of the modulator. Every binding row was met in that run. Of the
 stretch rows, the 3 mV offset is met and the 86 dB SNDR is missed, since the quantization floor of
-this second-order loop is 84 to 85 dB. Of the project's rows, three are missed: the chopped
-offset, the chopped cascade's word SNDR against 86 dB and the unchopped cascade's against 80 dB
-at ff_hot and ss_hot (section 9). ``signoff/pending`` lists what is still open: those rows, the
-run time of the sign-off run against its 30-minute aim, a labelling fault of the sign-off tool, and
-the parts of the plan not built yet (the sampling branch inside the chopper, the cascade's
-compensation filter, the drawn kv_sc1 and kv_chop1).
+this second-order loop is 84 to 85 dB. Every project row is met. ``signoff/pending`` lists what is
+still open: the run time of the sign-off run against its 30-minute aim, a labelling fault of the
+sign-off tool, the architecture's port lists of the first integrator's cells, and the drawn kv_sc1
+and kv_chop1, which are not built yet.
 
 5. Typical performance
 ----------------------
