@@ -158,8 +158,9 @@ in section 5 falls at -2 dBFS, where the loop nears overload.
 --------
 
 The analog power is the mean power delivered by the supply and the references over cycles 40 to 240
-at the +half-scale input, decimator excluded. Section 4 gives it at tt, and its split by block is
-the last table there.
+at the +half-scale input, decimator excluded. Section 4 gives it at tt. Its split by block
+(``make power_blocks``) was not rerun on this release, whose run was stopped unfinished, so the table
+of section 4 says it is missing.
 
 8. Offset
 ---------
