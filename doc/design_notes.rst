@@ -1018,8 +1018,8 @@ figure is from the schematic. Unless a note names another run, it comes from
    Each Cs1's p2 gate now joins its plate to the OTA's own input (gp or gn, on the OTA side of the
    input quad) instead of the summing node, and a second p1d gate on each Cs1 samples the other
    input while the quads are crossed. kv_modectl gates p1d with the chopper lines into p1d1 (straight)
-   and p1d2 (crossed) with their complements, and feeds a second kv_dacdrv whose select lines
-   (selcp, selcn) take the other bit in the crossed state. Both sets change only while p1d or p2d is
+   and p1d2 (crossed) with their complements, and forms Cs1's own select lines (selcp, selcn) from
+   the first kv_dacdrv's selp and seln, so that they take the other bit in the crossed state. Both sets change only while p1d or p2d is
    low, since ch1 and ch2 move only between the fall of p2d and the rise of p1, and with chop = 0
    ch2 stays low, so the crossed gates stay off. Gating in kv_modectl needs only the chopper lines
    and p1d, which it already holds. kv_sc2's Cr2 and kv_sc3's Cq3 stay on the first kv_dacdrv.
