@@ -353,8 +353,14 @@ section 4) the routed block is 276.1 um a side, with 3678 cells and 31659 um^2 o
 from the mode register through the combs and the filter to the word (Kurvane decimator layout
 flow, sections 4 and 5). Its inputs
 din, din2, ord3 and rst have no synchroniser. The flow times them as changing between 0 and 20% of
-the period after the rising edge of clk, and dout changes a few ns after that edge, once the
-comparator has decided at the start of p1 and the output buffers have switched.
+the period after the rising edge of clk. dout changes only after that edge has turned p2 and p2d off
+and p1 on, the comparator has decided at the rise of p1, and its SR latch and the output buffers
+have switched; dout2 follows the second comparator, clocked by p1c behind p1. Of that path only the
+comparator's decision to its latch's outputs is timed (row comp_decision_time in section 4). No
+bench times p1's rise after clk or the output buffers, so this datasheet gives no delay from clk to
+dout or dout2 and does not show them changing inside the flow's window. Logic that takes dout, or a
+decimator clocked from a delayed branch of clk, has to be timed against the modulator on
+transistors.
 
 .. image:: kv_sinc3_routed.png
 
