@@ -61,7 +61,7 @@ decimator_response: setup
 # ---- main job: the modulator at tt, half-scale input ----------------------
 demo: setup layout
 	@echo "demo: kv_mod on transistors at tt, +0.45 V DC input, 8 reset cycles, then cycles 0 to 241,"
-	@echo "demo: with the model's block runs beside it; about 8 minutes on one core"
+	@echo "demo: with the model's block runs beside it; about 15 minutes on one core"
 	@start=$$(date +%s); \
 	signoff sim signoff/kurvane.toml mod_dc --corner tt & sim=$$!; \
 	while kill -0 $$sim 2>/dev/null; do \
