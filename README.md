@@ -404,6 +404,12 @@ output-quad lines (design notes 8.6), the DC runs dropped device bypass after it
 its midpoint (design notes 8.4), and mod_chop_neg adds one transient. `signoff/pending` lists the
 overrun (ci_run_time).
 
+A later CI run, on a clean clone of commit 66a220c (which changed only the datasheet's text), took
+61 min 52 s with the same stages: 3015 s for the specification's checks and 550 s for the faults.
+bash's `time` gave 25,233 CPU-seconds of user time and 182 of system time for the whole `.ci/run`,
+set-up included; that run was not sampled by bench. `make datasheet` on its build folder wrote the
+same figures in every row of the datasheet's section 4 as the run of section 2.
+
 The modulator benches keep Gear's method. The trapezoidal rule damped by xmu halved the time of a
 mod_dc run at tt, but the comparator's SR latch lost its state at every damping tried, as the table
 below shows (design notes 2.5, runs through `signoff sim` at tt, side by side on one thread each).
